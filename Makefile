@@ -1,0 +1,55 @@
+# javelin-bias build
+
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+SPEC ?=
+SPEC_ARG := $(if $(SPEC),--spec $(SPEC))
+
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export PDK := ihp-sg13g2
+
+.PHONY: all views netlists benches gds test signoff commit-views tools venv clean
+
+all: views signoff
+
+# Create the virtual environment
+venv: $(PY)
+$(PY): pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $(PY)
+
+# Stop early on a missing tool
+tools:
+	@for tool in klayout ngspice signoff; do \
+	  command -v $$tool >/dev/null || { echo "make: $$tool is not on PATH; it is needed to build and sign off the cells" >&2; exit 1; }; \
+	done
+	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "make: PDK_ROOT ($(PDK_ROOT)) does not hold ihp-sg13g2" >&2; exit 1; }
+
+views: netlists benches
+	$(MAKE) --no-print-directory gds
+
+netlists: $(PY)
+	$(PY) -m javelin_bias.netlist $(SPEC_ARG)
+
+benches: $(PY)
+	$(PY) -m javelin_bias.benches $(SPEC_ARG)
+
+gds: tools
+	@test -f build/spec/cells.json || { echo "make: build/spec/cells.json is missing; run make netlists first" >&2; exit 1; }
+	klayout -zz -r javelin_bias/layout/build.py -rd description=build/spec/cells.json -rd out=build/gds
+
+# Copy the built views over the committed ones
+commit-views: netlists benches
+	cp build/cells/*.spice cells/
+	cp build/benches/*.sp benches/
+
+test: $(PY)
+	$(PY) -m pytest -q
+
+signoff: tools
+	signoff run signoff/mirror.toml
+
+clean:
+	rm -rf build

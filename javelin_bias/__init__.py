@@ -1,0 +1,1 @@
+"""Layout primitives and analog blocks for IHP SG13G2."""

@@ -1,0 +1,175 @@
+"""Device row with gate bar, tracks and end dummies"""
+
+from javelin_bias.layout import draw
+from javelin_bias.layout.draw import BuildError, nm, snap
+
+COLUMN = 300
+GATE_OFFSET = 340
+DUMMY_GAP = 300
+BREAK_GAP = 300
+STRIP = 210
+TRACK = 300
+TRACK_PITCH = 600
+BAR_BOTTOM = 150
+BAR_TOP = 500
+GATE_M1_BOTTOM = 195
+GATE_M1_TOP = 455
+GATE_TRACK_BOTTOM = 175
+GATE_TRACK_TOP = 475
+
+
+class Row:
+    """Geometry of a drawn row, in the coordinates of its cell."""
+
+    def __init__(self):
+        self.tracks = {}
+        self.gate_track = None
+        self.columns = []
+        self.gates = {}
+        self.left = 0
+        self.right = 0
+        self.bottom = 0
+        self.top = 0
+
+
+def finger_params(row, width):
+    params = {"w": draw.um(width), "l": draw.um(nm(row["l"])), "ng": "1", "model": row["model"]}
+    return params
+
+
+def check_pcell(drawer, variant, width, length):
+    """Stop when the PCell does not draw the finger the row is built on."""
+    activ = drawer.layout.layer(1, 0)
+    box = variant.bbox_per_layer(activ)
+    expected = (0, 0, length + 2 * COLUMN + 2 * 40, width)
+    if (box.left, box.bottom, box.right, box.top) != expected:
+        raise BuildError(f"PCell {variant.name} draws Activ {box}, expected {expected}")
+
+
+def track_nets(row):
+    """S/D nets in a fixed order, then the well net for the dummies."""
+    nets = []
+    for name in sorted(row["devices"]):
+        device = row["devices"][name]
+        for net in (device["s"], device["d"]):
+            if net not in nets:
+                nets.append(net)
+    if row["well"] not in nets:
+        nets.append(row["well"])
+    return nets
+
+
+def draw_row(drawer, cell, row, x0=0, y0=0):
+    """Draw one row of fingers with a dummy at each end into cell."""
+    width = nm(row["w"])
+    length = nm(row["l"])
+    pitch = length + 2 * 40 + COLUMN
+    span = length + 2 * 40 + 2 * COLUMN
+    variant = drawer.pcell(row["pcell"], finger_params(row, width))
+    check_pcell(drawer, variant, width, length)
+    geometry = Row()
+
+    # Place fingers
+    placed = []
+    x = x0
+    placed.append(("dummy", x, row["well"], row["well"]))
+    x += span + DUMMY_GAP
+    previous = None
+    for index, (name, left, right) in enumerate(row["fingers"]):
+        if previous is not None:
+            x += pitch if previous == left else span + BREAK_GAP
+        placed.append((name, x, left, right))
+        previous = right
+    x += span + DUMMY_GAP
+    placed.append(("dummy", x, row["well"], row["well"]))
+    for name, left_x, _, _ in placed:
+        drawer.place(cell, variant, left_x, y0)
+
+    # Collect columns by position
+    columns = {}
+    for name, left_x, left, right in placed:
+        for column_x, net in ((left_x, left), (left_x + pitch, right)):
+            if column_x in columns and columns[column_x][0] != net:
+                raise BuildError(f"{row['name']}: column at {column_x} nm is both {columns[column_x][0]} and {net}")
+            columns[column_x] = (net, name == "dummy")
+    geometry.columns = sorted((column_x + COLUMN // 2, net, dummy) for column_x, (net, dummy) in columns.items())
+
+    # Lay out tracks over the fingers where they fit, else below
+    nets = track_nets(row)
+    inside = len(nets) * TRACK_PITCH <= width
+    for index, net in enumerate(nets):
+        if inside:
+            centre = y0 + TRACK_PITCH // 2 + index * TRACK_PITCH
+        else:
+            centre = y0 - 180 - TRACK_PITCH // 2 - index * TRACK_PITCH
+        geometry.tracks[net] = snap(centre)
+
+    track_left = x0 - TRACK_PITCH
+    track_right = x + span + 100
+    for net, centre in geometry.tracks.items():
+        drawer.box(cell, "Metal2", track_left, centre - TRACK // 2, track_right, centre + TRACK // 2)
+
+    # Strap each column down to its track
+    for centre_x, net, dummy in geometry.columns:
+        track_y = geometry.tracks[net]
+        bottom = min(y0, track_y - draw.VIA1 // 2 - 60)
+        top = y0 + width
+        drawer.box(cell, "Metal1", centre_x - STRIP // 2, bottom, centre_x + STRIP // 2, top)
+        drawer.via1(cell, centre_x, track_y)
+
+    # Tie the gates of active fingers with a poly bar
+    active = [(left_x, name) for name, left_x, _, _ in placed if name != "dummy"]
+    gate_left = active[0][0] + GATE_OFFSET
+    gate_right = active[-1][0] + GATE_OFFSET + length
+    reach = max(0, (draw.CONT // 2 + draw.CONT_IN_POLY) - length // 2)
+    bar_left, bar_right = snap(gate_left - reach), snap(gate_right + reach)
+    drawer.box(cell, "GatPoly", bar_left, y0 + width + BAR_BOTTOM, bar_right, y0 + width + BAR_TOP)
+    contact_y = y0 + width + (BAR_BOTTOM + BAR_TOP) // 2
+    centres = [left_x + GATE_OFFSET + length // 2 for left_x, _ in active]
+    kept = []
+    for centre_x in centres:
+        if not kept or centre_x - kept[-1] >= draw.CONT + draw.CONT_SPACE:
+            kept.append(centre_x)
+    for centre_x in kept:
+        left = snap(centre_x - draw.CONT // 2)
+        drawer.box(cell, "Cont", left, snap(contact_y - draw.CONT // 2), left + draw.CONT,
+                   snap(contact_y - draw.CONT // 2) + draw.CONT)
+    strip_left = snap(kept[0] - draw.CONT // 2 - 100)
+    strip_right = snap(kept[-1] + draw.CONT // 2 + 100)
+
+    # Join diode drains to the gate strip, else give the gate a track
+    diode = [centre_x for centre_x, net, dummy in geometry.columns if net == row["gate"] and not dummy]
+    for centre_x in diode:
+        drawer.box(cell, "Metal1", centre_x - STRIP // 2, y0 + width - 10, centre_x + STRIP // 2,
+                   y0 + width + GATE_M1_TOP)
+        strip_left = min(strip_left, centre_x - STRIP // 2)
+        strip_right = max(strip_right, centre_x + STRIP // 2)
+    drawer.box(cell, "Metal1", strip_left, y0 + width + GATE_M1_BOTTOM, strip_right, y0 + width + GATE_M1_TOP)
+    if not diode:
+        gate_track_y = y0 + width + (GATE_TRACK_BOTTOM + GATE_TRACK_TOP) // 2
+        drawer.box(cell, "Metal2", track_left, y0 + width + GATE_TRACK_BOTTOM, strip_right,
+                   y0 + width + GATE_TRACK_TOP)
+        for centre_x in kept[:: max(1, len(kept) // 4)]:
+            drawer.via1(cell, centre_x, gate_track_y)
+        geometry.gate_track = snap(gate_track_y)
+
+    # Tie each dummy gate to its outer column
+    for side, (name, left_x, _, _) in (("left", placed[0]), ("right", placed[-1])):
+        centre_x = left_x + GATE_OFFSET + length // 2
+        pad = max(length, draw.CONT + 2 * draw.CONT_IN_POLY)
+        drawer.box(cell, "GatPoly", snap(centre_x - pad // 2), y0 + width + BAR_BOTTOM,
+                   snap(centre_x - pad // 2) + pad, y0 + width + BAR_TOP)
+        left = snap(centre_x - draw.CONT // 2)
+        drawer.box(cell, "Cont", left, snap(contact_y - draw.CONT // 2), left + draw.CONT,
+                   snap(contact_y - draw.CONT // 2) + draw.CONT)
+        outer_x = left_x + COLUMN // 2 if side == "left" else left_x + pitch + COLUMN // 2
+        drawer.box(cell, "Metal1", min(outer_x - STRIP // 2, left - 50), y0 + width + GATE_M1_BOTTOM,
+                   max(outer_x + STRIP // 2, left + draw.CONT + 50), y0 + width + GATE_M1_TOP)
+        drawer.box(cell, "Metal1", outer_x - STRIP // 2, y0 + width - 10, outer_x + STRIP // 2,
+                   y0 + width + GATE_M1_TOP)
+
+    geometry.left = x0
+    geometry.right = x + span
+    geometry.track_left = track_left
+    geometry.track_right = track_right
+    return geometry

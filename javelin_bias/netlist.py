@@ -1,0 +1,256 @@
+"""Cell descriptions and SPICE views"""
+
+import argparse
+import json
+import os
+import sys
+import tempfile
+
+from javelin_bias import kit
+from javelin_bias import spec as specs
+
+GENERATOR = "javelin_bias.netlist"
+
+
+# Unit orders
+def symmetric_order(counts):
+    """Order units of several devices in one row with a common centroid.
+
+    The first half is built of same-device pairs, so that neighbours share a
+    drain, with an odd leftover placed at the outer end or at the middle. The
+    second half mirrors the first, which puts every centroid at the middle.
+    """
+    for name, count in counts.items():
+        if count % 2:
+            raise ValueError(f"{name}: {count} units cannot share a centroid in one row")
+    half = {name: count // 2 for name, count in counts.items()}
+    singles = [name for name, count in half.items() if count % 2]
+    pairs = {name: count // 2 for name, count in half.items()}
+
+    # Spread the pairs evenly by their remaining share
+    order = []
+    total = sum(pairs.values())
+    placed = {name: 0 for name in pairs}
+    for step in range(total):
+        name = max(pairs, key=lambda key: ((step + 1) * pairs[key] / total - placed[key], pairs[key]))
+        placed[name] += 1
+        order.extend([name, name])
+
+    # Put leftovers at the outer end and at the middle
+    if singles:
+        order.insert(0, singles[0])
+    if len(singles) > 1:
+        order.append(singles[1])
+    for name in singles[2:]:
+        order.append(name)
+    return order + order[::-1]
+
+
+def pair_order(units):
+    """ABBA order of two equal devices."""
+    if units % 2:
+        raise ValueError(f"{units} units cannot share a centroid in one row")
+    return ["A", "B", "B", "A"] * (units // 2)
+
+
+def orient(order, devices):
+    """Choose each finger's orientation so that neighbours share a column.
+
+    Returns a list of (device, left net, right net). A finger of device X is
+    drawn source-left or drain-left, and the order with the fewest diffusion
+    breaks is kept.
+    """
+    options = []
+    for name in order:
+        device = devices[name]
+        options.append([(device["s"], device["d"]), (device["d"], device["s"])])
+    count = len(order)
+    cost = [[0, 0] for _ in range(count)]
+    back = [[0, 0] for _ in range(count)]
+    for index in range(1, count):
+        for choice in (0, 1):
+            left = options[index][choice][0]
+            best = None
+            for previous in (0, 1):
+                value = cost[index - 1][previous] + (options[index - 1][previous][1] != left)
+                if best is None or value < best:
+                    best, back[index][choice] = value, previous
+            cost[index][choice] = best
+    choice = 0 if cost[-1][0] <= cost[-1][1] else 1
+    chosen = [0] * count
+    for index in range(count - 1, -1, -1):
+        chosen[index] = choice
+        choice = back[index][choice]
+    return [(name, *options[index][chosen[index]]) for index, name in enumerate(order)]
+
+
+# Rows of the mirror
+def mirror_rows(spec):
+    units = spec.units
+    pmos = spec.device
+    nmos = spec.sink_device
+    w, l = spec.unit_w_um, spec.unit_l_um
+    wn, ln = spec.sink_w_um, spec.sink_l_um
+
+    pair_devices = {
+        "M1": {"s": "VDD", "d": "IN", "units": units["M1"]},
+        "M2": {"s": "VDD", "d": "OUT", "units": units["M2"]},
+    }
+    pair_names = {"A": "M1", "B": "M2"}
+    pair = {
+        "name": "pair", "model": pmos, "w": w, "l": l, "gate": "VG", "well": "BODY", "tap": "ntap",
+        "devices": pair_devices,
+        "fingers": orient([pair_names[key] for key in pair_order(units["M1"])], pair_devices),
+    }
+
+    replica_devices = {"MB7": {"s": "VDD", "d": "VG", "units": units["MB7"]}}
+    replica = {
+        "name": "replica", "model": pmos, "w": w, "l": l, "gate": "VG", "well": "VX", "tap": "ntap",
+        "devices": replica_devices,
+        "fingers": orient(["MB7"] * units["MB7"], replica_devices),
+    }
+
+    generator_devices = {
+        "MB5": {"s": "VX", "d": "VC", "units": units["MB5"]},
+        "MB6": {"s": "VDD", "d": "VX", "units": units["MB6"]},
+    }
+    generator = {
+        "name": "generator", "model": pmos, "w": w, "l": l, "gate": "VC", "well": "VDD", "tap": "ntap",
+        "devices": generator_devices,
+        "fingers": orient(symmetric_order({"MB5": units["MB5"], "MB6": units["MB6"]}), generator_devices),
+    }
+
+    sink_devices = {
+        "MB1": {"s": "VSS", "d": "IREF", "units": units["MB1"]},
+        "MB2": {"s": "VSS", "d": "VC", "units": units["MB2"]},
+        "MB3": {"s": "VSS", "d": "VX", "units": units["MB3"]},
+        "MB4": {"s": "VSS", "d": "VG", "units": units["MB4"]},
+    }
+    sinks = {
+        "name": "sinks", "model": nmos, "w": wn, "l": ln, "gate": "IREF", "well": "VSS", "tap": "ptap",
+        "devices": sink_devices,
+        "fingers": orient(symmetric_order({name: device["units"] for name, device in sink_devices.items()}),
+                          sink_devices),
+    }
+    rows = {"pair": pair, "replica": replica, "generator": generator, "sinks": sinks}
+    for row in rows.values():
+        row["pcell"] = kit.DEVICES[row["model"]]["pcell"]
+    return rows
+
+
+def guarded_row(base, tap, well):
+    """One finger of a row's size inside a ring, to show the ring alone."""
+    devices = {"MG": {"s": "S", "d": "D", "units": 1}}
+    return {"name": "guarded", "model": base["model"], "pcell": base["pcell"], "w": base["w"], "l": base["l"],
+            "gate": "G", "well": well, "tap": tap, "devices": devices, "fingers": orient(["MG"], devices)}
+
+
+def row_ports(row):
+    nets = [row["gate"], row["well"]]
+    for device in row["devices"].values():
+        nets += [device["s"], device["d"]]
+    return sorted(set(nets))
+
+
+def describe(spec):
+    """Every cell drawn from one spec object."""
+    rows = mirror_rows(spec)
+    cells = {}
+    cells[spec.cell] = {
+        "kind": "block",
+        "ports": ["VDD", "VSS", "IREF", "IN", "BODY", "OUT"],
+        "rows": [rows["pair"], rows["generator"], rows["replica"], rows["sinks"]],
+    }
+    cells["cc_mirror"] = {"kind": "island", "ports": row_ports(rows["pair"]), "rows": [rows["pair"]]}
+    cells["nwell_island"] = {"kind": "island", "ports": row_ports(rows["replica"]), "rows": [rows["replica"]]}
+    for name, base, tap, well in (("ptap_ring", rows["sinks"], "ptap", "VSS"),
+                                  ("ntap_ring", rows["replica"], "ntap", "WELL")):
+        cells[name] = {"kind": "island", "rows": [guarded_row(base, tap, well)]}
+        cells[name]["ports"] = row_ports(cells[name]["rows"][0])
+    for name in ("cc_mirror", "nwell_island"):
+        base = cells[name]
+        cells[name + "_abut"] = {
+            "kind": "abut", "of": name,
+            "ports": [f"{port}_{copy}" for copy in (1, 2) for port in base["ports"]],
+        }
+    return cells
+
+
+# SPICE views
+def _um(value):
+    text = f"{value:.4f}".rstrip("0").rstrip(".")
+    return text + "u"
+
+
+def row_devices(row, suffix=""):
+    """Instance lines of one row, dummies included."""
+    lines = []
+    for name, device in row["devices"].items():
+        units = device["units"]
+        body = row["well"]
+        lines.append(f"X{name}{suffix} {device['d']}{suffix} {row['gate']}{suffix} {device['s']}{suffix} "
+                     f"{body}{suffix} {row['model']} w={_um(units * row['w'])} l={_um(row['l'])} ng={units} m=1")
+    well = row["well"] + suffix
+    for side in ("L", "R"):
+        lines.append(f"XD{row['name']}{side}{suffix} {well} {well} {well} {well} {row['model']} "
+                     f"w={_um(row['w'])} l={_um(row['l'])} ng=1 m=1")
+    return lines
+
+
+def spice_view(name, cell, cells):
+    """The SPICE view of one cell as text."""
+    lines = [f"* {name}, generated by {GENERATOR}; do not edit"]
+    lines.append(f".subckt {name} {' '.join(cell['ports'])}")
+    if cell["kind"] in ("block", "island"):
+        for row in cell["rows"]:
+            lines.extend(row_devices(row))
+    elif cell["kind"] == "abut":
+        base = cells[cell["of"]]
+        for copy in (1, 2):
+            for row in base["rows"]:
+                lines.extend(row_devices(row, suffix=f"_{copy}"))
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def write_atomic(path, text):
+    """Write a file whole or not at all."""
+    folder = os.path.dirname(path) or "."
+    os.makedirs(folder, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=folder, prefix=".tmp-")
+    try:
+        with os.fdopen(handle, "w") as stream:
+            stream.write(text)
+        os.replace(temporary, path)
+    except BaseException:
+        os.unlink(temporary)
+        raise
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m javelin_bias.netlist",
+                                     description="Write the cell descriptions and SPICE views.")
+    parser.add_argument("--spec", help="spec file with a [mirror] table (default: the default spec object)")
+    parser.add_argument("--cells", default="build/cells", help="folder for the SPICE views")
+    parser.add_argument("--description", default="build/spec/cells.json", help="description for the layout")
+    args = parser.parse_args(argv)
+    try:
+        spec = specs.load(args.spec)
+    except specs.SpecError as error:
+        print(f"spec error: {error}", file=sys.stderr)
+        return 2
+    cells = describe(spec)
+
+    # Render everything before writing anything
+    views = {name: spice_view(name, cell, cells) for name, cell in cells.items()}
+    description = json.dumps({"generator": GENERATOR, "spec": spec.cell, "cells": cells}, indent=1)
+    for name, text in views.items():
+        write_atomic(os.path.join(args.cells, name + ".spice"), text)
+        print(f"wrote {args.cells}/{name}.spice")
+    write_atomic(args.description, description + "\n")
+    print(f"wrote {args.description}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,235 @@
+"""Spec objects of the blocks"""
+
+import argparse
+import dataclasses
+import json
+import math
+import sys
+import tomllib
+
+from javelin_bias import kit as facts
+
+
+class SpecError(ValueError):
+    """A spec field that cannot be built, with the field's name."""
+
+    def __init__(self, field, message):
+        super().__init__(f"{field}: {message}")
+        self.field = field
+
+
+@dataclasses.dataclass(frozen=True)
+class MirrorSpec:
+    """Adaptively biased body-driven current mirror, pMOS form.
+
+    Sizes are in units. A pMOS unit is one finger of unit_w_um by unit_l_um,
+    an nMOS unit one finger of sink_w_um by sink_l_um.
+    """
+
+    cell: str = "body_mirror_pmos"
+    kit: str = facts.KIT
+    device: str = "sg13_lv_pmos"
+    sink_device: str = "sg13_lv_nmos"
+    isat_ua: float = 5.0
+    input_min_ua: float = 5.0
+    input_max_ua: float = 50.0
+    vdd_min: float = 0.9
+    vdd_max: float = 1.32
+    temp_min: float = -40.0
+    temp_max: float = 125.0
+    corners: tuple = facts.CORNERS
+    m: int = 4
+    n: int = 4
+    tail_ratio: float = 10.0
+    k: int = 10
+    j: int = 1
+    unit_w_um: float = 4.0
+    unit_l_um: float = 2.0
+    sink_w_um: float = 1.0
+    sink_l_um: float = 2.0
+
+    def __post_init__(self):
+        self.validate()
+
+    # Field checks
+    def validate(self):
+        if self.kit != facts.KIT:
+            raise SpecError("kit", f"'{self.kit}' is not a kit on this machine (known: {facts.KIT})")
+        for field in ("device", "sink_device"):
+            name = getattr(self, field)
+            if name not in facts.DEVICES:
+                raise SpecError(field, f"'{name}' is not a device of {self.kit}")
+        if facts.DEVICES[self.device]["kind"] != "pmos":
+            raise SpecError("device", f"'{self.device}' is not a pMOS device")
+        if facts.DEVICES[self.sink_device]["kind"] != "nmos":
+            raise SpecError("sink_device", f"'{self.sink_device}' is not an nMOS device")
+        if not self.corners:
+            raise SpecError("corners", "at least one corner is needed")
+        for corner in self.corners:
+            if corner not in facts.CORNERS:
+                raise SpecError("corners", f"'{corner}' is not a corner of {self.kit} (known: {', '.join(facts.CORNERS)})")
+        if len(set(self.corners)) != len(self.corners):
+            raise SpecError("corners", "a corner is named twice")
+
+        for field in ("isat_ua", "input_min_ua", "input_max_ua", "vdd_min", "vdd_max",
+                      "unit_w_um", "unit_l_um", "sink_w_um", "sink_l_um"):
+            if getattr(self, field) <= 0:
+                raise SpecError(field, f"must be positive, got {getattr(self, field)}")
+        if self.input_min_ua >= self.input_max_ua:
+            raise SpecError("input_max_ua", "must be above input_min_ua")
+        if self.temp_min >= self.temp_max:
+            raise SpecError("temp_max", "must be above temp_min")
+        if self.vdd_min >= self.vdd_max:
+            raise SpecError("vdd_max", "must be above vdd_min")
+        for field, device in (("vdd_max", self.device), ("vdd_max", self.sink_device)):
+            limit = facts.DEVICES[device]["vdd_max"]
+            if self.vdd_max > limit + 1e-9:
+                raise SpecError(field, f"{self.vdd_max} V is above the {limit} V range of {device}")
+
+        for field in ("m", "n", "k", "j"):
+            if getattr(self, field) < 1:
+                raise SpecError(field, f"must be at least 1, got {getattr(self, field)}")
+        if not 10 <= self.tail_ratio <= 50:
+            raise SpecError("tail_ratio", f"must lie within 10 to 50, got {self.tail_ratio}")
+
+        for field in ("unit_w_um", "sink_w_um"):
+            width = getattr(self, field)
+            if width < facts.FINGER_MIN_UM - 1e-9:
+                raise SpecError(field, f"finger width {width} um is under {facts.FINGER_MIN_UM} um")
+            if not facts.on_grid(width, facts.FINGER_GRID_UM):
+                raise SpecError(field, f"finger width {width} um is off the 10 nm grid")
+        for field in ("unit_l_um", "sink_l_um"):
+            length = getattr(self, field)
+            if length < facts.LENGTH_MIN_UM - 1e-9:
+                raise SpecError(field, f"length {length} um is under {facts.LENGTH_MIN_UM} um")
+            if not facts.on_grid(length, facts.FINGER_GRID_UM):
+                raise SpecError(field, f"length {length} um is off the 10 nm grid")
+
+        # Share a centroid with an even unit count
+        if (self.k * self.j) % 2:
+            raise SpecError("k", f"M1 and M2 have k * j = {self.k * self.j} units each; "
+                            "a pair that shares a centroid needs an even count")
+
+    # Derived sizes
+
+    @property
+    def iref_ua(self):
+        return self.isat_ua / self.k
+
+    @property
+    def units(self):
+        """Units of every device."""
+        return {
+            "M1": self.k * self.j,
+            "M2": self.k * self.j,
+            "MB7": self.j,
+            "MB6": 2 * self.j,
+            "MB5": 2 * self.j * self.m,
+            "MB1": 2 * (1 + self.n),
+            "MB2": 4,
+            "MB3": 4 * self.n,
+            "MB4": 2 * (1 + self.n),
+        }
+
+    @property
+    def generator_current_ua(self):
+        """Current of MB2 (I), so that MB6 runs at the current density of MB7."""
+        return 2 * self.iref_ua / (1 + self.n)
+
+    # Reading and writing
+    @classmethod
+    def fields(cls):
+        return [field.name for field in dataclasses.fields(cls)]
+
+    @classmethod
+    def from_mapping(cls, data, where="spec"):
+        """Build a spec from a complete mapping of every field."""
+        if not isinstance(data, dict):
+            raise SpecError(where, "must be a table of fields")
+        names = cls.fields()
+        unknown = sorted(set(data) - set(names))
+        if unknown:
+            raise SpecError(unknown[0], "is not a field of MirrorSpec")
+        missing = [name for name in names if name not in data]
+        if missing:
+            raise SpecError(missing[0], "is missing")
+        defaults = cls()
+        values = {}
+        for name in names:
+            values[name] = _coerce(name, data[name], getattr(defaults, name))
+        return cls(**values)
+
+    @classmethod
+    def from_toml(cls, path):
+        try:
+            with open(path, "rb") as handle:
+                data = tomllib.load(handle)
+        except FileNotFoundError:
+            raise SpecError("spec", f"file {path} does not exist") from None
+        except tomllib.TOMLDecodeError as error:
+            raise SpecError("spec", f"{path} is not valid TOML: {error}") from None
+        if "mirror" not in data:
+            raise SpecError("mirror", f"{path} has no [mirror] table")
+        return cls.from_mapping(data["mirror"], where="mirror")
+
+    def to_toml(self):
+        lines = ["[mirror]"]
+        for name in self.fields():
+            value = getattr(self, name)
+            if isinstance(value, str):
+                text = json.dumps(value)
+            elif isinstance(value, tuple):
+                text = "[" + ", ".join(json.dumps(item) for item in value) + "]"
+            else:
+                text = repr(value)
+            lines.append(f"{name} = {text}")
+        return "\n".join(lines) + "\n"
+
+
+def _coerce(name, value, default):
+    """Check one field's type against its default and return it."""
+    if isinstance(default, bool) or isinstance(value, bool):
+        raise SpecError(name, f"garbled value {value!r}")
+    if isinstance(default, str):
+        if not isinstance(value, str):
+            raise SpecError(name, f"garbled value {value!r}, a string is expected")
+        return value
+    if isinstance(default, tuple):
+        if not isinstance(value, list) or not all(isinstance(item, str) for item in value):
+            raise SpecError(name, f"garbled value {value!r}, a list of names is expected")
+        return tuple(value)
+    if isinstance(default, int):
+        if not isinstance(value, int):
+            raise SpecError(name, f"garbled value {value!r}, an integer is expected")
+        return value
+    if isinstance(default, float):
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SpecError(name, f"garbled value {value!r}, a number is expected")
+        return float(value)
+    raise SpecError(name, f"garbled value {value!r}")
+
+
+def load(path=None):
+    """The spec from a file, or the default spec object."""
+    return MirrorSpec() if path is None else MirrorSpec.from_toml(path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m javelin_bias.spec", description="Check or print a mirror spec.")
+    parser.add_argument("spec", nargs="?", help="spec file with a [mirror] table (default: the default spec object)")
+    parser.add_argument("--dump", action="store_true", help="print the spec as TOML")
+    args = parser.parse_args(argv)
+    try:
+        spec = load(args.spec)
+    except SpecError as error:
+        print(f"spec error: {error}", file=sys.stderr)
+        return 2
+    if args.dump:
+        sys.stdout.write(spec.to_toml())
+    else:
+        print(f"{spec.cell}: spec is valid")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,3 @@
+[mirror]
+cell = body_mirror_pmos
+m = = 4

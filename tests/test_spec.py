@@ -1,0 +1,114 @@
+"""MirrorSpec validation"""
+
+import dataclasses
+import os
+
+import pytest
+
+from javelin_bias import spec as specs
+from javelin_bias.spec import MirrorSpec, SpecError
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def refused(field, **changes):
+    print(f"refusing {changes}")
+    with pytest.raises(SpecError) as caught:
+        MirrorSpec(**changes)
+    assert caught.value.field == field
+    assert str(caught.value).startswith(f"{field}:")
+
+
+def test_default_is_the_operating_point():
+    spec = MirrorSpec()
+    assert (spec.isat_ua, spec.input_min_ua, spec.input_max_ua) == (5.0, 5.0, 50.0)
+    assert (spec.vdd_min, spec.vdd_max, spec.temp_min, spec.temp_max) == (0.9, 1.32, -40.0, 125.0)
+    assert spec.corners == ("tt", "ss", "ff", "sf", "fs")
+    assert (spec.device, spec.m, spec.n, spec.tail_ratio) == ("sg13_lv_pmos", 4, 4, 10.0)
+
+
+def test_unknown_kit_is_refused():
+    refused("kit", kit="nokit")
+
+
+def test_unknown_device_and_corner_are_refused():
+    refused("device", device="nokit_pmos")
+    refused("device", device="sg13_lv_nmos")
+    refused("corners", corners=("tt", "xx"))
+    refused("corners", corners=())
+
+
+def test_tail_ratio_bounds():
+    refused("tail_ratio", tail_ratio=9.99)
+    refused("tail_ratio", tail_ratio=50.01)
+    assert MirrorSpec(tail_ratio=10.0).tail_ratio == 10.0
+    assert MirrorSpec(tail_ratio=50.0).tail_ratio == 50.0
+
+
+def test_centroid_pair_needs_even_units():
+    refused("k", k=3, j=1)
+    assert MirrorSpec(k=4, j=1).units["M1"] == 4
+
+
+def test_finger_width_limits():
+    refused("unit_w_um", unit_w_um=0.295)
+    refused("unit_w_um", unit_w_um=0.305)
+    refused("sink_w_um", sink_w_um=0.29)
+    assert MirrorSpec(unit_w_um=0.3).unit_w_um == 0.3
+
+
+def test_non_positive_sizes_are_refused():
+    refused("unit_l_um", unit_l_um=0.0)
+    refused("sink_l_um", sink_l_um=-1.0)
+    refused("isat_ua", isat_ua=0.0)
+    refused("m", m=0)
+    refused("j", j=0)
+
+
+def test_supply_outside_the_device_range():
+    refused("vdd_max", vdd_max=1.33)
+    assert MirrorSpec(device="sg13_hv_pmos", sink_device="sg13_hv_nmos", vdd_max=3.3).vdd_max == 3.3
+
+
+def test_unit_rule_keeps_m1_over_mb7_at_k():
+    spec = MirrorSpec(k=10, j=2)
+    units = spec.units
+    assert units["M1"] / units["MB7"] == spec.k
+    assert units["MB6"] == 2 * units["MB7"]
+    assert units["MB5"] == spec.m * units["MB6"]
+    assert units["MB3"] == spec.n * units["MB2"]
+
+
+def test_file_round_trip(tmp_path):
+    path = tmp_path / "spec.toml"
+    path.write_text(MirrorSpec(m=5).to_toml())
+    assert specs.MirrorSpec.from_toml(path) == MirrorSpec(m=5)
+
+
+def test_missing_field_in_a_file():
+    with pytest.raises(SpecError) as caught:
+        MirrorSpec.from_toml(os.path.join(CASES, "spec_missing_field.toml"))
+    assert caught.value.field == "unit_l_um"
+
+
+def test_garbled_values_in_a_file():
+    with pytest.raises(SpecError) as caught:
+        MirrorSpec.from_toml(os.path.join(CASES, "spec_garbled_value.toml"))
+    assert caught.value.field == "m"
+    with pytest.raises(SpecError) as caught:
+        MirrorSpec.from_toml(os.path.join(CASES, "spec_not_toml.toml"))
+    assert caught.value.field == "spec"
+
+
+def test_unknown_field_in_a_file(tmp_path):
+    path = tmp_path / "spec.toml"
+    path.write_text(MirrorSpec().to_toml() + "gain = 3\n")
+    with pytest.raises(SpecError) as caught:
+        MirrorSpec.from_toml(path)
+    assert caught.value.field == "gain"
+
+
+def test_command_names_the_field(capsys):
+    assert specs.main([os.path.join(CASES, "spec_garbled_value.toml")]) == 2
+    assert "m: garbled value" in capsys.readouterr().err
+    assert dataclasses.asdict(MirrorSpec())["cell"] == "body_mirror_pmos"

@@ -1,0 +1,45 @@
+# javelin-bias
+
+javelin-bias is a Python library of layout primitives for the IHP SG13G2 process and the analog blocks built from them. The first block is an adaptively biased body-driven current mirror in pMOS form on sg13_lv_pmos (cell `body_mirror_pmos`). Every block is described by a Python spec object, drawn from the kit's SG13_dev PCells in KLayout, and signed off on its extracted netlist.
+
+## Getting started
+
+Two commands cover the normal work. Both create the virtual environment in `.venv` when it is missing.
+
+    make          # build every view of every cell from the default spec object, then sign off
+    make test     # run the test suites
+
+`make` runs `make views` (SPICE views, testbenches and GDS under `build/`) and then `make signoff`.
+
+## Tools you need
+
+| Tool | Used for |
+|---|---|
+| python3 (3.11 or newer) | the package and its tests |
+| KLayout with the kit's SG13_dev PCells | drawing the layouts |
+| ngspice | the testbenches |
+| `signoff` | DRC, LVS, extraction and the specification over corners and mismatch |
+| the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | devices, models and rule decks |
+
+The Makefile sets `KLAYOUT_PATH` to the kit's KLayout folder, because KLayout does not load SG13_dev without it, and sets `PDK=ihp-sg13g2` for ngspice. A missing tool stops `make` with a message that names it.
+
+`signoff` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make signoff` prints with its reasons.
+
+## Your own spec
+
+The default spec object is the specification's operating point. To build a mirror of another size, write the whole spec to a file, edit it, and pass it to make:
+
+    .venv/bin/python -m javelin_bias.spec --dump > my_mirror.toml
+    make views SPEC=my_mirror.toml
+
+Every field must be present. A field that is missing, unknown, garbled or out of range stops the build with a message that names the field, before anything is written under `build/`.
+
+The committed views in `cells/` and `benches/` are those of the default spec object. After a change to the generators, `make commit-views` copies the built views over them.
+
+## Documents
+
+| Document | Contents |
+|---|---|
+| doc/mirror.rst | the mirror, its sizing and the figures it meets |
+| doc/ci_time.rst | wall time of each CI step |
+| doc/design_review.rst | review findings and the tests or runs that cover them |
