@@ -11,6 +11,10 @@ from javelin_bias import spec as specs
 
 GENERATOR = "javelin_bias.netlist"
 
+# Longest line of fingers in a row, and the finger pitch beyond the gate length
+ROW_LENGTH_UM = 48.0
+FINGER_EXTRA_UM = 0.38
+
 
 # Unit orders
 def symmetric_order(counts):
@@ -84,6 +88,24 @@ def orient(order, devices):
     return [(name, *options[index][chosen[index]]) for index, name in enumerate(order)]
 
 
+def fold(order, devices, length_um, longest_um=ROW_LENGTH_UM):
+    """Split a symmetric order into equal lines, each oriented on its own.
+
+    Folding row by row keeps a mirror-symmetric order point-symmetric in two
+    dimensions, so the centroids stay together. The fewest lines are used
+    that keep each line, dummies included, within longest_um.
+    """
+    count = len(order)
+    pitch = length_um + FINGER_EXTRA_UM
+    lines = count
+    for candidate in range(1, count + 1):
+        if count % candidate == 0 and (count // candidate + 2) * pitch <= longest_um:
+            lines = candidate
+            break
+    per_line = count // lines
+    return [orient(order[start:start + per_line], devices) for start in range(0, count, per_line)]
+
+
 # Rows of the mirror
 def mirror_rows(spec):
     units = spec.units
@@ -100,14 +122,14 @@ def mirror_rows(spec):
     pair = {
         "name": "pair", "model": pmos, "w": w, "l": l, "gate": "VG", "well": "BODY", "tap": "ntap",
         "devices": pair_devices,
-        "fingers": orient([pair_names[key] for key in pair_order(units["M1"])], pair_devices),
+        "lines": fold([pair_names[key] for key in pair_order(units["M1"])], pair_devices, l),
     }
 
     replica_devices = {"MB7": {"s": "VDD", "d": "VG", "units": units["MB7"]}}
     replica = {
         "name": "replica", "model": pmos, "w": w, "l": l, "gate": "VG", "well": "VX", "tap": "ntap",
         "devices": replica_devices,
-        "fingers": orient(["MB7"] * units["MB7"], replica_devices),
+        "lines": fold(["MB7"] * units["MB7"], replica_devices, l),
     }
 
     generator_devices = {
@@ -117,7 +139,7 @@ def mirror_rows(spec):
     generator = {
         "name": "generator", "model": pmos, "w": w, "l": l, "gate": "VC", "well": "VDD", "tap": "ntap",
         "devices": generator_devices,
-        "fingers": orient(symmetric_order({"MB5": units["MB5"], "MB6": units["MB6"]}), generator_devices),
+        "lines": fold(symmetric_order({"MB5": units["MB5"], "MB6": units["MB6"]}), generator_devices, l),
     }
 
     sink_devices = {
@@ -129,8 +151,8 @@ def mirror_rows(spec):
     sinks = {
         "name": "sinks", "model": nmos, "w": wn, "l": ln, "gate": "IREF", "well": "VSS", "tap": "ptap",
         "devices": sink_devices,
-        "fingers": orient(symmetric_order({name: device["units"] for name, device in sink_devices.items()}),
-                          sink_devices),
+        "lines": fold(symmetric_order({name: device["units"] for name, device in sink_devices.items()}),
+                      sink_devices, ln),
     }
     rows = {"pair": pair, "replica": replica, "generator": generator, "sinks": sinks}
     for row in rows.values():
@@ -142,7 +164,7 @@ def guarded_row(base, tap, well):
     """One finger of a row's size inside a ring, to show the ring alone."""
     devices = {"MG": {"s": "S", "d": "D", "units": 1}}
     return {"name": "guarded", "model": base["model"], "pcell": base["pcell"], "w": base["w"], "l": base["l"],
-            "gate": "G", "well": well, "tap": tap, "devices": devices, "fingers": orient(["MG"], devices)}
+            "gate": "G", "well": well, "tap": tap, "devices": devices, "lines": [orient(["MG"], devices)]}
 
 
 def row_ports(row):

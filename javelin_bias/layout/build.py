@@ -17,9 +17,10 @@ def build_cell(name, cells):
     if kind == "block":
         top = mirror.draw_mirror(drawer, name, cell)
     elif kind == "island":
-        top = island.island_cell(drawer, name, cell["rows"][0])
+        top = island.island_cell(drawer, name, cell["rows"][0], cell["ports"])
     elif kind == "abut":
-        top = island.abut_cell(drawer, name, cell["of"], cells[cell["of"]]["rows"][0])
+        base = cells[cell["of"]]
+        top = island.abut_cell(drawer, name, cell["of"], base["rows"][0], base["ports"])
     else:
         raise draw.BuildError(f"{name}: unknown kind '{kind}'")
     return drawer.layout, top

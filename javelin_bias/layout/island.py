@@ -1,12 +1,12 @@
-"""Row of devices in its own guard ring"""
+"""Rows of devices in their own guard ring"""
 
 import klayout.db as db
 
-from javelin_bias.layout import draw, rings
-from javelin_bias.layout.row import TRACK, draw_row
-from javelin_bias.layout.draw import snap
+from javelin_bias.layout import channel, draw, rings
+from javelin_bias.layout.row import BAR_TOP, TRACK, draw_row
 
 CLEARANCE = 500
+LINE_GAP = 600
 NWELL_OVER_RING = 300
 MARGIN = draw.NWELL_APART // 2
 PIN_LENGTH = 600
@@ -20,21 +20,37 @@ class Island:
         self.boundary = boundary
         self.tracks = tracks
 
+    def ends(self, dx=0, dy=0):
+        """Track heights by net, moved by dy."""
+        found = {}
+        for net, y in self.tracks:
+            found.setdefault(net, []).append(y + dy)
+        return found
 
-def draw_island(drawer, name, row):
-    """Draw a row inside a ring on its well net, with a boundary for abutment."""
+
+def draw_island(drawer, name, row, ports=None):
+    """Draw the lines of a row inside a ring on its well net.
+
+    With ports, a channel at the left joins the tracks of each net and
+    carries the port labels; without, the level above wires the tracks.
+    """
     cell = drawer.cell(name)
-    geometry = draw_row(drawer, cell, row)
+    width = draw.nm(row["w"])
+    lines = []
+    top = 0
+    for fingers in row["lines"]:
+        geometry = draw_row(drawer, cell, row, fingers, 0, top - width - BAR_TOP)
+        lines.append(geometry)
+        top = geometry.bottom - LINE_GAP
 
-    # Enclose the row in its ring
+    # Enclose the lines in their ring
     content = drawer.bbox(cell)
-    content = db.Box(geometry.left, content.bottom, geometry.right, content.top)
+    content = db.Box(min(line.left for line in lines), content.bottom, max(line.right for line in lines), content.top)
     inner = content.enlarged(CLEARANCE, CLEARANCE)
-    probe = db.Region(cell.begin_shapes_rec(drawer.layer["NWell"])).bbox()
-    if not probe.empty():
-        inner += probe.enlarged(CLEARANCE - 200, CLEARANCE - 200)
+    wells = db.Region(cell.begin_shapes_rec(drawer.layer["NWell"])).bbox()
+    if not wells.empty():
+        inner += wells.enlarged(CLEARANCE - 200, CLEARANCE - 200)
     outer = rings.draw_ring(drawer, cell, inner, row["tap"])
-
     if row["tap"] == "ntap":
         well = outer.enlarged(NWELL_OVER_RING, NWELL_OVER_RING)
         drawer.box(cell, "NWell", well.left, well.bottom, well.right, well.top)
@@ -42,41 +58,53 @@ def draw_island(drawer, name, row):
     else:
         extent = outer.enlarged(rings.PSD_OVER, rings.PSD_OVER)
     boundary = extent.enlarged(MARGIN, MARGIN)
-    drawer.box(cell, "prBoundary", boundary.left, boundary.bottom, boundary.right, boundary.top)
 
     # Run every track out to the left edge, the well net onto the ring
-    tracks = dict(geometry.tracks)
-    if geometry.gate_track is not None:
-        tracks[row["gate"]] = geometry.gate_track
+    tracks = []
     ring_x = outer.left + rings.WIDTH // 2
-    for net, centre in tracks.items():
-        drawer.box(cell, "Metal2", boundary.left, centre - TRACK // 2, geometry.track_left + TRACK,
-                   centre + TRACK // 2)
-    drawer.via1(cell, ring_x, geometry.tracks[row["well"]])
-    return Island(cell, boundary, tracks)
+    for line in lines:
+        found = dict(line.tracks)
+        if line.gate_track is not None:
+            found[row["gate"]] = line.gate_track
+        for net, centre in found.items():
+            drawer.box(cell, "Metal2", boundary.left, centre - TRACK // 2, line.track_left + TRACK,
+                       centre + TRACK // 2)
+            tracks.append((net, centre))
+        drawer.via1(cell, ring_x, line.tracks[row["well"]])
+    island = Island(cell, boundary, tracks)
+
+    if ports is not None:
+        ends = island.ends()
+        order = [net for net in ports if net in ends]
+        wires, left = channel.draw_channel(drawer, cell, ends, boundary.left, order)
+        channel.draw_wires(drawer, cell, wires)
+        island.wires = wires
+        island.boundary = db.Box(left, boundary.bottom, boundary.right, boundary.top)
+    drawer.box(cell, "prBoundary", island.boundary.left, island.boundary.bottom, island.boundary.right,
+               island.boundary.top)
+    return island
 
 
-def label_tracks(drawer, cell, island, dx=0, suffix=""):
-    """Label each track end at the island's left edge as a port."""
-    for net, centre in island.tracks.items():
-        left = island.boundary.left + dx
-        box = db.Box(left, centre - TRACK // 2, left + PIN_LENGTH, centre + TRACK // 2)
-        drawer.label(cell, net + suffix, "Metal2", box)
+def label_wires(drawer, cell, wires, dx=0, suffix=""):
+    """Label the top of each channel wire as a port."""
+    for net, (x, low, high) in wires.items():
+        box = db.Box(x - channel.WIRE // 2 + dx, high - PIN_LENGTH, x + channel.WIRE // 2 + dx, high)
+        drawer.label(cell, net + suffix, "Metal1", box)
 
 
-def island_cell(drawer, name, row):
-    island = draw_island(drawer, name, row)
-    label_tracks(drawer, island.cell, island)
+def island_cell(drawer, name, row, ports):
+    island = draw_island(drawer, name, row, ports)
+    label_wires(drawer, island.cell, island.wires)
     return island.cell
 
 
-def abut_cell(drawer, name, base, row):
+def abut_cell(drawer, name, base, row, ports):
     """Two copies of an island side by side, boundary on boundary."""
     top = drawer.cell(name)
-    island = draw_island(drawer, base, row)
+    island = draw_island(drawer, base, row, ports)
     width = island.boundary.width()
     for copy in (1, 2):
         dx = (copy - 1) * width
         top.insert(db.CellInstArray(island.cell.cell_index(), db.Trans(dx, 0)))
-        label_tracks(drawer, top, island, dx, suffix=f"_{copy}")
+        label_wires(drawer, top, island.wires, dx, suffix=f"_{copy}")
     return top

@@ -59,8 +59,8 @@ def track_nets(row):
     return nets
 
 
-def draw_row(drawer, cell, row, x0=0, y0=0):
-    """Draw one row of fingers with a dummy at each end into cell."""
+def draw_row(drawer, cell, row, fingers, x0=0, y0=0):
+    """Draw one line of fingers with a dummy at each end into cell."""
     width = nm(row["w"])
     length = nm(row["l"])
     pitch = length + 2 * 40 + COLUMN
@@ -75,7 +75,7 @@ def draw_row(drawer, cell, row, x0=0, y0=0):
     placed.append(("dummy", x, row["well"], row["well"]))
     x += span + DUMMY_GAP
     previous = None
-    for index, (name, left, right) in enumerate(row["fingers"]):
+    for name, left, right in fingers:
         if previous is not None:
             x += pitch if previous == left else span + BREAK_GAP
         placed.append((name, x, left, right))
@@ -170,6 +170,9 @@ def draw_row(drawer, cell, row, x0=0, y0=0):
 
     geometry.left = x0
     geometry.right = x + span
+    lowest = min(geometry.tracks.values()) - TRACK // 2
+    geometry.bottom = min(y0 - 310, lowest)
+    geometry.top = y0 + width + BAR_TOP
     geometry.track_left = track_left
     geometry.track_right = track_right
     return geometry
