@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 SPEC ?=
 SPEC_ARG := $(if $(SPEC),--spec $(SPEC))
 
-export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PDK := ihp-sg13g2
 
 .PHONY: all views netlists benches gds test signoff commit-views tools venv clean
@@ -38,7 +38,12 @@ benches: $(PY)
 
 gds: tools
 	@test -f build/spec/cells.json || { echo "make: build/spec/cells.json is missing; run make netlists first" >&2; exit 1; }
-	klayout -zz -r javelin_bias/layout/build.py -rd description=build/spec/cells.json -rd out=build/gds
+	@# The kit's PCell library writes its preprocessed modules under fixed names in TMPDIR, so
+	@# parallel KLayout runs collide there. Each run gets a TMPDIR of its own.
+	scratch=$$(mktemp -d) && \
+	  KLAYOUT_PATH=$(KIT_KLAYOUT) TMPDIR=$$scratch klayout -zz -r javelin_bias/layout/build.py \
+	    -rd description=build/spec/cells.json -rd out=build/gds; \
+	  status=$$?; rm -rf $$scratch; exit $$status
 
 # Copy the built views over the committed ones
 commit-views: netlists benches

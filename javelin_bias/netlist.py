@@ -1,6 +1,7 @@
 """Cell descriptions and SPICE views"""
 
 import argparse
+import itertools
 import json
 import os
 import sys
@@ -11,9 +12,15 @@ from javelin_bias import spec as specs
 
 GENERATOR = "javelin_bias.netlist"
 
-# Longest line of fingers in a row, and the finger pitch beyond the gate length
-ROW_LENGTH_UM = 48.0
+# Rough island geometry for folding rows, in um
 FINGER_EXTRA_UM = 0.38
+ISLAND_EXTRA_UM = 5.4
+
+# Islands of the block from top to bottom
+STACK = ("pair", "generator", "replica", "sinks")
+LINE_EXTRA_UM = 0.8
+LINE_GAP_UM = 0.6
+TRACK_PITCH_UM = 0.6
 
 
 # Unit orders
@@ -88,22 +95,50 @@ def orient(order, devices):
     return [(name, *options[index][chosen[index]]) for index, name in enumerate(order)]
 
 
-def fold(order, devices, length_um, longest_um=ROW_LENGTH_UM):
+def fold(order, devices, lines):
     """Split a symmetric order into equal lines, each oriented on its own.
 
-    Folding row by row keeps a mirror-symmetric order point-symmetric in two
-    dimensions, so the centroids stay together. The fewest lines are used
-    that keep each line, dummies included, within longest_um.
+    Folding line by line keeps a mirror-symmetric order point-symmetric in
+    two dimensions, so the centroids stay together.
     """
-    count = len(order)
-    pitch = length_um + FINGER_EXTRA_UM
-    lines = count
-    for candidate in range(1, count + 1):
-        if count % candidate == 0 and (count // candidate + 2) * pitch <= longest_um:
-            lines = candidate
-            break
-    per_line = count // lines
-    return [orient(order[start:start + per_line], devices) for start in range(0, count, per_line)]
+    per_line = len(order) // lines
+    return [orient(order[start:start + per_line], devices) for start in range(0, len(order), per_line)]
+
+
+def track_nets(row):
+    """Source and drain nets in a fixed order, then the well net for the dummies."""
+    nets = []
+    for name in sorted(row["devices"]):
+        for net in (row["devices"][name]["s"], row["devices"][name]["d"]):
+            if net not in nets:
+                nets.append(net)
+    if row["well"] not in nets:
+        nets.append(row["well"])
+    return nets
+
+
+def island_size(row, lines):
+    """Rough width and height in um of a row folded into lines, ring included."""
+    per_line = len(row["order"]) // lines
+    width = (per_line + 2) * (row["l"] + FINGER_EXTRA_UM) + ISLAND_EXTRA_UM
+    tracks = len(row["tracks"])
+    below = 0.0 if tracks * TRACK_PITCH_UM <= row["w"] else 0.2 + tracks * TRACK_PITCH_UM
+    line_height = row["w"] + LINE_EXTRA_UM + below
+    return width, lines * line_height + (lines - 1) * LINE_GAP_UM + ISLAND_EXTRA_UM
+
+
+def plan_lines(rows):
+    """Fold each stacked row so that the block comes out smallest."""
+    choices = [[lines for lines in range(1, len(row["order"]) + 1) if len(row["order"]) % lines == 0]
+               for row in rows]
+
+    def area(combination):
+        sizes = [island_size(row, lines) for row, lines in zip(rows, combination)]
+        return max(size[0] for size in sizes) * sum(size[1] for size in sizes)
+
+    best = min(itertools.product(*choices), key=area)
+    for row, lines in zip(rows, best):
+        row["lines"] = fold(row["order"], row["devices"], lines)
 
 
 # Rows of the mirror
@@ -122,14 +157,14 @@ def mirror_rows(spec):
     pair = {
         "name": "pair", "model": pmos, "w": w, "l": l, "gate": "VG", "well": "BODY", "tap": "ntap",
         "devices": pair_devices,
-        "lines": fold([pair_names[key] for key in pair_order(units["M1"])], pair_devices, l),
+        "order": [pair_names[key] for key in pair_order(units["M1"])],
     }
 
     replica_devices = {"MB7": {"s": "VDD", "d": "VG", "units": units["MB7"]}}
     replica = {
         "name": "replica", "model": pmos, "w": w, "l": l, "gate": "VG", "well": "VX", "tap": "ntap",
         "devices": replica_devices,
-        "lines": fold(["MB7"] * units["MB7"], replica_devices, l),
+        "order": ["MB7"] * units["MB7"],
     }
 
     generator_devices = {
@@ -139,7 +174,7 @@ def mirror_rows(spec):
     generator = {
         "name": "generator", "model": pmos, "w": w, "l": l, "gate": "VC", "well": "VDD", "tap": "ntap",
         "devices": generator_devices,
-        "lines": fold(symmetric_order({"MB5": units["MB5"], "MB6": units["MB6"]}), generator_devices, l),
+        "order": symmetric_order({"MB5": units["MB5"], "MB6": units["MB6"]}),
     }
 
     sink_devices = {
@@ -151,20 +186,23 @@ def mirror_rows(spec):
     sinks = {
         "name": "sinks", "model": nmos, "w": wn, "l": ln, "gate": "IREF", "well": "VSS", "tap": "ptap",
         "devices": sink_devices,
-        "lines": fold(symmetric_order({name: device["units"] for name, device in sink_devices.items()}),
-                      sink_devices, ln),
+        "order": symmetric_order({name: device["units"] for name, device in sink_devices.items()}),
     }
     rows = {"pair": pair, "replica": replica, "generator": generator, "sinks": sinks}
     for row in rows.values():
         row["pcell"] = kit.DEVICES[row["model"]]["pcell"]
+        row["tracks"] = track_nets(row)
+    plan_lines([rows[name] for name in STACK])
     return rows
 
 
 def guarded_row(base, tap, well):
     """One finger of a row's size inside a ring, to show the ring alone."""
     devices = {"MG": {"s": "S", "d": "D", "units": 1}}
-    return {"name": "guarded", "model": base["model"], "pcell": base["pcell"], "w": base["w"], "l": base["l"],
-            "gate": "G", "well": well, "tap": tap, "devices": devices, "lines": [orient(["MG"], devices)]}
+    row = {"name": "guarded", "model": base["model"], "pcell": base["pcell"], "w": base["w"], "l": base["l"],
+           "gate": "G", "well": well, "tap": tap, "devices": devices, "order": ["MG"], "lines": [orient(["MG"], devices)]}
+    row["tracks"] = track_nets(row)
+    return row
 
 
 def row_ports(row):
@@ -181,7 +219,7 @@ def describe(spec):
     cells[spec.cell] = {
         "kind": "block",
         "ports": ["VDD", "VSS", "IREF", "IN", "BODY", "OUT"],
-        "rows": [rows["pair"], rows["generator"], rows["replica"], rows["sinks"]],
+        "rows": [rows[name] for name in STACK],
     }
     cells["cc_mirror"] = {"kind": "island", "ports": row_ports(rows["pair"]), "rows": [rows["pair"]]}
     cells["nwell_island"] = {"kind": "island", "ports": row_ports(rows["replica"]), "rows": [rows["replica"]]}

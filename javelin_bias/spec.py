@@ -43,10 +43,10 @@ class MirrorSpec:
     tail_ratio: float = 10.0
     k: int = 10
     j: int = 1
-    unit_w_um: float = 4.0
-    unit_l_um: float = 2.0
-    sink_w_um: float = 1.0
-    sink_l_um: float = 2.0
+    unit_w_um: float = 10.0
+    unit_l_um: float = 4.0
+    sink_w_um: float = 0.3
+    sink_l_um: float = 10.0
 
     def __post_init__(self):
         self.validate()

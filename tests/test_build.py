@@ -19,6 +19,9 @@ def klayout(tmp_path, environment, only="nwell_island"):
         assert netlist.main(["--cells", str(tmp_path / "cells"), "--description", str(description)]) == 0
     command = ["klayout", "-zz", "-r", BUILD, "-rd", f"description={description}",
                "-rd", f"out={tmp_path / 'gds'}", "-rd", f"only={only}"]
+    scratch = tmp_path / "scratch"
+    scratch.mkdir(exist_ok=True)
+    environment = dict(environment, TMPDIR=str(scratch))
     print("running", " ".join(command))
     return subprocess.run(command, env=environment, capture_output=True, text=True, timeout=120)
 

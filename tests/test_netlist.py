@@ -39,11 +39,37 @@ def test_rows_share_centroids_without_breaks(k, j, m, n):
         assert breaks(line) == 0
 
 
-def test_fold_keeps_lines_within_the_longest_length():
+def long_row(name, count, length, width):
+    devices = {"A": {"s": "S", "d": "DA", "units": count // 2}, "B": {"s": "S", "d": "DB", "units": count // 2}}
+    row = {"name": name, "w": width, "l": length, "devices": devices, "well": "W",
+           "order": netlist.symmetric_order({"A": count // 2, "B": count // 2})}
+    row["tracks"] = netlist.track_nets(row)
+    return row
+
+
+def test_fold_splits_into_equal_lines():
     devices = {"A": {"s": "S", "d": "DA"}, "B": {"s": "S", "d": "DB"}}
-    order = ["A", "B", "B", "A"] * 10
-    assert len(netlist.fold(order, devices, 1.0, longest_um=(40 + 2) * 1.38)) == 1
-    assert len(netlist.fold(order, devices, 1.0, longest_um=(40 + 2) * 1.38 - 0.01)) == 2
+    lines = netlist.fold(["A", "B", "B", "A"] * 6, devices, 4)
+    assert [len(line) for line in lines] == [6, 6, 6, 6]
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_plan_picks_the_smallest_block(swap):
+    rows = [long_row("wide", 40, 4.0, 10.0), long_row("narrow", 8, 1.0, 2.0)]
+    if swap:
+        rows.reverse()
+    netlist.plan_lines(rows)
+    chosen = [len(row["lines"]) for row in rows]
+
+    def area(counts):
+        sizes = [netlist.island_size(row, count) for row, count in zip(rows, counts)]
+        return max(size[0] for size in sizes) * sum(size[1] for size in sizes)
+
+    options = [(a, b) for a in range(1, 41) for b in range(1, 41)
+               if len(rows[0]["order"]) % a == 0 and len(rows[1]["order"]) % b == 0]
+    print(f"chosen {chosen}, area {area(chosen):.1f} um2")
+    assert area(chosen) == min(area(option) for option in options)
+    assert area(chosen) < area((1, 1))
 
 
 def test_orient_puts_shared_nets_side_by_side():

@@ -46,19 +46,6 @@ def check_pcell(drawer, variant, width, length):
         raise BuildError(f"PCell {variant.name} draws Activ {box}, expected {expected}")
 
 
-def track_nets(row):
-    """S/D nets in a fixed order, then the well net for the dummies."""
-    nets = []
-    for name in sorted(row["devices"]):
-        device = row["devices"][name]
-        for net in (device["s"], device["d"]):
-            if net not in nets:
-                nets.append(net)
-    if row["well"] not in nets:
-        nets.append(row["well"])
-    return nets
-
-
 def draw_row(drawer, cell, row, fingers, x0=0, y0=0):
     """Draw one line of fingers with a dummy at each end into cell."""
     width = nm(row["w"])
@@ -95,7 +82,7 @@ def draw_row(drawer, cell, row, fingers, x0=0, y0=0):
     geometry.columns = sorted((column_x + COLUMN // 2, net, dummy) for column_x, (net, dummy) in columns.items())
 
     # Lay out tracks over the fingers where they fit, else below
-    nets = track_nets(row)
+    nets = row["tracks"]
     inside = len(nets) * TRACK_PITCH <= width
     for index, net in enumerate(nets):
         if inside:

@@ -21,7 +21,7 @@ Two commands cover the normal work. Both create the virtual environment in `.ven
 | `signoff` | DRC, LVS, extraction and the specification over corners and mismatch |
 | the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | devices, models and rule decks |
 
-The Makefile sets `KLAYOUT_PATH` to the kit's KLayout folder, because KLayout does not load SG13_dev without it, and sets `PDK=ihp-sg13g2` for ngspice. A missing tool stops `make` with a message that names it.
+The Makefile sets `KLAYOUT_PATH` to the kit's KLayout folder for the layout step, because KLayout does not load SG13_dev without it, and sets `PDK=ihp-sg13g2` for ngspice. A missing tool stops `make` with a message that names it.
 
 `signoff` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make signoff` prints with its reasons.
 
