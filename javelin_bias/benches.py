@@ -49,11 +49,13 @@ let ratio_error_pct = vecmax(error)
 let body_pct = body[{points}]
 let bias_ua = bias[{mid}]
 let copy_error_pct = error[{copy}]
+let low_error_pct = error[0]
 echo "vin_max_mv = $&vin_max_mv"
 echo "ratio_error_pct = $&ratio_error_pct"
 echo "body_pct = $&body_pct"
 echo "bias_ua = $&bias_ua"
 echo "copy_error_pct = $&copy_error_pct"
+echo "low_error_pct = $&low_error_pct"
 .endc
 .end
 """

@@ -29,7 +29,7 @@ TOLERANCE = 1e-3
 CURVED_TOLERANCE = 1e-2
 
 FIGURES = {
-    "dc": {"vin_max_mv", "ratio_error_pct", "body_pct", "bias_ua", "copy_error_pct"},
+    "dc": {"vin_max_mv", "ratio_error_pct", "body_pct", "bias_ua", "copy_error_pct", "low_error_pct"},
     "vout": {"droop_pct"},
     "supply": {"change_pct"},
     "mc": {"ratio_pct"},
@@ -131,6 +131,7 @@ def dc_hand(values, vdd):
         "body_pct": values["ibody"] / ends[1] * 100,
         "bias_ua": bias / UA,
         "copy_error_pct": dc_error(values, 15 * UA, vdd),
+        "low_error_pct": dc_error(values, ends[0], vdd),
     }
 
 

@@ -93,6 +93,11 @@ class Drawer:
         trans = db.Trans(db.Trans.M90 if mirror else db.Trans.R0, x, y)
         cell.insert(db.CellInstArray(child.cell_index(), trans))
 
+    def contact(self, cell, x, y):
+        """One contact centred on x, y."""
+        left, bottom = snap(x - CONT // 2), snap(y - CONT // 2)
+        return self.box(cell, "Cont", left, bottom, left + CONT, bottom + CONT)
+
     def via1(self, cell, x, y):
         half = VIA1 // 2
         self.box(cell, "Via1", snap(x - half), snap(y - half), snap(x - half) + VIA1, snap(y - half) + VIA1)

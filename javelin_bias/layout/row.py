@@ -3,8 +3,14 @@
 from javelin_bias.layout import draw
 from javelin_bias.layout.draw import BuildError, nm, snap
 
+# Finger geometry of the kit PCell at ng = 1, in nm
 COLUMN = 300
-GATE_OFFSET = 340
+GATE_GAP = 40
+GATE_OFFSET = COLUMN + GATE_GAP
+POLY_OVERHANG = 180
+WELL_OVERHANG = 310
+
+# Own drawing, in nm
 DUMMY_GAP = 300
 BREAK_GAP = 300
 STRIP = 210
@@ -25,23 +31,18 @@ class Row:
         self.tracks = {}
         self.gate_track = None
         self.columns = []
-        self.gates = {}
-        self.left = 0
-        self.right = 0
-        self.bottom = 0
-        self.top = 0
+        self.left = self.right = self.bottom = self.top = 0
+        self.track_left = self.track_right = 0
 
 
 def finger_params(row, width):
-    params = {"w": draw.um(width), "l": draw.um(nm(row["l"])), "ng": "1", "model": row["model"]}
-    return params
+    return {"w": draw.um(width), "l": draw.um(nm(row["l"])), "ng": "1", "model": row["model"]}
 
 
 def check_pcell(drawer, variant, width, length):
     """Stop when the PCell does not draw the finger the row is built on."""
-    activ = drawer.layout.layer(1, 0)
-    box = variant.bbox_per_layer(activ)
-    expected = (0, 0, length + 2 * COLUMN + 2 * 40, width)
+    box = variant.bbox_per_layer(drawer.layer["Activ"])
+    expected = (0, 0, length + 2 * (COLUMN + GATE_GAP), width)
     if (box.left, box.bottom, box.right, box.top) != expected:
         raise BuildError(f"PCell {variant.name} draws Activ {box}, expected {expected}")
 
@@ -50,8 +51,8 @@ def draw_row(drawer, cell, row, fingers, x0=0, y0=0):
     """Draw one line of fingers with a dummy at each end into cell."""
     width = nm(row["w"])
     length = nm(row["l"])
-    pitch = length + 2 * 40 + COLUMN
-    span = length + 2 * 40 + 2 * COLUMN
+    pitch = length + 2 * GATE_GAP + COLUMN
+    span = pitch + COLUMN
     variant = drawer.pcell(row["pcell"], finger_params(row, width))
     check_pcell(drawer, variant, width, length)
     geometry = Row()
@@ -88,7 +89,7 @@ def draw_row(drawer, cell, row, fingers, x0=0, y0=0):
         if inside:
             centre = y0 + TRACK_PITCH // 2 + index * TRACK_PITCH
         else:
-            centre = y0 - 180 - TRACK_PITCH // 2 - index * TRACK_PITCH
+            centre = y0 - POLY_OVERHANG - TRACK_PITCH // 2 - index * TRACK_PITCH
         geometry.tracks[net] = snap(centre)
 
     track_left = x0 - TRACK_PITCH
@@ -118,9 +119,7 @@ def draw_row(drawer, cell, row, fingers, x0=0, y0=0):
         if not kept or centre_x - kept[-1] >= draw.CONT + draw.CONT_SPACE:
             kept.append(centre_x)
     for centre_x in kept:
-        left = snap(centre_x - draw.CONT // 2)
-        drawer.box(cell, "Cont", left, snap(contact_y - draw.CONT // 2), left + draw.CONT,
-                   snap(contact_y - draw.CONT // 2) + draw.CONT)
+        drawer.contact(cell, centre_x, contact_y)
     strip_left = snap(kept[0] - draw.CONT // 2 - 100)
     strip_right = snap(kept[-1] + draw.CONT // 2 + 100)
 
@@ -146,9 +145,7 @@ def draw_row(drawer, cell, row, fingers, x0=0, y0=0):
         pad = max(length, draw.CONT + 2 * draw.CONT_IN_POLY)
         drawer.box(cell, "GatPoly", snap(centre_x - pad // 2), y0 + width + BAR_BOTTOM,
                    snap(centre_x - pad // 2) + pad, y0 + width + BAR_TOP)
-        left = snap(centre_x - draw.CONT // 2)
-        drawer.box(cell, "Cont", left, snap(contact_y - draw.CONT // 2), left + draw.CONT,
-                   snap(contact_y - draw.CONT // 2) + draw.CONT)
+        left = drawer.contact(cell, centre_x, contact_y).left
         outer_x = left_x + COLUMN // 2 if side == "left" else left_x + pitch + COLUMN // 2
         drawer.box(cell, "Metal1", min(outer_x - STRIP // 2, left - 50), y0 + width + GATE_M1_BOTTOM,
                    max(outer_x + STRIP // 2, left + draw.CONT + 50), y0 + width + GATE_M1_TOP)
@@ -158,7 +155,7 @@ def draw_row(drawer, cell, row, fingers, x0=0, y0=0):
     geometry.left = x0
     geometry.right = x + span
     lowest = min(geometry.tracks.values()) - TRACK // 2
-    geometry.bottom = min(y0 - 310, lowest)
+    geometry.bottom = min(y0 - WELL_OVERHANG, lowest)
     geometry.top = y0 + width + BAR_TOP
     geometry.track_left = track_left
     geometry.track_right = track_right
