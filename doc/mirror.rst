@@ -89,4 +89,70 @@ Each row of devices is drawn in its own guard ring. The BODY island holds M1, M2
 Figures
 -------
 
-FIGURES_TABLE
+The figures below come from the sign-off run of commit c807122 on a clean clone with an empty HOME, whose steps are timed in :doc:`ci_time`. Every binding row is measured on the netlist that signoff extracts from the layout, at the five corners and at every point of the row's grid, and the worst point is given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Where
+     - Status
+   * - input_voltage
+     - 350 mV
+     - 723.8 mV
+     - ss, 27 C, 0.9 V
+     - not met
+   * - ratio_error
+     - 5 %
+     - 50.4 %
+     - ss, 125 C, 0.9 V
+     - not met
+   * - body_current
+     - 1 %
+     - 50.2 %
+     - ss, 125 C, 0.9 V
+     - not met
+   * - compliance
+     - 2 %
+     - 1.57 %
+     - ff, -40 C, 1.32 V
+     - met
+   * - supply
+     - 3 %
+     - 2.59 %
+     - ss, 125 C
+     - met
+   * - mismatch (sigma of 40 samples)
+     - 1.6666 %
+     - 0.505 %
+     - ss, 125 C, 0.9 V
+     - met
+   * - copy_gain (project row, 15 uA, 27 C)
+     - 5 %
+     - 1.07 %
+     - ff, 27 C, 1.32 V
+     - met
+   * - area (stretch)
+     - 2500 um2
+     - 7843 um2
+     - bounding box
+     - not met
+   * - bias_current (stretch)
+     - 2 uA
+     - 2.25 uA
+     - ff, -40 C, 1.32 V
+     - not met
+   * - decade_range (stretch)
+     - 5 %
+     - 77.8 %
+     - ss
+     - not met
+
+The ratio error at the lowest input (5 uA) is printed by the dc testbench as low_error_pct. In the same run it lies between 4.8 % and 10.6 %, and the worst point is ff, -40 C, 1.32 V. The cold end of ratio_error therefore fails too, and the error at 50 uA is the body share of the input, which never reaches OUT.
+
+Rows met and rows not met
+-------------------------
+
+compliance, supply and mismatch are met at every corner and point, and so is the project row copy_gain, which holds the copy gain at a mid-range input while ratio_error fails. input_voltage, ratio_error and body_current are not met. The feasibility analysis expects them to be out of reach on sg13_lv_pmos, because one decade of input needs several hundred millivolts of body swing and the source to well junctions of M1 and M2 conduct heavily at 125 C. They are listed in ``signoff/pending`` with their best figures until the analysis and its three recorded attempts are written. The stretch rows gate nothing. The area is dominated by the 40 nMOS units of 0.3 um by 10 um.
