@@ -20,7 +20,7 @@ class Island:
         self.boundary = boundary
         self.tracks = tracks
 
-    def ends(self, dx=0, dy=0):
+    def ends(self, dy=0):
         """Track heights by net, moved by dy."""
         found = {}
         for net, y in self.tracks:

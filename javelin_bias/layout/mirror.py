@@ -24,7 +24,7 @@ def draw_mirror(drawer, name, cell_description):
 
     # Collect track ends by net
     ends = {}
-    for island, dx, dy in placed:
+    for island, _, dy in placed:
         for net, heights in island.ends(dy=dy).items():
             ends.setdefault(net, []).extend(heights)
     missing = [port for port in ports if port not in ends]
