@@ -12,12 +12,12 @@ from javelin_bias import spec as specs
 
 GENERATOR = "javelin_bias.netlist"
 
+# Islands of the block from top to bottom
+STACK = ("pair", "generator", "replica", "sinks")
+
 # Rough island geometry for folding rows, in um
 FINGER_EXTRA_UM = 0.38
 ISLAND_EXTRA_UM = 5.4
-
-# Islands of the block from top to bottom
-STACK = ("pair", "generator", "replica", "sinks")
 LINE_EXTRA_UM = 0.8
 LINE_GAP_UM = 0.6
 TRACK_PITCH_UM = 0.6
@@ -200,7 +200,7 @@ def guarded_row(base, tap, well):
     """One finger of a row's size inside a ring, to show the ring alone."""
     devices = {"MG": {"s": "S", "d": "D", "units": 1}}
     row = {"name": "guarded", "model": base["model"], "pcell": base["pcell"], "w": base["w"], "l": base["l"],
-           "gate": "G", "well": well, "tap": tap, "devices": devices, "order": ["MG"], "lines": [orient(["MG"], devices)]}
+           "gate": "G", "well": well, "tap": tap, "devices": devices, "order": ["MG"], "lines": fold(["MG"], devices, 1)}
     row["tracks"] = track_nets(row)
     return row
 

@@ -19,6 +19,7 @@ class Island:
         self.cell = cell
         self.boundary = boundary
         self.tracks = tracks
+        self.wires = {}
 
     def ends(self, dy=0):
         """Track heights by net, moved by dy."""

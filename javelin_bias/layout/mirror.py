@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from javelin_bias.layout import channel, draw, rings
-from javelin_bias.layout.island import PIN_LENGTH, draw_island
+from javelin_bias.layout.island import draw_island, label_wires
 
 
 def draw_mirror(drawer, name, cell_description):
@@ -37,9 +37,7 @@ def draw_mirror(drawer, name, cell_description):
     right_edge = max(island.boundary.width() for island in islands)
     outer = rings.draw_ring(drawer, top, db.Box(left_edge, y_top, right_edge, 0), "ptap")
     channel.draw_wires(drawer, top, wires, low={"VSS": outer.bottom})
-    for net in ports:
-        x, low, high = wires[net]
-        drawer.label(top, net, "Metal1", db.Box(x - channel.WIRE // 2, high - PIN_LENGTH, x + channel.WIRE // 2, high))
+    label_wires(drawer, top, {net: wires[net] for net in ports})
 
     boundary = outer.enlarged(rings.PSD_OVER, rings.PSD_OVER)
     drawer.box(top, "prBoundary", boundary.left, boundary.bottom, boundary.right, boundary.top)
