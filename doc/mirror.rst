@@ -89,7 +89,7 @@ Each row of devices is drawn in its own guard ring. The BODY island holds M1, M2
 Figures
 -------
 
-The figures below come from the sign-off run of commit c807122 on a clean clone with an empty HOME, whose steps are timed in :doc:`ci_time`. Every binding row is measured on the netlist that signoff extracts from the layout, at the five corners and at every point of the row's grid, and the worst point is given.
+The figures below come from the sign-off run of commit 94dc5a7 in ``bash .ci/run`` on a clean clone with an empty HOME, pinned to two cores, whose steps are timed in :doc:`ci_time`. Every binding row is measured on the netlist that signoff extracts from the layout with wire resistance and capacitance (``parasitics = "rc"``), at the five corners (tt, ss, ff, sf, fs) and at every point of the row's grid, and the worst point is given. The extracted netlist of body_mirror_pmos holds 922 fF of wiring capacitance and 702 wire resistors.
 
 .. list-table::
    :header-rows: 1
@@ -101,17 +101,17 @@ The figures below come from the sign-off run of commit c807122 on a clean clone 
      - Status
    * - input_voltage
      - 350 mV
-     - 723.8 mV
+     - 725.7 mV
      - ss, 27 C, 0.9 V
      - not met
    * - ratio_error
      - 5 %
-     - 50.4 %
+     - 50.6 %
      - ss, 125 C, 0.9 V
      - not met
    * - body_current
      - 1 %
-     - 50.2 %
+     - 50.5 %
      - ss, 125 C, 0.9 V
      - not met
    * - compliance
@@ -126,12 +126,12 @@ The figures below come from the sign-off run of commit c807122 on a clean clone 
      - met
    * - mismatch (sigma of 40 samples)
      - 1.6666 %
-     - 0.505 %
+     - 0.506 %
      - ss, 125 C, 0.9 V
      - met
    * - copy_gain (project row, 15 uA, 27 C)
      - 5 %
-     - 1.07 %
+     - 1.06 %
      - ff, 27 C, 1.32 V
      - met
    * - area (stretch)
@@ -146,7 +146,7 @@ The figures below come from the sign-off run of commit c807122 on a clean clone 
      - not met
    * - decade_range (stretch)
      - 5 %
-     - 77.8 %
+     - 78.7 %
      - ss
      - not met
 
