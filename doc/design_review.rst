@@ -1,10 +1,103 @@
 Design review
 =============
 
-The plan of the mirror and the ROM read path was reviewed by reading it against the specification. This page lists the cases that held, what was done about each, and the test or run that covers it.
+The plan of the mirror, its second form and the ROM read path was reviewed by reading it against the specification and by rerunning its probes. Each table below lists a failing case that the review found, how severe it is, what was done about it, and the test or run that covers it. A case whose fix or test is not built yet says so, and its part stays in ``signoff/pending``. Figures from signoff come from the run of commit 94dc5a7 named in :doc:`mirror`.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 34 27 27
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 1
+     - high
+     - ratio_error fails at both ends of the input range. At 5 uA M1 sits at the edge of saturation, and at 50 uA and 125 C the body current that enters through IN is lost to OUT. While the row fails on the clean design, the faults width_halved_ratio and well_merged_ratio have no passing item to break.
+     - ratio_error joins the out-of-reach rows. The default sizing uses L = 4 um to shrink the cold end. Both ratio faults are written and listed in ``signoff/pending`` as misses. The analysis and its three recorded attempts are not written yet (``javelin:out_of_reach``).
+     - ``spec:ratio_error`` of ``signoff run signoff/mirror.toml`` at the five corners: 50.6 % at ss, 125 C, 0.9 V, and 4.8 to 10.6 % at 5 uA (low_error_pct of the dc testbench). The faults width_halved_ratio and well_merged_ratio of the same run. The attempt records are not built yet.
+   * - 2
+     - high
+     - The study ranks trials by the least margin over every row. That margin is always the body-current row, so a trial that makes compliance five times worse can win by lowering the body share a little.
+     - Not built yet. Trials are ranked first by the least margin over the reachable rows and then by the out-of-reach rows, and the gated rows are evaluated over 5 to 50 uA as the testbenches do.
+     - Not built yet (``javelin:study``). The ranking test with two trials in both orders comes with the study.
+   * - 3
+     - high
+     - With an empty HOME and no KLAYOUT_PATH, KLayout loads only its Basic library, create_cell returns None for every SG13_dev device, and a fresh CI build draws nothing.
+     - Fixed. The Makefile sets KLAYOUT_PATH for the layout step, and ``build.py`` exits non-zero and names SG13_dev when the library is missing or a device is not created.
+     - ``tests/test_build.py::test_builds_a_primitive_with_an_empty_home`` and ``test_missing_library_stops_the_build_and_names_it``. ``bash .ci/run`` on a clean clone with an empty HOME (:doc:`ci_time`).
+   * - 4
+     - high
+     - The plan ran signoff twice per CI run and gave its budgets for 8 cores, which would take up to 100 minutes on the 2-core machine.
+     - Fixed. ``make views``, ``make test`` and ``make signoff`` are separate targets, ``.ci/run`` calls each once, and a fault build never runs signoff. Budgets are stated as wall time on two cores.
+     - The timed ``bash .ci/run`` of commit 94dc5a7 under ``taskset -c 0,1`` in :doc:`ci_time`: 516 s in all, 500 s of it in signoff.
+   * - 5
+     - medium
+     - Two devices of an odd unit count cannot share a centroid in one row, plain ABAB interdigitation is a pitch off, an odd m leaves MB5 and MB6 apart, and MB7 as M1 over k needs a fraction of a finger.
+     - Fixed. Only symmetric orders are drawn. Sizes are given in units (MB7 j, M1 and M2 k j, MB6 2 j, MB5 2 j m), and the spec refuses an odd unit count for a pair that shares a centroid.
+     - ``tests/test_spec.py::test_centroid_pair_needs_even_units`` (3 units refused, 4 accepted), ``tests/test_netlist.py::test_rows_share_centroids_without_breaks`` and ``test_odd_units_are_refused_in_a_row``. The centroid check of the drawn layout is not built yet (``javelin:centroids``).
+   * - 6
+     - medium
+     - Measuring the reverse current of MB6 as a saturated copy minus the actual current depends on the drain voltage of the copy. It reads 27.6 to 10.5 for a target of 21, and n = 3 can read exactly 21, so the check could neither hold 21 nor tell n = 3 from n = 4.
+     - Fixed. The forward and reverse currents are measured directly as the saturated currents of two copies of MB6 with equal gate, well and drain-source voltage, one with its source at VDD and one at VX, and their ratio is held to the EKV model within 5 %.
+     - ``tests/test_ekv.py::test_mb6_ratio_matches_the_model_at_three_corners`` at tt (27 C, 1.2 V), ss (-40 C, 0.9 V) and ff (125 C, 1.32 V), for m = n = 4 and m = 4, n = 3, at 0.2, 0.4 and 0.6 V. ``test_check_fails_with_n3_held_to_21`` and ``test_check_fails_on_the_inverted_ratio`` show that the check catches both errors.
+   * - 7
+     - medium
+     - The study needs the mismatch section for its Monte Carlo copies and the nominal section for the rest, which loads the models twice per corner and batch.
+     - Not built yet. One deck per corner and batch loads the mismatch section with mm_ok=0 on the nominal copies, and a deck holds at most 160 copies.
+     - Not built yet (``javelin:study``). The tests that count ngspice runs per batch and compare a mm_ok=0 copy with the nominal section come with the study.
+   * - 8
+     - medium
+     - compliance fails at the sizing of the feasibility probe (2.38 to 2.39 % droop at 1.32 V and -40 C against 2 %).
+     - Fixed. The default sizing uses L = 4 um, and compliance is treated as a reachable row.
+     - ``spec:compliance`` of ``signoff run signoff/mirror.toml`` at the five corners: 1.57 % at ff, -40 C, 1.32 V.
+
+Review of the second form
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 34 27 27
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 9
+     - high
+     - The device bound held the edge of saturation at 80 mV, but the generator sets about 130 mV at 125 C, so a pair of 300 um misses input_voltage (378 mV at ff, 125 C).
+     - The bound is run with the edge that the generator sets at each temperature, and the hv pair is sized near 1 mm at L = 1 um. Not built yet.
+     - Not built yet (``mirror_hv:*``). The bound table and input_voltage of the hv form come with it.
+   * - 10
+     - high
+     - A run of ``signoff/mirror_hv.toml`` with only the wildcard row ``mirror_hv:*`` pending ends SIGNOFF FAIL, because a wildcard row covers nothing.
+     - Once the configuration runs in CI, ``signoff/pending`` holds one row for each of its open items in place of the wildcard. The same holds for the ROM.
+     - Not built yet. ``bash .ci/run`` with ``signoff/mirror_hv.toml`` in CI covers it when the hv form is drawn.
+   * - 11
+     - high
+     - Ideal bias sinks hide the drain-voltage error of MB4. The gate of the hv pair moves over most of the supply across the corners, so a sink of L = 2 um carries 0.775 uA for 0.5 uA and the saturation current drifts to 7.7 uA.
+     - The study and every bound use the whole circuit with MB1 to MB4, and the dc testbench prints the saturation current at every corner and point. Not built yet.
+     - Not built yet. The dc testbench does not print the saturation current yet, and the study test that a deck holds the sink devices comes with the study.
+   * - 12
+     - medium
+     - A pair of 1 mm at L = 1 um takes 1,568 um2 per device, so the hv form misses the 2,500 um2 stretch row, and a shorter L costs compliance.
+     - The study searches L up to 1 um with compliance binding, and the datasheet prints the area row as missed. Not built yet.
+     - Not built yet (``mirror_hv:*``, ``javelin:datasheet``).
+   * - 13
+     - medium
+     - The budgets had no line for the hv mirror, and at 15 minutes per mirror run the lines added up to the whole 60 minutes.
+     - Each mirror signoff run has a budget of 12 minutes on two cores.
+     - The timed ``bash .ci/run`` in :doc:`ci_time` measures the lv mirror at 500 s. The hv run is not measured yet, because the hv form is not drawn.
 
 Second review of the plan
 -------------------------
+
+These cases were given without a severity.
 
 .. list-table::
    :header-rows: 1

@@ -81,6 +81,25 @@ MB7 is j units, MB6 2 j and MB5 2 j m, so that M1 over MB7 stays k for every j a
 
 The length of 4 um is chosen for the compliance row, which depends almost only on L. The narrow, long nMOS unit is chosen for the supply row, which is set by the output conductance of MB4: its drain is VG, which follows the supply.
 
+VDSAT generator
+---------------
+
+MB6 carries (1 + n) I and MB5 carries I, so the EKV model gives IF/IR = 1 + m (1 + n) for MB6 whenever MB5 is saturated. ``javelin_bias.ekv`` solves the stack numerically with the interpolation function F(v) = ln^2(1 + exp(v/2)) and prints the ratio, the drain-source voltage of MB6 and the pinch-off voltage:
+
+.. code-block:: text
+
+   $ .venv/bin/python -m javelin_bias.ekv --m 4 --n 4
+   IF/IR = 21.000
+   VDS of MB6 = 108.1 mV
+   pinch-off voltage = 49.7 mV
+   IF/IS of MB6 = 1.65
+
+The default treats MB5 as saturated. ``--mb5 diode`` ties its drain to its gate as drawn, which gives 20.999 at the default bias, and ``--mb5 0.05`` holds its drain-source voltage at 50 mV to show how the ratio falls once MB5 leaves saturation. The slope factor, VT0 and specific current per square of sg13_lv_pmos are fitted at 27 C for each corner by ``python -m javelin_bias.ekv --fit`` and stored in ``javelin_bias/kit.py``.
+
+The model sizes the nMOS sinks. It finds the current of MB5 that puts the forward level IF/IS of MB6 at the level of MB7, which is 0.1905 uA at the default spec (20/21 of 2 IREF / (1 + n), because MB6 also carries its reverse current). The sinks then take the fewest whole units, in even counts with MB3 = n MB2 and MB1 = MB4, whose VDS of MB6 lies within 1 % of the VDS at that current. At the default spec this gives the counts in the table above and I = 0.2 uA, with a VDS of 108.1 mV against 107.3 mV at the matched current. Every sizing with fewer units is at least 1.9 % off.
+
+``python -m javelin_bias.ekv --check`` holds the model to ngspice. It measures the forward and reverse currents of MB6 as the saturated currents of two copies with equal gate, well and drain-source voltage, one with its source at VDD and one at VX, and compares their ratio with the model within 5 %. In the run of ``make test`` on commit 94dc5a7 plus this change, the ratio reads 20.33 to 21.55 for m = n = 4 and 16.54 to 17.42 for m = 4, n = 3, at tt (27 C, 1.2 V), ss (-40 C, 0.9 V) and ff (125 C, 1.32 V) and at 0.2, 0.4 and 0.6 V, within 3 % of the model. At tt the simulated VDS of MB6 is 99.3 mV against 108.1 mV from the model.
+
 Layout
 ------
 

@@ -296,10 +296,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         spec = specs.load(args.spec)
+        cells = describe(spec)
     except specs.SpecError as error:
         print(f"spec error: {error}", file=sys.stderr)
         return 2
-    cells = describe(spec)
 
     # Render everything before writing anything
     views = {name: spice_view(name, cell, cells) for name, cell in cells.items()}

@@ -118,23 +118,21 @@ class MirrorSpec:
 
     @property
     def units(self):
-        """Units of every device."""
-        return {
-            "M1": self.k * self.j,
-            "M2": self.k * self.j,
-            "MB7": self.j,
-            "MB6": 2 * self.j,
-            "MB5": 2 * self.j * self.m,
-            "MB1": 2 * (1 + self.n),
-            "MB2": 4,
-            "MB3": 4 * self.n,
-            "MB4": 2 * (1 + self.n),
-        }
+        """Units of every device; the EKV model sizes MB1 to MB6."""
+        from javelin_bias import ekv
+
+        units = {"M1": self.k * self.j, "M2": self.k * self.j, "MB7": self.j}
+        try:
+            units.update(ekv.size_generator(self))
+        except ekv.ModelError as error:
+            raise SpecError(error.argument, str(error).split(": ", 1)[1]) from None
+        return units
 
     @property
     def generator_current_ua(self):
-        """Current of MB2 (I), so that MB6 runs at the current density of MB7."""
-        return 2 * self.iref_ua / (1 + self.n)
+        """Current of MB2 (I), set by the unit counts of MB2 and MB1."""
+        units = self.units
+        return self.iref_ua * units["MB2"] / units["MB1"]
 
     # Reading and writing
     @classmethod

@@ -1,0 +1,306 @@
+"""EKV model of the VDSAT generator"""
+
+import math
+import os
+import subprocess
+import sys
+
+import pytest
+
+from javelin_bias import ekv
+from javelin_bias import kit as facts
+from javelin_bias.spec import MirrorSpec, SpecError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+SPEC = MirrorSpec()
+WIDTH = SPEC.units["MB6"] * SPEC.unit_w_um
+LENGTH = SPEC.unit_l_um
+
+# Current of MB5 in A for each inversion level of MB6
+LEVELS = {"weak": 1e-9, "moderate": 0.13e-6, "strong": 13e-6}
+
+
+def cli(*arguments):
+    result = subprocess.run([sys.executable, "-m", "javelin_bias.ekv", *arguments], cwd=ROOT,
+                            capture_output=True, text=True, timeout=600)
+    print(f"ekv {' '.join(arguments)}: exit {result.returncode}")
+    return result
+
+
+# Model
+
+@pytest.mark.parametrize("m, n", [(4, 4), (4, 3)])
+@pytest.mark.parametrize("level", sorted(LEVELS))
+def test_ratio_follows_the_formula_with_mb5_saturated(m, n, level):
+    result = ekv.solve_generator(m, n, LEVELS[level], WIDTH, LENGTH)
+    expected = 1 + m * (1 + n)
+    print(f"m = {m}, n = {n}, {level}: IF/IS = {result.inversion:.4g}, IF/IR = {result.ratio:.9f}")
+    assert abs(result.ratio / expected - 1) < 1e-6
+
+    # The current really sets the named inversion level
+    if level == "weak":
+        assert result.inversion < 0.1
+    elif level == "moderate":
+        assert 0.3 < result.inversion < 3
+    else:
+        assert result.inversion > 30
+
+
+def test_mb5_out_of_saturation_departs_from_the_formula():
+    thermal = ekv.thermal_voltage(27.0)
+    result = ekv.solve_generator(4, 4, LEVELS["weak"], WIDTH, LENGTH, mb5=2 * thermal)
+    departure = result.ratio / 21 - 1
+    # In weak inversion MB5 loses exp(-VDS / UT) of its forward current to reverse current
+    expected = 1 + 5 * 4 * (1 - math.exp(-2))
+    print(f"MB5 at VDS = 2 UT: IF/IR = {result.ratio:.3f}, {departure * 100:+.1f} % from 21, "
+          f"weak-inversion estimate {expected:.3f}")
+    assert departure < -0.10
+    assert abs(result.ratio / expected - 1) < 0.02
+
+
+def test_drawn_diode_departs_little_at_the_default_bias():
+    result = ekv.spec_generator(SPEC)
+    departure = result.ratio / 21 - 1
+    print(f"MB5 diode-connected at {SPEC.generator_current_ua:.3g} uA: IF/IR = {result.ratio:.5f}, "
+          f"{departure * 1e6:+.0f} ppm from 21")
+    assert -1e-3 < departure < 0
+
+
+def test_ratio_does_not_depend_on_the_corner_or_temperature():
+    for corner in facts.CORNERS:
+        for temp_c in (-40.0, 125.0):
+            result = ekv.solve_generator(4, 3, 0.25e-6, WIDTH, LENGTH, corner, temp_c)
+            assert abs(result.ratio / 17 - 1) < 1e-6
+
+
+@pytest.mark.parametrize("arguments, argument", [
+    ((0, 4, 0.2e-6, WIDTH, LENGTH), "m"),
+    ((4, -1, 0.2e-6, WIDTH, LENGTH), "n"),
+    ((4, 4, 0.0, WIDTH, LENGTH), "current"),
+    ((4, 4, 0.2e-6, None, LENGTH), "w_um"),
+    ((4, 4, 0.2e-6, WIDTH, -4.0), "l_um"),
+    ((4, 4, 0.2e-6, WIDTH, "4u"), "l_um"),
+    ((4, 4, 0.2e-6, WIDTH, LENGTH, "nokit"), "corner"),
+    ((4, 4, 0.2e-6, WIDTH, LENGTH, "tt", float("nan")), "temp"),
+    ((4, 4, 0.2e-6, WIDTH, LENGTH, "tt", 27.0, -0.1), "mb5"),
+    ((4, 4, 0.2e-6, WIDTH, LENGTH, "tt", 27.0, "linear"), "mb5"),
+])
+def test_model_refuses_bad_arguments(arguments, argument):
+    with pytest.raises(ekv.ModelError) as caught:
+        ekv.solve_generator(*arguments)
+    print(f"refused: {caught.value}")
+    assert caught.value.argument == argument
+    assert str(caught.value).startswith(f"{argument}: ")
+
+
+def test_missing_size_is_refused():
+    with pytest.raises(TypeError):
+        ekv.solve_generator(4, 4, 0.2e-6, WIDTH)
+
+
+def test_interpolation_limits():
+    assert ekv.interpolation(0.0) == pytest.approx(math.log(2) ** 2)
+    assert ekv.interpolation(-40.0) == pytest.approx(math.exp(-40.0), rel=1e-8)
+    assert ekv.interpolation(400.0) == pytest.approx(200.0 ** 2, rel=1e-6)
+    for value in (1e-12, 0.5, 3.0, 1e4):
+        assert ekv.interpolation(ekv.interpolation_root(value)) == pytest.approx(value, rel=1e-9)
+
+
+# Command line
+
+def test_cli_prints_the_ratio():
+    for arguments, ratio in ((("--m", "4", "--n", "4"), "21.000"), (("--m", "4", "--n", "3"), "17.000")):
+        result = cli(*arguments)
+        assert result.returncode == 0, result.stderr
+        lines = result.stdout.splitlines()
+        assert lines[0] == f"IF/IR = {ratio}"
+        assert lines[1].startswith("VDS of MB6 = ") and lines[1].endswith(" mV")
+
+
+@pytest.mark.parametrize("arguments, argument", [
+    (("--m", "0"), "m"),
+    (("--n", "-1"), "n"),
+    (("--m", "four"), "m"),
+    (("--current-ua", "0"), "current"),
+    (("--w-um", "-20"), "w_um"),
+    (("--corner", "nokit"), "corner"),
+    (("--mb5", "x"), "mb5"),
+])
+def test_cli_refuses_bad_arguments(arguments, argument):
+    result = cli(*arguments)
+    assert result.returncode != 0
+    assert f"{argument}: " in result.stderr
+    assert "IF/IR" not in result.stdout
+
+
+# Sizing of the generator
+
+def test_sizing_keeps_the_drawn_counts_of_the_default_spec():
+    counts = ekv.size_generator(SPEC)
+    print(f"sizing of the default spec: {counts}")
+    assert counts == {"MB1": 10, "MB2": 4, "MB3": 16, "MB4": 10, "MB5": 8, "MB6": 2}
+    assert SPEC.generator_current_ua == pytest.approx(0.2)
+
+
+def test_sizing_tolerance_just_met_and_just_missed():
+    # The drawn counts put VDS of MB6 0.73 % above the matched level
+    matched = ekv.solve_generator(4, 4, ekv.matched_current(SPEC), WIDTH, LENGTH, mb5="diode").vds
+    drawn = ekv.solve_generator(4, 4, 0.2e-6, WIDTH, LENGTH, mb5="diode").vds
+    deviation = drawn / matched - 1
+    print(f"VDS of MB6 {drawn * 1000:.2f} mV against {matched * 1000:.2f} mV matched, {deviation * 100:+.3f} %")
+    assert ekv.size_generator(SPEC, tolerance=deviation * 1.001)["MB1"] == 10
+    assert ekv.size_generator(SPEC, tolerance=deviation * 0.999)["MB1"] != 10
+
+
+def test_sizing_puts_mb6_at_the_level_of_the_replica():
+    current = ekv.matched_current(SPEC)
+    result = ekv.solve_generator(4, 4, current, WIDTH, LENGTH, mb5="diode")
+    level = ekv.replica_level(SPEC)
+    print(f"matched current {current * 1e9:.2f} nA, IF/IS of MB6 {result.inversion:.5f}, of MB7 {level:.5f}")
+    assert result.inversion == pytest.approx(level, rel=1e-6)
+    # IF = (1 + n) I IF/(IF - IR), so the matched current is 20/21 of twice IREF
+    assert (1 + SPEC.n) * current == pytest.approx(2 * SPEC.iref_ua * 1e-6 * 20 / 21, rel=1e-3)
+
+
+def test_sizing_follows_n():
+    spec = MirrorSpec(n=3)
+    units = spec.units
+    print(f"sizing at n = 3: {units}")
+    assert units["MB3"] == 3 * units["MB2"]
+    assert units["MB1"] == units["MB4"]
+    assert all(units[name] % 2 == 0 for name in ("MB1", "MB2", "MB3", "MB4"))
+
+
+def test_sizing_refuses_a_bad_tolerance():
+    with pytest.raises(ekv.ModelError) as caught:
+        ekv.size_generator(SPEC, tolerance=0)
+    assert caught.value.argument == "tolerance"
+
+
+def test_spec_refuses_a_generator_without_a_sizing(monkeypatch):
+    with pytest.raises(ekv.ModelError) as caught:
+        ekv.size_generator(SPEC, tolerance=1e-9)
+    print(f"refused: {caught.value}")
+    assert caught.value.argument == "n"
+
+    # The spec reports the model's refusal as a field error
+    original = ekv.size_generator
+    monkeypatch.setattr(ekv, "size_generator", lambda spec: original(spec, tolerance=1e-9))
+    with pytest.raises(SpecError) as caught:
+        MirrorSpec(m=5).units
+    assert caught.value.field == "n"
+
+
+# Check against ngspice on MB6
+
+@pytest.fixture(scope="module")
+def check_records(tmp_path_factory):
+    return ekv.run_check(SPEC, str(tmp_path_factory.mktemp("mb6")))
+
+
+def test_mb6_ratio_matches_the_model_at_three_corners(check_records):
+    for record in check_records:
+        print(f"{record['corner']} {record['temp']:g} C {record['vdd']:g} V, m = {record['m']}, n = {record['n']}, "
+              f"VDS {record['vds']:g} V: {record['measured']:.3f} against {record['model']:.3f}, "
+              f"{record['deviation'] * 100:+.2f} %")
+    assert len(check_records) == 3 * 2 * 3
+    assert {record["corner"] for record in check_records} == {"tt", "ss", "ff"}
+    assert all(record["ok"] for record in check_records)
+
+
+def test_check_fails_with_n3_held_to_21(check_records):
+    for record in check_records:
+        if record["n"] == 3:
+            deviation, ok = ekv.judge(record["measured"], 21.0)
+            assert not ok, f"{record['measured']:.3f} passes against 21 ({deviation * 100:+.1f} %)"
+
+
+def test_check_fails_on_the_inverted_ratio(check_records):
+    for record in check_records:
+        _, ok = ekv.judge(1 / record["measured"], record["model"])
+        assert not ok
+
+
+def test_vds_of_mb6_against_simulation(check_records):
+    # Hand calculation at tt, 27 C: the model's VDS against the simulated VDD - VX
+    record = next(item for item in check_records if item["corner"] == "tt" and item["n"] == 4)
+    deviation = record["vds_model"] / record["vds_mb6"] - 1
+    print(f"VDS of MB6 at tt: model {record['vds_model'] * 1000:.1f} mV, "
+          f"ngspice {record['vds_mb6'] * 1000:.1f} mV, {deviation * 100:+.1f} %")
+    assert abs(deviation) < 0.2
+
+
+def test_judge_limits_in_both_directions():
+    for sign in (1, -1):
+        assert ekv.judge(21 * (1 + sign * 0.0499), 21)[1]
+        assert not ekv.judge(21 * (1 + sign * 0.0501), 21)[1]
+    with pytest.raises(ekv.ModelError):
+        ekv.judge(0.0, 21)
+    with pytest.raises(ekv.ModelError):
+        ekv.judge(21, float("nan"))
+
+
+def test_check_deck_refuses_a_corner_the_kit_lacks():
+    with pytest.raises(ekv.ModelError) as caught:
+        ekv.check_deck(SPEC, "nokit", 27.0, 1.2)
+    assert caught.value.argument == "corner"
+    with pytest.raises(ekv.ModelError) as caught:
+        ekv.check_deck(SPEC, "tt", 27.0, 1.2, cases=((4, 0),))
+    assert caught.value.argument == "n"
+
+
+def test_check_output_missing_or_garbled_fails():
+    good = "".join(f"ratio m4n4 {vds:g} = 21.1\n" for vds in ekv.CHECK_VDS) + "vds m4n4 = 0.1\n"
+    ratios, voltages = ekv.read_check(good, cases=((4, 4),))
+    assert ratios[(4, 4, 0.4)] == 21.1 and voltages[(4, 4)] == 0.1
+    for broken in (good.replace("ratio m4n4 0.4 = 21.1\n", ""),
+                   good.replace("0.4 = 21.1", "0.4 = nan"),
+                   good.replace("0.4 = 21.1", "0.4 = -21.1"),
+                   good.replace("0.4 = 21.1", "0.4 = 2l.1"),
+                   good + "vds m4n4 = 0.1\n"):
+        with pytest.raises(ekv.ModelError):
+            ekv.read_check(broken, cases=((4, 4),))
+
+
+# Fitted parameters
+
+def test_stored_parameters_match_a_fresh_fit_at_tt(tmp_path):
+    fit = ekv.fit_corner("tt", str(tmp_path))
+    stored = facts.EKV_LV_PMOS["tt"]
+    print(f"fit at tt: {fit}")
+    assert fit["slope"] == pytest.approx(stored["slope"], abs=0.005)
+    assert fit["vt0"] == pytest.approx(stored["vt0"], abs=0.005)
+    assert fit["ispec_sq"] == pytest.approx(stored["ispec_sq"], rel=0.02)
+    assert fit["rms_log"] < 0.05
+
+
+def test_fit_input_missing_or_garbled_fails():
+    with pytest.raises(ekv.ModelError):
+        ekv.read_columns("", 2, "transfer.txt")
+    with pytest.raises(ekv.ModelError):
+        ekv.read_columns(" 1.2  1e-9\n 1.1 x\n", 2, "transfer.txt")
+    with pytest.raises(ekv.ModelError):
+        ekv.read_columns(" 1.2  1e-9 3\n", 2, "transfer.txt")
+    with pytest.raises(ekv.ModelError):
+        ekv.fit_transfer([(0.5, 1e-6)] * 5)
+    with pytest.raises(ekv.ModelError):
+        ekv.fit_transfer([(0.1 + 0.01 * index, -1e-9) for index in range(50)])
+
+
+def test_sizing_refuses_a_device_without_parameters(tmp_path):
+    spec = MirrorSpec(device="sg13_hv_pmos", sink_device="sg13_hv_nmos")
+    with pytest.raises(SpecError) as caught:
+        spec.units
+    print(f"refused: {caught.value}")
+    assert caught.value.field == "device"
+
+    # The netlist writer stops with the field and writes nothing
+    path = tmp_path / "hv.toml"
+    path.write_text(spec.to_toml())
+    result = subprocess.run([sys.executable, "-m", "javelin_bias.netlist", "--spec", str(path),
+                             "--cells", str(tmp_path / "cells"), "--description", str(tmp_path / "cells.json")],
+                            cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 2
+    assert "device: " in result.stderr
+    assert not (tmp_path / "cells").exists() and not (tmp_path / "cells.json").exists()

@@ -34,6 +34,8 @@ The default spec object is the specification's operating point. To build a mirro
 
 Every field must be present. A field that is missing, unknown, garbled or out of range stops the build with a message that names the field, before anything is written under `build/`.
 
+The unit counts of MB1 to MB6 come from the EKV model of the VDSAT generator (`.venv/bin/python -m javelin_bias.ekv --m 4 --n 4`), which doc/mirror.rst describes. A spec that the model cannot size stops the build in the same way.
+
 The committed views in `cells/` and `benches/` are those of the default spec object. After a change to the generators, `make commit-views` copies the built views over them.
 
 ## Documents
