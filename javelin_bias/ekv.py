@@ -528,6 +528,10 @@ def print_check(spec):
         print(f"{record['corner']:<6} {record['temp']:>5g} {record['vdd']:<5g} {record['m']:>2} {record['n']:>2}  "
               f"{record['vds']:<4g} {record['measured']:>9.3f} {record['model']:>8.3f} "
               f"{record['deviation'] * 100:>+8.2f} %{'' if record['ok'] else '  outside 5 %'}")
+    for record in records:
+        if record["vds"] == CHECK_VDS[0]:
+            print(f"VDS of MB6 at {record['corner']}, m = {record['m']}, n = {record['n']}: "
+                  f"ngspice {record['vds_mb6'] * 1000:.1f} mV, model {record['vds_model'] * 1000:.1f} mV")
     failed = sum(not record["ok"] for record in records)
     print(f"{len(records) - failed} of {len(records)} ratios within {CHECK_TOLERANCE * 100:g} % of the model")
     return 1 if failed else 0
