@@ -98,7 +98,7 @@ The default treats MB5 as saturated. ``--mb5 diode`` ties its drain to its gate 
 
 The model sizes the nMOS sinks. It finds the current of MB5 that puts the forward level IF/IS of MB6 at the level of MB7, which is 0.1905 uA at the default spec (20/21 of 2 IREF / (1 + n), because MB6 also carries its reverse current). The sinks then take the fewest whole units, in even counts with MB3 = n MB2 and MB1 = MB4, whose VDS of MB6 lies within 1 % of the VDS at that current. At the default spec this gives the counts in the table above and I = 0.2 uA, with a VDS of 108.1 mV against 107.3 mV at the matched current. Every sizing with fewer units is at least 1.9 % off.
 
-``python -m javelin_bias.ekv --check`` holds the model to ngspice. It measures the forward and reverse currents of MB6 as the saturated currents of two copies with equal gate, well and drain-source voltage, one with its source at VDD and one at VX, and compares their ratio with the model within 5 %. In the run of ``make test`` on commit 94dc5a7 plus this change, the ratio reads 20.33 to 21.55 for m = n = 4 and 16.54 to 17.42 for m = 4, n = 3, at tt (27 C, 1.2 V), ss (-40 C, 0.9 V) and ff (125 C, 1.32 V) and at 0.2, 0.4 and 0.6 V, within 3 % of the model. At tt the simulated VDS of MB6 is 99.3 mV against 108.1 mV from the model.
+``python -m javelin_bias.ekv --check`` holds the model to ngspice. It measures the forward and reverse currents of MB6 as the saturated currents of two copies with equal gate, well and drain-source voltage, one with its source at VDD and one at VX, and compares their ratio with the model within 5 %. In the run of ``python -m javelin_bias.ekv --check`` on commit e606d25, the ratio reads 20.33 to 21.55 for m = n = 4 and 16.54 to 17.42 for m = 4, n = 3, at tt (27 C, 1.2 V), ss (-40 C, 0.9 V) and ff (125 C, 1.32 V) and at 0.2, 0.4 and 0.6 V, within 3 % of the model. The simulated VDS of MB6 for m = n = 4 is 99.3 mV at tt against 108.1 mV from the model. The parameters are fitted at 27 C and only UT follows the temperature, so the model's VDS is 2.4 % high at ss, -40 C and 16 % high at ff, 125 C. The ratio does not depend on the parameters.
 
 Layout
 ------
