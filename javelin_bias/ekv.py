@@ -130,7 +130,7 @@ def solve_generator(m, n, current_a, w_um, l_um, corner="tt", temp_c=27.0, mb5="
         """VDS of MB6 that carries (1 + n) I at a pinch-off voltage."""
         def excess(vds):
             return interpolation(pinch) - interpolation(pinch - vds) - load6
-        return _bisect(excess, 0.0, interpolation_root(interpolation(pinch)) + 200.0, "current")
+        return _bisect(excess, 0.0, pinch + 200.0, "current")
 
     def reverse5(pinch, vds):
         if mb5 == "saturated":
@@ -230,7 +230,7 @@ def size_generator(spec, corner="tt", temp_c=27.0, tolerance=SIZING_TOLERANCE):
         for mb1 in range(2, SINK_SEARCH + 1, 2):
             candidates.append((mb2 * (1 + spec.n) + 2 * mb1, mb2, mb1))
     candidates.sort()
-    for total, mb2, mb1 in candidates:
+    for _, mb2, mb1 in candidates:
         current = iref * mb2 / mb1
         deviation = vds(current) / target - 1
         if abs(deviation) <= tolerance:

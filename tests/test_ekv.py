@@ -304,3 +304,25 @@ def test_sizing_refuses_a_device_without_parameters(tmp_path):
     assert result.returncode == 2
     assert "device: " in result.stderr
     assert not (tmp_path / "cells").exists() and not (tmp_path / "cells.json").exists()
+
+
+@pytest.mark.parametrize("call", [
+    lambda: ekv.size_generator(SPEC, corner="nokit"),
+    lambda: ekv.matched_current(SPEC, corner="nokit"),
+    lambda: ekv.spec_generator(SPEC, corner="nokit"),
+    lambda: ekv.specific_current(20.0, 4.0, "nokit"),
+    lambda: ekv.fit_deck("nokit"),
+])
+def test_every_entry_point_refuses_a_corner_the_kit_lacks(call):
+    with pytest.raises(ekv.ModelError) as caught:
+        call()
+    assert caught.value.argument == "corner"
+    assert "nokit" in str(caught.value)
+
+
+def test_check_deck_refuses_non_positive_voltages():
+    for keywords, argument in (({"vdd": 0.0}, "vdd"), ({"vds_values": (0.2, -0.4)}, "vds")):
+        arguments = {"spec": SPEC, "corner": "tt", "temp_c": 27.0, "vdd": 1.2, **keywords}
+        with pytest.raises(ekv.ModelError) as caught:
+            ekv.check_deck(**arguments)
+        assert caught.value.argument == argument
