@@ -5,11 +5,13 @@ VENV := .venv
 PY := $(VENV)/bin/python
 SPEC ?=
 SPEC_ARG := $(if $(SPEC),--spec $(SPEC))
+TRIALS ?= 72
+STUDY ?= seed$(SEED)
 
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PDK := ihp-sg13g2
 
-.PHONY: all views netlists benches gds test signoff commit-views tools venv clean
+.PHONY: all views netlists benches gds test signoff study commit-views tools venv clean
 
 all: views signoff
 
@@ -55,6 +57,11 @@ test: $(PY)
 
 signoff: tools
 	signoff run signoff/mirror.toml
+
+# Run a sizing study outside CI; the seed is required
+study: $(PY)
+	@test -n "$(SEED)" || { echo "make: give the seed, as in make study SEED=1" >&2; exit 1; }
+	$(PY) -m javelin_bias.study --seed $(SEED) --trials $(TRIALS) --name $(STUDY)
 
 clean:
 	rm -rf build

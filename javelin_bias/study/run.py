@@ -1,0 +1,321 @@
+"""Optuna study over batched decks"""
+
+import argparse
+import json
+import logging
+import math
+import os
+import shutil
+import sys
+import time
+
+from javelin_bias import spec as specs
+from javelin_bias.study import deck as decks
+from javelin_bias.study import figures
+
+GENERATOR = "javelin_bias.study"
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+# Search box: low, high and step of each spec field
+BOUNDS = {
+    "unit_w_um": (1.0, 20.0, 0.5),
+    "unit_l_um": (0.5, 8.0, 0.1),
+    "j": (1, 4, 1),
+    "k": (2, 40, 2),
+    "m": (1, 8, 1),
+    "n": (1, 8, 1),
+    "tail_ratio": (10.0, 50.0, 1.0),
+}
+
+# Raw file that each deck writes beside itself
+RAW = "sweeps.raw"
+
+# A deck that runs this long has hung; its candidates fail
+DECK_TIMEOUT_S = 3600
+
+
+class StudyError(ValueError):
+    """A study that cannot start, with the name of what is wrong."""
+
+    def __init__(self, field, message):
+        super().__init__(f"{field}: {message}")
+        self.field = field
+
+
+def check_bounds(bounds):
+    """Refuse a bound that MirrorSpec does not accept, naming the bound."""
+    unknown = sorted(set(bounds) - set(specs.MirrorSpec.fields()))
+    if unknown:
+        raise StudyError(f"bound {unknown[0]}", "is not a field of MirrorSpec")
+    for name, bound in bounds.items():
+        if not isinstance(bound, (tuple, list)) or len(bound) != 3:
+            raise StudyError(f"bound {name}", f"garbled value {bound!r}, (low, high, step) is expected")
+        low, high, step = bound
+        for value in bound:
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise StudyError(f"bound {name}", f"garbled value {value!r}, a number is expected")
+        if step <= 0:
+            raise StudyError(f"bound {name}", f"step must be positive, got {step}")
+        if high < low:
+            raise StudyError(f"bound {name}", f"high {high} is below low {low}")
+        for value in (low, high):
+            try:
+                specs.MirrorSpec(**{name: _typed(name, value)})
+            except specs.SpecError as error:
+                raise StudyError(f"bound {name}", f"{value} is refused by MirrorSpec ({error})") from None
+    return bounds
+
+
+def _typed(name, value):
+    default = getattr(specs.MirrorSpec(), name)
+    if isinstance(default, int):
+        if value != int(value):
+            raise StudyError(f"bound {name}", f"{value} is not a whole number")
+        return int(value)
+    return float(value)
+
+
+def suggest(trial, bounds):
+    """Spec fields proposed by the sampler."""
+    params = {}
+    for name, (low, high, step) in bounds.items():
+        if isinstance(getattr(specs.MirrorSpec(), name), int):
+            params[name] = trial.suggest_int(name, int(low), int(high), step=int(step))
+        else:
+            params[name] = round(trial.suggest_float(name, float(low), float(high), step=float(step)), 6)
+    return params
+
+
+# Simulation of one batch
+
+def run_round(batches, corners, temps, supplies, workdir, seed, cores, report):
+    """Run one deck per corner for each batch, cores at a time.
+
+    batches maps a batch number to its candidates. Returns, for each batch, the
+    figures of every candidate at every corner, the reasons of those that
+    failed and the number of ngspice runs.
+    """
+    from spicelib import SimRunner
+    from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+
+    if shutil.which("ngspice") is None:
+        raise StudyError("ngspice", "ngspice is not on PATH")
+    NGspiceSimulator.set_compatibility_mode(None)
+    os.environ["OMP_NUM_THREADS"] = "1"
+    runner = SimRunner(simulator=NGspiceSimulator, parallel_sims=cores, timeout=DECK_TIMEOUT_S, verbose=False)
+    tasks = {}
+    for number, candidates in batches.items():
+        for corner in corners:
+            folder = os.path.join(workdir, f"batch_{number:03d}", corner)
+            os.makedirs(folder, exist_ok=True)
+            path = os.path.join(folder, "deck.sp")
+            text = decks.batch_deck(f"Study batch {number} at {corner}", corner, candidates, temps, supplies,
+                                    os.path.abspath(os.path.join(folder, RAW)), seed)
+            with open(path, "w") as handle:
+                handle.write(text)
+            tasks[(number, corner)] = runner.run(path, wait_resource=True, timeout=DECK_TIMEOUT_S,
+                                                 run_filename="run.sp", exe_log=True)
+    runner.wait_completion()
+
+    results = {}
+    for number, candidates in batches.items():
+        tables = {tag: {} for tag in candidates}
+        reasons = {}
+        for corner in corners:
+            folder = os.path.join(workdir, f"batch_{number:03d}", corner)
+            code = getattr(tasks[(number, corner)], "retcode", None)
+            if code != 0:
+                for tag in candidates:
+                    reasons.setdefault(tag, f"ngspice at {corner} exited with {code}; see {folder}/run.log")
+                continue
+            try:
+                points, failed = figures.read_raw(os.path.join(folder, RAW), list(candidates), temps, supplies)
+            except figures.FigureError as error:
+                for tag in candidates:
+                    reasons.setdefault(tag, f"at {corner}: {error}")
+                continue
+            for tag, reason in failed.items():
+                reasons.setdefault(tag, f"at {corner}, {reason}")
+            for tag, table in points.items():
+                tables[tag][corner] = table
+        report(f"batch {number}: {len(corners)} ngspice runs, one per corner")
+        results[number] = (tables, reasons, len(corners))
+    return results
+
+
+# The study
+
+def run_study(name, seed, trials, workdir, bounds=None, corners=None, batch=None, cores=None, report=print):
+    """Run a study and return its record."""
+    import optuna
+
+    bounds = check_bounds(dict(bounds or BOUNDS))
+    if isinstance(seed, bool) or not isinstance(seed, int) or seed < 0:
+        raise StudyError("seed", f"must be a whole number of at least 0, got {seed!r}")
+    if isinstance(trials, bool) or not isinstance(trials, int) or trials < 1:
+        raise StudyError("trials", f"must be a whole number of at least 1, got {trials!r}")
+    rows, limit_corners = figures.read_rows(ROOT)
+    corners = list(corners or limit_corners)
+    for corner in corners:
+        if corner not in limit_corners:
+            raise StudyError("corners", f"'{corner}' is not a corner of the specification")
+    temps, supplies = figures.grid(rows)
+    size = batch or decks.batch_size()
+    if not 1 <= size <= decks.batch_size():
+        raise StudyError("batch", f"must lie within 1 to {decks.batch_size()}, got {size}")
+    cores = cores or len(os.sched_getaffinity(0))
+
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    # spicelib looks for the raw file that -r names, but ngspice deletes that file when a
+    # .control section writes its own plots to it, so the decks write RAW and the warning is muted
+    logging.getLogger("spicelib").setLevel(logging.CRITICAL)
+    sampler = optuna.samplers.TPESampler(seed=seed)
+    study = optuna.create_study(direction="maximize", sampler=sampler)
+    records = []
+    runs = []
+    kept = {}
+    number = 0
+    started = time.monotonic()
+    # Run as many batches at once as keep every core busy
+    per_round = max(1, cores // math.gcd(cores, len(corners)))
+    while len(records) < trials:
+        batches = {}
+        asked = []
+        for _ in range(per_round):
+            left = trials - len(records) - len(asked)
+            if left <= 0:
+                break
+            candidates = {}
+            for _ in range(min(size, left)):
+                trial = study.ask()
+                params = suggest(trial, bounds)
+                record = {"number": trial.number, "batch": number, "params": params}
+                try:
+                    spec = specs.MirrorSpec(**params)
+                    spec.units
+                except specs.SpecError as error:
+                    record.update(status="failed", reason=f"spec refused: {error}")
+                else:
+                    candidates[f"t{trial.number}"] = spec
+                asked.append((trial, record))
+            batches[number] = candidates
+            number += 1
+
+        outcome = run_round({key: value for key, value in batches.items() if value}, corners, temps, supplies,
+                            workdir, seed, cores, report)
+        for key, candidates in batches.items():
+            runs.append({"batch": key, "candidates": len(candidates),
+                         "ngspice_runs": outcome[key][2] if key in outcome else 0})
+        for trial, record in asked:
+            tag = f"t{trial.number}"
+            if "status" not in record:
+                tables, reasons, _ = outcome[record["batch"]]
+                if tag in reasons:
+                    record.update(status="failed", reason=reasons[tag])
+                else:
+                    try:
+                        results = figures.evaluate(rows, tables[tag])
+                        key = figures.rank_key(results)
+                    except figures.FigureError as error:
+                        record.update(status="failed", reason=str(error))
+                    else:
+                        record.update(status="complete", rows=results, key=list(key),
+                                      tail=_tail(tables[tag]))
+                        kept[tag] = tables[tag]
+            if record["status"] == "complete":
+                study.tell(trial, figures.objective(record["key"]))
+            else:
+                study.tell(trial, state=optuna.trial.TrialState.FAIL)
+            records.append(record)
+            report(_progress(record, len(records), trials, time.monotonic() - started))
+
+    best = figures.best_trial(records)
+    result = {
+        "generator": f"{GENERATOR}; do not edit",
+        "name": name,
+        "seed": seed,
+        "sampler": "optuna TPESampler",
+        "trials_asked": trials,
+        "batch_size": size,
+        "bounds": {key: list(value) for key, value in bounds.items()},
+        "corners": corners,
+        "temps": temps,
+        "supplies": supplies,
+        "out_of_reach": list(figures.OUT_OF_REACH),
+        "limits": {row["name"]: row["max"] for row in rows},
+        "runs": runs,
+        "trials": records,
+        "best": None if best is None else best["number"],
+        "best_by_row": {},
+    }
+    for row in figures.OUT_OF_REACH:
+        chosen = figures.best_trial(records, row)
+        result["best_by_row"][row] = None if chosen is None else chosen["number"]
+    if best is not None:
+        result["best_table"] = _table(kept[f"t{best['number']}"])
+    return result
+
+
+def _tail(table):
+    """Study-only figures at the tail current, worst over the corners and points."""
+    values = [figures for points in table.values() for figures in points.values()]
+    return {"vin_mv": max(value["tail_vin_mv"] for value in values),
+            "body_pct": max(value["tail_body_pct"] for value in values)}
+
+
+def _progress(record, done, total, elapsed):
+    head = f"trial {record['number']} ({done}/{total}, {elapsed:.0f} s)"
+    if record["status"] != "complete":
+        return f"{head}: failed, {record['reason']}"
+    rows = record["rows"]
+    parts = [f"{name} {point['value']:.4g}" for name, point in rows.items()]
+    return f"{head}: {', '.join(parts)}; key {record['key'][0]:.4f}, {record['key'][1]:.4f}"
+
+
+def _table(table):
+    return [dict(corner=corner, temp=temp, vdd=supply, **values)
+            for corner, points in table.items() for (temp, supply), values in points.items()]
+
+
+def write_study(result, path):
+    text = json.dumps(result, indent=1, sort_keys=False) + "\n"
+    folder = os.path.dirname(path) or "."
+    os.makedirs(folder, exist_ok=True)
+    with open(path + ".tmp", "w") as handle:
+        handle.write(text)
+    os.replace(path + ".tmp", path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m javelin_bias.study", description="Run a sizing study.")
+    parser.add_argument("--seed", type=int, required=True, help="seed of the sampler and of the mismatch draws")
+    parser.add_argument("--trials", type=int, default=120, help="number of trials (default 120)")
+    parser.add_argument("--name", help="study name (default seedN)")
+    parser.add_argument("--out", default="studies", help="folder of the stored study")
+    parser.add_argument("--work", default="build/study", help="folder of the decks and raw files")
+    parser.add_argument("--corners", help="comma-separated corners (default: those of the specification)")
+    parser.add_argument("--batch", type=int, help=f"candidates per deck (default {decks.batch_size()})")
+    parser.add_argument("--cores", type=int, help="ngspice runs at once (default: the cores of this process)")
+    args = parser.parse_args(argv)
+
+    name = args.name or f"seed{args.seed}"
+    workdir = os.path.join(args.work, name)
+    if os.path.isdir(workdir):
+        shutil.rmtree(workdir)
+    os.makedirs(workdir)
+    corners = args.corners.split(",") if args.corners else None
+    try:
+        result = run_study(name, args.seed, args.trials, workdir, corners=corners, batch=args.batch,
+                           cores=args.cores)
+    except (StudyError, figures.FigureError, decks.DeckError) as error:
+        print(f"study error: {error}", file=sys.stderr)
+        return 2
+    path = os.path.join(args.out, f"{name}.json")
+    write_study(result, path)
+    best = result["best"]
+    print(f"wrote {path}; best trial {best}" if best is not None else f"wrote {path}; no trial completed")
+    return 0 if best is not None else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
