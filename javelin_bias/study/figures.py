@@ -112,7 +112,10 @@ def read_raw(path, tags, temps, supplies):
         def wave(name):
             if name not in names:
                 raise FigureError(f"vector {name} is missing")
-            values = [float(value) for value in plot.get_trace(names[name]).get_wave()]
+            try:
+                values = [float(value) for value in plot.get_trace(names[name]).get_wave()]
+            except Exception as error:
+                raise FigureError(f"vector {name} cannot be read: {type(error).__name__}: {error}") from None
             if len(values) != points:
                 raise FigureError(f"vector {name} has {len(values)} points, {points} expected")
             if not all(math.isfinite(value) for value in values):
@@ -261,7 +264,7 @@ def best_trial(trials, row=None):
     for trial in trials:
         if trial.get("status") != "complete":
             continue
-        key = rank_key(trial["rows"], row)
+        key = (rank_key(trial["rows"], row), -trial["number"])
         if best is None or key > best[0]:
             best = (key, trial)
     return None if best is None else best[1]

@@ -138,14 +138,19 @@ def run_round(batches, corners, temps, supplies, workdir, seed, cores, report):
                 reasons.setdefault(tag, f"at {corner}, {reason}")
             for tag, table in points.items():
                 tables[tag][corner] = table
-        report(f"batch {number}: {len(corners)} ngspice runs, one per corner")
-        results[number] = (tables, reasons, len(corners))
+        count = sum(getattr(tasks[(number, corner)], "retcode", -1) != -1 for corner in corners)
+        report(f"batch {number}: {count} ngspice runs at {len(corners)} corners")
+        results[number] = (tables, reasons, count)
     return results
 
 
 # The study
 
-def run_study(name, seed, trials, workdir, bounds=None, corners=None, batch=None, cores=None, report=print):
+def _report(text):
+    print(text, flush=True)
+
+
+def run_study(name, seed, trials, workdir, bounds=None, corners=None, batch=None, cores=None, report=_report):
     """Run a study and return its record."""
     import optuna
 

@@ -1,0 +1,330 @@
+"""Sizing study"""
+
+import json
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from javelin_bias.spec import MirrorSpec
+from javelin_bias.study import deck as decks
+from javelin_bias.study import figures
+from javelin_bias.study import run as studies
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+ROWS, CORNERS = figures.read_rows(ROOT)
+GATED = [row for row in ROWS if not row["stretch"]]
+STORED = os.path.join(CASES, "study_two_batches.json")
+
+
+def results(margins):
+    """Row results with the given margins and stretch flags taken from the limits."""
+    stretch = {row["name"]: row["stretch"] for row in ROWS}
+    return {name: {"value": 0.0, "margin": value, "stretch": stretch[name]} for name, value in margins.items()}
+
+
+def trial(number, margins):
+    return {"number": number, "status": "complete", "rows": results(margins)}
+
+
+MET = {"compliance": 0.2, "supply": 0.1, "mismatch": 0.5, "copy_gain": 0.7, "bias_current": -0.1}
+
+
+# Rows and margins
+
+def test_rows_come_from_the_limits():
+    names = {row["name"] for row in ROWS}
+    print(f"study rows: {sorted(names)}; corners {CORNERS}")
+    assert {"input_voltage", "ratio_error", "body_current", "compliance", "supply", "mismatch",
+            "copy_gain"} <= names
+    assert CORNERS == ["tt", "ss", "ff", "sf", "fs"]
+    assert figures.grid(ROWS) == ([-40.0, 27.0, 125.0], [0.9, 1.2, 1.32])
+
+
+@pytest.mark.parametrize("row", GATED, ids=lambda row: row["name"])
+def test_margin_just_past_each_limit(row):
+    limit = row["max"]
+    assert figures.margin(limit, limit) == 0
+    assert figures.margin(limit, limit * (1 - 1e-6)) > 0
+    assert figures.margin(limit, limit * (1 + 1e-6)) < 0
+
+
+def test_margin_refuses_garbled_input():
+    for limit, value in ((0.0, 1.0), (-1.0, 1.0), (1.0, float("nan")), (1.0, float("inf"))):
+        with pytest.raises(figures.FigureError):
+            figures.margin(limit, value)
+
+
+def test_worst_picks_the_largest_value_in_both_orders():
+    row = {"name": "compliance", "figure": "droop_pct", "max": 2.0, "stretch": False,
+           "temps": [-40.0, 27.0], "supplies": [0.9, 1.2]}
+    for first, second in ((1.0, 1.5), (1.5, 1.0)):
+        table = {"tt": {(27.0, 1.2): {"droop_pct": first}}, "ss": {(-40.0, 0.9): {"droop_pct": second}}}
+        point = figures.worst(row, table)
+        expected = "tt" if first > second else "ss"
+        assert point["value"] == 1.5 and point["corner"] == expected
+
+
+def test_worst_keeps_to_the_row_points():
+    row = {"name": "body_current", "figure": "body_pct", "max": 1.0, "stretch": False,
+           "temps": [125.0], "supplies": [0.9]}
+    table = {"tt": {(27.0, 0.9): {"body_pct": 9.0}, (125.0, 0.9): {"body_pct": 2.0},
+                    (125.0, 1.2): {"body_pct": 8.0}}}
+    assert figures.worst(row, table) == {"value": 2.0, "corner": "tt", "temp": 125.0, "vdd": 0.9}
+    with pytest.raises(figures.FigureError):
+        figures.worst(row, {"tt": {(27.0, 0.9): {"body_pct": 9.0}}})
+    with pytest.raises(figures.FigureError):
+        figures.worst(row, {"tt": {(125.0, 0.9): {"vin_max_mv": 9.0}}})
+
+
+def test_ranking_caps_the_reachable_rows_in_both_orders():
+    # Trial 1 meets every reachable row; trial 2 misses compliance a little but is far better out of reach
+    meets = trial(1, dict(MET, input_voltage=-1.0, ratio_error=-9.0, body_current=-40.0))
+    trades = trial(2, dict(MET, compliance=-0.01, input_voltage=-0.5, ratio_error=-2.0, body_current=-5.0))
+    for order in ((meets, trades), (trades, meets)):
+        assert figures.best_trial(list(order))["number"] == 1
+
+
+def test_ranking_among_trials_that_meet_in_both_orders():
+    worse = trial(1, dict(MET, input_voltage=-1.0, ratio_error=-9.0, body_current=-40.0))
+    better = trial(2, dict(MET, compliance=0.01, input_voltage=-1.0, ratio_error=-9.0, body_current=-30.0))
+    for order in ((worse, better), (better, worse)):
+        assert figures.best_trial(list(order))["number"] == 2
+
+
+def test_ranking_among_trials_that_miss_in_both_orders():
+    small = trial(1, dict(MET, supply=-0.05, input_voltage=-1.0, ratio_error=-9.0, body_current=-40.0))
+    large = trial(2, dict(MET, supply=-0.5, input_voltage=-0.1, ratio_error=-1.0, body_current=-1.0))
+    for order in ((small, large), (large, small)):
+        assert figures.best_trial(list(order))["number"] == 1
+
+
+def test_attempt_ranks_by_its_own_row_in_both_orders():
+    low_input = trial(1, dict(MET, input_voltage=-0.4, ratio_error=-9.0, body_current=-40.0))
+    low_body = trial(2, dict(MET, input_voltage=-1.0, ratio_error=-9.0, body_current=-20.0))
+    for order in ((low_input, low_body), (low_body, low_input)):
+        assert figures.best_trial(list(order), "input_voltage")["number"] == 1
+        assert figures.best_trial(list(order), "body_current")["number"] == 2
+
+
+def test_tie_goes_to_the_lower_trial_number_in_both_orders():
+    first = trial(3, dict(MET, input_voltage=-1.0, ratio_error=-9.0, body_current=-40.0))
+    second = trial(7, dict(MET, input_voltage=-1.0, ratio_error=-9.0, body_current=-40.0))
+    for order in ((first, second), (second, first)):
+        assert figures.best_trial(list(order))["number"] == 3
+
+
+def test_failed_trials_never_rank():
+    failed = {"number": 1, "status": "failed", "reason": "ngspice at ss exited with 1"}
+    assert figures.best_trial([failed]) is None
+    good = trial(2, dict(MET, input_voltage=-1.0, ratio_error=-9.0, body_current=-40.0))
+    assert figures.best_trial([failed, good])["number"] == 2
+
+
+def test_objective_orders_the_capped_key():
+    assert figures.objective((0.0, -40.0)) > figures.objective((-0.01, -1.0))
+    assert figures.objective((0.0, -1.0)) > figures.objective((0.0, -2.0))
+
+
+# Bounds
+
+@pytest.mark.parametrize("bounds, bound", [
+    ({"unit_w_um": (0.2, 20.0, 0.5)}, "bound unit_w_um"),
+    ({"unit_l_um": (0.5, 8.005, 0.1)}, "bound unit_l_um"),
+    ({"tail_ratio": (10.0, 51.0, 1.0)}, "bound tail_ratio"),
+    ({"tail_ratio": (9.0, 50.0, 1.0)}, "bound tail_ratio"),
+    ({"m": (0, 8, 1)}, "bound m"),
+    ({"n": (1, 8, 0)}, "bound n"),
+    ({"j": (4, 1, 1)}, "bound j"),
+    ({"k": (2, 40.5, 2)}, "bound k"),
+    ({"width": (1.0, 2.0, 0.5)}, "bound width"),
+    ({"m": (1, "eight", 1)}, "bound m"),
+    ({"m": (1, 8)}, "bound m"),
+])
+def test_bounds_outside_the_spec_stop_the_study(bounds, bound, tmp_path):
+    with pytest.raises(studies.StudyError) as caught:
+        studies.run_study("refused", 1, 1, str(tmp_path), bounds=bounds)
+    print(f"refused: {caught.value}")
+    assert caught.value.field == bound
+    assert not os.listdir(tmp_path)
+
+
+def test_default_bounds_are_accepted():
+    assert studies.check_bounds(studies.BOUNDS) == studies.BOUNDS
+
+
+def test_bad_study_arguments(tmp_path):
+    for keywords, field in (({"seed": -1}, "seed"), ({"trials": 0}, "trials"), ({"corners": ["nokit"]}, "corners"),
+                            ({"batch": 4}, "batch")):
+        arguments = dict(name="refused", seed=1, trials=1, workdir=str(tmp_path))
+        arguments.update(keywords)
+        with pytest.raises(studies.StudyError) as caught:
+            studies.run_study(**arguments)
+        assert caught.value.field == field
+
+
+# Decks
+
+def test_deck_holds_the_copies_and_the_mismatch_switch():
+    candidates = {"t0": MirrorSpec(), "t1": MirrorSpec(m=5, n=3), "t2": MirrorSpec(unit_l_um=2.0)}
+    text = decks.batch_deck("Study batch 0 at ss", "ss", candidates, [-40.0, 27.0, 125.0], [0.9, 1.2, 1.32],
+                            "/tmp/sweeps.raw", 1)
+    copies = [line for line in text.splitlines() if line.startswith("X_")]
+    print(f"{len(copies)} copies in a deck of three candidates")
+    assert len(copies) == 3 * decks.copies_per_candidate() <= decks.DECK_COPIES
+    assert sum(line.endswith("mm_ok=1") for line in copies) == 3 * decks.MISMATCH_COPIES
+    assert sum(line.endswith("mm_ok=0") for line in copies) == 3 * 4
+    assert "mos_ss_mismatch" in text
+    assert text.count("dc Vu 5 50 1") == 1 and "foreach temperature -40 27 125" in text
+    assert all("mm_ok={mm_ok}" in line for line in text.splitlines() if line.startswith("XM"))
+
+
+def test_deck_refuses_a_batch_too_large_or_a_corner_the_kit_lacks():
+    with pytest.raises(decks.DeckError) as caught:
+        decks.batch_deck("x", "tt", {f"t{i}": MirrorSpec() for i in range(4)}, [27.0], [1.2], "/tmp/x.raw", 1)
+    assert caught.value.field == "candidates"
+    with pytest.raises(decks.DeckError) as caught:
+        decks.batch_deck("x", "nokit", {"t0": MirrorSpec()}, [27.0], [1.2], "/tmp/x.raw", 1)
+    assert caught.value.field == "corner"
+
+
+def run_deck(folder, text):
+    """Run one deck with ngspice in folder."""
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, "deck.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, env=environment, capture_output=True, text=True,
+                            timeout=600)
+    assert result.returncode == 0, result.stderr[-2000:]
+    return result.stdout
+
+
+@pytest.fixture(scope="module")
+def small_raw(tmp_path_factory):
+    folder = str(tmp_path_factory.mktemp("deck"))
+    raw = os.path.join(folder, "sweeps.raw")
+    print("running one deck of one candidate at tt, 27 C, 1.2 V")
+    run_deck(folder, decks.batch_deck("Study test at tt", "tt", {"t0": MirrorSpec()}, [27.0], [1.2], raw, 1))
+    return raw
+
+
+def test_raw_file_gives_every_figure(small_raw):
+    points, failed = figures.read_raw(small_raw, ["t0"], [27.0], [1.2])
+    assert not failed
+    values = points["t0"][(27.0, 1.2)]
+    print(f"figures at tt, 27 C, 1.2 V: {values}")
+    assert set(values) >= set(figures.FIGURES.values())
+    assert 300 < values["vin_max_mv"] < 1000 and 0 < values["ratio_sigma_pct"] < 2
+
+
+def test_truncated_raw_file_fails(small_raw, tmp_path):
+    data = open(small_raw, "rb").read()
+    for length in (len(data) // 2, len(data) - 100, 200):
+        path = tmp_path / f"short_{length}.raw"
+        path.write_bytes(data[:length])
+        with pytest.raises(figures.FigureError):
+            figures.read_raw(str(path), ["t0"], [27.0], [1.2])
+
+
+def test_garbled_raw_file_fails(small_raw, tmp_path):
+    data = open(small_raw, "rb").read()
+    header = data.index(b"Variables:")
+    for name, garbled in (("header", data[:header] + b"Varibles:" + data[header + 10:]),
+                          ("text", b"this is not a raw file\n" * 20),
+                          ("empty", b"")):
+        path = tmp_path / f"{name}.raw"
+        path.write_bytes(garbled)
+        with pytest.raises(figures.FigureError):
+            figures.read_raw(str(path), ["t0"], [27.0], [1.2])
+    with pytest.raises(figures.FigureError):
+        figures.read_raw(str(tmp_path / "missing.raw"), ["t0"], [27.0], [1.2])
+
+
+def test_raw_file_with_other_plots_or_vectors_fails(small_raw):
+    with pytest.raises(figures.FigureError):
+        figures.read_raw(small_raw, ["t0"], [27.0, 125.0], [1.2])
+    with pytest.raises(figures.FigureError):
+        figures.read_raw(small_raw, ["t0"], [27.0], [0.9])
+    points, failed = figures.read_raw(small_raw, ["t0", "t9"], [27.0], [1.2])
+    assert "t9" in failed and "t0" in points
+
+
+def test_mismatch_switch_off_equals_the_nominal_section(tmp_path):
+    # One copy with mm_ok=0 under the mismatch section against the same copy under the nominal section
+    kit = decks.kit_folder()
+    subckt = "\n".join(decks.candidate_subckt("t0", MirrorSpec()))
+    osdi = "\n".join(f"pre_osdi {kit}/osdi/{name}.osdi" for name in decks.OSDI)
+    readings = {}
+    for section in ("mos_tt", "mos_tt_mismatch"):
+        text = f"""mm_ok check under {section}
+.lib {kit}/models/cornerMOSlv.lib {section}
+{subckt}
+Vdd vdd 0 1.2
+Iref vdd iref 0.5u
+X1 vdd 0 iref in in out cand_t0 mm_ok=0
+Iin in 0 25u
+Vout out half 0
+Ehalf half 0 vdd 0 0.5
+.control
+{osdi}
+op
+print i(Vout)
+.endc
+.end
+"""
+        output = run_deck(str(tmp_path / section), text)
+        line = next(line for line in output.splitlines() if line.startswith("i(vout) = "))
+        readings[section] = float(line.split("=")[1])
+    print(f"Iout at 25 uA: nominal {readings['mos_tt']:.9e}, mismatch with mm_ok=0 {readings['mos_tt_mismatch']:.9e}")
+    assert readings["mos_tt"] == pytest.approx(readings["mos_tt_mismatch"], rel=1e-9)
+    assert 20e-6 < readings["mos_tt"] < 30e-6
+
+
+# Whole study
+
+def small_study(folder):
+    return studies.run_study("study_two_batches", 5, 2, folder, corners=["tt"], batch=1, cores=2)
+
+
+def test_two_batch_study_reproduces_its_stored_result(tmp_path):
+    result = small_study(str(tmp_path))
+    with open(STORED) as handle:
+        stored = json.load(handle)
+    fresh = json.loads(json.dumps(result))
+    for record in fresh["trials"]:
+        print(f"trial {record['number']}: {record['status']} {record.get('key')}")
+    assert fresh == stored
+
+    # One ngspice process for each corner of each batch
+    assert [run["ngspice_runs"] for run in fresh["runs"]] == [1, 1]
+    for batch in ("batch_000", "batch_001"):
+        logs = [name for name in os.listdir(tmp_path / batch) if os.path.isfile(tmp_path / batch / name / "run.log")]
+        assert logs == ["tt"]
+
+
+def test_failed_simulation_fails_its_trial_and_the_study_goes_on(tmp_path, monkeypatch):
+    def fake_round(batches, corners, temps, supplies, workdir, seed, cores, report):
+        outcome = {}
+        for number, candidates in batches.items():
+            reasons = {tag: "ngspice at tt exited with 1" for tag in candidates}
+            outcome[number] = ({tag: {} for tag in candidates}, reasons, 1)
+        return outcome
+
+    monkeypatch.setattr(studies, "run_round", fake_round)
+    result = studies.run_study("voided", 2, 3, str(tmp_path), corners=["tt"], batch=1, cores=1)
+    assert [record["status"] for record in result["trials"]] == ["failed"] * 3
+    assert all(record["reason"] == "ngspice at tt exited with 1" for record in result["trials"])
+    assert result["best"] is None
+
+
+def test_study_command_names_a_bad_bound(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "javelin_bias.study", "--seed",
+                             "1", "--trials", "1", "--corners", "nokit", "--work", str(tmp_path),
+                             "--out", str(tmp_path)], cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 2
+    assert "corners: " in result.stderr
