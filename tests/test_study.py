@@ -328,3 +328,38 @@ def test_study_command_names_a_bad_bound(tmp_path):
                              "--out", str(tmp_path)], cwd=ROOT, capture_output=True, text=True, timeout=120)
     assert result.returncode == 2
     assert "corners: " in result.stderr
+
+
+# Attempt records
+
+def test_attempt_records_of_the_stored_study(tmp_path):
+    from javelin_bias.study import attempts
+
+    study = attempts.load_study(STORED)
+    written = attempts.records(study, STORED, 1, "the study over the full sizing range")
+    print({row: (record["best"], record["trial"]) for row, record in written.items()})
+    assert set(written) == {"input_voltage", "ratio_error", "body_current"}
+    for row, record in written.items():
+        values = {trial["number"]: trial["rows"][row]["value"] for trial in study["trials"]}
+        assert record["best"] == min(values.values())
+        assert record["trial"] == min(values, key=values.get)
+        assert record["worst_at"]["corner"] == "tt"
+
+
+def test_attempt_records_refuse_bad_input(tmp_path):
+    from javelin_bias.study import attempts
+
+    study = attempts.load_study(STORED)
+    with pytest.raises(attempts.AttemptError):
+        attempts.records(study, STORED, 4, "x")
+    broken = json.loads(json.dumps(study))
+    for record in broken["trials"]:
+        record["rows"]["compliance"]["margin"] = -0.1
+    with pytest.raises(attempts.AttemptError):
+        attempts.records(broken, STORED, 1, "x")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text(open(STORED).read()[:500])
+    with pytest.raises(attempts.AttemptError):
+        attempts.load_study(str(garbled))
+    with pytest.raises(attempts.AttemptError):
+        attempts.load_study(str(tmp_path / "missing.json"))

@@ -1,0 +1,219 @@
+"""Batched against unbatched study decks"""
+
+import argparse
+import logging
+import math
+import os
+import shutil
+import sys
+import time
+
+from javelin_bias import spec as specs
+from javelin_bias.study import deck as decks
+from javelin_bias.study import figures
+from javelin_bias.study import run as study
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# Fixed candidates of the batch
+CANDIDATES = {
+    "nominal": specs.MirrorSpec(),
+    "short": specs.MirrorSpec(unit_l_um=2.0, m=2, n=3),
+    "long": specs.MirrorSpec(unit_l_um=6.0, m=6, n=5),
+}
+SEED = 1
+
+# Largest relative difference of one figure between the two ways
+TOLERANCE = 1e-9
+
+
+class BenchmarkError(RuntimeError):
+    """A run, a raw file or a comparison that failed."""
+
+
+def counted(number, singular, plural=None):
+    return f"{number} {singular if number == 1 else plural or singular + 's'}"
+
+
+# Decks of each way
+
+def batched_decks(corners):
+    return [(f"Benchmark batch at {corner}", os.path.join("batched", corner), corner, CANDIDATES)
+            for corner in corners]
+
+
+def unbatched_decks(corners):
+    return [(f"Benchmark {tag} at {corner}", os.path.join("unbatched", corner, tag), corner, {tag: spec})
+            for corner in corners for tag, spec in CANDIDATES.items()]
+
+
+def run_way(name, jobs, work, cores, temps, supplies):
+    """Write, run and read back every deck of one way.
+
+    Returns the figures of every candidate at every corner and the wall time
+    from the first deck written to the last raw file read.
+    """
+    from spicelib import SimRunner
+    from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+
+    size = len(jobs[0][3])
+    print(f"{name}: {counted(len(jobs), 'deck')} of {counted(size, 'candidate')}, {cores} at a time",
+          flush=True)
+    started = time.monotonic()
+
+    # Write every deck
+    for title, folder, corner, candidates in jobs:
+        folder = os.path.join(work, folder)
+
+        # Clear the folder, because a deck appends its plots to a raw file left there
+        shutil.rmtree(folder, ignore_errors=True)
+        os.makedirs(folder)
+        text = decks.batch_deck(title, corner, candidates, temps, supplies,
+                                os.path.abspath(os.path.join(folder, study.RAW)), SEED)
+        with open(os.path.join(folder, "deck.sp"), "w") as handle:
+            handle.write(text)
+
+    # Run every deck
+    runner = SimRunner(simulator=NGspiceSimulator, parallel_sims=cores, timeout=study.DECK_TIMEOUT_S,
+                       verbose=False)
+    tasks = []
+    for title, folder, corner, candidates in jobs:
+        folder = os.path.join(work, folder)
+        task = runner.run(os.path.join(folder, "deck.sp"), wait_resource=True, timeout=study.DECK_TIMEOUT_S,
+                          run_filename="run.sp", exe_log=True)
+        tasks.append((folder, corner, candidates, task))
+    runner.wait_completion()
+
+    # Check every run
+    for folder, corner, candidates, task in tasks:
+        if task is None:
+            raise BenchmarkError(f"{name}: no ngspice slot came free for {folder}")
+        if task.retcode != 0:
+            detail = f" ({task.exception_text})" if task.exception_text else ""
+            raise BenchmarkError(f"{name}: ngspice exited with {task.retcode}{detail} on {folder}/run.sp; "
+                                 f"see run.fail and run.exe.log in that folder")
+
+    # Read every raw file back
+    results = {tag: {} for tag in CANDIDATES}
+    for folder, corner, candidates, task in tasks:
+        try:
+            points, failed = figures.read_raw(os.path.join(folder, study.RAW), list(candidates), temps, supplies)
+        except figures.FigureError as error:
+            raise BenchmarkError(f"{name}: {error}") from None
+        if failed:
+            tag, reason = next(iter(failed.items()))
+            raise BenchmarkError(f"{name}: candidate {tag} at {corner}, {reason}")
+        for tag, table in points.items():
+            results[tag][corner] = table
+    elapsed = time.monotonic() - started
+
+    print(f"{name}: {counted(len(tasks), 'ngspice process', 'ngspice processes')}, {elapsed:.1f} s", flush=True)
+    return results, elapsed, len(tasks)
+
+
+# Comparison of the two ways
+
+def compare(batched, unbatched):
+    """Count the figures and raise on any that differ beyond TOLERANCE."""
+    count = 0
+    differences = []
+    for tag in CANDIDATES:
+        if set(batched[tag]) != set(unbatched[tag]):
+            raise BenchmarkError(f"candidate {tag} has figures at corners {sorted(batched[tag])} batched "
+                                 f"and {sorted(unbatched[tag])} unbatched")
+        for corner, points in batched[tag].items():
+            for point, values in points.items():
+                other = unbatched[tag][corner].get(point)
+                if other is None or set(other) != set(values):
+                    raise BenchmarkError(f"candidate {tag} at {corner}, {point[0]:g} C, {point[1]:g} V "
+                                         f"lacks figures in the unbatched way")
+                for figure, value in values.items():
+                    count += 1
+                    if math.isclose(value, other[figure], rel_tol=TOLERANCE, abs_tol=0.0):
+                        continue
+                    relative = abs(value - other[figure]) / max(abs(value), abs(other[figure]))
+                    differences.append((relative, tag, figure, corner, point, value, other[figure]))
+    if not count:
+        raise BenchmarkError("the batched way gave no figure to compare")
+    if differences:
+        lines = [f"the two ways differ beyond {TOLERANCE:g} relative on {len(differences)} of {count} figures; "
+                 f"the largest difference of each candidate is"]
+        for tag in CANDIDATES:
+            found = [difference for difference in differences if difference[1] == tag]
+            if not found:
+                lines.append(f"  {tag}: none")
+                continue
+            relative, _, figure, corner, (temp, supply), value, other = max(found)
+            lines.append(f"  {tag}: {figure} at {corner}, {temp:g} C, {supply:g} V, "
+                         f"{value:.9g} batched and {other:.9g} unbatched ({relative:.1e} relative)")
+        raise BenchmarkError("\n".join(lines))
+    return count
+
+
+# Options
+
+def parse(argv, known):
+    parser = argparse.ArgumentParser(prog="tools/study_benchmark.py",
+                                     description="Time batched against unbatched study decks.")
+    parser.add_argument("--corners", default=",".join(known),
+                        help=f"comma-separated process corners (default {','.join(known)})")
+    parser.add_argument("--cores", type=int, default=2, help="ngspice processes at once in both ways (default 2)")
+    parser.add_argument("--work", default=os.path.join("build", "benchmark"),
+                        help="folder of the decks, one folder per deck (default build/benchmark)")
+    args = parser.parse_args(argv)
+
+    corners = [corner.strip() for corner in args.corners.split(",") if corner.strip()]
+    if not corners:
+        parser.error("argument --corners: no corner is given")
+    for corner in corners:
+        if corner not in known:
+            parser.error(f"argument --corners: '{corner}' is not a corner of the specification "
+                         f"(known: {', '.join(known)})")
+    if len(set(corners)) != len(corners):
+        parser.error("argument --corners: a corner is named twice")
+    if args.cores < 1:
+        parser.error(f"argument --cores: must be at least 1, got {args.cores}")
+    args.corners = corners
+    return args
+
+
+def main(argv=None):
+    try:
+        rows, known = figures.read_rows(ROOT)
+        temps, supplies = figures.grid(rows)
+    except figures.FigureError as error:
+        print(f"benchmark error: {error}", file=sys.stderr)
+        return 1
+    args = parse(argv, known)
+    if shutil.which("ngspice") is None:
+        print("benchmark error: ngspice is not on PATH", file=sys.stderr)
+        return 1
+
+    from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+
+    NGspiceSimulator.set_compatibility_mode(None)
+    os.environ["OMP_NUM_THREADS"] = "1"
+    # spicelib reports the missing raw file that -r names, but the decks write their own
+    logging.getLogger("spicelib").setLevel(logging.CRITICAL)
+
+    print(f"{len(CANDIDATES)} candidates at {', '.join(args.corners)}; "
+          f"{len(temps)} temperatures and {len(supplies)} supplies per deck", flush=True)
+    try:
+        batched, batched_time, batched_runs = run_way("batched", batched_decks(args.corners), args.work,
+                                                      args.cores, temps, supplies)
+        unbatched, unbatched_time, unbatched_runs = run_way("unbatched", unbatched_decks(args.corners), args.work,
+                                                            args.cores, temps, supplies)
+        count = compare(batched, unbatched)
+    except (BenchmarkError, decks.DeckError) as error:
+        print(f"benchmark error: {error}", file=sys.stderr)
+        return 1
+
+    print(f"figures: all {count} agree within {TOLERANCE:g} relative", flush=True)
+    print(f"summary: batching is {unbatched_time / batched_time:.2f} times as fast "
+          f"({batched_time:.1f} s for {counted(batched_runs, 'deck')} against {unbatched_time:.1f} s for "
+          f"{counted(unbatched_runs, 'deck')}, {args.cores} ngspice processes at a time)", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
