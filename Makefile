@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 SPEC ?=
 SPEC_ARG := $(if $(SPEC),--spec $(SPEC))
-TRIALS ?= 60
+TRIALS ?= 48
 STUDY ?= seed$(SEED)
 
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout

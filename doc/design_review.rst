@@ -23,8 +23,8 @@ First review of the plan
    * - 2
      - high
      - The study ranks trials by the least margin over every row. That margin is always the body-current row, so a trial that makes compliance five times worse can win by lowering the body share a little.
-     - Not built yet. Trials are ranked first by the least margin over the reachable rows and then by the out-of-reach rows, and the gated rows are evaluated over 5 to 50 uA as the testbenches do.
-     - Not built yet (``javelin:study``). The ranking test with two trials in both orders comes with the study.
+     - Fixed. Trials are ranked first by the least margin over the reachable rows, capped at zero, and then by the least margin over the out-of-reach rows. The gated rows are evaluated over 5 to 50 uA as the testbenches do, and the tail ratio only sets the study-only tail figures.
+     - ``tests/test_study.py::test_ranking_caps_the_reachable_rows_in_both_orders`` and the other ranking tests with two trials in both orders. The stored study ``studies/seed1.json`` (:doc:`study`).
    * - 3
      - high
      - With an empty HOME and no KLAYOUT_PATH, KLayout loads only its Basic library, create_cell returns None for every SG13_dev device, and a fresh CI build draws nothing.
@@ -48,8 +48,8 @@ First review of the plan
    * - 7
      - medium
      - The study needs the mismatch section for its Monte Carlo copies and the nominal section for the rest, which loads the models twice per corner and batch.
-     - Not built yet. One deck per corner and batch loads the mismatch section with mm_ok=0 on the nominal copies, and a deck holds at most 160 copies.
-     - Not built yet (``javelin:study``). The tests that count ngspice runs per batch and compare a mm_ok=0 copy with the nominal section come with the study.
+     - Fixed. One deck per corner and batch loads the mismatch section with mm_ok=0 on the nominal copies, and a deck holds at most 160 copies.
+     - ``tests/test_study.py::test_mismatch_switch_off_equals_the_nominal_section`` and ``test_two_batch_study_reproduces_its_stored_result``, which counts one ngspice run per corner and batch. ``tools/study_benchmark.py`` in :doc:`study`.
    * - 8
      - medium
      - compliance fails at the sizing of the feasibility probe (2.38 to 2.39 % droop at 1.32 V and -40 C against 2 %).
@@ -82,7 +82,7 @@ Review of the second form
      - high
      - Ideal bias sinks hide the drain-voltage error of MB4. The gate of the hv pair moves over most of the supply across the corners, so a sink of L = 2 um carries 0.775 uA for 0.5 uA and the saturation current drifts to 7.7 uA.
      - The study and every bound use the whole circuit with MB1 to MB4, and the dc testbench prints the saturation current at every corner and point. Not built yet.
-     - Not built yet. The dc testbench does not print the saturation current yet, and the study test that a deck holds the sink devices comes with the study.
+     - ``tests/test_study.py::test_deck_holds_the_sink_devices`` shows that every study deck simulates MB1 to MB4. The dc testbench does not print the saturation current yet.
    * - 12
      - medium
      - A pair of 1 mm at L = 1 um takes 1,568 um2 per device, so the hv form misses the 2,500 um2 stretch row, and a shorter L costs compliance.
@@ -109,8 +109,8 @@ These cases were given without a severity.
      - Test or run
    * - 1
      - The study ranks trials first by the least margin over the reachable rows. That key is continuous, so two trials never tie and the margins of the out-of-reach rows (input voltage, ratio error, body current) never decide. The best figures that the attempts record for those rows would then not be the best the sizing can give.
-     - Not built yet. The study caps the first key at zero, so that every trial that meets the reachable rows ties, and each out-of-reach row's attempt ranks by that row's own margin.
-     - Not built yet. The rule stands in the reason of the ``javelin:study`` row of ``signoff/pending``.
+     - Fixed. The study caps the first key at zero, so that every trial that meets the reachable rows ties, and each out-of-reach row's attempt ranks by that row's own margin.
+     - ``tests/test_study.py::test_ranking_caps_the_reachable_rows_in_both_orders`` and ``test_attempt_ranks_by_its_own_row_in_both_orders``.
    * - 2
      - With MB7 as one unit and M1 as k j units, M1 saturates at j times the saturation current. At k = 10 and j = 10 with ideal bias sinks, the input voltage at 50 uA reads 117 mV, which meets the 350 mV row falsely, while Iout/Iin reads 6.99 at 5 uA.
      - Fixed. MB7 is j units, MB6 2j and MB5 2 j m, so that M1 over MB7 is k for every j. At k = j = 10 the same deck reads 493 mV and 1.048.

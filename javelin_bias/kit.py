@@ -19,6 +19,9 @@ FINGER_GRID_UM = 0.01
 FINGER_MIN_UM = 0.3
 LENGTH_MIN_UM = 0.13
 
+# LU.a and LU.b: farthest reach from P+ in an n-well or N+ in the substrate to its tie, in um
+LATCHUP_REACH_UM = 20.0
+
 
 def on_grid(value, grid=GRID_UM):
     """Return True when a length in um lies on the given grid."""

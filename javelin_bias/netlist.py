@@ -22,6 +22,17 @@ LINE_EXTRA_UM = 0.8
 LINE_GAP_UM = 0.6
 TRACK_PITCH_UM = 0.6
 
+# Island size error of the rough geometry above, kept off the latch-up reach
+LATCHUP_MARGIN_UM = 1.0
+
+
+class FoldError(ValueError):
+    """A row that cannot be folded into a legal island."""
+
+    def __init__(self, row, message):
+        super().__init__(message)
+        self.row = row
+
 
 # Unit orders
 def symmetric_order(counts):
@@ -127,10 +138,25 @@ def island_size(row, lines):
     return width, lines * line_height + (lines - 1) * LINE_GAP_UM + ISLAND_EXTRA_UM
 
 
+def reaches_ring(size):
+    """True when the middle of an island lies within the latch-up reach of its guard ring."""
+    return min(size) / 2 <= kit.LATCHUP_REACH_UM - LATCHUP_MARGIN_UM
+
+
 def plan_lines(rows):
-    """Fold each stacked row so that the block comes out smallest."""
-    choices = [[lines for lines in range(1, len(row["order"]) + 1) if len(row["order"]) % lines == 0]
-               for row in rows]
+    """Fold each stacked row so that the block comes out smallest.
+
+    Only folds whose island keeps every device within the latch-up reach of
+    its ring are tried, because the ring is the only tie of an island.
+    """
+    choices = []
+    for row in rows:
+        fits = [lines for lines in range(1, len(row["order"]) + 1)
+                if len(row["order"]) % lines == 0 and reaches_ring(island_size(row, lines))]
+        if not fits:
+            raise FoldError(row["name"], f"no fold keeps the {row['name']} row within "
+                                         f"{kit.LATCHUP_REACH_UM:g} um of its ring")
+        choices.append(fits)
 
     def area(combination):
         sizes = [island_size(row, lines) for row, lines in zip(rows, combination)]
@@ -192,7 +218,10 @@ def mirror_rows(spec):
     for row in rows.values():
         row["pcell"] = kit.DEVICES[row["model"]]["pcell"]
         row["tracks"] = track_nets(row)
-    plan_lines([rows[name] for name in STACK])
+    try:
+        plan_lines([rows[name] for name in STACK])
+    except FoldError as error:
+        raise specs.SpecError("sink_w_um" if error.row == "sinks" else "unit_w_um", str(error)) from None
     return rows
 
 

@@ -7,7 +7,7 @@ import re
 import pytest
 
 from javelin_bias import netlist
-from javelin_bias.spec import MirrorSpec
+from javelin_bias.spec import MirrorSpec, SpecError
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -66,7 +66,9 @@ def test_plan_picks_the_smallest_block(swap):
         return max(size[0] for size in sizes) * sum(size[1] for size in sizes)
 
     options = [(a, b) for a in range(1, 41) for b in range(1, 41)
-               if len(rows[0]["order"]) % a == 0 and len(rows[1]["order"]) % b == 0]
+               if len(rows[0]["order"]) % a == 0 and len(rows[1]["order"]) % b == 0
+               and netlist.reaches_ring(netlist.island_size(rows[0], a))
+               and netlist.reaches_ring(netlist.island_size(rows[1], b))]
     print(f"chosen {chosen}, area {area(chosen):.1f} um2")
     assert area(chosen) == min(area(option) for option in options)
     assert area(chosen) < area((1, 1))
@@ -128,3 +130,28 @@ def test_description_round_trip(tmp_path):
     assert set(data["cells"]) >= {"body_mirror_pmos", "cc_mirror", "cc_mirror_abut", "nwell_island",
                                   "nwell_island_abut", "ptap_ring", "ntap_ring"}
     assert sorted(os.listdir(out / "cells")) == sorted(name + ".spice" for name in data["cells"])
+
+
+@pytest.mark.parametrize("sizes", [{}, {"unit_w_um": 15.0, "unit_l_um": 1.5, "j": 2, "k": 20, "m": 6, "n": 3},
+                                   {"unit_w_um": 20.0, "unit_l_um": 0.5, "j": 4, "k": 40, "m": 8, "n": 8}])
+def test_every_island_lies_within_latch_up_reach_of_its_ring(sizes):
+    rows = netlist.mirror_rows(MirrorSpec(**sizes))
+    for name in netlist.STACK:
+        size = netlist.island_size(rows[name], len(rows[name]["lines"]))
+        print(f"{sizes or 'default'}: {name} in {len(rows[name]['lines'])} lines, {size[0]:.1f} by {size[1]:.1f} um")
+        assert min(size) / 2 <= 19.0
+
+
+def test_reach_just_met_and_just_missed():
+    assert netlist.reaches_ring((100.0, 38.0))
+    assert not netlist.reaches_ring((100.0, 38.01))
+    assert not netlist.reaches_ring((38.01, 100.0))
+
+
+@pytest.mark.parametrize("field, length", [("unit_w_um", "unit_l_um"), ("sink_w_um", "sink_l_um")])
+def test_row_too_large_for_any_fold_is_refused(field, length):
+    # Even one finger per line leaves the middle of a 40 um by 12 um unit out of reach
+    with pytest.raises(SpecError) as caught:
+        netlist.mirror_rows(MirrorSpec(**{field: 40.0, length: 12.0}))
+    print(f"refused: {caught.value}")
+    assert caught.value.field == field

@@ -363,3 +363,13 @@ def test_attempt_records_refuse_bad_input(tmp_path):
         attempts.load_study(str(garbled))
     with pytest.raises(attempts.AttemptError):
         attempts.load_study(str(tmp_path / "missing.json"))
+
+
+def test_deck_holds_the_sink_devices():
+    candidates = {"t0": MirrorSpec(), "t1": MirrorSpec(n=3)}
+    text = decks.batch_deck("Study batch 0 at tt", "tt", candidates, [27.0], [1.2], "/tmp/sweeps.raw", 1)
+    for tag in candidates:
+        subckt = text[text.index(f".subckt cand_{tag} "):text.index(f".ends cand_{tag}")]
+        for device in ("MB1", "MB2", "MB3", "MB4"):
+            assert f"\nX{device} " in subckt and "sg13_lv_nmos" in subckt, f"{device} of {tag}"
+    assert "Ib" not in text and "\nI" not in text.replace("\nIref_", "").replace("\nIin_", "")

@@ -137,15 +137,13 @@ def compare(batched, unbatched):
         raise BenchmarkError("the batched way gave no figure to compare")
     if differences:
         lines = [f"the two ways differ beyond {TOLERANCE:g} relative on {len(differences)} of {count} figures; "
-                 f"the largest difference of each candidate is"]
-        for tag in CANDIDATES:
-            found = [difference for difference in differences if difference[1] == tag]
-            if not found:
-                lines.append(f"  {tag}: none")
-                continue
-            relative, _, figure, corner, (temp, supply), value, other = max(found)
-            lines.append(f"  {tag}: {figure} at {corner}, {temp:g} C, {supply:g} V, "
-                         f"{value:.9g} batched and {other:.9g} unbatched ({relative:.1e} relative)")
+                 f"the largest difference of each figure is"]
+        names = list(dict.fromkeys(difference[2] for difference in differences))
+        for figure in names:
+            relative, tag, _, corner, (temp, supply), value, other = max(
+                difference for difference in differences if difference[2] == figure)
+            lines.append(f"  {figure}: {relative:.1e} relative, {tag} at {corner}, {temp:g} C, {supply:g} V "
+                         f"({value:.9g} batched, {other:.9g} unbatched)")
         raise BenchmarkError("\n".join(lines))
     return count
 

@@ -294,7 +294,7 @@ def write_study(result, path):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m javelin_bias.study", description="Run a sizing study.")
     parser.add_argument("--seed", type=int, required=True, help="seed of the sampler and of the mismatch draws")
-    parser.add_argument("--trials", type=int, default=60, help="number of trials (default 60)")
+    parser.add_argument("--trials", type=int, default=48, help="number of trials (default 48)")
     parser.add_argument("--name", help="study name (default seedN)")
     parser.add_argument("--out", default="studies", help="folder of the stored study")
     parser.add_argument("--work", default="build/study", help="folder of the decks and raw files")

@@ -38,10 +38,19 @@ The unit counts of MB1 to MB6 come from the EKV model of the VDSAT generator (`.
 
 The committed views in `cells/` and `benches/` are those of the default spec object. After a change to the generators, `make commit-views` copies the built views over them.
 
+## Sizing study
+
+The default sizing is the best trial of a stored study. To run a study, give its seed:
+
+    make study SEED=1             # 48 trials, stored as studies/seed1.json
+
+A study of 48 trials takes about 55 minutes on two cores. doc/study.rst describes what it searches, how it ranks the trials and how you reproduce a stored study.
+
 ## Documents
 
 | Document | Contents |
 |---|---|
 | doc/mirror.rst | the mirror, its sizing and the figures it meets |
 | doc/ci_time.rst | wall time of each CI step |
+| doc/study.rst | the sizing study, its ranking and the stored studies |
 | doc/design_review.rst | review findings and the tests or runs that cover them |
