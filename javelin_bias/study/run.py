@@ -109,6 +109,10 @@ def run_round(batches, corners, temps, supplies, workdir, seed, cores, report):
             folder = os.path.join(workdir, f"batch_{number:03d}", corner)
             os.makedirs(folder, exist_ok=True)
             path = os.path.join(folder, "deck.sp")
+
+            # Remove an old raw file, because the deck appends its plots
+            if os.path.exists(os.path.join(folder, RAW)):
+                os.remove(os.path.join(folder, RAW))
             text = decks.batch_deck(f"Study batch {number} at {corner}", corner, candidates, temps, supplies,
                                     os.path.abspath(os.path.join(folder, RAW)), seed)
             with open(path, "w") as handle:
@@ -126,7 +130,7 @@ def run_round(batches, corners, temps, supplies, workdir, seed, cores, report):
             code = getattr(tasks[(number, corner)], "retcode", None)
             if code != 0:
                 for tag in candidates:
-                    reasons.setdefault(tag, f"ngspice at {corner} exited with {code}; see {folder}/run.log")
+                    reasons.setdefault(tag, f"ngspice at {corner} exited with {code}; see the log in {folder}")
                 continue
             try:
                 points, failed = figures.read_raw(os.path.join(folder, RAW), list(candidates), temps, supplies)
