@@ -39,7 +39,7 @@ Pins
 Sizing
 ------
 
-The default spec object keeps the specification's operating point (Isat = 5 uA, inputs of 5 to 50 uA, 0.9 to 1.32 V, -40 to 125 C, the five corners, m = n = 4, tail ratio 10). The sizing is given in units. A pMOS unit is one finger of 10 um by 4 um, an nMOS unit one finger of 0.3 um by 10 um.
+The default spec object keeps the specification's operating point (Isat = 5 uA, inputs of 5 to 50 uA, 0.9 to 1.32 V, -40 to 125 C, the five corners, tail ratio 10). Its sizing is the best trial of the stored study ``studies/seed1.json`` (:doc:`study`): W = 15 um, L = 2 um, j = 3, k = 36, m = 7 and n = 1. The sizing is given in units. A pMOS unit is one finger of 15 um by 2 um, an nMOS unit one finger of 0.3 um by 10 um.
 
 .. list-table::
    :header-rows: 1
@@ -49,37 +49,29 @@ The default spec object keeps the specification's operating point (Isat = 5 uA, 
      - Size
      - Island
    * - M1, M2
-     - k j = 10 each
-     - 100 um / 4 um, 10 fingers
-     - BODY, two lines in a common centroid
+     - k j = 108 each
+     - 1620 um / 2 um, 108 fingers
+     - BODY, 24 lines in a common centroid
    * - MB7
-     - j = 1
-     - 10 um / 4 um
+     - j = 3
+     - 45 um / 2 um
      - VX
    * - MB6
-     - 2 j = 2
-     - 20 um / 4 um
+     - 2 j = 6
+     - 90 um / 2 um
      - VDD
    * - MB5
-     - 2 j m = 8
-     - 80 um / 4 um
+     - 2 j m = 42
+     - 630 um / 2 um
      - VDD
-   * - MB1, MB4
-     - 2 (1 + n) = 10 each
-     - 3 um / 10 um
-     - substrate
-   * - MB2
-     - 4
-     - 1.2 um / 10 um
-     - substrate
-   * - MB3
-     - 4 n = 16
-     - 4.8 um / 10 um
+   * - MB1, MB2, MB3, MB4
+     - 2 each
+     - 0.6 um / 10 um
      - substrate
 
 MB7 is j units, MB6 2 j and MB5 2 j m, so that M1 over MB7 stays k for every j and the saturation current stays Isat. Every row holds one dummy finger at each end, with gate, source and drain on the well net.
 
-The length of 4 um is chosen for the compliance row, which depends almost only on L. The narrow, long nMOS unit is chosen for the supply row, which is set by the output conductance of MB4: its drain is VG, which follows the supply.
+The study ranks a trial first by the reachable rows and then by the rows out of reach, so the chosen sizing trades compliance margin for input voltage. The compliance row, which depends mostly on L, is the one that binds. The narrow, long nMOS unit is kept for the supply row, which is set by the output conductance of MB4: its drain is VG, which follows the supply.
 
 VDSAT generator
 ---------------
@@ -90,20 +82,20 @@ MB6 carries (1 + n) I and MB5 carries I, so the EKV model gives IF/IR = 1 + m (1
 
    $ .venv/bin/python -m javelin_bias.ekv --m 4 --n 4
    IF/IR = 21.000
-   VDS of MB6 = 108.1 mV
-   pinch-off voltage = 49.7 mV
-   IF/IS of MB6 = 1.65
+   VDS of MB6 = 83.4 mV
+   pinch-off voltage = -71.1 mV
+   IF/IS of MB6 = 0.05094
 
-The default treats MB5 as saturated. ``--mb5 diode`` ties its drain to its gate as drawn, which gives 20.999 at the default bias, and ``--mb5 0.05`` holds its drain-source voltage at 50 mV to show how the ratio falls once MB5 leaves saturation. The slope factor, VT0 and specific current per square of sg13_lv_pmos are fitted at 27 C for each corner by ``python -m javelin_bias.ekv --fit`` and stored in ``javelin_bias/kit.py``.
+MB6 is the default spec's 2 j units and carries 2 IREF unless ``--w-um``, ``--l-um`` and ``--current-ua`` say otherwise. The default treats MB5 as saturated. ``--mb5 diode`` ties its drain to its gate as drawn, which gives 20.968 here in weak inversion, and ``--mb5 0.05`` holds its drain-source voltage at 50 mV to show how the ratio falls once MB5 leaves saturation. The slope factor, VT0 and specific current per square of sg13_lv_pmos are fitted at 27 C for each corner by ``python -m javelin_bias.ekv --fit`` and stored in ``javelin_bias/kit.py``.
 
-The model sizes the nMOS sinks. It finds the current of MB5 that puts the forward level IF/IS of MB6 at the level of MB7, which is 0.1905 uA at the default spec (20/21 of 2 IREF / (1 + n), because MB6 also carries its reverse current). The sinks then take the fewest whole units, in even counts with MB3 = n MB2 and MB1 = MB4, whose VDS of MB6 lies within 1 % of the VDS at that current. At the default spec this gives the counts in the table above and I = 0.2 uA, with a VDS of 108.1 mV against 107.3 mV at the matched current. Every sizing with fewer units is at least 1.9 % off.
+The model sizes the nMOS sinks. It finds the current of MB5 that puts the forward level IF/IS of MB6 at the level of MB7, which is (1 + m (1 + n) - 1) / (1 + m (1 + n)) of 2 IREF / (1 + n), because MB6 also carries its reverse current. The sinks then take the fewest whole units, in even counts with MB3 = n MB2 and MB1 = MB4, whose VDS of MB6 lies within 1 % of the VDS at that current. At the default spec the matched current is 0.1296 uA, and two units for each sink give I = IREF = 0.1389 uA with a VDS of 74.5 mV against 74.3 mV. At the sizing of the feasibility probe (m = n = 4, k = 10, one 10 um by 4 um unit) the same rule gives MB1 = MB4 = 10, MB2 = 4 and MB3 = 16 units, with a VDS of 108.1 mV against 107.3 mV, and every sizing with fewer units is at least 1.9 % off.
 
-``python -m javelin_bias.ekv --check`` holds the model to ngspice. It measures the forward and reverse currents of MB6 as the saturated currents of two copies with equal gate, well and drain-source voltage, one with its source at VDD and one at VX, and compares their ratio with the model within 5 %. In the run of ``python -m javelin_bias.ekv --check`` on commit e606d25, the ratio reads 20.33 to 21.55 for m = n = 4 and 16.54 to 17.42 for m = 4, n = 3, at tt (27 C, 1.2 V), ss (-40 C, 0.9 V) and ff (125 C, 1.32 V) and at 0.2, 0.4 and 0.6 V, within 3 % of the model. The simulated VDS of MB6 for m = n = 4 is 99.3 mV at tt against 108.1 mV from the model. The parameters are fitted at 27 C and only UT follows the temperature, so the model's VDS is 2.4 % high at ss, -40 C and 16 % high at ff, 125 C. The ratio does not depend on the parameters.
+``python -m javelin_bias.ekv --check`` holds the model to ngspice on MB6 of the probe sizing. It measures the forward and reverse currents of MB6 as the saturated currents of two copies with equal gate, well and drain-source voltage, one with its source at VDD and one at VX, and compares their ratio with the model within 5 %. In the run of ``python -m javelin_bias.ekv --check`` on commit e606d25, the ratio reads 20.33 to 21.55 for m = n = 4 and 16.54 to 17.42 for m = 4, n = 3, at tt (27 C, 1.2 V), ss (-40 C, 0.9 V) and ff (125 C, 1.32 V) and at 0.2, 0.4 and 0.6 V, within 3 % of the model. The simulated VDS of MB6 for m = n = 4 is 99.3 mV at tt against 108.1 mV from the model. The parameters are fitted at 27 C and only UT follows the temperature, so the model's VDS is 2.4 % high at ss, -40 C and 16 % high at ff, 125 C. The ratio does not depend on the parameters.
 
 Layout
 ------
 
-Each row of devices is drawn in its own guard ring. The BODY island holds M1, M2 and their dummies, the VX island holds MB7, and the VDD well holds MB5 and MB6, each with an ntap ring on its own net. The nMOS sinks sit in a ptap ring, and an outer ptap ring surrounds the block. Long rows are folded into lines of equal length, row by row, which keeps every centroid at the middle of the island. A channel of vertical Metal1 wires at the left joins the Metal2 tracks of the islands, and the ports are labelled on those wires.
+Each row of devices is drawn in its own guard ring. The BODY island holds M1, M2 and their dummies, the VX island holds MB7, and the VDD well holds MB5 and MB6, each with an ntap ring on its own net. The nMOS sinks sit in a ptap ring, and an outer ptap ring surrounds the block. Long rows are folded into lines of equal length, row by row, which keeps every centroid at the middle of the island. The ring is the only tie of an island, so a row is folded only into islands whose middle lies within 19 um of the ring, 1 um inside the 20 um of LU.a and LU.b. The kit decks that signoff runs check LU.a but not LU.b, and before this rule the sink island of the probe sizing held N+ more than 20 um from its ptap ring. A channel of vertical Metal1 wires at the left joins the Metal2 tracks of the islands, and the ports are labelled on those wires.
 
 Figures
 -------

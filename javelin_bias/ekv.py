@@ -481,7 +481,7 @@ def main(argv=None):
     parser.add_argument("--m", type=_positive_number("m"), default=defaults.m, help="MB5 over MB6 (default 4)")
     parser.add_argument("--n", type=_positive_number("n"), default=defaults.n, help="MB3 over MB2 (default 4)")
     parser.add_argument("--current-ua", type=_positive_number("current"), default=None,
-                        help="current of MB5 in uA (default: the spec's generator current at this n)")
+                        help="current of MB5 in uA (default: 2 IREF / (1 + n) of the default spec)")
     parser.add_argument("--w-um", type=_positive_number("w_um"), default=None,
                         help="total width of MB6 in um (default: the spec's two units)")
     parser.add_argument("--l-um", type=_positive_number("l_um"), default=defaults.unit_l_um,

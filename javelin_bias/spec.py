@@ -38,13 +38,13 @@ class MirrorSpec:
     temp_min: float = -40.0
     temp_max: float = 125.0
     corners: tuple = facts.CORNERS
-    m: int = 4
-    n: int = 4
+    m: int = 7
+    n: int = 1
     tail_ratio: float = 10.0
-    k: int = 10
-    j: int = 1
-    unit_w_um: float = 10.0
-    unit_l_um: float = 4.0
+    k: int = 36
+    j: int = 3
+    unit_w_um: float = 15.0
+    unit_l_um: float = 2.0
     sink_w_um: float = 0.3
     sink_l_um: float = 10.0
 

@@ -13,7 +13,9 @@ from javelin_bias.spec import MirrorSpec, SpecError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(os.path.dirname(__file__), "cases")
-SPEC = MirrorSpec()
+# The sizing of the feasibility probe (m = n = 4, k = 10, one 10 um by 4 um unit), on which the
+# model's figures are checked; the default spec is the study's best trial
+SPEC = MirrorSpec(m=4, n=4, k=10, j=1, unit_w_um=10.0, unit_l_um=4.0)
 WIDTH = SPEC.units["MB6"] * SPEC.unit_w_um
 LENGTH = SPEC.unit_l_um
 
@@ -136,11 +138,23 @@ def test_cli_refuses_bad_arguments(arguments, argument):
 
 # Sizing of the generator
 
-def test_sizing_keeps_the_drawn_counts_of_the_default_spec():
+def test_sizing_of_the_probe_spec():
     counts = ekv.size_generator(SPEC)
-    print(f"sizing of the default spec: {counts}")
+    print(f"sizing of the probe spec: {counts}")
     assert counts == {"MB1": 10, "MB2": 4, "MB3": 16, "MB4": 10, "MB5": 8, "MB6": 2}
     assert SPEC.generator_current_ua == pytest.approx(0.2)
+
+
+def test_sizing_of_the_default_spec():
+    spec = MirrorSpec()
+    counts = ekv.size_generator(spec)
+    width = counts["MB6"] * spec.unit_w_um
+    matched = ekv.solve_generator(spec.m, spec.n, ekv.matched_current(spec), width, spec.unit_l_um, mb5="diode")
+    drawn = ekv.solve_generator(spec.m, spec.n, spec.generator_current_ua * 1e-6, width, spec.unit_l_um, mb5="diode")
+    print(f"sizing of the default spec: {counts}, VDS of MB6 {drawn.vds * 1000:.2f} mV "
+          f"against {matched.vds * 1000:.2f} mV matched")
+    assert counts["MB6"] == 2 * spec.j and counts["MB5"] == spec.m * counts["MB6"]
+    assert abs(drawn.vds / matched.vds - 1) <= ekv.SIZING_TOLERANCE
 
 
 def test_sizing_tolerance_just_met_and_just_missed():

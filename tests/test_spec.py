@@ -24,7 +24,7 @@ def test_default_is_the_operating_point():
     assert (spec.isat_ua, spec.input_min_ua, spec.input_max_ua) == (5.0, 5.0, 50.0)
     assert (spec.vdd_min, spec.vdd_max, spec.temp_min, spec.temp_max) == (0.9, 1.32, -40.0, 125.0)
     assert spec.corners == ("tt", "ss", "ff", "sf", "fs")
-    assert (spec.device, spec.m, spec.n, spec.tail_ratio) == ("sg13_lv_pmos", 4, 4, 10.0)
+    assert (spec.device, spec.tail_ratio) == ("sg13_lv_pmos", 10.0)
 
 
 def test_unknown_kit_is_refused():

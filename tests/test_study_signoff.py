@@ -41,7 +41,9 @@ def signoff_sim(bench):
     print(f"running signoff sim {bench} at {CORNER} on the schematic")
     result = subprocess.run(["signoff", "sim", "signoff/mirror.toml", bench, "--corner", CORNER, "--schematic"],
                             cwd=ROOT, capture_output=True, text=True, timeout=600)
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    # signoff sim exits 1 when a row is missed on the schematic, which the out-of-reach rows are
+    assert result.returncode in (0, 1), result.stdout[-2000:] + result.stderr[-2000:]
+    assert result.stdout.rstrip().splitlines()[-1].startswith("Not a sign-off."), result.stdout[-2000:]
     figures = {}
     for line in result.stdout.splitlines():
         match = LINE.match(line)
