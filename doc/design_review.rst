@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the mirror, its second form and the ROM read path was reviewed by reading it against the specification and by rerunning its probes. Each table below lists a failing case that the review found, how severe it is, what was done about it, and the test or run that covers it. A case whose fix or test is not built yet says so, and its part stays in ``signoff/pending``. Figures from signoff come from the run of commit 94dc5a7 named in :doc:`mirror`.
+The plan of the mirror, its second form and the ROM read path was reviewed by reading it against the specification and by rerunning its probes. Each table below lists a failing case that the review found, how severe it is, what was done about it, and the test or run that covers it. A case whose fix or test is not built yet says so, and its part stays in ``signoff/pending``. Figures from signoff come from the run of commit 522ce9b named in :doc:`mirror`.
 
 First review of the plan
 ------------------------
@@ -18,8 +18,8 @@ First review of the plan
    * - 1
      - high
      - ratio_error fails at both ends of the input range. At 5 uA M1 sits at the edge of saturation, and at 50 uA and 125 C the body current that enters through IN is lost to OUT. While the row fails on the clean design, the faults width_halved_ratio and well_merged_ratio have no passing item to break.
-     - ratio_error joins the out-of-reach rows. The default sizing uses L = 4 um to shrink the cold end. Both ratio faults are written and listed in ``signoff/pending`` as misses. The analysis and its three recorded attempts are not written yet (``javelin:out_of_reach``).
-     - ``spec:ratio_error`` of ``signoff run signoff/mirror.toml`` at the five corners: 50.6 % at ss, 125 C, 0.9 V, and 4.8 to 10.6 % at 5 uA (low_error_pct of the dc testbench). The faults width_halved_ratio and well_merged_ratio of the same run. The attempt records are not built yet.
+     - ratio_error joins the out-of-reach rows, and the sizing study searches L and m (1 + n) for it among them. Both ratio faults are written and listed in ``signoff/pending`` as misses. The analysis and its three recorded attempts are not written yet (``javelin:out_of_reach``).
+     - ``spec:ratio_error`` of ``signoff run signoff/mirror.toml`` at the five corners: 26.5 % at ss, 125 C, 0.9 V, and 6.4 to 20.1 % at 5 uA (low_error_pct of the dc testbench). The faults width_halved_ratio and well_merged_ratio of the same run. Attempt 1 is ``studies/attempts/ratio_error_1.json``; attempts 2 and 3 are not built yet.
    * - 2
      - high
      - The study ranks trials by the least margin over every row. That margin is always the body-current row, so a trial that makes compliance five times worse can win by lowering the body share a little.
@@ -53,8 +53,8 @@ First review of the plan
    * - 8
      - medium
      - compliance fails at the sizing of the feasibility probe (2.38 to 2.39 % droop at 1.32 V and -40 C against 2 %).
-     - Fixed. The default sizing uses L = 4 um, and compliance is treated as a reachable row.
-     - ``spec:compliance`` of ``signoff run signoff/mirror.toml`` at the five corners: 1.57 % at ff, -40 C, 1.32 V.
+     - Fixed. The sizing study treats compliance as a reachable row, so no trial may trade it away, and the adopted sizing (L = 2 um) meets it.
+     - ``spec:compliance`` of ``signoff run signoff/mirror.toml`` at the five corners: 1.9985 % at ss, -40 C, 1.32 V.
 
 Review of the second form
 -------------------------

@@ -100,7 +100,7 @@ Each row of devices is drawn in its own guard ring. The BODY island holds M1, M2
 Figures
 -------
 
-The figures below come from the sign-off run of commit 94dc5a7 in ``bash .ci/run`` on a clean clone with an empty HOME, pinned to two cores, whose steps are timed in :doc:`ci_time`. Every binding row is measured on the netlist that signoff extracts from the layout with wire resistance and capacitance (``parasitics = "rc"``), at the five corners (tt, ss, ff, sf, fs) and at every point of the row's grid, and the worst point is given. The extracted netlist of body_mirror_pmos holds 922 fF of wiring capacitance and 702 wire resistors.
+The figures below come from the sign-off run of commit 522ce9b in ``bash .ci/run`` on a clean clone with an empty HOME, pinned to two cores, whose steps are timed in :doc:`ci_time`. Every binding row is measured on the netlist that signoff extracts from the layout with wire resistance and capacitance (``parasitics = "rc"``), at the five corners (tt, ss, ff, sf, fs) and at every point of the row's grid, and the worst point is given. The extracted netlist of body_mirror_pmos holds 2275 fF of wiring capacitance and 2413 wire resistors.
 
 .. list-table::
    :header-rows: 1
@@ -112,58 +112,60 @@ The figures below come from the sign-off run of commit 94dc5a7 in ``bash .ci/run
      - Status
    * - input_voltage
      - 350 mV
-     - 725.7 mV
+     - 414.5 mV
      - ss, 27 C, 0.9 V
      - not met
    * - ratio_error
      - 5 %
-     - 50.6 %
+     - 26.5 %
      - ss, 125 C, 0.9 V
      - not met
    * - body_current
      - 1 %
-     - 50.5 %
+     - 26.6 %
      - ss, 125 C, 0.9 V
      - not met
    * - compliance
      - 2 %
-     - 1.57 %
-     - ff, -40 C, 1.32 V
+     - 1.9985 %
+     - ss, -40 C, 1.32 V
      - met
    * - supply
      - 3 %
-     - 2.59 %
+     - 1.68 %
      - ss, 125 C
      - met
    * - mismatch (sigma of 40 samples)
      - 1.6666 %
-     - 0.506 %
+     - 0.597 %
      - ss, 125 C, 0.9 V
      - met
    * - copy_gain (project row, 15 uA, 27 C)
      - 5 %
-     - 1.06 %
-     - ff, 27 C, 1.32 V
+     - 1.20 %
+     - fs, 27 C, 1.32 V
      - met
    * - area (stretch)
      - 2500 um2
-     - 7843 um2
+     - 24518 um2
      - bounding box
      - not met
    * - bias_current (stretch)
      - 2 uA
-     - 2.25 uA
+     - 0.618 uA
      - ff, -40 C, 1.32 V
-     - not met
+     - met
    * - decade_range (stretch)
      - 5 %
-     - 78.7 %
+     - 170 %
      - ss
      - not met
 
-The ratio error at the lowest input (5 uA) is printed by the dc testbench as low_error_pct. In the same run it lies between 4.8 % and 10.6 %, and the worst point is ff, -40 C, 1.32 V. The cold end of ratio_error therefore fails too, and the error at 50 uA is the body share of the input, which never reaches OUT.
+The ratio error at the lowest input (5 uA) is printed by the dc testbench as low_error_pct. In the same run it lies between 6.4 % and 20.1 %, and the worst point is ff, 125 C, 1.32 V. The cold end of ratio_error therefore fails too, and the error at 50 uA is the body share of the input, which never reaches OUT.
+
+Note that compliance is met with 1.9985 % against 2 %, a relative margin of 0.07 %. The study met it at the schematic level with 1.96 %, and the wire resistance of the extracted layout adds the rest. A change to the wiring of the pair can therefore break this row.
 
 Rows met and rows not met
 -------------------------
 
-compliance, supply and mismatch are met at every corner and point, and so is the project row copy_gain, which holds the copy gain at a mid-range input while ratio_error fails. input_voltage, ratio_error and body_current are not met. The feasibility analysis expects them to be out of reach on sg13_lv_pmos, because one decade of input needs several hundred millivolts of body swing and the source to well junctions of M1 and M2 conduct heavily at 125 C. They are listed in ``signoff/pending`` with their best figures until the analysis and its three recorded attempts are written. The stretch rows gate nothing. The area is dominated by the 40 nMOS units of 0.3 um by 10 um.
+compliance, supply and mismatch are met at every corner and point, and so is the project row copy_gain, which holds the copy gain at a mid-range input while ratio_error fails. input_voltage, ratio_error and body_current are not met. The feasibility analysis expects them to be out of reach on sg13_lv_pmos, because one decade of input needs several hundred millivolts of body swing and the source to well junctions of M1 and M2 conduct heavily at 125 C. They are listed in ``signoff/pending`` with their best figures until the analysis and its three recorded attempts are written. The stretch rows gate nothing. The area is dominated by the pair of 2 times 108 fingers of 15 um by 2 um, which the study chose for a lower input voltage.

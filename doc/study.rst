@@ -56,7 +56,7 @@ The search box is the one below. Every bound is checked against MirrorSpec befor
 Batched decks
 -------------
 
-The study proposes trials with Optuna's TPE sampler in batches of three. Each batch is simulated by one ngspice deck per process corner, so the models are loaded once per corner and batch. A deck loads the corner's mismatch section. Each candidate has 44 copies of its circuit, each with its own testbench sources:
+The study proposes trials with Optuna's TPE sampler in batches of three and asks for two batches before it tells the sampler their results. The two batches are fixed rather than taken from the core count, so a stored study does not depend on the machine that ran it. Each batch is simulated by one ngspice deck per process corner, so the models are loaded once per corner and batch. A deck loads the corner's mismatch section. Each candidate has 44 copies of its circuit, each with its own testbench sources:
 
 .. list-table::
    :header-rows: 1
@@ -91,3 +91,84 @@ The margin of a row is (limit - value) / limit at its worst corner and point. Th
 2. the least margin over the out-of-reach rows.
 
 A trial can therefore never win by trading a reachable row for one that is out of reach. The attempt record of an out-of-reach row picks the trial with the same first key and that row's own margin as the second. The stretch row bias_current is reported and ranks nothing. The tail ratio only sets the study-only tail figures.
+
+Attempt records
+---------------
+
+``python -m javelin_bias.study.attempts studies/seed1.json`` writes one record for each row out of reach that no trial meets, as ``studies/attempts/ROW_1.json``. A record holds the trial that the row's own ranking picks, its sizing, its best figure, the limit and the corner, temperature and supply where the row is worst. Attempts 2 and 3 are directed studies that are not run yet.
+
+The stored study
+----------------
+
+``studies/seed1.json`` holds the study of seed 1 with 48 trials, run by ``make study SEED=1`` on commit d2fe914 with ``TRIALS=48`` on two cores (``taskset -c 0,1``). It took 46 minutes 21 seconds, within the budget of 60 minutes for a full study. Every trial completed, and 32 of the 48 meet every reachable row at the schematic level. The best trial is number 44, which the default spec object now uses:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - W, L
+     - j, k, m, n
+     - input_voltage
+     - ratio_error
+     - body_current
+     - compliance
+     - supply
+     - mismatch
+   * - 44
+     - 15 um, 2.0 um
+     - 3, 36, 7, 1
+     - 418.8 mV
+     - 27.8 %
+     - 27.9 %
+     - 1.96 %
+     - 1.70 %
+     - 0.645 %
+   * - 22
+     - 16 um, 2.7 um
+     - 3, 22, 7, 1
+     - 449.7 mV
+     - 28.2 %
+     - 28.3 %
+     - 1.99 %
+     - 1.46 %
+     - 0.448 %
+   * - 26
+     - 13.5 um, 3.1 um
+     - 3, 16, 6, 1
+     - 487.0 mV
+     - 28.6 %
+     - 28.6 %
+     - 2.00 %
+     - 1.31 %
+     - 0.446 %
+
+The best trial is also the best of each out-of-reach row, so the three attempt records name trial 44. The eight trials that rank highest have n of 1 or 2 and m of 6 to 8, and most of them lie within 3 % of the compliance limit. The sign-off run of the adopted design on the extracted layout gives 414.5 mV, 26.5 % and 26.6 % for the three rows and 1.9985 % for compliance (:doc:`mirror`).
+
+The tail ratio moves no gated row, so the sampler drew it at random. The study-only figures at the tail current grow with r: over the trials with r from 10 to 19, the best input voltage at r times Isat is 436 mV and the best body share 18.5 %, while every trial with r of 20 or more reads at least 617 mV and 53 %. The best designs for the tail figures therefore lie at r = 10, as expected.
+
+Checks of the study
+-------------------
+
+The study's figures of the best trial at tt, 27 C and 1.2 V are held to ``signoff sim`` of the dc, vout and supply testbenches on the committed schematic within 1 % by ``tests/test_study_signoff.py``. In the run of ``make test`` on commit 522ce9b they agree to within 0.01 % (for example 408.76 mV input voltage, 8.199 % ratio error and 1.1857 % against 1.1858 % droop).
+
+The mismatch sigma of the study is not rerun by ``signoff sim``. At ss, 125 C and 0.9 V the study reads 0.645 % on the schematic with its 40 copies, and the sign-off run of commit 522ce9b reads 0.597 % on the extracted layout with its own 40 samples. The two draw different samples, so they are compared only to 8 %, which still shows that the copies carry the mismatch section and that the sigma is taken in percent.
+
+Benchmark of the batching
+-------------------------
+
+``tools/study_benchmark.py`` runs one batch of three candidates (the default spec and two others) at the five corners in two ways, both with two ngspice processes at a time: as the study does, with one deck per corner, and with one ngspice process per candidate and corner. It prints the number of processes and the wall time of each way and then compares their figures. In its run on commit 522ce9b, pinned to two cores (``taskset -c 2,3``) while other jobs ran on the remaining cores, it printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Way
+     - ngspice processes
+     - Wall time
+   * - one deck per corner
+     - 5
+     - 204.7 s
+   * - one process per candidate and corner
+     - 15
+     - 234.2 s
+
+Batching saves the model loads and 13 % of the wall time at this size. The comparison then failed on 8 of 1395 figures. At sf, 125 C and 1.32 V, the batched deck converged the 5 uA point of one candidate 0.16 % off in Iout, which is within ngspice's default reltol of 1e-3 but moves its droop from 1.349 % to 1.503 % and its supply change by 3 %. The same deck with reltol = 1e-4 runs 7.5 times slower and moves that point further (a droop of 3.25 %), so a tighter tolerance is not the cure, and the cause is not found yet. The single-candidate deck at reltol = 1e-3 and 1e-4 gives the same 1.349 %. Note that the study's compliance and supply figures can therefore be off by up to about 10 % of their value at a single point, and that only the sign-off run on the extracted layout decides a row. ``tests/test_study_benchmark.py::test_sf_corner_agrees_within_one_percent`` holds this case as an expected failure.

@@ -373,3 +373,21 @@ def test_deck_holds_the_sink_devices():
         for device in ("MB1", "MB2", "MB3", "MB4"):
             assert f"\nX{device} " in subckt and "sg13_lv_nmos" in subckt, f"{device} of {tag}"
     assert "Ib" not in text and "\nI" not in text.replace("\nIref_", "").replace("\nIin_", "")
+
+
+def test_round_size_does_not_follow_the_cores(tmp_path, monkeypatch):
+    seen = []
+
+    def fake_round(batches, corners, temps, supplies, workdir, seed, cores, report):
+        seen.append(sorted(batches))
+        return {number: ({tag: {} for tag in candidates}, {tag: "not simulated" for tag in candidates}, 1)
+                for number, candidates in batches.items()}
+
+    monkeypatch.setattr(studies, "run_round", fake_round)
+    orders = []
+    for cores in (1, 2, 8):
+        seen.clear()
+        result = studies.run_study("rounds", 3, 7, str(tmp_path), corners=["tt"], cores=cores)
+        orders.append((list(seen), [record["params"] for record in result["trials"]]))
+    print(f"rounds of batches: {orders[0][0]}")
+    assert orders[0] == orders[1] == orders[2]

@@ -27,6 +27,10 @@ BOUNDS = {
     "tail_ratio": (10.0, 50.0, 1.0),
 }
 
+# Batches asked before the sampler hears any of their results. It is fixed rather than taken
+# from the core count, because it sets the order of the sampler's questions and so the study.
+ROUND_BATCHES = 2
+
 # Raw file that each deck writes beside itself
 RAW = "sweeps.raw"
 
@@ -185,12 +189,10 @@ def run_study(name, seed, trials, workdir, bounds=None, corners=None, batch=None
     kept = {}
     number = 0
     started = time.monotonic()
-    # Run as many batches at once as keep every core busy
-    per_round = max(1, cores // math.gcd(cores, len(corners)))
     while len(records) < trials:
         batches = {}
         asked = []
-        for _ in range(per_round):
+        for _ in range(ROUND_BATCHES):
             left = trials - len(records) - len(asked)
             if left <= 0:
                 break
