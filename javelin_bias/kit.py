@@ -22,12 +22,6 @@ LENGTH_MIN_UM = 0.13
 # LU.a and LU.b: farthest reach from P+ in an n-well or N+ in the substrate to its tie, in um
 LATCHUP_REACH_UM = 20.0
 
-
-def on_grid(value, grid=GRID_UM):
-    """Return True when a length in um lies on the given grid."""
-    steps = round(value / grid)
-    return abs(steps * grid - value) < 1e-9
-
 # EKV parameters of sg13_lv_pmos at 27 C: slope factor, VT0 in V and specific current per square in A.
 # Fitted by python -m javelin_bias.ekv --fit to the saturated transfer curve of one 10 um by 4 um
 # finger over 0.1 to 1.0 V of VSG; the rms error of ln(ID) is 2.2 to 4.0 %.
@@ -38,3 +32,9 @@ EKV_LV_PMOS = {
     "sf": {"slope": 1.1107, "vt0": 0.3053, "ispec_sq": 1.2476e-07},
     "fs": {"slope": 1.1314, "vt0": 0.3554, "ispec_sq": 1.2989e-07},
 }
+
+
+def on_grid(value, grid=GRID_UM):
+    """Return True when a length in um lies on the given grid."""
+    steps = round(value / grid)
+    return abs(steps * grid - value) < 1e-9
