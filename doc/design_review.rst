@@ -34,7 +34,7 @@ First review of the plan
      - high
      - The plan ran signoff twice per CI run and gave its budgets for 8 cores, which would take up to 100 minutes on the 2-core machine.
      - Fixed. ``make views``, ``make test`` and ``make signoff`` are separate targets, ``.ci/run`` calls each once, and a fault build never runs signoff. Budgets are stated as wall time on two cores.
-     - The timed ``bash .ci/run`` of commit 94dc5a7 under ``taskset -c 0,1`` in :doc:`ci_time`: 516 s in all, 500 s of it in signoff.
+     - The timed ``bash .ci/run`` of commit a853456 under ``taskset -c 0,1`` in :doc:`ci_time`: 1957 s in all, within 60 minutes, but 1673 s of it in the mirror's sign-off run, which misses its budget of 12 minutes since the study's sizing was adopted.
    * - 5
      - medium
      - Two devices of an odd unit count cannot share a centroid in one row, plain ABAB interdigitation is a pitch off, an odd m leaves MB5 and MB6 apart, and MB7 as M1 over k needs a fraction of a finger.
@@ -92,7 +92,7 @@ Review of the second form
      - medium
      - The budgets had no line for the hv mirror, and at 15 minutes per mirror run the lines added up to the whole 60 minutes.
      - Each mirror signoff run has a budget of 12 minutes on two cores.
-     - The timed ``bash .ci/run`` in :doc:`ci_time` measures the lv mirror at 500 s. The hv run is not measured yet, because the hv form is not drawn.
+     - The timed ``bash .ci/run`` in :doc:`ci_time` measures the lv mirror at 1673 s, over its 12 minutes. The hv run is not measured yet, because the hv form is not drawn.
 
 Second review of the plan
 -------------------------
