@@ -24,12 +24,12 @@ MODEL_DEVICE = "sg13_lv_pmos"
 STEPS = 200
 
 
-class ModelError(ValueError):
-    """An argument of the model that cannot be used, with the argument's name."""
+class ModelError(specs.FieldError):
+    """An argument of the model that cannot be used."""
 
-    def __init__(self, argument, message):
-        super().__init__(f"{argument}: {message}")
-        self.argument = argument
+    @property
+    def argument(self):
+        return self.field
 
 
 def thermal_voltage(temp_c):
@@ -361,7 +361,7 @@ def _case_spec(spec, m, n):
     try:
         return dataclasses.replace(spec, m=m, n=n)
     except specs.SpecError as error:
-        raise ModelError(error.field, str(error).split(": ", 1)[1]) from None
+        raise ModelError(error.field, error.message) from None
 
 
 def check_deck(spec, corner, temp_c, vdd, cases=CHECK_CASES, vds_values=CHECK_VDS):

@@ -10,12 +10,17 @@ import tomllib
 from javelin_bias import kit as facts
 
 
-class SpecError(ValueError):
-    """A spec field that cannot be built, with the field's name."""
+class FieldError(ValueError):
+    """A value that cannot be used, with the name of its field or argument."""
 
     def __init__(self, field, message):
         super().__init__(f"{field}: {message}")
         self.field = field
+        self.message = message
+
+
+class SpecError(FieldError):
+    """A spec field that cannot be built."""
 
 
 @dataclasses.dataclass(frozen=True)
@@ -125,7 +130,7 @@ class MirrorSpec:
         try:
             units.update(ekv.size_generator(self))
         except ekv.ModelError as error:
-            raise SpecError(error.argument, str(error).split(": ", 1)[1]) from None
+            raise SpecError(error.field, error.message) from None
         return units
 
     @property

@@ -1,10 +1,8 @@
 """Batched against unbatched study decks"""
 
 import argparse
-import logging
 import math
 import os
-import shutil
 import sys
 import time
 
@@ -59,39 +57,19 @@ def run_way(name, jobs, work, cores, temps, supplies):
     Returns the figures of every candidate at every corner and the wall time
     from the first deck written to the last raw file read.
     """
-    from spicelib import SimRunner
-    from spicelib.simulators.ngspice_simulator import NGspiceSimulator
-
     size = len(jobs[0][3])
     print(f"{name}: {counted(len(jobs), 'deck')} of {counted(size, 'candidate')}, {cores} at a time",
           flush=True)
     started = time.monotonic()
 
-    # Write every deck
-    for title, folder, corner, candidates in jobs:
-        folder = os.path.join(work, folder)
-
-        # Clear the folder, because a deck appends its plots to a raw file left there
-        shutil.rmtree(folder, ignore_errors=True)
-        os.makedirs(folder)
-        text = decks.batch_deck(title, corner, candidates, temps, supplies,
-                                os.path.abspath(os.path.join(folder, study.RAW)), SEED)
-        with open(os.path.join(folder, "deck.sp"), "w") as handle:
-            handle.write(text)
-
-    # Run every deck
-    runner = SimRunner(simulator=NGspiceSimulator, parallel_sims=cores, timeout=study.DECK_TIMEOUT_S,
-                       verbose=False)
-    tasks = []
-    for title, folder, corner, candidates in jobs:
-        folder = os.path.join(work, folder)
-        task = runner.run(os.path.join(folder, "deck.sp"), wait_resource=True, timeout=study.DECK_TIMEOUT_S,
-                          run_filename="run.sp", exe_log=True)
-        tasks.append((folder, corner, candidates, task))
-    runner.wait_completion()
+    # Write and run every deck
+    folders = {index: (title, os.path.join(work, folder), corner, candidates)
+               for index, (title, folder, corner, candidates) in enumerate(jobs)}
+    tasks = study.run_decks(folders, temps, supplies, SEED, cores)
 
     # Check every run
-    for folder, corner, candidates, task in tasks:
+    for index, (title, folder, corner, candidates) in folders.items():
+        task = tasks[index]
         if task is None:
             raise BenchmarkError(f"{name}: no ngspice slot came free for {folder}")
         if task.retcode != 0:
@@ -101,7 +79,7 @@ def run_way(name, jobs, work, cores, temps, supplies):
 
     # Read every raw file back
     results = {tag: {} for tag in CANDIDATES}
-    for folder, corner, candidates, task in tasks:
+    for title, folder, corner, candidates in folders.values():
         try:
             points, failed = figures.read_raw(os.path.join(folder, study.RAW), list(candidates), temps, supplies)
         except figures.FigureError as error:
@@ -192,16 +170,6 @@ def main(argv=None):
         print(f"benchmark error: {error}", file=sys.stderr)
         return 1
     args = parse(argv, known)
-    if shutil.which("ngspice") is None:
-        print("benchmark error: ngspice is not on PATH", file=sys.stderr)
-        return 1
-
-    from spicelib.simulators.ngspice_simulator import NGspiceSimulator
-
-    NGspiceSimulator.set_compatibility_mode(None)
-    os.environ["OMP_NUM_THREADS"] = "1"
-    # spicelib reports the missing raw file that -r names, but the decks write their own
-    logging.getLogger("spicelib").setLevel(logging.CRITICAL)
 
     print(f"{len(CANDIDATES)} candidates at {', '.join(args.corners)}; "
           f"{len(temps)} temperatures and {len(supplies)} supplies per deck", flush=True)
@@ -211,7 +179,7 @@ def main(argv=None):
         unbatched, unbatched_time, unbatched_runs = run_way("unbatched", unbatched_decks(args.corners), args.work,
                                                             args.cores, temps, supplies)
         count = compare(batched, unbatched)
-    except (BenchmarkError, decks.DeckError) as error:
+    except (BenchmarkError, decks.DeckError, study.StudyError) as error:
         print(f"benchmark error: {error}", file=sys.stderr)
         return 1
 

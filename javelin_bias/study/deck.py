@@ -3,8 +3,10 @@
 import os
 import re
 
+from javelin_bias import benches
 from javelin_bias import kit as facts
 from javelin_bias import netlist
+from javelin_bias import spec as specs
 
 GENERATOR = "javelin_bias.study"
 
@@ -17,22 +19,18 @@ SWEEP_START_UA = 5.0
 SWEEP_STOP_UA = 50.0
 SWEEP_STEP_UA = 1.0
 MISMATCH_POINT_UA = 25.0
-COPY_POINT_UA = 15.0
+COPY_POINT_UA = benches.COPY_POINT_UA
 SUPPLY_POINT_UA = 25.0
 COMPLIANCE_LOW_V = 0.3
 
 # OSDI models that the kit's .spiceinit loads
 OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 
-DEVICE_LINE = re.compile(r"^(X\S+ .* (?:sg13_lv_pmos|sg13_lv_nmos|sg13_hv_pmos|sg13_hv_nmos) .*)$", re.M)
+DEVICE_LINE = re.compile(rf"^(X\S+ .* (?:{'|'.join(facts.DEVICES)}) .*)$", re.M)
 
 
-class DeckError(ValueError):
-    """A batch that cannot be written, with the field's name."""
-
-    def __init__(self, field, message):
-        super().__init__(f"{field}: {message}")
-        self.field = field
+class DeckError(specs.FieldError):
+    """A batch that cannot be written."""
 
 
 def copies_per_candidate():

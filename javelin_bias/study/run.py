@@ -38,12 +38,8 @@ RAW = "sweeps.raw"
 DECK_TIMEOUT_S = 3600
 
 
-class StudyError(ValueError):
-    """A study that cannot start, with the name of what is wrong."""
-
-    def __init__(self, field, message):
-        super().__init__(f"{field}: {message}")
-        self.field = field
+class StudyError(specs.FieldError):
+    """A study that cannot start."""
 
 
 def check_bounds(bounds):
@@ -92,12 +88,11 @@ def suggest(trial, bounds):
 
 # Simulation of one batch
 
-def run_round(batches, corners, temps, supplies, workdir, seed, cores, report):
-    """Run one deck per corner for each batch, cores at a time.
+def run_decks(jobs, temps, supplies, seed, cores):
+    """Write every deck into its own folder and run them with spicelib, cores at a time.
 
-    batches maps a batch number to its candidates. Returns, for each batch, the
-    figures of every candidate at every corner, the reasons of those that
-    failed and the number of ngspice runs.
+    jobs maps a key to (title, folder, corner, candidates). Returns the
+    spicelib task of each key; a task's retcode is -1 when it never started.
     """
     from spicelib import SimRunner
     from spicelib.simulators.ngspice_simulator import NGspiceSimulator
@@ -106,24 +101,39 @@ def run_round(batches, corners, temps, supplies, workdir, seed, cores, report):
         raise StudyError("ngspice", "ngspice is not on PATH")
     NGspiceSimulator.set_compatibility_mode(None)
     os.environ["OMP_NUM_THREADS"] = "1"
+    # spicelib looks for the raw file that -r names, but ngspice deletes that file when a
+    # .control section writes its own plots to it, so the decks write RAW and the warning is muted
+    logging.getLogger("spicelib").setLevel(logging.CRITICAL)
     runner = SimRunner(simulator=NGspiceSimulator, parallel_sims=cores, timeout=DECK_TIMEOUT_S, verbose=False)
     tasks = {}
-    for number, candidates in batches.items():
-        for corner in corners:
-            folder = os.path.join(workdir, f"batch_{number:03d}", corner)
-            os.makedirs(folder, exist_ok=True)
-            path = os.path.join(folder, "deck.sp")
+    for key, (title, folder, corner, candidates) in jobs.items():
+        os.makedirs(folder, exist_ok=True)
+        path = os.path.join(folder, "deck.sp")
 
-            # Remove an old raw file, because the deck appends its plots
-            if os.path.exists(os.path.join(folder, RAW)):
-                os.remove(os.path.join(folder, RAW))
-            text = decks.batch_deck(f"Study batch {number} at {corner}", corner, candidates, temps, supplies,
-                                    os.path.abspath(os.path.join(folder, RAW)), seed)
-            with open(path, "w") as handle:
-                handle.write(text)
-            tasks[(number, corner)] = runner.run(path, wait_resource=True, timeout=DECK_TIMEOUT_S,
-                                                 run_filename="run.sp", exe_log=True)
+        # Remove an old raw file, because the deck appends its plots
+        if os.path.exists(os.path.join(folder, RAW)):
+            os.remove(os.path.join(folder, RAW))
+        text = decks.batch_deck(title, corner, candidates, temps, supplies,
+                                os.path.abspath(os.path.join(folder, RAW)), seed)
+        with open(path, "w") as handle:
+            handle.write(text)
+        tasks[key] = runner.run(path, wait_resource=True, timeout=DECK_TIMEOUT_S, run_filename="run.sp",
+                                exe_log=True)
     runner.wait_completion()
+    return tasks
+
+
+def run_round(batches, corners, temps, supplies, workdir, seed, cores, report):
+    """Run one deck per corner for each batch, cores at a time.
+
+    batches maps a batch number to its candidates. Returns, for each batch, the
+    figures of every candidate at every corner, the reasons of those that
+    failed and the number of ngspice runs.
+    """
+    jobs = {(number, corner): (f"Study batch {number} at {corner}",
+                               os.path.join(workdir, f"batch_{number:03d}", corner), corner, candidates)
+            for number, candidates in batches.items() for corner in corners}
+    tasks = run_decks(jobs, temps, supplies, seed, cores)
 
     results = {}
     for number, candidates in batches.items():
@@ -179,9 +189,6 @@ def run_study(name, seed, trials, workdir, bounds=None, corners=None, batch=None
     cores = cores or len(os.sched_getaffinity(0))
 
     optuna.logging.set_verbosity(optuna.logging.WARNING)
-    # spicelib looks for the raw file that -r names, but ngspice deletes that file when a
-    # .control section writes its own plots to it, so the decks write RAW and the warning is muted
-    logging.getLogger("spicelib").setLevel(logging.CRITICAL)
     sampler = optuna.samplers.TPESampler(seed=seed)
     study = optuna.create_study(direction="maximize", sampler=sampler)
     records = []
