@@ -7,11 +7,13 @@ SPEC ?=
 SPEC_ARG := $(if $(SPEC),--spec $(SPEC))
 TRIALS ?= 48
 STUDY ?= seed$(SEED)
+BOUNDS ?=
+BOUNDS_ARG := $(if $(BOUNDS),--bounds $(BOUNDS))
 
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PDK := ihp-sg13g2
 
-.PHONY: all views netlists benches gds test signoff study commit-views tools venv clean
+.PHONY: all views netlists benches gds test signoff study bound commit-views tools venv clean
 
 all: views signoff
 
@@ -61,7 +63,13 @@ signoff: tools
 # Run a sizing study outside CI; the seed is required
 study: $(PY)
 	@test -n "$(SEED)" || { echo "make: give the seed, as in make study SEED=1" >&2; exit 1; }
-	$(PY) -m javelin_bias.study --seed $(SEED) --trials $(TRIALS) --name $(STUDY)
+	$(PY) -m javelin_bias.study --seed $(SEED) --trials $(TRIALS) --name $(STUDY) $(BOUNDS_ARG)
+
+# Device bound of the input pair on both pMOS devices, outside CI
+CORES ?= 2
+bound: $(PY)
+	$(PY) -m javelin_bias.bound --device sg13_lv_pmos --cores $(CORES)
+	$(PY) -m javelin_bias.bound --device sg13_hv_pmos --cores $(CORES)
 
 clean:
 	rm -rf build

@@ -92,15 +92,23 @@ The margin of a row is (limit - value) / limit at its worst corner and point. Th
 
 A trial can therefore never win by trading a reachable row for one that is out of reach. The attempt record of an out-of-reach row picks the trial with the same first key and that row's own margin as the second. The stretch row bias_current is reported and ranks nothing. The tail ratio only sets the study-only tail figures.
 
-Attempt records
----------------
+Directed studies and attempt records
+------------------------------------
 
-``python -m javelin_bias.study.attempts studies/seed1.json`` writes one record for each row out of reach that no trial meets, as ``studies/attempts/ROW_1.json``. A record holds the trial that the row's own ranking picks, its sizing, its best figure, the limit and the corner, temperature and supply where the row is worst. Attempts 2 and 3 are directed studies that are not run yet.
+A directed study searches a narrower box. Its bounds file (TOML) gives a ``method`` string that says what it searches and a ``[bounds]`` table whose entries replace those of the default box:
+
+.. code-block:: text
+
+   $ make study SEED=2 TRIALS=36 STUDY=attempt2 BOUNDS=studies/attempts/attempt2.toml
+
+A bound that the study does not search, a bound that MirrorSpec refuses or a file without a method stops the study with a message that names the key. The stored study keeps its method and the make command that reproduces it.
+
+``python -m javelin_bias.study.attempts studies/NAME.json --attempt N`` writes one record for each row out of reach that no trial meets, as ``studies/attempts/ROW_N.json``. A record holds the method, the bounds that differ from the default box, the command and seed, the trial that the row's own ranking picks, its sizing, its best figure, the limit and the corner, temperature, supply and input current where the row is worst. :doc:`out_of_reach` gives the three attempts and what they show.
 
 The stored study
 ----------------
 
-``studies/seed1.json`` holds the study of seed 1 with 48 trials, run by ``make study SEED=1`` on commit d2fe914 with ``TRIALS=48`` on two cores (``taskset -c 0,1``). It took 46 minutes 21 seconds, within the budget of 60 minutes for a full study. A rerun of the same command on commit a853456 (on cores 2 and 3, beside a CI run) wrote a file identical to the stored one in 49 minutes 30 seconds. Every trial completed, and 32 of the 48 meet every reachable row at the schematic level. The best trial is number 44, which the default spec object now uses:
+``studies/seed1.json`` holds the study of seed 1 with 48 trials, run by ``make study SEED=1`` on commit d2fe914 with ``TRIALS=48`` on two cores (``taskset -c 0,1``). It took 46 minutes 21 seconds, within the budget of 60 minutes for a full study. A rerun of the same command on commit a853456 (on cores 2 and 3, beside a CI run) wrote a file identical to the stored one in 49 minutes 30 seconds. The stored file was written again on commit 35b7978 plus the change that records the input current of each worst point (43 minutes 34 seconds on cores 2 and 3), and apart from the added current and the method and command keys it is identical to the earlier one. Every trial completed, and 32 of the 48 meet every reachable row at the schematic level. The best trial is number 44, which the default spec object now uses:
 
 .. list-table::
    :header-rows: 1

@@ -2,12 +2,16 @@
 
 KIT = "ihp-sg13g2"
 
-# Devices and their supply range in volts
+# Devices, their supply range in volts, least gate length in um and corner library
 DEVICES = {
-    "sg13_lv_pmos": {"kind": "pmos", "pcell": "pmos", "vdd_max": 1.32},
-    "sg13_lv_nmos": {"kind": "nmos", "pcell": "nmos", "vdd_max": 1.32},
-    "sg13_hv_pmos": {"kind": "pmos", "pcell": "pmosHV", "vdd_max": 3.63},
-    "sg13_hv_nmos": {"kind": "nmos", "pcell": "nmosHV", "vdd_max": 3.63},
+    "sg13_lv_pmos": {"kind": "pmos", "pcell": "pmos", "vdd_max": 1.32, "length_min_um": 0.13,
+                     "corners": "cornerMOSlv.lib"},
+    "sg13_lv_nmos": {"kind": "nmos", "pcell": "nmos", "vdd_max": 1.32, "length_min_um": 0.13,
+                     "corners": "cornerMOSlv.lib"},
+    "sg13_hv_pmos": {"kind": "pmos", "pcell": "pmosHV", "vdd_max": 3.63, "length_min_um": 0.40,
+                     "corners": "cornerMOShv.lib"},
+    "sg13_hv_nmos": {"kind": "nmos", "pcell": "nmosHV", "vdd_max": 3.63, "length_min_um": 0.45,
+                     "corners": "cornerMOShv.lib"},
 }
 
 # Process corners of cornerMOSlv and cornerMOShv

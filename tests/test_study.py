@@ -336,7 +336,7 @@ def test_attempt_records_of_the_stored_study(tmp_path):
     from javelin_bias.study import attempts
 
     study = attempts.load_study(STORED)
-    written = attempts.records(study, STORED, 1, "the study over the full sizing range")
+    written = attempts.records(study, STORED, 1)
     print({row: (record["best"], record["trial"]) for row, record in written.items()})
     assert set(written) == {"input_voltage", "ratio_error", "body_current"}
     for row, record in written.items():
@@ -351,12 +351,12 @@ def test_attempt_records_refuse_bad_input(tmp_path):
 
     study = attempts.load_study(STORED)
     with pytest.raises(attempts.AttemptError):
-        attempts.records(study, STORED, 4, "x")
+        attempts.records(study, STORED, 4)
     broken = json.loads(json.dumps(study))
     for record in broken["trials"]:
         record["rows"]["compliance"]["margin"] = -0.1
     with pytest.raises(attempts.AttemptError):
-        attempts.records(broken, STORED, 1, "x")
+        attempts.records(broken, STORED, 1)
     garbled = tmp_path / "garbled.json"
     garbled.write_text(open(STORED).read()[:500])
     with pytest.raises(attempts.AttemptError):
@@ -391,3 +391,58 @@ def test_round_size_does_not_follow_the_cores(tmp_path, monkeypatch):
         orders.append((list(seen), [record["params"] for record in result["trials"]]))
     print(f"rounds of batches: {orders[0][0]}")
     assert orders[0] == orders[1] == orders[2]
+
+
+# Directed studies
+
+def test_bounds_file_narrows_the_default_box(tmp_path):
+    path = tmp_path / "narrow.toml"
+    path.write_text('method = "the longest L"\n[bounds]\nunit_l_um = [6.0, 8.0, 0.1]\nk = [36, 40, 2]\n')
+    box, method = studies.read_bounds(str(path))
+    assert method == "the longest L"
+    assert box["unit_l_um"] == (6.0, 8.0, 0.1) and box["k"] == (36, 40, 2)
+    assert box["m"] == studies.BOUNDS["m"]
+    assert studies.command("attempt3", 3, 48, str(path)).endswith(f"BOUNDS={path}")
+
+
+@pytest.mark.parametrize("text, field", [
+    ('[bounds]\nk = [36, 40, 2]\n', "method"),
+    ('method = "x"\n', "bounds"),
+    ('method = "x"\nseed = 3\n[bounds]\nk = [36, 40, 2]\n', "seed"),
+    ('method = "x"\n[bounds]\ncell = [1, 2, 1]\n', "bound cell"),
+    ('method = "x"\n[bounds]\nk = [36, 40]\n', "bound k"),
+    ('method = "x"\n[bounds]\nk = [40, 36, 2]\n', "bound k"),
+    ('method = "x"\n[bounds]\nunit_l_um = [0.05, 8.0, 0.1]\n', "bound unit_l_um"),
+    ('method = "x"\n[bounds\n', "bounds"),
+])
+def test_bounds_file_refuses_bad_input(tmp_path, text, field):
+    path = tmp_path / "bad.toml"
+    path.write_text(text)
+    with pytest.raises(studies.StudyError) as caught:
+        studies.read_bounds(str(path))
+    print(caught.value)
+    assert caught.value.field == field
+    with pytest.raises(studies.StudyError) as caught:
+        studies.read_bounds(str(tmp_path / "missing.toml"))
+    assert caught.value.field == "bounds"
+
+
+def test_attempt_record_names_its_command_change_and_current():
+    from javelin_bias.study import attempts
+
+    study = attempts.load_study(STORED)
+    narrowed = json.loads(json.dumps(study))
+    narrowed["bounds"]["k"] = [36, 40, 2]
+    written = attempts.records(narrowed, STORED, 2)
+    for record in written.values():
+        assert record["changed"] == {"k": [36, 40, 2]}
+        assert record["command"] == study["command"]
+        assert record["worst_at"]["current_ua"] == pytest.approx(50.0)
+    assert attempts.changed(study) == {}
+
+    # A study without the input current of its worst points is refused
+    for trial in narrowed["trials"]:
+        for point in trial["rows"].values():
+            point.pop("current_ua", None)
+    with pytest.raises(attempts.AttemptError):
+        attempts.records(narrowed, STORED, 2)

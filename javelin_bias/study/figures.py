@@ -22,6 +22,13 @@ FIGURES = {
     "mc.ratio_pct": "ratio_sigma_pct",
 }
 
+# Figures that name the input current of their worst point, and the key of that current
+CURRENTS = {
+    "vin_max_mv": "vin_max_at_ua",
+    "ratio_error_pct": "ratio_error_at_ua",
+    "body_pct": "body_at_ua",
+}
+
 
 class FigureError(ValueError):
     """Simulation output that cannot be read into figures."""
@@ -156,8 +163,11 @@ def candidate_figures(tag, wave, vdd):
     error = [abs(out / into - 1) * 100 for out, into in zip(iout, iin)]
     result = {
         "vin_max_mv": max(vin),
+        "vin_max_at_ua": iin[vin.index(max(vin))] * 1e6,
         "ratio_error_pct": max(error),
+        "ratio_error_at_ua": iin[error.index(max(error))] * 1e6,
         "body_pct": abs(body[high]) / iin[high] * 100,
+        "body_at_ua": iin[high] * 1e6,
         "bias_ua": (supply[middle] - iin[middle] - iout[middle]) * 1e6,
         "copy_error_pct": error[copy],
         "low_error_pct": error[low],
@@ -192,7 +202,7 @@ def candidate_figures(tag, wave, vdd):
 def worst(row, table):
     """Largest value of a row's figure over the corners and its points, with where it lies.
 
-    table maps a corner to {(temp, supply): figures}. Ties keep the first in
+    The input current of that point is kept where the figure gives one. table maps a corner to {(temp, supply): figures}. Ties keep the first in
     corner, temperature and supply order.
     """
     best = None
@@ -208,6 +218,9 @@ def worst(row, table):
             if best is None or value > best["value"]:
                 best = {"value": value, "corner": corner, "temp": temp,
                         "vdd": None if not row["supplies"] else supply}
+                current = CURRENTS.get(row["figure"])
+                if current in figures:
+                    best["current_ua"] = figures[current]
     if best is None:
         raise FigureError(f"row {row['name']} has no point in the table")
     return best

@@ -8,6 +8,7 @@ import os
 import shutil
 import sys
 import time
+import tomllib
 
 from javelin_bias import spec as specs
 from javelin_bias.study import deck as decks
@@ -26,6 +27,9 @@ BOUNDS = {
     "n": (1, 8, 1),
     "tail_ratio": (10.0, 50.0, 1.0),
 }
+
+# What the study over the default box searches
+FULL_METHOD = "the study over the full sizing range"
 
 # Batches asked before the sampler hears any of their results. It is fixed rather than taken
 # from the core count, because it sets the order of the sampler's questions and so the study.
@@ -64,6 +68,42 @@ def check_bounds(bounds):
             except specs.SpecError as error:
                 raise StudyError(f"bound {name}", f"{value} is refused by MirrorSpec ({error})") from None
     return bounds
+
+
+def read_bounds(path):
+    """Search box and method of a directed study.
+
+    The file gives a method string and a [bounds] table whose entries replace
+    those of the default box. Returns the box and the method.
+    """
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except FileNotFoundError:
+        raise StudyError("bounds", f"file {path} does not exist") from None
+    except tomllib.TOMLDecodeError as error:
+        raise StudyError("bounds", f"{path} is not valid TOML: {error}") from None
+    unknown = sorted(set(data) - {"method", "bounds"})
+    if unknown:
+        raise StudyError(unknown[0], f"is not a key of a bounds file ({path})")
+    method = data.get("method")
+    if not isinstance(method, str) or not method.strip():
+        raise StudyError("method", f"{path} must say what the study searches in a method string")
+    narrowed = data.get("bounds")
+    if not isinstance(narrowed, dict) or not narrowed:
+        raise StudyError("bounds", f"{path} has no [bounds] table")
+    box = dict(BOUNDS)
+    for name, bound in narrowed.items():
+        if name not in BOUNDS:
+            raise StudyError(f"bound {name}", f"is not searched by the study (known: {', '.join(BOUNDS)})")
+        box[name] = tuple(bound) if isinstance(bound, list) else bound
+    return check_bounds(box), method.strip()
+
+
+def command(name, seed, trials, bounds_path=None):
+    """Make command that reproduces a stored study."""
+    text = f"make study SEED={seed} TRIALS={trials} STUDY={name}"
+    return text + (f" BOUNDS={bounds_path}" if bounds_path else "")
 
 
 def _typed(name, value):
@@ -168,7 +208,8 @@ def _report(text):
     print(text, flush=True)
 
 
-def run_study(name, seed, trials, workdir, bounds=None, corners=None, batch=None, cores=None, report=_report):
+def run_study(name, seed, trials, workdir, bounds=None, corners=None, batch=None, cores=None, report=_report,
+              method=FULL_METHOD, bounds_path=None):
     """Run a study and return its record."""
     import optuna
 
@@ -253,6 +294,8 @@ def run_study(name, seed, trials, workdir, bounds=None, corners=None, batch=None
         "name": name,
         "seed": seed,
         "sampler": "optuna TPESampler",
+        "method": method,
+        "command": command(name, seed, trials, bounds_path),
         "trials_asked": trials,
         "batch_size": size,
         "bounds": {key: list(value) for key, value in bounds.items()},
@@ -311,6 +354,7 @@ def main(argv=None):
     parser.add_argument("--name", help="study name (default seedN)")
     parser.add_argument("--out", default="studies", help="folder of the stored study")
     parser.add_argument("--work", default="build/study", help="folder of the decks and raw files")
+    parser.add_argument("--bounds", help="TOML file of a directed study: its method and the bounds it narrows")
     parser.add_argument("--corners", help="comma-separated corners (default: those of the specification)")
     parser.add_argument("--batch", type=int, help=f"candidates per deck (default {decks.batch_size()})")
     parser.add_argument("--cores", type=int, help="ngspice runs at once (default: the cores of this process)")
@@ -323,8 +367,9 @@ def main(argv=None):
     os.makedirs(workdir)
     corners = args.corners.split(",") if args.corners else None
     try:
-        result = run_study(name, args.seed, args.trials, workdir, corners=corners, batch=args.batch,
-                           cores=args.cores)
+        bounds, method = read_bounds(args.bounds) if args.bounds else (BOUNDS, FULL_METHOD)
+        result = run_study(name, args.seed, args.trials, workdir, bounds=bounds, corners=corners,
+                           batch=args.batch, cores=args.cores, method=method, bounds_path=args.bounds)
     except (StudyError, figures.FigureError, decks.DeckError) as error:
         print(f"study error: {error}", file=sys.stderr)
         return 2

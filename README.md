@@ -44,7 +44,15 @@ The default sizing is the best trial of a stored study. To run a study, give its
 
     make study SEED=1             # 48 trials, stored as studies/seed1.json
 
-A study of 48 trials takes about 55 minutes on two cores. doc/study.rst describes what it searches, how it ranks the trials and how you reproduce a stored study.
+A study of 48 trials takes about 55 minutes on two cores. doc/study.rst describes what it searches, how it ranks the trials and how you reproduce a stored study. A directed study narrows the search box with a bounds file (`BOUNDS=studies/attempts/attempt2.toml`).
+
+## Device bound
+
+The input voltage, ratio error and body current rows are set by the input device itself. To tabulate what any size of it can reach, worst over the corners, run
+
+    make bound                    # writes studies/out_of_reach/bound_DEVICE.csv for both pMOS devices
+
+It runs outside CI. doc/out_of_reach.rst gives the table in short, its checks and the attempts on sg13_lv_pmos.
 
 ## Documents
 
@@ -53,4 +61,5 @@ A study of 48 trials takes about 55 minutes on two cores. doc/study.rst describe
 | doc/mirror.rst | the mirror, its sizing and the figures it meets |
 | doc/ci_time.rst | wall time of each CI step |
 | doc/study.rst | the sizing study, its ranking and the stored studies |
+| doc/out_of_reach.rst | the device bound and the three attempts on the rows out of reach |
 | doc/design_review.rst | review findings and the tests or runs that cover them |
