@@ -168,4 +168,4 @@ Note that compliance is met with 1.9985 % against 2 %, a relative margin of 0.07
 Rows met and rows not met
 -------------------------
 
-compliance, supply and mismatch are met at every corner and point, and so is the project row copy_gain, which holds the copy gain at a mid-range input while ratio_error fails. input_voltage, ratio_error and body_current are not met. The feasibility analysis expects them to be out of reach on sg13_lv_pmos, because one decade of input needs several hundred millivolts of body swing and the source to well junctions of M1 and M2 conduct heavily at 125 C. They are listed in ``signoff/pending`` with their best figures until the analysis and its three recorded attempts are written. The stretch rows gate nothing. The area is dominated by the pair of 2 times 108 fingers of 15 um by 2 um, which the study chose for a lower input voltage.
+compliance, supply and mismatch are met at every corner and point, and so is the project row copy_gain, which holds the copy gain at a mid-range input while ratio_error fails. input_voltage, ratio_error and body_current are not met. The feasibility analysis expects them to be out of reach on sg13_lv_pmos, because one decade of input needs several hundred millivolts of body swing and the source to well junctions of M1 and M2 conduct heavily at 125 C. :doc:`out_of_reach` gives the device bound and the three recorded attempts that show them out of reach, and ``signoff/pending`` lists them with the best figure that the attempts reached. The stretch rows gate nothing. The area is dominated by the pair of 2 times 108 fingers of 15 um by 2 um, which the study chose for a lower input voltage.
