@@ -157,7 +157,7 @@ def kit_folder():
 
 # Sweeps of the deck: the common gate of the edge copies, and the voltage across the input copies
 GATE_SWEEP = (-0.5, 3.0, 0.002)
-INPUT_STEP = 0.002
+INPUT_STEP_UA = 0.5
 
 # Largest difference in V between the gate that the deck sets and the one read from its sweep
 GATE_TOLERANCE = 1e-4
@@ -170,11 +170,11 @@ def bound_deck(device, corner, points, raw, isat_ua=5.0, imax_ua=50.0, temps=TEM
     while a common gate voltage is swept. The deck measures the gate at which
     M1 carries the saturation current and sets the gate of the input copy to
     it. The input copy (M1 with drain and body tied, M2 at half supply) is
-    then swept in the voltage across M1 at each supply, so that it passes
-    through both the saturation current and the maximum input. Every sweep is
-    one plot of the raw file: for each temperature the gate sweep, then the
-    input sweep of each supply. Nothing in the deck closes a loop, so every
-    point converges from the one before.
+    then swept in input current at each supply, through both the saturation
+    current and the maximum input. Every sweep is one plot of the raw file:
+    for each temperature the gate sweep, then the input sweep of each supply.
+    Nothing in the deck closes a loop, so every point converges from the one
+    before, and no copy carries more than the maximum input.
     """
     device_name(device)
     corner_name(corner)
@@ -198,7 +198,7 @@ def bound_deck(device, corner, points, raw, isat_ua=5.0, imax_ua=50.0, temps=TEM
              ".option abstol=1e-9",
              f"Vdd vdd 0 {max(supplies):g}",
              f"Vgs vdd gs {low:g}",
-             "Vsd vdd qc 0",
+             "Vu u 0 0",
              f"Vhs vdd hs {supplies[0] / 2:g}"]
     saves = []
     for index, size in enumerate(points):
@@ -213,8 +213,8 @@ def bound_deck(device, corner, points, raw, isat_ua=5.0, imax_ua=50.0, temps=TEM
                   f"Vp{index} p{index} q{index} 0",
                   f"XB2_{index} r{index} g{index} vdd q{index} {device} {geometry}",
                   f"Vr{index} r{index} hs 0",
-                  f"Vin{index} q{index} qc 0"]
-        saves += [f"v(g{index})", f"i(vin{index})", f"i(vp{index})", f"i(vr{index})"]
+                  f"Bi{index} q{index} 0 I = v(u) * 1e-6"]
+        saves += [f"v(g{index})", f"v(q{index})", f"i(vp{index})", f"i(vr{index})"]
 
     lines.append(".save v(vdd)")
     lines += [f"+ {vector}" for vector in saves]
@@ -231,7 +231,7 @@ def bound_deck(device, corner, points, raw, isat_ua=5.0, imax_ua=50.0, temps=TEM
             lines += [f"meas dc vsg{index} when i(vd{index})={isat_ua * 1e-6:.6g}",
                       f"alter vg{index} dc = vsg{index}"]
         for supply in supplies:
-            lines += [f"alter vhs dc = {supply / 2:g}", f"dc Vsd 0 {supply:g} {INPUT_STEP:g}", f"write {raw}"]
+            lines += [f"alter vhs dc = {supply / 2:g}", f"dc Vu {INPUT_STEP_UA:g} {imax_ua:g} {INPUT_STEP_UA:g}", f"write {raw}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -319,7 +319,7 @@ def read_plots(path):
     return plots
 
 
-def read_raw(path, count, temps=TEMPS, supplies=SUPPLIES):
+def read_raw(path, count, temps=TEMPS, supplies=SUPPLIES, imax_ua=50.0):
     """Sweeps of every size at every temperature and supply.
 
     Returns {(temp, supply): [per size: (gate sweep, input sweep)]}, where the
@@ -355,15 +355,15 @@ def read_raw(path, count, temps=TEMPS, supplies=SUPPLIES):
         gate_sweep = vector(gate_plot, first + 1, "v(v-sweep)", gate_points)
         for number, supply in enumerate(supplies):
             input_plot = plots[first + 1 + number]
-            input_points = round(supply / INPUT_STEP) + 1
+            input_points = round(imax_ua / INPUT_STEP_UA)
             plot_number = first + 2 + number
-            vsd = vector(input_plot, plot_number, "v(v-sweep)", input_points)
+            iin = vector(input_plot, plot_number, "v(v-sweep)", input_points) * 1e-6
             vdd = vector(input_plot, plot_number, "v(vdd)", input_points)
             sizes_read = []
             for index in range(count):
                 gate = {"vsg": gate_sweep, "id": vector(gate_plot, first + 1, f"i(vd{index})", gate_points)}
-                swept = {"vsd": vsd,
-                         "iin": vector(input_plot, plot_number, f"i(vin{index})", input_points),
+                swept = {"vsd": vdd - vector(input_plot, plot_number, f"v(q{index})", input_points),
+                         "iin": iin,
                          "drain": vector(input_plot, plot_number, f"i(vp{index})", input_points),
                          "iout": vector(input_plot, plot_number, f"i(vr{index})", input_points),
                          "gate": float(vdd[0] - vector(input_plot, plot_number, f"v(g{index})", input_points)[0])}
@@ -373,9 +373,13 @@ def read_raw(path, count, temps=TEMPS, supplies=SUPPLIES):
 
 
 def crossing(xs, ys, target):
-    """First x at which y rises to target, interpolated in ln(y), with its index and fraction; None if never."""
+    """First x at which y rises to target, interpolated in ln(y), with its index and fraction; None if never.
+
+    A y within 1 ppb below the target counts, because a swept source lands on its end point only to
+    within rounding.
+    """
     for index in range(1, len(ys)):
-        if ys[index] >= target:
+        if ys[index] >= target * (1 - 1e-9):
             low, high = ys[index - 1], ys[index]
             if low > 0 and high > low:
                 share = (math.log(target) - math.log(low)) / (math.log(high) - math.log(low))
@@ -410,14 +414,14 @@ def point_figures(gate, swept, size, isat_ua, imax_ua, supply, where):
         raise BoundError("sizes", f"{where}: the deck set the gate of {name} to {swept['gate']:.5f} V, "
                                   f"but its sweep gives {vsg:.5f} V")
     low = crossing(swept["vsd"], swept["iin"], isat)
-    if low is None:
+    if low is None or low[0] > supply:
         raise Unreached("sizes", f"{where}: {name} never reaches {isat_ua:g} uA with up to {supply:g} V "
                                  "across it", {"vsg_mv": float(vsg) * 1000})
     edge, index, share = low
     partial = {"vsg_mv": float(vsg) * 1000, "edge_mv": float(edge) * 1000,
                "copy_error_pct": abs(float(_at(swept["iout"], index, share)) / isat - 1) * 100}
     high = crossing(swept["vsd"], swept["iin"], imax)
-    if high is None:
+    if high is None or high[0] > supply:
         raise Unreached("sizes", f"{where}: {name} never reaches {imax_ua:g} uA with up to {supply:g} V "
                                  "across it", partial)
     vsd, index, share = high
@@ -629,7 +633,7 @@ def run_bound(device, spec, workdir, widths=WIDTHS_UM, lengths_um=None, corners=
         raw = run_deck(bound_deck(device, corner, members, os.path.abspath(os.path.join(folder, "bound.raw")),
                                   spec.isat_ua, spec.input_max_ua), folder)
         found = [[] for _ in members]
-        for (temp, supply), values in read_raw(raw, len(members)).items():
+        for (temp, supply), values in read_raw(raw, len(members), imax_ua=spec.input_max_ua).items():
             where = f"{device} at {corner}, {temp:g} C, {supply:g} V"
             for index, (gate, sweep) in enumerate(values):
                 try:

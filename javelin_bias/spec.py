@@ -23,6 +23,17 @@ class SpecError(FieldError):
     """A spec field that cannot be built."""
 
 
+def read_toml(path, field, error=SpecError):
+    """Tables of a TOML file; a missing or garbled file raises error naming field."""
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except FileNotFoundError:
+        raise error(field, f"file {path} does not exist") from None
+    except tomllib.TOMLDecodeError as reason:
+        raise error(field, f"{path} is not valid TOML: {reason}") from None
+
+
 @dataclasses.dataclass(frozen=True)
 class MirrorSpec:
     """Adaptively biased body-driven current mirror, pMOS form.
@@ -164,13 +175,7 @@ class MirrorSpec:
 
     @classmethod
     def from_toml(cls, path):
-        try:
-            with open(path, "rb") as handle:
-                data = tomllib.load(handle)
-        except FileNotFoundError:
-            raise SpecError("spec", f"file {path} does not exist") from None
-        except tomllib.TOMLDecodeError as error:
-            raise SpecError("spec", f"{path} is not valid TOML: {error}") from None
+        data = read_toml(path, "spec")
         if "mirror" not in data:
             raise SpecError("mirror", f"{path} has no [mirror] table")
         return cls.from_mapping(data["mirror"], where="mirror")

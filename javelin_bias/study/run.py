@@ -8,7 +8,6 @@ import os
 import shutil
 import sys
 import time
-import tomllib
 
 from javelin_bias import spec as specs
 from javelin_bias.study import deck as decks
@@ -76,13 +75,7 @@ def read_bounds(path):
     The file gives a method string and a [bounds] table whose entries replace
     those of the default box. Returns the box and the method.
     """
-    try:
-        with open(path, "rb") as handle:
-            data = tomllib.load(handle)
-    except FileNotFoundError:
-        raise StudyError("bounds", f"file {path} does not exist") from None
-    except tomllib.TOMLDecodeError as error:
-        raise StudyError("bounds", f"{path} is not valid TOML: {error}") from None
+    data = specs.read_toml(path, "bounds", StudyError)
     unknown = sorted(set(data) - {"method", "bounds"})
     if unknown:
         raise StudyError(unknown[0], f"is not a key of a bounds file ({path})")
