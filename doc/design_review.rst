@@ -19,7 +19,7 @@ First review of the plan
      - high
      - ratio_error fails at both ends of the input range. At 5 uA M1 sits at the edge of saturation, and at 50 uA and 125 C the body current that enters through IN is lost to OUT. While the row fails on the clean design, the faults width_halved_ratio and well_merged_ratio have no passing item to break.
      - ratio_error joins the out-of-reach rows, and the sizing study searches L and m (1 + n) for it among them. Both ratio faults are written and listed in ``signoff/pending`` as misses. The device bound and the three recorded attempts are in :doc:`out_of_reach`.
-     - ``spec:ratio_error`` of ``signoff run signoff/mirror.toml`` at the five corners: 26.5 % at ss, 125 C, 0.9 V, and 6.4 to 20.1 % at 5 uA (low_error_pct of the dc testbench). The faults width_halved_ratio and well_merged_ratio of the same run. Attempt 1 is ``studies/attempts/ratio_error_1.json``; attempts 2 and 3 are not built yet.
+     - ``spec:ratio_error`` of ``signoff run signoff/mirror.toml`` at the five corners: 26.5 % at ss, 125 C, 0.9 V, and 6.4 to 20.1 % at 5 uA (low_error_pct of the dc testbench). The faults width_halved_ratio and well_merged_ratio of the same run. The three attempts are ``studies/attempts/ratio_error_1.json`` to ``ratio_error_3.json``, and the bound table of ``make bound`` at commit 5e9e6a7 gives at least 11.72 % over every size and edge of sg13_lv_pmos (:doc:`out_of_reach`).
    * - 2
      - high
      - The study ranks trials by the least margin over every row. That margin is always the body-current row, so a trial that makes compliance five times worse can win by lowering the body share a little.
@@ -72,7 +72,7 @@ Review of the second form
      - high
      - The device bound held the edge of saturation at 80 mV, but the generator sets about 130 mV at 125 C, so a pair of 300 um misses input_voltage (378 mV at ff, 125 C).
      - ``make bound`` runs the bound with the edge that the EKV model of the generator sets at each corner and temperature, beside a sweep of fixed edges, on both pMOS devices. Sizing the hv pair is not built yet.
-     - The bound tables of commit e0c889b (:doc:`out_of_reach`) and ``tests/test_bound.py``, which holds the model's edge within 15 % of the default cell. The hv form is not built yet (``mirror_hv:*``).
+     - The bound tables of ``make bound`` at commit 5e9e6a7 (:doc:`out_of_reach`) and ``tests/test_bound.py``, which holds the model's edge within 15 % of the default cell. The hv form is not built yet (``mirror_hv:*``).
    * - 10
      - high
      - A run of ``signoff/mirror_hv.toml`` with only the wildcard row ``mirror_hv:*`` pending ends SIGNOFF FAIL, because a wildcard row covers nothing.

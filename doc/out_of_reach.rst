@@ -6,7 +6,7 @@ The input voltage, ratio error and body current rows of the mirror are set by th
 The device bound
 ----------------
 
-The bound looks at the pair alone, with ideal bias, and asks what the best size can do. For each size and each edge voltage it sets the gate so that M1, with its drain and well held at VDD minus the edge voltage, carries the saturation current of 5 uA. With that gate it sweeps the voltage across M1 (drain and well tied, M2 at half supply with its well on the same node) and reads:
+The bound looks at the pair alone, with ideal bias, and asks what the best size can do. For each size and each edge voltage it sets the gate so that M1, with its drain and well held at VDD minus the edge voltage, carries the saturation current of 5 uA. With that gate it draws an input current of 0.5 to 50 uA in steps of 0.5 uA from M1's drain and well (M2 at half supply with its well on the same node) and reads:
 
 - the input voltage where the input current (M1's drain and the well current of M1 and M2) reaches 50 uA,
 - the copy error at 5 uA, which puts M1 at the edge with M2 at half supply and the same gate and well voltage,
@@ -17,14 +17,110 @@ Each figure is the worst over the five corners, -40, 27 and 125 C and 0.9, 1.2 a
 
 You run the bound with ``make bound``. It writes ``studies/out_of_reach/bound_sg13_lv_pmos.csv`` and ``bound_sg13_hv_pmos.csv``, one row for each size and edge, and ``swing_DEVICE.csv`` with the hand calculation. One deck for each corner holds every size, so the models are loaded once per corner. A size that never carries 5 uA at the edge with up to 3 V on its gate, or never reaches 50 uA with up to the supply across it, gets no input voltage, fails rows 1 and 2 and names the point in its ``note`` column. A simulation that fails, or a gate that the deck set away from its own sweep, stops the bound and names the point.
 
-BOUND_TABLE
+The tables below come from ``make bound`` at commit 5e9e6a7 (sg13_lv_pmos on five cores in 41 minutes, sg13_hv_pmos on three cores in 21 minutes). They give, for each width and the generator's edge (58.0, 74.5 and 98.5 mV at -40, 27 and 125 C, the worst over the corners), the least input voltage over the lengths with its length and worst point, and the least copy error at 5 uA and the least body share at 50 uA and 125 C over the lengths with their lengths.
+
+.. list-table:: sg13_lv_pmos at the generator's edge
+   :header-rows: 1
+
+   * - W
+     - Input voltage at 50 uA
+     - Copy error at 5 uA
+     - Body share at 125 C
+   * - 10 um
+     - 590.9 mV (L 0.13 um, ss, 125 C, 1.32 V)
+     - 45.21 % (L 0.5 um)
+     - 12.50 % (L 0.13 um)
+   * - 100 um
+     - 485.9 mV (L 0.13 um, ss, 125 C, 1.32 V)
+     - 16.62 % (L 2 um)
+     - 7.62 % (L 0.13 um)
+   * - 300 um
+     - 455.9 mV (L 0.13 um, ss, 125 C, 1.32 V)
+     - 10.84 % (L 2 um)
+     - 12.17 % (L 0.13 um)
+   * - 1 mm
+     - 416.3 mV (L 0.5 um, ss, 125 C, 1.32 V)
+     - 7.59 % (L 2 um)
+     - 19.44 % (L 0.5 um)
+   * - 3 mm
+     - 390.8 mV (L 0.5 um, ss, 27 C, 1.32 V)
+     - 9.61 % (L 8 um)
+     - 31.12 % (L 0.5 um)
+   * - 30 mm
+     - 374.4 mV (L 0.5 um, ss, 27 C, 1.32 V)
+     - 45.41 % (L 8 um)
+     - 62.14 % (L 0.5 um)
+
+.. list-table:: sg13_hv_pmos at the generator's edge
+   :header-rows: 1
+
+   * - W
+     - Input voltage at 50 uA
+     - Copy error at 5 uA
+     - Body share at 125 C
+   * - 10 um
+     - 556.7 mV (L 0.4 um, ss, 125 C, 1.32 V)
+     - 47.41 % (L 0.4 um)
+     - 12.33 % (L 0.4 um)
+   * - 100 um
+     - 371.0 mV (L 0.4 um, ss, 125 C, 1.32 V)
+     - 11.64 % (L 1 um)
+     - 0.18 % (L 0.4 um)
+   * - 300 um
+     - 326.8 mV (L 0.5 um, tt, 125 C, 1.32 V)
+     - 8.08 % (L 2 um)
+     - 0.12 % (L 0.4 um)
+   * - 1 mm
+     - 302.2 mV (L 0.5 um, tt, 125 C, 1.32 V)
+     - 6.14 % (L 2 um)
+     - 0.20 % (L 0.5 um)
+   * - 3 mm
+     - 291.0 mV (L 0.5 um, tt, 125 C, 1.32 V)
+     - 5.40 % (L 4 um)
+     - 0.45 % (L 0.5 um)
+   * - 30 mm
+     - 274.2 mV (L 1 um, tt, 125 C, 1.32 V)
+     - 5.69 % (L 8 um)
+     - 3.20 % (L 1 um)
+
+What the whole lv table shows (336 rows, every edge from 50 to 100 mV and the generator's):
+
+- Input voltage. At the generator's edge no size reaches 350 mV; the least is 374.4 mV at W = 30 mm, L = 0.5 um. Only three rows meet the row, all at W = 30 mm with the edge held at 50 mV (343.9, 345.2 and 348.7 mV at L = 0.5, 1 and 2 um, worst at ss, 27 C, 1.32 V). At that edge the copy error at 5 uA is 84 to 88 % and the body share 47 to 49 %, and no generator of this circuit holds 50 mV at 125 C, since its edge is at least UT ln(1 + m(1 + n)).
+- Ratio error. No row meets 5 %. The least of the copy error at 5 uA and the ratio error at 50 uA, taking the larger of the two, is 11.72 % (W = 300 um, L = 0.5 um, edge 90 mV), and 14.04 % at the generator's edge (W = 300 um, L = 0.5 um).
+- Body current. No row meets 1 %. The least body share is 1.79 % (W = 30 um, L = 0.13 um, edge 50 mV), and 6.58 % at the generator's edge (W = 30 um, L = 0.13 um), where that size needs 531.9 mV of input voltage.
+
+The three rows pull the width in opposite directions on sg13_lv_pmos: the input voltage falls with width, while the body share rises with it, because the well diode grows with the device and the body swing that one decade of current needs (361 mV, below) forward-biases it at 125 C. No size in the table meets any two of the three rows together.
+
+The hv table is the one that the second form's issue uses. At the generator's edge 25 sizes meet the input voltage row and 18 the body current row, but none meets the ratio error row (the least copy error is 5.26 % at W = 10 mm, L = 8 um). With the edge held at 100 mV at every temperature two sizes meet all three rows: W = 3 mm at L = 2 um (305.1 mV, 5.00 %, 0.61 %) and at L = 4 um (320.9 mV, 4.60 %, 0.84 %). The generator's edge is lower than 100 mV at -40 and 27 C, and a lower edge raises the copy error at 5 uA, so the hv form needs a generator whose edge stays near 100 mV when cold. Three rows of the hv table, all at W = 10 um and L = 8 um, have no input voltage and name the point in their note column: with the edge at 50 or 60 mV the device never carries 5 uA at the edge with up to 3 V on the gate, and with the edge at 100 mV it never reaches 50 uA with up to 0.9 V across it (tt, -40 C).
 
 Hand calculation
 ----------------
 
 In weak inversion the drain current rises by one decade for n UT ln(10) of gate voltage and for n UT ln(10) / (n - 1) of forward body bias, where n is the slope factor. The bound tool takes n from a gate sweep of the widest device (W = 30 mm, L = 1 um, tt, 27 C, 0.6 V across it) at the gate voltage of least slope, and compares the body swing of the same device at the same bias with the formula. ``tests/test_bound.py::test_body_swing_agrees_with_the_slope_factor`` holds the two within 15 %.
 
-SWING_TABLE
+.. list-table:: Hand calculation, W = 30 mm, L = 1 um, tt, 27 C, 0.6 V across the device (``make bound`` at commit 5e9e6a7)
+   :header-rows: 1
+
+   * - Device
+     - Gate slope
+     - n
+     - Body swing (simulated)
+     - n UT ln(10) / (n - 1)
+     - Difference
+   * - sg13_lv_pmos
+     - 72.93 mV per decade
+     - 1.2246
+     - 361.29 mV per decade
+     - 324.72 mV per decade
+     - 11.26 %
+   * - sg13_hv_pmos
+     - 91.59 mV per decade
+     - 1.5378
+     - 173.34 mV per decade
+     - 170.29 mV per decade
+     - 1.79 %
+
+Both agree within 15 %. The lv device is further from the formula because its slope factor is close to 1, where a small error in n moves n / (n - 1) by much; the body swing is the simulated figure and the one the bound uses.
 
 The lv device needs more than twice the body swing of the hv device for a decade of current, which is why the rows below are out of reach on it. A factor of 2 or a body bias of the wrong sense would show as a difference far beyond 15 %.
 
@@ -35,9 +131,47 @@ The three attempts
 
 Each attempt is a run of the sizing study on the whole mirror (MB1 to MB7 included) at the schematic level, over the five corners and the whole grid. Its record under ``studies/attempts/`` gives the method, the bounds it changed, the command and seed that reproduce it, and for each row the best figure and where it is worst.
 
-ATTEMPTS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - What it searched
+     - Run
+     - input_voltage
+     - ratio_error
+     - body_current
+   * - 1
+     - the full search box (:doc:`study`)
+     - ``make study SEED=1``, 48 trials
+     - 418.8 mV (trial 44, ss, 27 C, 0.9 V, 50 uA)
+     - 27.8 % (trial 44, ss, 125 C, 0.9 V, 50 uA)
+     - 27.8 % (trial 44, ss, 125 C, 0.9 V)
+   * - 2
+     - unit width 15 to 20 um, j 3 or 4 and k 30 to 40 (pairs of 1.35 to 3.2 mm), L 0.5 to 2 um, m 1 to 4 and n 1 or 2
+     - ``make study SEED=2 TRIALS=36 STUDY=attempt2 BOUNDS=studies/attempts/attempt2.toml``
+     - 360.4 mV (trial 34, ss, 125 C, 0.9 V, 50 uA)
+     - 29.1 % (trial 2, ff, 125 C, 1.32 V, 5 uA)
+     - 20.1 % (trial 21, ss, 125 C, 0.9 V)
+   * - 3
+     - unit width 1 to 5 um, j 1 or 2 and k 2 to 10 (pairs of 2 to 100 um), L 6 to 8 um, tail ratio 10
+     - ``make study SEED=3 TRIALS=36 STUDY=attempt3 BOUNDS=studies/attempts/attempt3.toml``
+     - 787.1 mV (trial 31, ss, -40 C, 0.9 V, 50 uA)
+     - 58.4 % (trial 31, ss, 125 C, 0.9 V, 50 uA)
+     - 58.3 % (trial 31, ss, 125 C, 0.9 V)
+
+Every figure is the best trial of that row among the trials that meet the reachable rows (compliance, supply, mismatch and copy_gain), at the schematic level. Attempts 2 and 3 ran with the study code of commit e0c889b on two cores each (attempt 2 on cores 6 and 7 in 41 minutes 38 seconds, attempt 3 on cores 0 and 1 in 31 minutes 3 seconds), while the bound ran on other cores. All 36 trials of each completed, and 21 of attempt 2 and 14 of attempt 3 meet the reachable rows.
+
+Attempts 2 and 3 were chosen from the bound, not at random. The bound on sg13_lv_pmos shows the input voltage falling with width and with a lower edge, so attempt 2 takes the widest pairs that the study's unit grid allows (1.35 to 3.2 mm) and the lowest edge that m and n can give (m from 1 to 4, n 1 or 2, so that 1 + m(1 + n) is as small as 3). The bound also shows the body share lowest for small and long devices (1.5 % at W = 10 um, L = 8 um with a 50 mV edge at tt in the early points of the bound), so attempt 3 takes the smallest pairs at the longest lengths, with the tail ratio at its top.
+
+Attempt 2 lowered the input voltage from 418.8 to 360.4 mV and the body share from 27.8 to 20.1 %, but not to the limits, and the ratio error rose, because a low m(1 + n) moves M1 away from saturation at 5 uA. Attempt 3 went the wrong way on all three rows: small long pairs need much more body swing for the same current, so the input voltage rose to 787.1 mV, and the body junction then carries more than half of the input at 125 C. Trial 21 of attempt 2 ranks above the adopted sizing by the study's key (body share 20.1 % against 27.8 %), at a ratio error of 45.7 %, so it is not adopted: it trades one unmet row for a worse one.
 
 Conclusion
 ----------
 
-CONCLUSION
+All three rows are out of reach on sg13_lv_pmos, and the signed-off lv form keeps the sizing of :doc:`study`.
+
+- Input voltage (350 mV). The bound's least at the generator's edge is 374.4 mV (``make bound``, commit 5e9e6a7), and the best whole mirror reached 360.4 mV (attempt 2, trial 34, ss, 125 C, 0.9 V, 50 uA). The only sizes under 350 mV in the bound hold the edge at 50 mV, which no generator of this circuit sets, and fail the other two rows by a factor of 9 or more.
+- Ratio error (5 %). The bound's least over every size and edge is 11.72 %, and the best whole mirror reached 27.8 % (attempt 1, trial 44, ss, 125 C, 0.9 V, 50 uA).
+- Body current (1 %). The bound's least over every size and edge is 1.79 %, and the best whole mirror reached 20.1 % (attempt 2, trial 21, ss, 125 C, 0.9 V).
+
+The pending list prints the three rows with the best whole-mirror figures of the attempts, which are schematic-level figures; the signed-off lv cell itself measures 414.5 mV, 26.5 % and 26.6 % on its extracted netlist (:doc:`mirror`). The attempt records stand in the rows' out_of_reach keys of the locked limits only after a review has read them, and until then the rows stay pending as they are. The hv bound shows that the three rows can be met together on sg13_hv_pmos, which is the second form's issue.
