@@ -171,7 +171,7 @@ Conclusion
 All three rows are out of reach on sg13_lv_pmos, and the signed-off lv form keeps the sizing of :doc:`study`.
 
 - Input voltage (350 mV). The bound's least at the generator's edge is 374.4 mV (``make bound``, commit 5e9e6a7), and the best whole mirror reached 360.4 mV (attempt 2, trial 34, ss, 125 C, 0.9 V, 50 uA). The only sizes under 350 mV in the bound hold the edge at 50 mV, which no generator of this circuit sets, and fail the other two rows by a factor of 9 or more.
-- Ratio error (5 %). The bound's least over every size and edge is 11.72 %, and the best whole mirror reached 27.8 % (attempt 1, trial 44, ss, 125 C, 0.9 V, 50 uA).
+- Ratio error (5 %). The bound's least over every size and edge is 11.72 %. The best whole mirror of the attempts reached 27.8 % (attempt 1, trial 44, ss, 125 C, 0.9 V, 50 uA), and the adopted sizing, which is trial 44, measures 26.5 % at the same point on its extracted layout (``signoff run signoff/mirror.toml``, :doc:`mirror`). The pending list prints that 26.5 %, the best figure reached.
 - Body current (1 %). The bound's least over every size and edge is 1.79 %, and the best whole mirror reached 20.1 % (attempt 2, trial 21, ss, 125 C, 0.9 V).
 
-The pending list prints the three rows with the best whole-mirror figures of the attempts, which are schematic-level figures; the signed-off lv cell itself measures 414.5 mV, 26.5 % and 26.6 % on its extracted netlist (:doc:`mirror`). The attempt records stand in the rows' out_of_reach keys of the locked limits only after a review has read them, and until then the rows stay pending as they are. The hv bound shows that the three rows can be met together on sg13_hv_pmos, which is the second form's issue.
+The pending list prints the best figure reached for each row. For the input voltage and the body current these are schematic-level figures of attempt 2, whose trials are not drawn; the signed-off lv cell itself measures 414.5 mV and 26.6 % on its extracted netlist (:doc:`mirror`). The attempt records stand in the rows' out_of_reach keys of the locked limits only after a review has read them, and until then the rows stay pending as they are. The hv bound shows that the three rows can be met together on sg13_hv_pmos, which is the second form's issue.
