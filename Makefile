@@ -5,6 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 SPEC ?=
 SPEC_ARG := $(if $(SPEC),--spec $(SPEC))
+HV_SPEC ?= specs/body_mirror_pmos_hv.toml
 TRIALS ?= 48
 STUDY ?= seed$(SEED)
 BOUNDS ?=
@@ -36,23 +37,31 @@ views: netlists benches
 
 netlists: $(PY)
 	$(PY) -m javelin_bias.netlist $(SPEC_ARG)
+	$(PY) -m javelin_bias.netlist --spec $(HV_SPEC) --description build/spec/cells_hv.json
 
 benches: $(PY)
 	$(PY) -m javelin_bias.benches $(SPEC_ARG)
+	$(PY) -m javelin_bias.benches --spec $(HV_SPEC) --out build/benches/hv
 
 gds: tools
-	@test -f build/spec/cells.json || { echo "make: build/spec/cells.json is missing; run make netlists first" >&2; exit 1; }
+	@for description in build/spec/cells.json build/spec/cells_hv.json; do \
+	  test -f $$description || { echo "make: $$description is missing; run make netlists first" >&2; exit 1; }; \
+	done
 	@# The kit's PCell library writes its preprocessed modules under fixed names in TMPDIR, so
 	@# parallel KLayout runs collide there. Each run gets a TMPDIR of its own.
-	scratch=$$(mktemp -d) && \
+	for description in build/spec/cells.json build/spec/cells_hv.json; do \
+	  scratch=$$(mktemp -d) && \
 	  KLAYOUT_PATH=$(KIT_KLAYOUT) TMPDIR=$$scratch klayout -zz -r javelin_bias/layout/build.py \
-	    -rd description=build/spec/cells.json -rd out=build/gds; \
-	  status=$$?; rm -rf $$scratch; exit $$status
+	    -rd description=$$description -rd out=build/gds; \
+	  status=$$?; rm -rf $$scratch; test $$status -eq 0 || exit $$status; \
+	done
 
 # Copy the built views over the committed ones
 commit-views: netlists benches
 	cp build/cells/*.spice cells/
 	cp build/benches/*.sp benches/
+	mkdir -p benches/hv
+	cp build/benches/hv/*.sp benches/hv/
 
 test: $(PY)
 	$(PY) -m pytest -q

@@ -17,9 +17,6 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 KELVIN = 273.15
 
-# Device whose parameters kit.py holds
-MODEL_DEVICE = "sg13_lv_pmos"
-
 # Bisection steps; 200 halvings reach the spacing of doubles on any bracket used here
 STEPS = 200
 
@@ -62,16 +59,32 @@ def corner_name(corner):
     return corner
 
 
-def parameters(corner):
-    """EKV parameters of sg13_lv_pmos at a corner."""
-    return facts.EKV_LV_PMOS[corner_name(corner)]
+def device_pmos(device, field="device"):
+    """A pMOS device of the kit, whether or not the model holds its parameters."""
+    if not isinstance(device, str) or facts.DEVICES.get(device, {}).get("kind") != "pmos":
+        known = ", ".join(name for name in facts.DEVICES if facts.DEVICES[name]["kind"] == "pmos")
+        raise ModelError(field, f"{device!r} is not a pMOS device of {facts.KIT} (known: {known})")
+    return device
 
 
-def specific_current(w_um, l_um, corner="tt"):
+def device_name(device, field="device"):
+    """A pMOS device that kit.py holds EKV parameters of; field names the argument on refusal."""
+    if not isinstance(device, str) or device not in facts.EKV_PMOS:
+        raise ModelError(field, f"the EKV model holds no parameters of {device!r} "
+                                f"(known: {', '.join(facts.EKV_PMOS)})")
+    return device
+
+
+def parameters(corner, device="sg13_lv_pmos"):
+    """EKV parameters of a pMOS device at a corner."""
+    return facts.EKV_PMOS[device_name(device)][corner_name(corner)]
+
+
+def specific_current(w_um, l_um, corner="tt", device="sg13_lv_pmos"):
     """Specific current in A of a device of total width w_um and length l_um."""
     w_um = positive("w_um", w_um)
     l_um = positive("l_um", l_um)
-    return parameters(corner)["ispec_sq"] * w_um / l_um
+    return parameters(corner, device)["ispec_sq"] * w_um / l_um
 
 
 def _bisect(function, low, high, argument):
@@ -101,10 +114,11 @@ class Generator:
     formula: float
 
 
-def solve_generator(m, n, current_a, w_um, l_um, corner="tt", temp_c=27.0, mb5="saturated"):
+def solve_generator(m, n, current_a, w_um, l_um, corner="tt", temp_c=27.0, mb5="saturated",
+                    device="sg13_lv_pmos"):
     """Solve the stack of MB5 and MB6 for IF/IR of MB6.
 
-    MB6 is w_um by l_um, MB5 m times as wide, both with their well at VDD.
+    MB6 is w_um by l_um of device, MB5 m times as wide, both with their well at VDD.
     MB5 carries current_a and MB6 (1 + n) times that. mb5 is "saturated"
     (no reverse current in MB5), "diode" (drain on gate, as drawn) or the
     drain-source voltage of MB5 in V.
@@ -118,9 +132,9 @@ def solve_generator(m, n, current_a, w_um, l_um, corner="tt", temp_c=27.0, mb5="
         raise ModelError("temp", f"garbled value {temp_c!r}, a number is expected")
     if temp_c <= -KELVIN:
         raise ModelError("temp", f"{temp_c} C is below absolute zero")
-    fit = parameters(corner)
+    fit = parameters(corner, device)
     thermal = thermal_voltage(temp_c)
-    specific6 = specific_current(w_um, l_um, corner)
+    specific6 = specific_current(w_um, l_um, corner, device)
     specific5 = m * specific6
     load6 = (1 + n) * current_a / specific6
     load5 = current_a / specific5
@@ -166,11 +180,17 @@ def interpolation_root(value):
     return 2 * math.log(math.expm1(root))
 
 
+def generator_device(spec):
+    """The device of MB5 and MB6 of a spec, refused naming generator_device when the model lacks it."""
+    return device_name(spec.generator_device, "generator_device")
+
+
 def spec_generator(spec, corner="tt", temp_c=27.0, mb5="diode"):
     """Generator of a spec object at its own sizes and bias."""
+    device = generator_device(spec)
     units = spec.units
     return solve_generator(spec.m, spec.n, spec.generator_current_ua * 1e-6,
-                           units["MB6"] * spec.unit_w_um, spec.unit_l_um, corner, temp_c, mb5)
+                           units["MB6"] * spec.unit_w_um, spec.unit_l_um, corner, temp_c, mb5, device)
 
 
 # Largest count of nMOS units that the sizing search tries for MB2 and for MB1
@@ -180,16 +200,19 @@ SIZING_TOLERANCE = 0.01
 
 def replica_level(spec, corner="tt"):
     """Forward inversion level IF/IS of MB7, which is saturated and carries Isat / k."""
-    return spec.iref_ua * 1e-6 / specific_current(spec.j * spec.unit_w_um, spec.unit_l_um, corner)
+    device = device_name(spec.device)
+    return spec.iref_ua * 1e-6 / specific_current(spec.j * spec.unit_w_um, spec.unit_l_um, corner, device)
 
 
 def matched_current(spec, corner="tt", temp_c=27.0):
     """Current of MB5 that puts the forward level of MB6 at the level of MB7."""
+    device = generator_device(spec)
     width = 2 * spec.j * spec.unit_w_um
     target = replica_level(spec, corner)
 
     def level(current):
-        return solve_generator(spec.m, spec.n, current, width, spec.unit_l_um, corner, temp_c, "diode").inversion
+        return solve_generator(spec.m, spec.n, current, width, spec.unit_l_um, corner, temp_c, "diode",
+                               device).inversion
 
     # Bracket on a log scale, then bisect
     low = high = spec.iref_ua * 1e-6
@@ -216,13 +239,13 @@ def size_generator(spec, corner="tt", temp_c=27.0, tolerance=SIZING_TOLERANCE):
     that puts MB6 at the forward level of MB7.
     """
     tolerance = positive("tolerance", tolerance)
-    if spec.device != MODEL_DEVICE:
-        raise ModelError("device", f"the EKV model holds parameters of {MODEL_DEVICE} only, not {spec.device}")
+    device_name(spec.device)
+    device = generator_device(spec)
     width = 2 * spec.j * spec.unit_w_um
     iref = spec.iref_ua * 1e-6
 
     def vds(current):
-        return solve_generator(spec.m, spec.n, current, width, spec.unit_l_um, corner, temp_c, "diode").vds
+        return solve_generator(spec.m, spec.n, current, width, spec.unit_l_um, corner, temp_c, "diode", device).vds
 
     target = vds(matched_current(spec, corner, temp_c))
     candidates = []
@@ -248,15 +271,16 @@ FIT_VDD = 1.2
 FIT_RANGE = (0.1, 1.0)
 
 
-def fit_deck(corner):
+def fit_deck(corner, device="sg13_lv_pmos"):
     corner_name(corner)
-    return f"""EKV fit of sg13_lv_pmos at {corner}, written by javelin_bias.ekv
-.lib cornerMOSlv.lib mos_{corner}
+    device_pmos(device)
+    return f"""EKV fit of {device} at {corner}, written by javelin_bias.ekv
+.lib {facts.DEVICES[device]["corners"]} mos_{corner}
 .temp 27
 Vdd vdd 0 {FIT_VDD}
 Vg g 0 {FIT_VDD}
 Vd d 0 0
-XM1 d g vdd vdd sg13_lv_pmos w={FIT_W_UM}u l={FIT_L_UM}u ng=1
+XM1 d g vdd vdd {device} w={FIT_W_UM}u l={FIT_L_UM}u ng=1
 .control
 dc Vg {FIT_VDD} 0 -0.005
 let id = -i(Vdd)
@@ -342,8 +366,8 @@ def fit_transfer(points, temp_c=27.0):
     return {"slope": slope, "vt0": vt0, "ispec_sq": ispec * FIT_L_UM / FIT_W_UM, "rms_log": rms}
 
 
-def fit_corner(corner, workdir):
-    _, texts = run_ngspice(fit_deck(corner), ["transfer.txt"], workdir)
+def fit_corner(corner, workdir, device="sg13_lv_pmos"):
+    _, texts = run_ngspice(fit_deck(corner, device), ["transfer.txt"], workdir)
     rows = read_columns(texts["transfer.txt"], 2, "transfer.txt")
     return fit_transfer([(FIT_VDD - vg, current) for vg, current in rows])
 
@@ -374,10 +398,11 @@ def check_deck(spec, corner, temp_c, vdd, cases=CHECK_CASES, vds_values=CHECK_VD
     positive("vdd", vdd)
     for vds in vds_values:
         positive("vds", vds)
+    device = generator_device(spec)
     mb6 = spec.units["MB6"]
     width, length = mb6 * spec.unit_w_um, spec.unit_l_um
-    lines = [f"MB6 check of the EKV model at {corner}, written by javelin_bias.ekv",
-             f".lib cornerMOSlv.lib mos_{corner}",
+    lines = [f"MB6 check of the EKV model on {device} at {corner}, written by javelin_bias.ekv",
+             f".lib {facts.DEVICES[device]['corners']} mos_{corner}",
              f".temp {temp_c:g}",
              f"Vdd vdd 0 {vdd:g}"]
     measures = []
@@ -386,17 +411,17 @@ def check_deck(spec, corner, temp_c, vdd, cases=CHECK_CASES, vds_values=CHECK_VD
         tag = f"m{m}n{n}"
         current = case.generator_current_ua
         lines += [f"* Generator, m = {m}, n = {n}",
-                  f"XMB6_{tag} vx_{tag} vc_{tag} vdd vdd sg13_lv_pmos w={width:g}u l={length:g}u ng={mb6}",
-                  f"XMB5_{tag} vc_{tag} vc_{tag} vx_{tag} vdd sg13_lv_pmos w={case.units['MB5'] * spec.unit_w_um:g}u "
+                  f"XMB6_{tag} vx_{tag} vc_{tag} vdd vdd {device} w={width:g}u l={length:g}u ng={mb6}",
+                  f"XMB5_{tag} vc_{tag} vc_{tag} vx_{tag} vdd {device} w={case.units['MB5'] * spec.unit_w_um:g}u "
                   f"l={length:g}u ng={case.units['MB5']}",
                   f"Ib2_{tag} vc_{tag} 0 {current:.6g}u",
                   f"Ib3_{tag} vx_{tag} 0 {n * current:.6g}u",
                   f"Ex_{tag} sx_{tag} 0 vx_{tag} 0 1"]
         for index, vds in enumerate(vds_values):
             point = f"{tag}_{index}"
-            lines += [f"XF_{point} df_{point} vc_{tag} vdd vdd sg13_lv_pmos w={width:g}u l={length:g}u ng={mb6}",
+            lines += [f"XF_{point} df_{point} vc_{tag} vdd vdd {device} w={width:g}u l={length:g}u ng={mb6}",
                       f"VF_{point} vdd df_{point} {vds:g}",
-                      f"XR_{point} dr_{point} vc_{tag} sx_{tag} vdd sg13_lv_pmos w={width:g}u l={length:g}u ng={mb6}",
+                      f"XR_{point} dr_{point} vc_{tag} sx_{tag} vdd {device} w={width:g}u l={length:g}u ng={mb6}",
                       f"VR_{point} sx_{tag} dr_{point} {vds:g}"]
             measures.append(f"let ratio_{point} = i(VF_{point}) / i(VR_{point})")
             measures.append(f'echo "ratio {tag} {vds:g} = $&ratio_{point}"')
@@ -490,16 +515,22 @@ def main(argv=None):
     parser.add_argument("--temp", type=float, default=27.0, help="temperature in C (default 27)")
     parser.add_argument("--mb5", default="saturated",
                         help="saturated (default), diode (drain on gate, as drawn) or the VDS of MB5 in V")
+    parser.add_argument("--device", default=defaults.generator_device,
+                        help="pMOS device of MB5 and MB6 (default sg13_lv_pmos)")
     parser.add_argument("--check", action="store_true",
-                        help="hold IF/IR of MB6 measured with ngspice to the model at three corners")
-    parser.add_argument("--fit", action="store_true", help="fit the EKV parameters at every corner with ngspice")
+                        help="hold IF/IR of MB6 measured with ngspice to the model at three corners, "
+                             "with the generator of the default spec on the device")
+    parser.add_argument("--fit", action="store_true",
+                        help="fit the EKV parameters of the device at every corner with ngspice")
     args = parser.parse_args(argv)
 
     try:
         if args.fit:
-            return print_fit()
+            return print_fit(device_pmos(args.device))
         if args.check:
-            return print_check(defaults)
+            device_name(args.device)
+            return print_check(dataclasses.replace(defaults, generator_device=args.device))
+        device_name(args.device)
         corner_name(args.corner)
         current = args.current_ua if args.current_ua is not None else 2 * defaults.iref_ua / (1 + args.n)
         width = args.w_um if args.w_um is not None else defaults.units["MB6"] * defaults.unit_w_um
@@ -509,8 +540,9 @@ def main(argv=None):
                 mb5 = float(mb5)
             except ValueError:
                 raise ModelError("mb5", f"garbled value {mb5!r}, saturated, diode or a voltage is expected") from None
-        result = solve_generator(args.m, args.n, current * 1e-6, width, args.l_um, args.corner, args.temp, mb5)
-    except ModelError as error:
+        result = solve_generator(args.m, args.n, current * 1e-6, width, args.l_um, args.corner, args.temp, mb5,
+                                 args.device)
+    except (ModelError, specs.SpecError) as error:
         print(f"ekv error: {error}", file=sys.stderr)
         return 2
     print(f"IF/IR = {result.ratio:.3f}")
@@ -521,6 +553,7 @@ def main(argv=None):
 
 
 def print_check(spec):
+    print(f"MB5 and MB6 on {spec.generator_device}, units {spec.units}")
     with tempfile.TemporaryDirectory() as workdir:
         records = run_check(spec, workdir)
     print("corner  temp  vdd    m  n  vds   measured  model    deviation")
@@ -537,12 +570,12 @@ def print_check(spec):
     return 1 if failed else 0
 
 
-def print_fit():
-    print("# Fitted by python -m javelin_bias.ekv --fit")
-    print("EKV_LV_PMOS = {")
+def print_fit(device):
+    print(f"# Fitted by python -m javelin_bias.ekv --fit --device {device}")
+    print(f"EKV_{device.removeprefix('sg13_').upper()} = {{")
     for corner in facts.CORNERS:
         with tempfile.TemporaryDirectory() as workdir:
-            fit = fit_corner(corner, workdir)
+            fit = fit_corner(corner, workdir, device)
         print(f"    \"{corner}\": {{\"slope\": {fit['slope']:.4f}, \"vt0\": {fit['vt0']:.4f}, "
               f"\"ispec_sq\": {fit['ispec_sq']:.4e}}},  # rms {fit['rms_log'] * 100:.1f} % in ln(ID)")
     print("}")

@@ -21,7 +21,6 @@ CORNERS = ("tt", "ss", "ff", "sf", "fs")
 GRID_UM = 0.005
 FINGER_GRID_UM = 0.01
 FINGER_MIN_UM = 0.3
-LENGTH_MIN_UM = 0.13
 
 # LU.a and LU.b: farthest reach from P+ in an n-well or N+ in the substrate to its tie, in um
 LATCHUP_REACH_UM = 20.0
@@ -36,6 +35,20 @@ EKV_LV_PMOS = {
     "sf": {"slope": 1.1107, "vt0": 0.3053, "ispec_sq": 1.2476e-07},
     "fs": {"slope": 1.1314, "vt0": 0.3554, "ispec_sq": 1.2989e-07},
 }
+
+# EKV parameters of sg13_hv_pmos at 27 C, in the same form.
+# Fitted by python -m javelin_bias.ekv --fit --device sg13_hv_pmos on the same finger and VSG range;
+# the rms error of ln(ID) is 7.7 to 9.6 %.
+EKV_HV_PMOS = {
+    "tt": {"slope": 1.5171, "vt0": 0.6590, "ispec_sq": 9.6609e-08},
+    "ss": {"slope": 1.5464, "vt0": 0.7149, "ispec_sq": 1.0483e-07},
+    "ff": {"slope": 1.4885, "vt0": 0.6046, "ispec_sq": 9.1468e-08},
+    "sf": {"slope": 1.5027, "vt0": 0.6316, "ispec_sq": 9.3775e-08},
+    "fs": {"slope": 1.5315, "vt0": 0.6866, "ispec_sq": 1.0010e-07},
+}
+
+# EKV parameters of each pMOS device
+EKV_PMOS = {"sg13_lv_pmos": EKV_LV_PMOS, "sg13_hv_pmos": EKV_HV_PMOS}
 
 
 def on_grid(value, grid=GRID_UM):

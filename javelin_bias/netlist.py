@@ -15,6 +15,9 @@ GENERATOR = "javelin_bias.netlist"
 # Islands of the block from top to bottom
 STACK = ("pair", "generator", "replica", "sinks")
 
+# Suffix of the island and ring cells of each form, by the device of the pair
+FORM_SUFFIX = {"sg13_lv_pmos": "", "sg13_hv_pmos": "_hv"}
+
 # Rough island geometry for folding rows, in um
 FINGER_EXTRA_UM = 0.38
 ISLAND_EXTRA_UM = 5.4
@@ -198,7 +201,7 @@ def mirror_rows(spec):
         "MB6": {"s": "VDD", "d": "VX", "units": units["MB6"]},
     }
     generator = {
-        "name": "generator", "model": pmos, "w": w, "l": l, "gate": "VC", "well": "VDD", "tap": "ntap",
+        "name": "generator", "model": spec.generator_device, "w": w, "l": l, "gate": "VC", "well": "VDD", "tap": "ntap",
         "devices": generator_devices,
         "order": symmetric_order({"MB5": units["MB5"], "MB6": units["MB6"]}),
     }
@@ -244,19 +247,21 @@ def row_ports(row):
 def describe(spec):
     """Every cell drawn from one spec object."""
     rows = mirror_rows(spec)
+    suffix = FORM_SUFFIX[spec.device]
     cells = {}
     cells[spec.cell] = {
         "kind": "block",
         "ports": ["VDD", "VSS", "IREF", "IN", "BODY", "OUT"],
         "rows": [rows[name] for name in STACK],
     }
-    cells["cc_mirror"] = {"kind": "island", "ports": row_ports(rows["pair"]), "rows": [rows["pair"]]}
-    cells["nwell_island"] = {"kind": "island", "ports": row_ports(rows["replica"]), "rows": [rows["replica"]]}
+    cells["cc_mirror" + suffix] = {"kind": "island", "ports": row_ports(rows["pair"]), "rows": [rows["pair"]]}
+    cells["nwell_island" + suffix] = {"kind": "island", "ports": row_ports(rows["replica"]),
+                                      "rows": [rows["replica"]]}
     for name, base, tap, well in (("ptap_ring", rows["sinks"], "ptap", "VSS"),
                                   ("ntap_ring", rows["replica"], "ntap", "WELL")):
-        cells[name] = {"kind": "island", "rows": [guarded_row(base, tap, well)]}
-        cells[name]["ports"] = row_ports(cells[name]["rows"][0])
-    for name in ("cc_mirror", "nwell_island"):
+        cells[name + suffix] = {"kind": "island", "rows": [guarded_row(base, tap, well)]}
+        cells[name + suffix]["ports"] = row_ports(cells[name + suffix]["rows"][0])
+    for name in ("cc_mirror" + suffix, "nwell_island" + suffix):
         base = cells[name]
         cells[name + "_abut"] = {
             "kind": "abut", "of": name,

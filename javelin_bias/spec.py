@@ -39,12 +39,14 @@ class MirrorSpec:
     """Adaptively biased body-driven current mirror, pMOS form.
 
     Sizes are in units. A pMOS unit is one finger of unit_w_um by unit_l_um,
-    an nMOS unit one finger of sink_w_um by sink_l_um.
+    an nMOS unit one finger of sink_w_um by sink_l_um. The pair and MB7 are on
+    device, MB5 and MB6 on generator_device.
     """
 
     cell: str = "body_mirror_pmos"
     kit: str = facts.KIT
     device: str = "sg13_lv_pmos"
+    generator_device: str = "sg13_lv_pmos"
     sink_device: str = "sg13_lv_nmos"
     isat_ua: float = 5.0
     input_min_ua: float = 5.0
@@ -71,12 +73,13 @@ class MirrorSpec:
     def validate(self):
         if self.kit != facts.KIT:
             raise SpecError("kit", f"'{self.kit}' is not a kit on this machine (known: {facts.KIT})")
-        for field in ("device", "sink_device"):
+        for field in ("device", "generator_device", "sink_device"):
             name = getattr(self, field)
             if name not in facts.DEVICES:
                 raise SpecError(field, f"'{name}' is not a device of {self.kit}")
-        if facts.DEVICES[self.device]["kind"] != "pmos":
-            raise SpecError("device", f"'{self.device}' is not a pMOS device")
+        for field in ("device", "generator_device"):
+            if facts.DEVICES[getattr(self, field)]["kind"] != "pmos":
+                raise SpecError(field, f"'{getattr(self, field)}' is not a pMOS device")
         if facts.DEVICES[self.sink_device]["kind"] != "nmos":
             raise SpecError("sink_device", f"'{self.sink_device}' is not an nMOS device")
         if not self.corners:
@@ -97,7 +100,8 @@ class MirrorSpec:
             raise SpecError("temp_max", "must be above temp_min")
         if self.vdd_min >= self.vdd_max:
             raise SpecError("vdd_max", "must be above vdd_min")
-        for field, device in (("vdd_max", self.device), ("vdd_max", self.sink_device)):
+        for field, device in (("vdd_max", self.device), ("vdd_max", self.generator_device),
+                              ("vdd_max", self.sink_device)):
             limit = facts.DEVICES[device]["vdd_max"]
             if self.vdd_max > limit + 1e-9:
                 raise SpecError(field, f"{self.vdd_max} V is above the {limit} V range of {device}")
@@ -114,10 +118,13 @@ class MirrorSpec:
                 raise SpecError(field, f"finger width {width} um is under {facts.FINGER_MIN_UM} um")
             if not facts.on_grid(width, facts.FINGER_GRID_UM):
                 raise SpecError(field, f"finger width {width} um is off the 10 nm grid")
-        for field in ("unit_l_um", "sink_l_um"):
+        for field, devices in (("unit_l_um", (self.device, self.generator_device)),
+                               ("sink_l_um", (self.sink_device,))):
             length = getattr(self, field)
-            if length < facts.LENGTH_MIN_UM - 1e-9:
-                raise SpecError(field, f"length {length} um is under {facts.LENGTH_MIN_UM} um")
+            for device in devices:
+                least = facts.DEVICES[device]["length_min_um"]
+                if length < least - 1e-9:
+                    raise SpecError(field, f"length {length} um is under the {least} um least length of {device}")
             if not facts.on_grid(length, facts.FINGER_GRID_UM):
                 raise SpecError(field, f"length {length} um is off the 10 nm grid")
 

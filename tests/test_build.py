@@ -1,5 +1,6 @@
 """Layout build in KLayout"""
 
+import json
 import os
 import shutil
 import subprocess
@@ -11,6 +12,19 @@ from javelin_bias import netlist
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BUILD = os.path.join(ROOT, "javelin_bias", "layout", "build.py")
 KIT_KLAYOUT = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.tech", "klayout")
+
+# Thick oxide spacings in a drawn GDS, in nm
+OXIDE_CHECK = """
+import klayout.db as db
+layout = db.Layout()
+layout.read(gds)
+top = layout.top_cell()
+oxide = db.Region(top.begin_shapes_rec(layout.layer(44, 0))).merged()
+activ = db.Region(top.begin_shapes_rec(layout.layer(1, 0)))
+print("oxide", oxide.count())
+print("TGO.e", oxide.space_check(860).count())
+print("TGO.b", oxide.separation_check(activ.outside(oxide), 270).count())
+"""
 
 
 def klayout(tmp_path, environment, only="nwell_island"):
@@ -46,6 +60,31 @@ def test_builds_a_primitive_with_an_empty_home(tmp_path):
     print(result.stdout, result.stderr)
     assert result.returncode == 0
     assert (tmp_path / "gds" / "nwell_island.gds").stat().st_size > 1000
+
+
+def test_hv_pair_gets_one_oxide_box_clear_of_its_ring(tmp_path):
+    description = tmp_path / "cells.json"
+    assert netlist.main(["--cells", str(tmp_path / "cells"), "--description", str(description)]) == 0
+    cells = json.loads(description.read_text())
+    row = cells["cells"]["cc_mirror"]["rows"][0]
+    assert len(row["lines"]) > 1
+    row.update(model="sg13_hv_pmos", pcell="pmosHV", l=1.0)
+    description.write_text(json.dumps(cells))
+
+    environment = empty_home(tmp_path)
+    environment["KLAYOUT_PATH"] = KIT_KLAYOUT
+    result = klayout(tmp_path, environment, only="cc_mirror")
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+
+    script = tmp_path / "oxide.py"
+    script.write_text(OXIDE_CHECK)
+    command = ["klayout", "-b", "-r", str(script), "-rd", f"gds={tmp_path / 'gds' / 'cc_mirror.gds'}"]
+    print("running", " ".join(command))
+    result = subprocess.run(command, env=environment, capture_output=True, text=True, timeout=120)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    assert result.stdout.split() == ["oxide", "1", "TGO.e", "0", "TGO.b", "0"]
 
 
 def test_missing_library_stops_the_build_and_names_it(tmp_path):

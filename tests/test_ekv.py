@@ -1,5 +1,6 @@
 """EKV model of the VDSAT generator"""
 
+import dataclasses
 import math
 import os
 import subprocess
@@ -128,6 +129,8 @@ def test_cli_prints_the_ratio():
     (("--w-um", "-20"), "w_um"),
     (("--corner", "nokit"), "corner"),
     (("--mb5", "x"), "mb5"),
+    (("--device", "nodevice"), "device"),
+    (("--fit", "--device", "sg13_lv_nmos"), "device"),
 ])
 def test_cli_refuses_bad_arguments(arguments, argument):
     result = cli(*arguments)
@@ -279,14 +282,16 @@ def test_check_output_missing_or_garbled_fails():
 
 # Fitted parameters
 
-def test_stored_parameters_match_a_fresh_fit_at_tt(tmp_path):
-    fit = ekv.fit_corner("tt", str(tmp_path))
-    stored = facts.EKV_LV_PMOS["tt"]
-    print(f"fit at tt: {fit}")
+# sg13_hv_pmos departs from the EKV curve by up to 13 % in ID at tt and is held to 10 % rms
+@pytest.mark.parametrize("device, rms", [("sg13_lv_pmos", 0.05), ("sg13_hv_pmos", 0.10)])
+def test_stored_parameters_match_a_fresh_fit_at_tt(tmp_path, device, rms):
+    fit = ekv.fit_corner("tt", str(tmp_path), device)
+    stored = facts.EKV_PMOS[device]["tt"]
+    print(f"fit of {device} at tt: {fit}")
     assert fit["slope"] == pytest.approx(stored["slope"], abs=0.005)
     assert fit["vt0"] == pytest.approx(stored["vt0"], abs=0.005)
     assert fit["ispec_sq"] == pytest.approx(stored["ispec_sq"], rel=0.02)
-    assert fit["rms_log"] < 0.05
+    assert fit["rms_log"] < rms
 
 
 def test_fit_input_missing_or_garbled_fails():
@@ -302,22 +307,59 @@ def test_fit_input_missing_or_garbled_fails():
         ekv.fit_transfer([(0.1 + 0.01 * index, -1e-9) for index in range(50)])
 
 
-def test_sizing_refuses_a_device_without_parameters(tmp_path):
-    spec = MirrorSpec(device="sg13_hv_pmos", sink_device="sg13_hv_nmos")
-    with pytest.raises(SpecError) as caught:
-        spec.units
-    print(f"refused: {caught.value}")
-    assert caught.value.field == "device"
+def test_hv_parameters_are_used_for_hv():
+    for corner in facts.CORNERS:
+        lv = ekv.specific_current(20.0, 4.0, corner, "sg13_lv_pmos")
+        hv = ekv.specific_current(20.0, 4.0, corner, "sg13_hv_pmos")
+        stored = facts.EKV_HV_PMOS[corner]["ispec_sq"] / facts.EKV_LV_PMOS[corner]["ispec_sq"]
+        print(f"{corner}: specific current {lv * 1e9:.1f} nA on lv, {hv * 1e9:.1f} nA on hv")
+        assert hv / lv == pytest.approx(stored, rel=1e-12)
+        assert hv < lv
 
-    # The netlist writer stops with the field and writes nothing
-    path = tmp_path / "hv.toml"
-    path.write_text(spec.to_toml())
-    result = subprocess.run([sys.executable, "-m", "javelin_bias.netlist", "--spec", str(path),
-                             "--cells", str(tmp_path / "cells"), "--description", str(tmp_path / "cells.json")],
-                            cwd=ROOT, capture_output=True, text=True, timeout=120)
-    assert result.returncode == 2
-    assert "device: " in result.stderr
-    assert not (tmp_path / "cells").exists() and not (tmp_path / "cells.json").exists()
+    # MB7 follows the pair's device and MB6 the generator's
+    lv_spec = MirrorSpec()
+    hv_pair = dataclasses.replace(lv_spec, device="sg13_hv_pmos")
+    hv_generator = dataclasses.replace(lv_spec, generator_device="sg13_hv_pmos")
+    assert ekv.replica_level(hv_pair) > ekv.replica_level(lv_spec)
+    assert ekv.replica_level(hv_generator) == ekv.replica_level(lv_spec)
+    assert ekv.spec_generator(hv_generator).gate > ekv.spec_generator(lv_spec).gate + 0.2
+
+
+def test_device_without_parameters_is_refused_naming_its_field(monkeypatch):
+    for call in (lambda: ekv.specific_current(20.0, 4.0, "tt", "nodevice"),
+                 lambda: ekv.solve_generator(4, 4, 0.2e-6, WIDTH, LENGTH, device="nodevice"),
+                 lambda: ekv.fit_deck("tt", "nodevice"),
+                 lambda: ekv.fit_deck("tt", "sg13_lv_nmos")):
+        with pytest.raises(ekv.ModelError) as caught:
+            call()
+        print(f"refused: {caught.value}")
+        assert caught.value.argument == "device"
+
+    # Drop the hv parameters and give hv to one field of the spec at a time
+    monkeypatch.delitem(facts.EKV_PMOS, "sg13_hv_pmos")
+    ekv.size_generator.cache_clear()
+    for field in ("device", "generator_device"):
+        spec = dataclasses.replace(SPEC, **{field: "sg13_hv_pmos"})
+        with pytest.raises(ekv.ModelError) as caught:
+            ekv.matched_current(spec)
+        assert caught.value.argument == field
+        with pytest.raises(SpecError) as caught:
+            spec.units
+        print(f"refused: {caught.value}")
+        assert caught.value.field == field
+
+
+def test_decks_of_hv_name_its_corner_library():
+    deck = ekv.fit_deck("ss", "sg13_hv_pmos")
+    assert deck.splitlines()[1] == ".lib cornerMOShv.lib mos_ss"
+    assert " sg13_hv_pmos w=" in deck and "sg13_lv_pmos" not in deck
+    assert ekv.fit_deck("ss").splitlines()[1] == ".lib cornerMOSlv.lib mos_ss"
+
+    # The check deck puts MB5, MB6 and the copies on the generator's device
+    deck = ekv.check_deck(dataclasses.replace(SPEC, generator_device="sg13_hv_pmos"), "ff", 125.0, 1.32)
+    devices = [line.split()[5] for line in deck.splitlines() if line.startswith("X")]
+    assert ".lib cornerMOShv.lib mos_ff" in deck.splitlines()
+    assert len(devices) == 2 * (2 + 2 * len(ekv.CHECK_VDS)) and set(devices) == {"sg13_hv_pmos"}
 
 
 @pytest.mark.parametrize("call", [

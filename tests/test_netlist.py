@@ -155,3 +155,27 @@ def test_row_too_large_for_any_fold_is_refused(field, length):
         netlist.mirror_rows(MirrorSpec(**{field: 40.0, length: 12.0}))
     print(f"refused: {caught.value}")
     assert caught.value.field == field
+
+
+@pytest.mark.parametrize("generator_device", ["sg13_lv_pmos", "sg13_hv_pmos"])
+def test_hv_form_comes_from_the_same_code(tmp_path, generator_device):
+    print(f"hv form with MB5 and MB6 on {generator_device}")
+    spec = MirrorSpec(cell="body_mirror_pmos_hv", device="sg13_hv_pmos", generator_device=generator_device,
+                      unit_l_um=1.0)
+    cells = netlist.describe(spec)
+    assert set(cells) == {"body_mirror_pmos_hv", "cc_mirror_hv", "cc_mirror_hv_abut", "nwell_island_hv",
+                          "nwell_island_hv_abut", "ptap_ring_hv", "ntap_ring_hv"}
+    rows = {row["name"]: row for row in cells["body_mirror_pmos_hv"]["rows"]}
+    assert (rows["pair"]["model"], rows["pair"]["pcell"]) == ("sg13_hv_pmos", "pmosHV")
+    assert (rows["replica"]["model"], rows["replica"]["pcell"]) == ("sg13_hv_pmos", "pmosHV")
+    assert rows["generator"]["model"] == generator_device
+    assert rows["sinks"]["model"] == "sg13_lv_nmos"
+    view = netlist.spice_view("body_mirror_pmos_hv", cells["body_mirror_pmos_hv"], cells)
+    models = {line.split()[0]: line.split()[5] for line in view.splitlines() if line.startswith("XM")}
+    assert models["XM1"] == models["XM2"] == models["XMB7"] == "sg13_hv_pmos"
+    assert models["XMB5"] == models["XMB6"] == generator_device
+
+
+def test_lv_form_keeps_its_cell_names():
+    assert set(netlist.describe(MirrorSpec())) == {"body_mirror_pmos", "cc_mirror", "cc_mirror_abut", "nwell_island",
+                                                   "nwell_island_abut", "ptap_ring", "ntap_ring"}

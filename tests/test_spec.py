@@ -67,7 +67,22 @@ def test_non_positive_sizes_are_refused():
 
 def test_supply_outside_the_device_range():
     refused("vdd_max", vdd_max=1.33)
-    assert MirrorSpec(device="sg13_hv_pmos", sink_device="sg13_hv_nmos", vdd_max=3.3).vdd_max == 3.3
+    refused("vdd_max", device="sg13_hv_pmos", sink_device="sg13_hv_nmos", vdd_max=3.3)
+    assert MirrorSpec(device="sg13_hv_pmos", generator_device="sg13_hv_pmos", sink_device="sg13_hv_nmos",
+                      unit_l_um=1.0, vdd_max=3.3).vdd_max == 3.3
+
+
+def test_generator_device_is_a_pmos_of_the_kit():
+    refused("generator_device", generator_device="nodevice")
+    refused("generator_device", generator_device="sg13_lv_nmos")
+    assert MirrorSpec(generator_device="sg13_hv_pmos", unit_l_um=1.0).generator_device == "sg13_hv_pmos"
+
+
+def test_length_is_held_to_the_least_of_each_device():
+    refused("unit_l_um", device="sg13_hv_pmos", unit_l_um=0.35)
+    refused("unit_l_um", generator_device="sg13_hv_pmos", unit_l_um=0.35)
+    refused("sink_l_um", sink_device="sg13_hv_nmos", sink_l_um=0.4)
+    assert MirrorSpec(unit_l_um=0.35).unit_l_um == 0.35
 
 
 def test_unit_rule_keeps_m1_over_mb7_at_k():

@@ -15,6 +15,7 @@ LAYERS = {
     "pSD": (14, 0),
     "Via1": (19, 0),
     "NWell": (31, 0),
+    "ThickGateOx": (44, 0),
     "prBoundary": (189, 4),
 }
 

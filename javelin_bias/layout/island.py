@@ -11,6 +11,9 @@ NWELL_OVER_RING = 300
 MARGIN = draw.NWELL_APART // 2
 PIN_LENGTH = 600
 
+# Thick oxide to the ring's taps (TGO.b)
+TGO_TO_TAP = 270
+
 
 class Island:
     """A drawn island: its cell, boundary and the track ends at its left edge."""
@@ -44,6 +47,12 @@ def draw_island(drawer, name, row, ports=None):
         lines.append(geometry)
         top = geometry.bottom - LINE_GAP
 
+    # Cover the lines with one thick oxide box. The PCells' own boxes on neighbouring lines
+    # would stand closer than TGO.e allows.
+    oxide = db.Region(cell.begin_shapes_rec(drawer.layer["ThickGateOx"])).bbox()
+    if not oxide.empty():
+        drawer.box(cell, "ThickGateOx", oxide.left, oxide.bottom, oxide.right, oxide.top)
+
     # Enclose the lines in their ring
     content = drawer.bbox(cell)
     content = db.Box(min(line.left for line in lines), content.bottom, max(line.right for line in lines), content.top)
@@ -51,6 +60,8 @@ def draw_island(drawer, name, row, ports=None):
     wells = db.Region(cell.begin_shapes_rec(drawer.layer["NWell"])).bbox()
     if not wells.empty():
         inner += wells.enlarged(CLEARANCE - 200, CLEARANCE - 200)
+    if not oxide.empty():
+        inner += oxide.enlarged(TGO_TO_TAP, TGO_TO_TAP)
     outer = rings.draw_ring(drawer, cell, inner, row["tap"])
     if row["tap"] == "ntap":
         well = outer.enlarged(NWELL_OVER_RING, NWELL_OVER_RING)

@@ -2,6 +2,7 @@
 cell = "body_mirror_pmos"
 kit = "ihp-sg13g2"
 device = "sg13_lv_pmos"
+generator_device = "sg13_lv_pmos"
 sink_device = "sg13_lv_nmos"
 isat_ua = 5.0
 input_min_ua = 5.0

@@ -38,6 +38,10 @@ The unit counts of MB1 to MB6 come from the EKV model of the VDSAT generator (`.
 
 The committed views in `cells/` and `benches/` are those of the default spec object. After a change to the generators, `make commit-views` copies the built views over them.
 
+## The form on sg13_hv_pmos
+
+The second form, `body_mirror_pmos_hv`, is the same circuit with the pair and MB7 on sg13_hv_pmos. The spec fields `device` (pair and MB7) and `generator_device` (MB5 and MB6) choose the pMOS devices, and the same generators write its netlist, testbenches and layout. Its spec is `specs/body_mirror_pmos_hv.toml`, and `make views` builds it beside the default form (SPICE views in `cells/`, testbenches in `benches/hv/`). `signoff run signoff/mirror_hv.toml` signs it off against the same specification.
+
 ## Sizing study
 
 The default sizing is the best trial of a stored study. To run a study, give its seed:
