@@ -26,6 +26,17 @@ def _dut(spec):
             f"Vsense in sink 0\n")
 
 
+def _replica(spec):
+    """MB7 copied at the cell's VG and VX, fed from its own supply so that bias_ua stays the cell's."""
+    return (f"* Replica of MB7 at the cell's VG and VX, for the saturation current\n"
+            f"Vdd7 s7 0 {{vdd}}\n"
+            f"Bvg g7 0 V = v(xdut.vg)\n"
+            f"Bvx b7 0 V = v(xdut.vx)\n"
+            f"Vmb7 d7 g7 0\n"
+            f"XR7 d7 g7 s7 b7 {spec.device} w={netlist._um(spec.j * spec.unit_w_um)} "
+            f"l={netlist._um(spec.unit_l_um)} ng={spec.j}\n")
+
+
 def dc_bench(spec):
     low, high = spec.input_min_ua, spec.input_max_ua
     step = 1.0
@@ -36,7 +47,7 @@ def dc_bench(spec):
 {_dut(spec)}Iin sink 0 {_amps(low)}
 Eout half 0 vdd 0 0.5
 Vout out half 0
-.control
+{_replica(spec)}.control
 dc Iin {_amps(low)} {_amps(high)} {_amps(step)}
 let iin = i(Vsense)
 let iout = i(Vout)
@@ -50,12 +61,15 @@ let body_pct = body[{points}]
 let bias_ua = bias[{mid}]
 let copy_error_pct = error[{copy}]
 let low_error_pct = error[0]
+let isat = i(Vmb7) * {spec.k} * 1e6
+let isat_ua = isat[0]
 echo "vin_max_mv = $&vin_max_mv"
 echo "ratio_error_pct = $&ratio_error_pct"
 echo "body_pct = $&body_pct"
 echo "bias_ua = $&bias_ua"
 echo "copy_error_pct = $&copy_error_pct"
 echo "low_error_pct = $&low_error_pct"
+echo "isat_ua = $&isat_ua"
 .endc
 .end
 """

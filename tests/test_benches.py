@@ -29,7 +29,7 @@ TOLERANCE = 1e-3
 CURVED_TOLERANCE = 1e-2
 
 FIGURES = {
-    "dc": {"vin_max_mv", "ratio_error_pct", "body_pct", "bias_ua", "copy_error_pct", "low_error_pct"},
+    "dc": {"vin_max_mv", "ratio_error_pct", "body_pct", "bias_ua", "copy_error_pct", "low_error_pct", "isat_ua"},
     "vout": {"droop_pct"},
     "supply": {"change_pct"},
     "mc": {"ratio_pct"},
@@ -106,6 +106,10 @@ def check(bench, found, hand, result, tolerance=TOLERANCE):
 
 
 # Hand values
+
+# Inner net voltages of the dc stand-in, in V
+STANDIN_VG = 0.5
+STANDIN_VX = 0.8
 # The currents below follow the stand-ins in tests/cases element by element.
 
 def dc_output(values, current, vdd):
@@ -132,6 +136,7 @@ def dc_hand(values, vdd):
         "bias_ua": bias / UA,
         "copy_error_pct": dc_error(values, 15 * UA, vdd),
         "low_error_pct": dc_error(values, ends[0], vdd),
+        "isat_ua": SPEC.k * (1e-6 * STANDIN_VX + 1e-7 * STANDIN_VG) / UA,
     }
 
 
@@ -431,3 +436,39 @@ def test_good_input_gives_every_figure(tmp_path, bench):
     found, result = simulate(tmp_path, bench, standin, values)
     assert set(found) == FIGURES[bench], result.stdout + result.stderr
     assert result.returncode == 0
+
+
+# Saturation current against MB7 itself
+
+SPICEINIT = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+
+
+@pytest.mark.parametrize("cell, bench", [("body_mirror_pmos", "dc"), ("body_mirror_pmos_hv", "hv/dc")])
+def test_saturation_current_agrees_with_the_current_of_mb7(tmp_path, cell, bench):
+    # Split the drain of MB7 in a copy of the cell and read its current there, at tt, 27 C, 1.2 V
+    with open(os.path.join(ROOT, "cells", cell + ".spice")) as handle:
+        view = handle.read()
+    line = next(line for line in view.splitlines() if line.startswith("XMB7 "))
+    assert line.split()[1:3] == ["VG", "VG"], line
+    split = line.replace("XMB7 VG VG ", "XMB7 VG7 VG ", 1)
+    view = view.replace(line, split + "\nVm7 VG7 VG 0")
+    with open(os.path.join(BENCHES, bench + ".sp")) as handle:
+        title, rest = handle.read().split("\n", 1)
+    k = int(re.search(r"i\(Vmb7\) \* (\d+) \* 1e6", rest).group(1))
+    rest = rest.replace('echo "isat_ua = $&isat_ua"',
+                        'echo "isat_ua = $&isat_ua"\nlet direct = i(v.xdut.vm7) * 1e6\n'
+                        'let direct_ua = direct[0]\necho "direct_ua = $&direct_ua"')
+    models = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.tech", "ngspice", "models")
+    deck = "\n".join([title, f".lib {models}/cornerMOSlv.lib mos_tt", f".lib {models}/cornerMOShv.lib mos_tt",
+                      ".temp 27", ".param vdd=1.2", view, rest])
+    (tmp_path / "isat.sp").write_text(deck)
+    shutil.copy(SPICEINIT, tmp_path / ".spiceinit")
+    environment = dict(ENVIRONMENT, PDK="ihp-sg13g2")
+    print(f"running the {bench} bench of {cell} with MB7 split")
+    result = subprocess.run(["ngspice", "-b", "isat.sp"], cwd=tmp_path, env=environment, capture_output=True,
+                            text=True, timeout=120)
+    found = parse_figures(result.stdout)
+    assert {"isat_ua", "direct_ua"} <= set(found), result.stdout + result.stderr
+    print(f"  isat_ua {found['isat_ua']:.6g}, k times MB7 {k * found['direct_ua']:.6g}")
+    assert found["isat_ua"] == pytest.approx(k * found["direct_ua"], rel=1e-3)
+    assert 4 < found["isat_ua"] < 8

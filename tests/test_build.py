@@ -114,3 +114,35 @@ def test_make_names_a_missing_tool(tmp_path):
     print(result.stderr)
     assert result.returncode != 0
     assert "klayout is not on PATH" in result.stderr
+
+
+# Texts of the top cell: (layer, datatype, string)
+TEXT_CHECK = """
+import klayout.db as db
+layout = db.Layout()
+layout.read(gds)
+top = layout.top_cell()
+for layer, datatype in ((8, 2), (8, 25)):
+    for shape in top.shapes(layout.layer(layer, datatype)).each():
+        if shape.is_text():
+            print("text", layer, datatype, shape.text.string)
+        else:
+            print("pin", layer, datatype)
+"""
+
+
+def test_block_names_its_inner_nets_without_pins(tmp_path):
+    environment = empty_home(tmp_path)
+    environment["KLAYOUT_PATH"] = KIT_KLAYOUT
+    result = klayout(tmp_path, environment, only="body_mirror_pmos")
+    assert result.returncode == 0, result.stderr
+    script = tmp_path / "texts.py"
+    script.write_text(TEXT_CHECK)
+    command = ["klayout", "-b", "-r", str(script), "-rd", f"gds={tmp_path / 'gds' / 'body_mirror_pmos.gds'}"]
+    listing = subprocess.run(command, capture_output=True, text=True, timeout=120).stdout.split("\n")
+    texts = {line.split()[3] for line in listing if line.startswith("text 8 25")}
+    pins = sum(1 for line in listing if line.startswith("pin 8 2"))
+    print(f"texts {sorted(texts)}, {pins} pin shapes")
+    ports = {"VDD", "VSS", "IREF", "IN", "BODY", "OUT"}
+    assert texts == ports | {"VG", "VX", "VC"}
+    assert pins == len(ports)

@@ -120,6 +120,10 @@ class Drawer:
     def label(self, cell, name, layer, box):
         """A port: pin shape and text on a metal layer."""
         self.box(cell, f"{layer}.pin", box.left, box.bottom, box.right, box.top)
+        self.name_net(cell, name, layer, box)
+
+    def name_net(self, cell, name, layer, box):
+        """A text that names an inner net, with no pin shape."""
         text = db.Text(name, db.Trans(box.center().x, box.center().y))
         cell.shapes(self.layer[f"{layer}.text"]).insert(text)
 

@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from javelin_bias.layout import channel, draw, rings
-from javelin_bias.layout.island import draw_island, label_wires
+from javelin_bias.layout.island import PIN_LENGTH, draw_island, label_wires
 
 
 def draw_mirror(drawer, name, cell_description):
@@ -38,6 +38,12 @@ def draw_mirror(drawer, name, cell_description):
     outer = rings.draw_ring(drawer, top, db.Box(left_edge, y_top, right_edge, 0), "ptap")
     channel.draw_wires(drawer, top, wires, low={"VSS": outer.bottom})
     label_wires(drawer, top, {net: wires[net] for net in ports})
+
+    # Name the inner nets, so that testbenches can probe them on any layout
+    for net, (x, _, high) in wires.items():
+        if net not in ports:
+            drawer.name_net(top, net, "Metal1", db.Box(x - channel.WIRE // 2, high - PIN_LENGTH,
+                                                       x + channel.WIRE // 2, high))
 
     boundary = outer.enlarged(rings.PSD_OVER, rings.PSD_OVER)
     drawer.box(top, "prBoundary", boundary.left, boundary.bottom, boundary.right, boundary.top)

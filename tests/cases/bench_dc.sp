@@ -19,4 +19,14 @@ Gout VDD OUT VDD OUT {gout}
 Vref IREF VSS 0
 Ibias VDD VSS {bias0}
 Fbias VDD VSS Vdrain {bias_share}
+
+* Inner nets that the dc bench probes
+Vvg vg VSS 0.5
+Vvx vx VSS 0.8
+.ends
+
+* Replica device: 1 uA per volt of body and 0.1 uA per volt of gate, so that a bench that swaps
+* the two nets or drops one reads a different current
+.subckt sg13_lv_pmos d g s b w=1u l=1u ng=1
+Bchannel s d I = 1e-6 * v(b) + 1e-7 * v(g)
 .ends
