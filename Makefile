@@ -66,13 +66,20 @@ commit-views: netlists benches
 test: $(PY)
 	$(PY) -m pytest -q
 
+# Sign off every configuration, or those named in CONFIGS; a failed one fails the target after the rest run
+CONFIGS ?= mirror mirror_hv
 signoff: tools
-	signoff run signoff/mirror.toml
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  echo "signoff run signoff/$$config.toml"; \
+	  signoff run signoff/$$config.toml || status=1; \
+	done; \
+	exit $$status
 
 # Run a sizing study outside CI; the seed is required
 study: $(PY)
 	@test -n "$(SEED)" || { echo "make: give the seed, as in make study SEED=1" >&2; exit 1; }
-	$(PY) -m javelin_bias.study --seed $(SEED) --trials $(TRIALS) --name $(STUDY) $(BOUNDS_ARG)
+	$(PY) -m javelin_bias.study --seed $(SEED) --trials $(TRIALS) --name $(STUDY) $(SPEC_ARG) $(BOUNDS_ARG)
 
 # Device bound of the input pair on both pMOS devices, outside CI
 CORES ?= 2

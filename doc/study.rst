@@ -13,9 +13,11 @@ You run a study with its seed:
    $ make study SEED=1
    .venv/bin/python -m javelin_bias.study --seed 1 --trials 48 --name seed1
 
+A study takes every field that it does not search (the cell, the devices, the supply range and the sinks among them) from a base spec. The base spec is the default spec object unless you give a spec file with ``SPEC=FILE`` (``--spec FILE``). The cell of the base spec selects the limits that rank the trials, ``signoff/mirror.limits.toml`` for body_mirror_pmos and ``signoff/mirror_hv.limits.toml`` for body_mirror_pmos_hv.
+
 The study prints one line for each trial as it completes and writes ``studies/NAME.json``. The decks and raw files stay under ``build/study/NAME``. ``TRIALS`` and ``STUDY`` on the make command line set the number of trials and the name. The same seed, trial count and code give the same stored file, because the sampler and the mismatch draws both take the seed and ngspice runs with one thread.
 
-The search box is the one below. Every bound is checked against MirrorSpec before the study starts, and a bound that MirrorSpec refuses stops the study with a message that names it.
+The search box is the one below. Each bound is checked against the base spec before the study starts, and a bound that MirrorSpec refuses stops the study with a message that names it. The least L depends on the device, so L = 0.35 um is accepted on the lv form and refused on the hv form.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +58,7 @@ The search box is the one below. Every bound is checked against MirrorSpec befor
 Batched decks
 -------------
 
-The study proposes trials with Optuna's TPE sampler in batches of three and asks for two batches before it tells the sampler their results. The two batches are fixed rather than taken from the core count, so a stored study does not depend on the machine that ran it. Each batch is simulated by one ngspice deck per process corner, so the models are loaded once per corner and batch. A deck loads the corner's mismatch section. Each candidate has 44 copies of its circuit, each with its own testbench sources:
+The study proposes trials with Optuna's TPE sampler in batches of three and asks for two batches before it tells the sampler their results. The two batches are fixed rather than taken from the core count, so a stored study does not depend on the machine that ran it. Each batch is simulated by one ngspice deck per process corner, so the models are loaded once per corner and batch. A deck loads the corner's mismatch section of cornerMOSlv.lib, and also of cornerMOShv.lib when a candidate has a device on sg13_hv_pmos, so candidates whose MB5 and MB6 are on different devices can share a deck. Each candidate has 44 copies of its circuit, each with its own testbench sources:
 
 .. list-table::
    :header-rows: 1
@@ -85,12 +87,14 @@ Three candidates make 132 copies, within the limit of 160 copies in one deck. Th
 Ranking
 -------
 
-The margin of a row is (limit - value) / limit at its worst corner and point. The feasibility analysis expects input_voltage, ratio_error and body_current to be out of reach on sg13_lv_pmos, and compliance, supply, mismatch and the project row copy_gain to be reachable. A trial is ranked by two keys:
+The margin of a row is (limit - value) / limit at its worst corner and point. The feasibility analysis expects input_voltage, ratio_error and body_current to be out of reach when the pair is on sg13_lv_pmos, and compliance, supply, mismatch and the project row copy_gain to be reachable. A trial is ranked by two keys:
 
 1. the least margin over the reachable rows, capped at zero, so that every trial that meets them ties;
 2. the least margin over the out-of-reach rows.
 
 A trial can therefore never win by trading a reachable row for one that is out of reach. The attempt record of an out-of-reach row picks the trial with the same first key and that row's own margin as the second. The stretch row bias_current is reported and ranks nothing. The tail ratio only sets the study-only tail figures.
+
+When the pair is on sg13_hv_pmos, no row is out of reach and all gated rows bind. The first key is then the least margin over them capped at zero, and the second key is the same least margin uncapped, so that among the trials that meet all gated rows the one with the largest least margin ranks first. The stored study keeps the rows that it treats as out of reach in ``out_of_reach``, which is empty for the hv form.
 
 Directed studies and attempt records
 ------------------------------------
@@ -101,7 +105,14 @@ A directed study searches a narrower box. Its bounds file (TOML) gives a ``metho
 
    $ make study SEED=2 TRIALS=36 STUDY=attempt2 BOUNDS=studies/attempts/attempt2.toml
 
-A bound that the study does not search, a bound that MirrorSpec refuses or a file without a method stops the study with a message that names the key. The stored study keeps its method and the make command that reproduces it.
+A bounds file can also give a ``[choices]`` table that lists the devices the sampler chooses from for generator_device (MB5 and MB6):
+
+.. code-block:: text
+
+   [choices]
+   generator_device = ["sg13_lv_pmos", "sg13_hv_pmos"]
+
+Each bound is checked with each choice, so an hv generator refuses an L under 0.4 um. A bound that the study does not search, a bound that MirrorSpec refuses, a choice field other than generator_device, a device that MirrorSpec refuses for it or a file without a method stops the study with a message that names the key. The stored study keeps its method, its choices, the base spec file with its fields and the make command that reproduces it.
 
 ``python -m javelin_bias.study.attempts studies/NAME.json --attempt N`` writes one record for each row out of reach that no trial meets, as ``studies/attempts/ROW_N.json``. A record holds the method, the bounds that differ from the default box, the command and seed, the trial that the row's own ranking picks, its sizing, its best figure, the limit and the corner, temperature, supply and input current where the row is worst. :doc:`out_of_reach` gives the three attempts and what they show.
 
@@ -153,6 +164,165 @@ The stored study
 The best trial is also the best of each out-of-reach row, so the three attempt records name trial 44. The eight trials that rank highest have n of 1 or 2 and m of 6 to 8, and most of them lie within 3 % of the compliance limit. The sign-off run of the adopted design on the extracted layout gives 414.5 mV, 26.5 % and 26.6 % for the three rows and 1.9985 % for compliance (:doc:`mirror`).
 
 The tail ratio moves no gated row, so the sampler drew it at random. The study-only figures at the tail current grow with r: over the trials with r from 10 to 19, the best input voltage at r times Isat is 436 mV and the best body share 18.5 %, while every trial with r of 20 or more reads at least 617 mV and 53 %. The best designs for the tail figures therefore lie at r = 10, as expected.
+
+Study of the hv form
+--------------------
+
+The hv form (body_mirror_pmos_hv) has the pair M1/M2 and the replica MB7 on sg13_hv_pmos. Its study takes the base spec ``specs/body_mirror_pmos_hv.toml`` and the box of ``studies/hv/bounds.toml``:
+
+.. code-block:: text
+
+   $ make study SEED=11 TRIALS=32 STUDY=hv_seed11 SPEC=specs/body_mirror_pmos_hv.toml BOUNDS=studies/hv/bounds.toml
+   .venv/bin/python -m javelin_bias.study --seed 11 --trials 32 --name hv_seed11 --spec specs/body_mirror_pmos_hv.toml --bounds studies/hv/bounds.toml
+
+The box lies around the least input voltage of the hv bound table (``studies/out_of_reach/bound_sg13_hv_pmos.csv``), where the input voltage falls as the pair widens. The pair width k j W runs from 0.4 to 3.2 mm. m starts at 4 because the ratio error at 5 uA falls as m(1 + n) grows. The sampler also chooses the device of MB5 and MB6. All gated rows bind, compliance included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Field
+     - Low
+     - High
+     - Step
+   * - unit_w_um (W)
+     - 10.0
+     - 20.0
+     - 0.5
+   * - unit_l_um (L)
+     - 0.4
+     - 1.0
+     - 0.1
+   * - j
+     - 2
+     - 4
+     - 1
+   * - k
+     - 20
+     - 40
+     - 2
+   * - m
+     - 4
+     - 8
+     - 1
+   * - n
+     - 1
+     - 8
+     - 1
+   * - tail_ratio (r)
+     - 10
+     - 50
+     - 1
+   * - generator_device
+     - sg13_lv_pmos or sg13_hv_pmos
+     -
+     -
+
+``studies/hv_seed11.json`` holds the study of seed 11 with 32 trials, run with the python command above on commit 78e2bdd plus the changes of the hv study, pinned to four cores (``taskset -c 4-7``, ``--cores 4``). It took 16 minutes 5 seconds, and a rerun of the same command on the final code wrote an identical file in 16 minutes 25 seconds. Every trial completed, and 12 of the 32 meet all gated rows at the schematic level. The three that rank highest are below, with the pair width k j W:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - W, L
+     - j, k, m, n
+     - Pair
+     - MB5, MB6
+     - input_voltage
+     - ratio_error
+     - body_current
+     - compliance
+     - supply
+     - mismatch
+     - copy_gain
+   * - 23
+     - 14 um, 1.0 um
+     - 4, 30, 8, 5
+     - 1.68 mm
+     - sg13_hv_pmos
+     - 330.4 mV
+     - 4.40 %
+     - 0.562 %
+     - 0.926 %
+     - 0.571 %
+     - 1.082 %
+     - 1.568 %
+   * - 22
+     - 16.5 um, 0.9 um
+     - 4, 34, 8, 7
+     - 2.24 mm
+     - sg13_hv_pmos
+     - 331.9 mV
+     - 4.56 %
+     - 0.741 %
+     - 1.106 %
+     - 0.691 %
+     - 1.102 %
+     - 1.794 %
+   * - 25
+     - 17.5 um, 0.9 um
+     - 4, 38, 8, 8
+     - 2.66 mm
+     - sg13_hv_pmos
+     - 333.0 mV
+     - 4.39 %
+     - 0.881 %
+     - 1.116 %
+     - 0.695 %
+     - 1.092 %
+     - 1.773 %
+
+The best trial is number 23. The worst point of each of its rows is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Value
+     - Limit
+     - Margin
+     - Worst at
+   * - input_voltage
+     - 330.4 mV
+     - 350 mV
+     - 5.6 %
+     - ss, 125 C, 0.9 V, 50 uA
+   * - ratio_error
+     - 4.40 %
+     - 5 %
+     - 11.9 %
+     - ff, -40 C, 1.32 V, 5 uA
+   * - body_current
+     - 0.562 %
+     - 1 %
+     - 43.8 %
+     - sf, 125 C, 0.9 V
+   * - compliance
+     - 0.926 %
+     - 2 %
+     - 53.7 %
+     - ff, -40 C, 1.32 V
+   * - supply
+     - 0.571 %
+     - 3 %
+     - 81.0 %
+     - ff, -40 C
+   * - mismatch
+     - 1.082 %
+     - 1.6666 %
+     - 35.1 %
+     - ff, -40 C, 1.32 V
+   * - copy_gain
+     - 1.568 %
+     - 5 %
+     - 68.6 %
+     - ff, 27 C, 1.32 V
+   * - bias_current (stretch)
+     - 0.957 uA
+     - 2 uA
+     - 52.2 %
+     - ff, 125 C, 1.32 V
+
+The input voltage is the row of least margin in the best trial, and the best trial lies at the top of the box in L, j and m. The sampler drew MB5 and MB6 on sg13_lv_pmos in 4 of the 32 trials, all at L of 0.4 to 0.6 um, and none of them meets the ratio error row. The hv trials at the same lengths miss it as well, so this study does not separate the device of MB5 and MB6 from the length. The figures are schematic-level figures, and only the sign-off run on the extracted layout decides a row.
 
 Checks of the study
 -------------------

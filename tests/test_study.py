@@ -1,5 +1,6 @@
 """Sizing study"""
 
+import dataclasses
 import json
 import os
 import shutil
@@ -18,6 +19,9 @@ CASES = os.path.join(os.path.dirname(__file__), "cases")
 ROWS, CORNERS = figures.read_rows(ROOT)
 GATED = [row for row in ROWS if not row["stretch"]]
 STORED = os.path.join(CASES, "study_two_batches.json")
+HV_SPEC = os.path.join(ROOT, "specs", "body_mirror_pmos_hv.toml")
+HV_BOUNDS = os.path.join(ROOT, "studies", "hv", "bounds.toml")
+HV_STUDY = os.path.join(ROOT, "studies", "hv_seed11.json")
 
 
 def results(margins):
@@ -398,8 +402,8 @@ def test_round_size_does_not_follow_the_cores(tmp_path, monkeypatch):
 def test_bounds_file_narrows_the_default_box(tmp_path):
     path = tmp_path / "narrow.toml"
     path.write_text('method = "the longest L"\n[bounds]\nunit_l_um = [6.0, 8.0, 0.1]\nk = [36, 40, 2]\n')
-    box, method = studies.read_bounds(str(path))
-    assert method == "the longest L"
+    box, method, choices = studies.read_bounds(str(path))
+    assert method == "the longest L" and choices == {}
     assert box["unit_l_um"] == (6.0, 8.0, 0.1) and box["k"] == (36, 40, 2)
     assert box["m"] == studies.BOUNDS["m"]
     assert studies.command("attempt3", 3, 48, str(path)).endswith(f"BOUNDS={path}")
@@ -446,3 +450,250 @@ def test_attempt_record_names_its_command_change_and_current():
             point.pop("current_ua", None)
     with pytest.raises(attempts.AttemptError):
         attempts.records(narrowed, STORED, 2)
+
+
+# Study of the hv form
+
+def hv_base():
+    return MirrorSpec.from_toml(HV_SPEC)
+
+
+def test_hv_rows_come_from_the_hv_limits():
+    rows, corners = figures.read_rows(ROOT, studies.SIGNOFF["body_mirror_pmos_hv"])
+    print(f"hv study rows: {[row['name'] for row in rows]}")
+    assert [row["name"] for row in rows] == [row["name"] for row in ROWS]
+    assert corners == CORNERS
+    with pytest.raises(figures.FigureError):
+        figures.read_rows(ROOT, "nokit")
+
+
+def test_hv_deck_loads_the_hv_corner_library():
+    base = hv_base()
+    text = decks.batch_deck("Study batch 0 at fs", "fs", {"t0": base}, [27.0], [1.2], "/tmp/sweeps.raw", 1)
+    libraries = [line for line in text.splitlines() if line.startswith(".lib ")]
+    print("\n".join(libraries))
+    assert [line.split()[1].rsplit("/", 1)[1] for line in libraries] == ["cornerMOSlv.lib", "cornerMOShv.lib"]
+    assert all(line.endswith(" mos_fs_mismatch") for line in libraries)
+    assert "sg13_hv_pmos w=" in text
+
+
+def test_deck_of_mixed_generators_loads_both_libraries():
+    base = hv_base()
+    for first, second in (("sg13_lv_pmos", "sg13_hv_pmos"), ("sg13_hv_pmos", "sg13_lv_pmos")):
+        candidates = {"t0": dataclasses.replace(base, generator_device=first),
+                      "t1": dataclasses.replace(base, generator_device=second)}
+        assert decks.libraries(candidates) == ["cornerMOSlv.lib", "cornerMOShv.lib"]
+    assert decks.libraries({"t0": MirrorSpec()}) == ["cornerMOSlv.lib"]
+    assert decks.libraries({"t0": MirrorSpec(generator_device="sg13_hv_pmos")}) == ["cornerMOSlv.lib",
+                                                                                    "cornerMOShv.lib"]
+
+
+def test_deck_refuses_a_kit_without_the_hv_library(tmp_path):
+    os.makedirs(tmp_path / "models")
+    (tmp_path / "models" / "cornerMOSlv.lib").write_text("* lv only\n")
+    decks.batch_deck("x", "tt", {"t0": MirrorSpec()}, [27.0], [1.2], "/tmp/x.raw", 1, kit=str(tmp_path))
+    with pytest.raises(decks.DeckError) as caught:
+        decks.batch_deck("x", "tt", {"t0": hv_base()}, [27.0], [1.2], "/tmp/x.raw", 1, kit=str(tmp_path))
+    print(caught.value)
+    assert caught.value.field == "PDK_ROOT" and "cornerMOShv.lib" in caught.value.message
+
+
+def test_hv_deck_with_mixed_generators_runs(tmp_path):
+    base = hv_base()
+    candidates = {"t0": base, "t1": dataclasses.replace(base, generator_device="sg13_hv_pmos")}
+    raw = str(tmp_path / "sweeps.raw")
+    print("running one hv deck of two candidates at tt, 27 C, 1.2 V")
+    run_deck(str(tmp_path), decks.batch_deck("Study hv test at tt", "tt", candidates, [27.0], [1.2], raw, 1))
+    points, failed = figures.read_raw(raw, list(candidates), [27.0], [1.2])
+    assert not failed
+    for tag, table in points.items():
+        values = table[(27.0, 1.2)]
+        print(f"{tag}: {values['vin_max_mv']:.1f} mV, {values['ratio_error_pct']:.2f} %, "
+              f"sigma {values['ratio_sigma_pct']:.3f} %")
+        assert 100 < values["vin_max_mv"] < 1000 and 0 < values["ratio_sigma_pct"] < 5
+
+
+@pytest.mark.parametrize("low, refused", [(0.35, True), (0.39, True), (0.40, False)])
+def test_hv_bound_under_the_least_length_is_refused(low, refused):
+    bounds = dict(studies.BOUNDS, unit_l_um=(low, 1.0, 0.1))
+    if not refused:
+        assert studies.check_bounds(bounds, hv_base()) == bounds
+        return
+    with pytest.raises(studies.StudyError) as caught:
+        studies.check_bounds(bounds, hv_base())
+    print(f"refused: {caught.value}")
+    assert caught.value.field == "bound unit_l_um"
+    assert "sg13_hv_pmos" in caught.value.message
+
+    # The lv base spec takes the same bound
+    assert studies.check_bounds(bounds) == bounds
+
+
+def test_hv_bound_is_refused_before_the_study_starts(tmp_path):
+    bounds = dict(studies.BOUNDS, unit_l_um=(0.35, 1.0, 0.1))
+    with pytest.raises(studies.StudyError) as caught:
+        studies.run_study("refused", 1, 1, str(tmp_path), bounds=bounds, base=hv_base())
+    assert caught.value.field == "bound unit_l_um"
+    assert not os.listdir(tmp_path)
+
+
+def test_bound_is_checked_with_each_choice():
+    # L = 0.35 suits an lv generator but not an hv one
+    bounds = dict(studies.BOUNDS, unit_l_um=(0.35, 1.0, 0.1))
+    for devices in (["sg13_lv_pmos", "sg13_hv_pmos"], ["sg13_hv_pmos", "sg13_lv_pmos"]):
+        with pytest.raises(studies.StudyError) as caught:
+            studies.check_bounds(bounds, MirrorSpec(), {"generator_device": devices})
+        assert caught.value.field == "bound unit_l_um"
+    assert studies.check_bounds(bounds, MirrorSpec(), {"generator_device": ["sg13_lv_pmos"]}) == bounds
+
+
+@pytest.mark.parametrize("choices, field", [
+    ({"nofield": ["sg13_lv_pmos"]}, "choice nofield"),
+    ({"unit_l_um": [0.5, 1.0]}, "choice unit_l_um"),
+    ({"generator_device": ["sg13_lv_pmos", "nodevice"]}, "choice generator_device"),
+    ({"generator_device": ["sg13_lv_nmos"]}, "choice generator_device"),
+    ({"generator_device": "sg13_hv_pmos"}, "choice generator_device"),
+    ({"generator_device": []}, "choice generator_device"),
+    ({"generator_device": ["sg13_hv_pmos", 1]}, "choice generator_device"),
+    ({"generator_device": ["sg13_hv_pmos", "sg13_hv_pmos"]}, "choice generator_device"),
+    (["generator_device"], "choices"),
+])
+def test_bad_choices_are_refused(choices, field):
+    with pytest.raises(studies.StudyError) as caught:
+        studies.check_choices(choices, hv_base())
+    print(f"refused: {caught.value}")
+    assert caught.value.field == field
+
+
+def test_unknown_device_is_named_in_a_bounds_file(tmp_path):
+    path = tmp_path / "hv.toml"
+    path.write_text('method = "x"\n[bounds]\nk = [20, 40, 2]\n'
+                    '[choices]\ngenerator_device = ["sg13_hv_pmos", "nodevice"]\n')
+    with pytest.raises(studies.StudyError) as caught:
+        studies.read_bounds(str(path), hv_base())
+    print(f"refused: {caught.value}")
+    assert caught.value.field == "choice generator_device" and "nodevice" in caught.value.message
+    path.write_text('method = "x"\n[bounds]\nk = [20, 40, 2]\n[choices]\nnofield = ["sg13_hv_pmos"]\n')
+    with pytest.raises(studies.StudyError) as caught:
+        studies.read_bounds(str(path), hv_base())
+    assert caught.value.field == "choice nofield"
+
+
+def test_hv_bounds_file_is_accepted():
+    box, method, choices = studies.read_bounds(HV_BOUNDS, hv_base())
+    print(f"hv box {box}, choices {choices}")
+    assert box["unit_l_um"] == (0.4, 1.0, 0.1)
+    assert choices == {"generator_device": ["sg13_lv_pmos", "sg13_hv_pmos"]}
+
+    # The base value of a searched length is never used, so an lv base at L = 0.3 um takes the hv choice
+    assert studies.read_bounds(HV_BOUNDS, MirrorSpec(unit_l_um=0.3))[2] == choices
+
+
+def test_choice_that_no_bound_mends_is_refused():
+    # L is not searched here, so the hv generator meets the 0.3 um of the base spec
+    bounds = {"k": (20, 40, 2)}
+    with pytest.raises(studies.StudyError) as caught:
+        studies.check_bounds(bounds, MirrorSpec(unit_l_um=0.3), {"generator_device": ["sg13_lv_pmos",
+                                                                                      "sg13_hv_pmos"]})
+    print(f"refused: {caught.value}")
+    assert caught.value.field == "choice generator_device" and "unit_l_um" in caught.value.message
+
+
+def test_hv_rows_are_all_binding():
+    assert figures.out_of_reach("sg13_lv_pmos") == figures.OUT_OF_REACH
+    assert figures.out_of_reach("sg13_hv_pmos") == ()
+
+
+def test_hv_ranking_binds_every_gated_row_in_both_orders():
+    # Trial 1 meets compliance, supply, mismatch and copy_gain but misses input_voltage by far;
+    # trial 2 misses compliance a little and input_voltage a little
+    far = trial(1, dict(MET, input_voltage=-0.5, ratio_error=0.1, body_current=0.5))
+    near = trial(2, dict(MET, compliance=-0.01, input_voltage=-0.02, ratio_error=0.1, body_current=0.5))
+    for order in ((far, near), (near, far)):
+        assert figures.best_trial(list(order), out=())["number"] == 2
+        assert figures.best_trial(list(order))["number"] == 1
+
+
+def test_hv_ranking_among_trials_that_meet_in_both_orders():
+    # The larger least margin over every gated row wins
+    slim = trial(1, dict(MET, input_voltage=0.01, ratio_error=0.3, body_current=0.5))
+    wide = trial(2, dict(MET, compliance=0.05, input_voltage=0.08, ratio_error=0.06, body_current=0.5))
+    for order in ((slim, wide), (wide, slim)):
+        assert figures.best_trial(list(order), out=())["number"] == 2
+    assert figures.rank_key(wide["rows"], out=()) == (0.0, 0.05)
+    assert figures.rank_key(slim["rows"], out=()) == (0.0, 0.01)
+
+
+def test_hv_ranking_ignores_the_stretch_row():
+    cheap = trial(1, dict(MET, bias_current=0.9, input_voltage=-0.1, ratio_error=0.1, body_current=0.5))
+    costly = trial(2, dict(MET, bias_current=-5.0, input_voltage=-0.05, ratio_error=0.1, body_current=0.5))
+    for order in ((cheap, costly), (costly, cheap)):
+        assert figures.best_trial(list(order), out=())["number"] == 2
+
+
+def test_hv_study_takes_the_base_spec_and_the_choice(tmp_path, monkeypatch):
+    seen = []
+
+    def fake_round(batches, corners, temps, supplies, workdir, seed, cores, report):
+        for candidates in batches.values():
+            seen.extend(candidates.values())
+        return {number: ({tag: {} for tag in candidates}, {tag: "not simulated" for tag in candidates}, 1)
+                for number, candidates in batches.items()}
+
+    monkeypatch.setattr(studies, "run_round", fake_round)
+    box, method, choices = studies.read_bounds(HV_BOUNDS, hv_base())
+    result = studies.run_study("hv_choices", 11, 12, str(tmp_path), bounds=box, corners=["tt"], cores=1,
+                               method=method, bounds_path="studies/hv/bounds.toml", base=hv_base(),
+                               choices=choices, spec_path="specs/body_mirror_pmos_hv.toml")
+    drawn = sorted({spec.generator_device for spec in seen})
+    print(f"{len(seen)} candidates, generator devices drawn: {drawn}")
+    assert len(seen) == 12 and drawn == ["sg13_hv_pmos", "sg13_lv_pmos"]
+    assert {(spec.cell, spec.device) for spec in seen} == {("body_mirror_pmos_hv", "sg13_hv_pmos")}
+    assert all(0.4 <= spec.unit_l_um <= 1.0 and 4 <= spec.m <= 8 for spec in seen)
+    assert result["out_of_reach"] == [] and result["best_by_row"] == {}
+    assert result["choices"] == {"generator_device": ["sg13_lv_pmos", "sg13_hv_pmos"]}
+    assert result["base"]["cell"] == "body_mirror_pmos_hv"
+    assert result["command"] == ("make study SEED=11 TRIALS=12 STUDY=hv_choices "
+                                 "SPEC=specs/body_mirror_pmos_hv.toml BOUNDS=studies/hv/bounds.toml")
+
+
+def test_study_without_limits_for_its_cell_is_refused(tmp_path):
+    with pytest.raises(studies.StudyError) as caught:
+        studies.run_study("refused", 1, 1, str(tmp_path), base=MirrorSpec(cell="nocell"))
+    assert caught.value.field == "cell"
+    assert not os.listdir(tmp_path)
+
+
+@pytest.mark.parametrize("spec_file, field", [("missing.toml", "spec: "),
+                                              ("spec_missing_field.toml", "is missing"),
+                                              ("spec_garbled_value.toml", "garbled value")])
+def test_study_command_names_a_bad_spec_file(tmp_path, spec_file, field):
+    path = os.path.join(CASES, spec_file)
+    result = subprocess.run([sys.executable, "-m", "javelin_bias.study", "--seed", "1", "--trials", "1",
+                             "--spec", path, "--work", str(tmp_path), "--out", str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=120)
+    print(result.stderr.strip())
+    assert result.returncode == 2
+    assert field in result.stderr
+
+
+def test_stored_hv_study_keeps_its_box_and_best_trial():
+    with open(HV_STUDY) as handle:
+        study = json.load(handle)
+    box, method, choices = studies.read_bounds(HV_BOUNDS, hv_base())
+    assert study["bounds"] == {name: list(bound) for name, bound in box.items()}
+    assert study["choices"] == choices and study["method"] == method
+    assert study["out_of_reach"] == [] and study["base"] == json.loads(json.dumps(dataclasses.asdict(hv_base())))
+    assert study["command"] == ("make study SEED=11 TRIALS=32 STUDY=hv_seed11 "
+                                "SPEC=specs/body_mirror_pmos_hv.toml BOUNDS=studies/hv/bounds.toml")
+    for record in study["trials"]:
+        params = record["params"]
+        assert params["generator_device"] in choices["generator_device"]
+        for name, (low, high, _) in box.items():
+            assert low <= params[name] <= high, f"trial {record['number']}: {name} {params[name]}"
+
+    # Rank the trials again with every gated row binding
+    best = figures.best_trial(study["trials"], out=())
+    print(f"best trial {best['number']}: {best['params']}, key {best['key']}")
+    assert best["number"] == study["best"]
+    assert list(figures.rank_key(best["rows"], out=())) == best["key"]

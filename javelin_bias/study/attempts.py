@@ -48,7 +48,7 @@ def records(study, path, attempt):
             continue
         if row not in study["out_of_reach"]:
             raise AttemptError(f"row {row}: no trial meets it, but it is not a row out of reach")
-        best = figures.best_trial(complete, row)
+        best = figures.best_trial(complete, row, tuple(study["out_of_reach"]))
         point = best["rows"][row]
         if "current_ua" not in point:
             raise AttemptError(f"row {row}: the study gives no input current of its worst point; "

@@ -7,8 +7,9 @@ import tomllib
 
 from javelin_bias.study import deck as decks
 
-# Rows that the feasibility analysis expects out of reach on sg13_lv_pmos
+# Rows that the feasibility analysis expects out of reach, and the pair device where they are
 OUT_OF_REACH = ("input_voltage", "ratio_error", "body_current")
+OUT_OF_REACH_DEVICE = "sg13_lv_pmos"
 
 # Bench figures that the batched decks give, by the name the limits use
 FIGURES = {
@@ -36,11 +37,16 @@ class FigureError(ValueError):
 
 # Rows from the limits
 
-def read_rows(root):
+def out_of_reach(device):
+    """Rows out of reach for a pair on device; every gated row binds on any other device."""
+    return OUT_OF_REACH if device == OUT_OF_REACH_DEVICE else ()
+
+
+def read_rows(root, signoff="mirror"):
     """Gated and stretch rows of the mirror that the study can evaluate, and the corners."""
     rows = []
     corners = []
-    for name in ("mirror.limits.toml", "mirror.toml"):
+    for name in (f"{signoff}.limits.toml", f"{signoff}.toml"):
         path = os.path.join(root, "signoff", name)
         try:
             with open(path, "rb") as handle:
@@ -246,38 +252,42 @@ def evaluate(rows, table):
     return result
 
 
-def reachable(results):
-    return [name for name, point in results.items() if not point["stretch"] and name not in OUT_OF_REACH]
+def reachable(results, out=OUT_OF_REACH):
+    return [name for name, point in results.items() if not point["stretch"] and name not in out]
 
 
-def rank_key(results, row=None):
+def rank_key(results, row=None, out=OUT_OF_REACH):
     """Ranking key of a trial; a larger key is better.
 
     The least margin over the reachable rows is capped at zero, so that every
     trial that meets them ties, and then the least margin over the
-    out-of-reach rows (or one named row's own margin) decides.
+    out-of-reach rows (or one named row's own margin) decides. With no row out
+    of reach the second key is the least margin over the reachable rows itself.
     """
-    names = reachable(results)
+    names = reachable(results, out)
     if not names:
         raise FigureError("no reachable row to rank by")
-    first = min(0.0, min(results[name]["margin"] for name in names))
+    least = min(results[name]["margin"] for name in names)
+    first = min(0.0, least)
     if row is not None:
         if row not in results:
             raise FigureError(f"row {row} is not among the results")
         return (first, results[row]["margin"])
-    out = [results[name]["margin"] for name in OUT_OF_REACH if name in results]
     if not out:
+        return (first, least)
+    margins = [results[name]["margin"] for name in out if name in results]
+    if not margins:
         raise FigureError("no out-of-reach row to rank by")
-    return (first, min(out))
+    return (first, min(margins))
 
 
-def best_trial(trials, row=None):
+def best_trial(trials, row=None, out=OUT_OF_REACH):
     """The trial with the largest key; the lowest number wins a tie."""
     best = None
     for trial in trials:
         if trial.get("status") != "complete":
             continue
-        key = (rank_key(trial["rows"], row), -trial["number"])
+        key = (rank_key(trial["rows"], row, out), -trial["number"])
         if best is None or key > best[0]:
             best = (key, trial)
     return None if best is None else best[1]

@@ -1,6 +1,8 @@
 """Optuna study over batched decks"""
 
 import argparse
+import dataclasses
+import itertools
 import json
 import logging
 import math
@@ -27,8 +29,14 @@ BOUNDS = {
     "tail_ratio": (10.0, 50.0, 1.0),
 }
 
+# Spec fields that a bounds file can give as a choice of names
+CHOICES = ("generator_device",)
+
 # What the study over the default box searches
 FULL_METHOD = "the study over the full sizing range"
+
+# Sign-off configuration whose limits rank the trials, by the cell of the base spec
+SIGNOFF = {"body_mirror_pmos": "mirror", "body_mirror_pmos_hv": "mirror_hv"}
 
 # Batches asked before the sampler hears any of their results. It is fixed rather than taken
 # from the core count, because it sets the order of the sampler's questions and so the study.
@@ -45,11 +53,58 @@ class StudyError(specs.FieldError):
     """A study that cannot start."""
 
 
-def check_bounds(bounds):
-    """Refuse a bound that MirrorSpec does not accept, naming the bound."""
+def _combinations(choices):
+    """Every combination of the chosen names, as a mapping of fields."""
+    names = list(choices)
+    for values in itertools.product(*(choices[name] for name in names)):
+        yield dict(zip(names, values))
+
+
+def check_choices(choices, base=None):
+    """Refuse a choice that the study does not offer or that MirrorSpec refuses, naming the choice."""
+    base = base or specs.MirrorSpec()
+    if not isinstance(choices, dict):
+        raise StudyError("choices", f"garbled value {choices!r}, a table of lists is expected")
+    for name, values in choices.items():
+        if name not in CHOICES:
+            raise StudyError(f"choice {name}", f"is not chosen by the study (known: {', '.join(CHOICES)})")
+        if not isinstance(values, (list, tuple)) or not values:
+            raise StudyError(f"choice {name}", f"garbled value {values!r}, a list of names is expected")
+        for value in values:
+            if not isinstance(value, str):
+                raise StudyError(f"choice {name}", f"garbled value {value!r}, a name is expected")
+            # A refusal for another field, such as a length, is left to check_bounds
+            try:
+                dataclasses.replace(base, **{name: value})
+            except specs.SpecError as error:
+                if error.field == name:
+                    raise StudyError(f"choice {name}", f"'{value}' is refused by MirrorSpec ({error})") from None
+        if len(set(values)) != len(values):
+            raise StudyError(f"choice {name}", "a name is given twice")
+    return choices
+
+
+def check_bounds(bounds, base=None, choices=None):
+    """Refuse a bound that MirrorSpec does not accept on the base spec, naming the bound.
+
+    Both ends of every bound are checked with each combination of the choices.
+    A refusal for another searched field is left to that field's own bound,
+    because the base value of a searched field is never used.
+    """
+    base = base or specs.MirrorSpec()
     unknown = sorted(set(bounds) - set(specs.MirrorSpec.fields()))
     if unknown:
         raise StudyError(f"bound {unknown[0]}", "is not a field of MirrorSpec")
+
+    # Refuse a choice that no bound can mend
+    for combination in _combinations(choices or {}):
+        try:
+            dataclasses.replace(base, **combination)
+        except specs.SpecError as error:
+            if error.field not in bounds:
+                name = error.field if error.field in combination else next(iter(combination))
+                raise StudyError(f"choice {name}", f"'{combination[name]}' is refused by MirrorSpec "
+                                                   f"({error})") from None
     for name, bound in bounds.items():
         if not isinstance(bound, (tuple, list)) or len(bound) != 3:
             raise StudyError(f"bound {name}", f"garbled value {bound!r}, (low, high, step) is expected")
@@ -62,21 +117,26 @@ def check_bounds(bounds):
         if high < low:
             raise StudyError(f"bound {name}", f"high {high} is below low {low}")
         for value in (low, high):
-            try:
-                specs.MirrorSpec(**{name: _typed(name, value)})
-            except specs.SpecError as error:
-                raise StudyError(f"bound {name}", f"{value} is refused by MirrorSpec ({error})") from None
+            for combination in _combinations(choices or {}):
+                try:
+                    dataclasses.replace(base, **combination, **{name: _typed(name, value)})
+                except specs.SpecError as error:
+                    if error.field != name and error.field in bounds:
+                        continue
+                    raise StudyError(f"bound {name}", f"{value} is refused by MirrorSpec ({error})") from None
     return bounds
 
 
-def read_bounds(path):
-    """Search box and method of a directed study.
+def read_bounds(path, base=None):
+    """Search box, method and choices of a directed study.
 
-    The file gives a method string and a [bounds] table whose entries replace
-    those of the default box. Returns the box and the method.
+    The file gives a method string, a [bounds] table whose entries replace
+    those of the default box and an optional [choices] table of names. The
+    bounds and choices are checked against the base spec. Returns the box,
+    the method and the choices.
     """
     data = specs.read_toml(path, "bounds", StudyError)
-    unknown = sorted(set(data) - {"method", "bounds"})
+    unknown = sorted(set(data) - {"method", "bounds", "choices"})
     if unknown:
         raise StudyError(unknown[0], f"is not a key of a bounds file ({path})")
     method = data.get("method")
@@ -90,12 +150,15 @@ def read_bounds(path):
         if name not in BOUNDS:
             raise StudyError(f"bound {name}", f"is not searched by the study (known: {', '.join(BOUNDS)})")
         box[name] = tuple(bound) if isinstance(bound, list) else bound
-    return check_bounds(box), method.strip()
+    choices = check_choices(data.get("choices", {}), base)
+    choices = {name: list(values) for name, values in choices.items()}
+    return check_bounds(box, base, choices), method.strip(), choices
 
 
-def command(name, seed, trials, bounds_path=None):
+def command(name, seed, trials, bounds_path=None, spec_path=None):
     """Make command that reproduces a stored study."""
     text = f"make study SEED={seed} TRIALS={trials} STUDY={name}"
+    text += f" SPEC={spec_path}" if spec_path else ""
     return text + (f" BOUNDS={bounds_path}" if bounds_path else "")
 
 
@@ -108,14 +171,16 @@ def _typed(name, value):
     return float(value)
 
 
-def suggest(trial, bounds):
-    """Spec fields proposed by the sampler."""
+def suggest(trial, bounds, choices=None):
+    """Spec fields proposed by the sampler, the choices after the bounds."""
     params = {}
     for name, (low, high, step) in bounds.items():
         if isinstance(getattr(specs.MirrorSpec(), name), int):
             params[name] = trial.suggest_int(name, int(low), int(high), step=int(step))
         else:
             params[name] = round(trial.suggest_float(name, float(low), float(high), step=float(step)), 6)
+    for name, values in (choices or {}).items():
+        params[name] = trial.suggest_categorical(name, list(values))
     return params
 
 
@@ -202,16 +267,25 @@ def _report(text):
 
 
 def run_study(name, seed, trials, workdir, bounds=None, corners=None, batch=None, cores=None, report=_report,
-              method=FULL_METHOD, bounds_path=None):
-    """Run a study and return its record."""
+              method=FULL_METHOD, bounds_path=None, base=None, choices=None, spec_path=None):
+    """Run a study and return its record.
+
+    Every trial takes the fields that the study does not search from the base
+    spec, which is the default spec object unless given.
+    """
     import optuna
 
-    bounds = check_bounds(dict(bounds or BOUNDS))
+    base = base or specs.MirrorSpec()
+    if base.cell not in SIGNOFF:
+        raise StudyError("cell", f"'{base.cell}' has no sign-off limits for the study (known: {', '.join(SIGNOFF)})")
+    choices = check_choices(dict(choices or {}), base)
+    bounds = check_bounds(dict(bounds or BOUNDS), base, choices)
     if isinstance(seed, bool) or not isinstance(seed, int) or seed < 0:
         raise StudyError("seed", f"must be a whole number of at least 0, got {seed!r}")
     if isinstance(trials, bool) or not isinstance(trials, int) or trials < 1:
         raise StudyError("trials", f"must be a whole number of at least 1, got {trials!r}")
-    rows, limit_corners = figures.read_rows(ROOT)
+    rows, limit_corners = figures.read_rows(ROOT, SIGNOFF[base.cell])
+    out = figures.out_of_reach(base.device)
     corners = list(corners or limit_corners)
     for corner in corners:
         if corner not in limit_corners:
@@ -240,10 +314,10 @@ def run_study(name, seed, trials, workdir, bounds=None, corners=None, batch=None
             candidates = {}
             for _ in range(min(size, left)):
                 trial = study.ask()
-                params = suggest(trial, bounds)
+                params = suggest(trial, bounds, choices)
                 record = {"number": trial.number, "batch": number, "params": params}
                 try:
-                    spec = specs.MirrorSpec(**params)
+                    spec = dataclasses.replace(base, **params)
                     spec.units
                 except specs.SpecError as error:
                     record.update(status="failed", reason=f"spec refused: {error}")
@@ -267,7 +341,7 @@ def run_study(name, seed, trials, workdir, bounds=None, corners=None, batch=None
                 else:
                     try:
                         results = figures.evaluate(rows, tables[tag])
-                        key = figures.rank_key(results)
+                        key = figures.rank_key(results, out=out)
                     except figures.FigureError as error:
                         record.update(status="failed", reason=str(error))
                     else:
@@ -281,29 +355,36 @@ def run_study(name, seed, trials, workdir, bounds=None, corners=None, batch=None
             records.append(record)
             report(_progress(record, len(records), trials, time.monotonic() - started))
 
-    best = figures.best_trial(records)
+    best = figures.best_trial(records, out=out)
     result = {
         "generator": f"{GENERATOR}; do not edit",
         "name": name,
         "seed": seed,
         "sampler": "optuna TPESampler",
         "method": method,
-        "command": command(name, seed, trials, bounds_path),
+        "command": command(name, seed, trials, bounds_path, spec_path),
         "trials_asked": trials,
         "batch_size": size,
         "bounds": {key: list(value) for key, value in bounds.items()},
         "corners": corners,
         "temps": temps,
         "supplies": supplies,
-        "out_of_reach": list(figures.OUT_OF_REACH),
+        "out_of_reach": list(out),
         "limits": {row["name"]: row["max"] for row in rows},
         "runs": runs,
         "trials": records,
         "best": None if best is None else best["number"],
         "best_by_row": {},
     }
-    for row in figures.OUT_OF_REACH:
-        chosen = figures.best_trial(records, row)
+
+    # Keep the base spec and choices of a study that has them, so the default study's record is unchanged
+    if spec_path:
+        result["spec"] = spec_path
+        result["base"] = {field: getattr(base, field) for field in specs.MirrorSpec.fields()}
+    if choices:
+        result["choices"] = {key: list(values) for key, values in choices.items()}
+    for row in out:
+        chosen = figures.best_trial(records, row, out)
         result["best_by_row"][row] = None if chosen is None else chosen["number"]
     if best is not None:
         result["best_table"] = _table(kept[f"t{best['number']}"])
@@ -347,7 +428,9 @@ def main(argv=None):
     parser.add_argument("--name", help="study name (default seedN)")
     parser.add_argument("--out", default="studies", help="folder of the stored study")
     parser.add_argument("--work", default="build/study", help="folder of the decks and raw files")
-    parser.add_argument("--bounds", help="TOML file of a directed study: its method and the bounds it narrows")
+    parser.add_argument("--spec", help="base spec file with a [mirror] table (default: the default spec object)")
+    parser.add_argument("--bounds", help="TOML file of a directed study: its method, the bounds it narrows "
+                                         "and its choices")
     parser.add_argument("--corners", help="comma-separated corners (default: those of the specification)")
     parser.add_argument("--batch", type=int, help=f"candidates per deck (default {decks.batch_size()})")
     parser.add_argument("--cores", type=int, help="ngspice runs at once (default: the cores of this process)")
@@ -360,10 +443,12 @@ def main(argv=None):
     os.makedirs(workdir)
     corners = args.corners.split(",") if args.corners else None
     try:
-        bounds, method = read_bounds(args.bounds) if args.bounds else (BOUNDS, FULL_METHOD)
+        base = specs.MirrorSpec.from_toml(args.spec) if args.spec else specs.MirrorSpec()
+        bounds, method, choices = read_bounds(args.bounds, base) if args.bounds else (BOUNDS, FULL_METHOD, {})
         result = run_study(name, args.seed, args.trials, workdir, bounds=bounds, corners=corners,
-                           batch=args.batch, cores=args.cores, method=method, bounds_path=args.bounds)
-    except (StudyError, figures.FigureError, decks.DeckError) as error:
+                           batch=args.batch, cores=args.cores, method=method, bounds_path=args.bounds,
+                           base=base, choices=choices, spec_path=args.spec)
+    except (StudyError, specs.SpecError, figures.FigureError, decks.DeckError) as error:
         print(f"study error: {error}", file=sys.stderr)
         return 2
     path = os.path.join(args.out, f"{name}.json")
