@@ -7,6 +7,7 @@ import os
 import pytest
 
 from javelin_bias import bound
+from javelin_bias import kit as facts
 from javelin_bias.spec import MirrorSpec
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -277,18 +278,22 @@ def test_stored_table_names_its_generator_and_holds_every_size(device):
 
 # Generator edge against the drawn generator
 
-def test_generator_edge_agrees_with_the_cell(tmp_path):
+@pytest.mark.parametrize("spec_file", [None, "specs/body_mirror_pmos_hv.toml"])
+def test_generator_edge_agrees_with_the_cell(tmp_path, spec_file):
     from javelin_bias import ekv
+    from javelin_bias import spec as specs
 
     kit = bound.kit_folder()
-    spec = MirrorSpec()
+    spec = specs.load(os.path.join(ROOT, spec_file) if spec_file else None)
     cell = os.path.join(ROOT, "cells", f"{spec.cell}.spice")
+    libraries = sorted({facts.DEVICES[device]["corners"]
+                        for device in (spec.device, spec.generator_device, spec.sink_device)})
     for temp in bound.TEMPS:
         folder = tmp_path / f"t{temp:g}"
         raw = str(folder / "edge.raw")
         deck = "\n".join([
-            "Generator edge of the default cell",
-            f".lib {kit}/models/cornerMOSlv.lib mos_tt",
+            f"Generator edge of {spec.cell}",
+            *[f".lib {kit}/models/{library} mos_tt" for library in libraries],
             f".include {cell}",
             f".temp {temp:g}",
             "Vdd vdd 0 1.2",
@@ -298,17 +303,24 @@ def test_generator_edge_agrees_with_the_cell(tmp_path):
             "Vout out half 0",
             "Ehalf half 0 vdd 0 0.5",
             "Ex edge 0 vdd xdut.vx 1",
+            "Em1 across 0 vdd in 1",
             ".control",
             *[f"pre_osdi {kit}/osdi/{name}.osdi" for name in bound.OSDI],
             "op",
-            f"write {raw} v(edge)",
+            f"write {raw} v(edge) v(across)",
             ".endc",
             ".end",
             ""])
-        simulated = float(bound.read_plots(bound.run_deck(deck, str(folder), "edge.raw"))[0]["vectors"]["v(edge)"][0])
+        vectors = bound.read_plots(bound.run_deck(deck, str(folder), "edge.raw"))[0]["vectors"]
+        simulated = float(vectors["v(edge)"][0])
+        across = float(vectors["v(across)"][0])
         model = ekv.spec_generator(spec, "tt", temp).vds
-        print(f"tt, {temp:g} C: VDS of MB6 {simulated * 1000:.1f} mV in the cell, {model * 1000:.1f} mV from the model")
+        floor = bound.edge_floor(spec, temp)
+        print(f"{spec.cell} at tt, {temp:g} C: VDS of MB6 {simulated * 1000:.1f} mV in the cell, "
+              f"{model * 1000:.1f} mV from the model, UT ln(1 + m(1 + n)) {floor * 1000:.1f} mV; "
+              f"M1 at {spec.isat_ua:g} uA {across * 1000:.1f} mV")
         assert model == pytest.approx(simulated, rel=0.15)
+        assert simulated > 0.85 * floor
 
 
 def test_a_size_that_never_reaches_the_input_has_no_input_voltage():
