@@ -71,23 +71,23 @@ Review of the second form
    * - 9
      - high
      - The device bound held the edge of saturation at 80 mV, but the generator sets about 130 mV at 125 C, so a pair of 300 um misses input_voltage (378 mV at ff, 125 C).
-     - ``make bound`` runs the bound with the edge that the EKV model of the generator sets at each corner and temperature, beside a sweep of fixed edges, on both pMOS devices. Sizing the hv pair is not built yet.
-     - The bound tables of ``make bound`` at commit 5e9e6a7 (:doc:`out_of_reach`) and ``tests/test_bound.py``, which holds the model's edge within 15 % of the default cell. The hv form is not built yet (``mirror_hv:*``).
+     - ``make bound`` runs the bound with the edge that the EKV model of the generator sets at each corner and temperature, beside a sweep of fixed edges, on both pMOS devices. The hv form is sized by the study on the whole circuit, and its pair is 1.94 mm at L = 1 um.
+     - The bound tables of ``make bound`` at commit 5e9e6a7 (:doc:`out_of_reach`) and ``tests/test_bound.py::test_generator_edge_agrees_with_the_cell``, which holds the model's edge within 15 % of both cells. Row 1 of the hv form in ``signoff run signoff/mirror_hv.toml`` (:doc:`mirror`).
    * - 10
      - high
      - A run of ``signoff/mirror_hv.toml`` with only the wildcard row ``mirror_hv:*`` pending ends SIGNOFF FAIL, because a wildcard row covers nothing.
      - Once the configuration runs in CI, ``signoff/pending`` holds one row for each of its open items in place of the wildcard. The same holds for the ROM.
-     - Not built yet. ``bash .ci/run`` with ``signoff/mirror_hv.toml`` in CI covers it when the hv form is drawn.
+     - ``bash .ci/run`` runs ``signoff/mirror_hv.toml`` as a step of its own, and ``signoff/pending`` names each open item of it.
    * - 11
      - high
      - Ideal bias sinks hide the drain-voltage error of MB4. The gate of the hv pair moves over most of the supply across the corners, so a sink of L = 2 um carries 0.775 uA for 0.5 uA and the saturation current drifts to 7.7 uA.
-     - The study and every bound use the whole circuit with MB1 to MB4, and the dc testbench prints the saturation current at every corner and point. Not built yet.
-     - ``tests/test_study.py::test_deck_holds_the_sink_devices`` shows that every study deck simulates MB1 to MB4. The dc testbench does not print the saturation current yet.
+     - The study and every bound use the whole circuit with MB1 to MB4, and the dc testbench prints the saturation current (isat_ua) at every corner and point, from a copy of MB7 that it biases at the cell's VG and VX. No row of the hv form is lost to the drift, so the sinks are kept.
+     - ``tests/test_study.py::test_deck_holds_the_sink_devices`` shows that every study deck simulates MB1 to MB4. ``tests/test_benches.py::test_saturation_current_agrees_with_the_current_of_mb7`` holds isat_ua to k times the current of MB7 itself in both cells. The range of isat_ua over the sign-off runs is in :doc:`mirror`.
    * - 12
      - medium
      - A pair of 1 mm at L = 1 um takes 1,568 um2 per device, so the hv form misses the 2,500 um2 stretch row, and a shorter L costs compliance.
-     - The study searches L up to 1 um with compliance binding, and the datasheet prints the area row as missed. Not built yet.
-     - Not built yet (``mirror_hv:*``, ``javelin:datasheet``).
+     - The study searches L up to 1 um with compliance binding, and the datasheet prints the area row as missed. The datasheet is not built yet.
+     - The area figure of ``signoff run signoff/mirror_hv.toml`` (:doc:`mirror`). The datasheet is not built yet (``javelin:datasheet``).
    * - 13
      - medium
      - The budgets had no line for the hv mirror, and at 15 minutes per mirror run the lines added up to the whole 60 minutes.

@@ -1,7 +1,7 @@
 Adaptively biased body-driven mirror, pMOS form
 ===============================================
 
-``body_mirror_pmos`` is a 1:1 current mirror on sg13_lv_pmos whose input sets the common well voltage of the pair instead of its gate voltage. You must tie BODY to IN at the level above. BODY is a pin of its own only so that a testbench can measure the body current through a 0 V source between the two.
+``body_mirror_pmos`` is a 1:1 current mirror on sg13_lv_pmos whose input sets the common well voltage of the pair instead of its gate voltage. ``body_mirror_pmos_hv`` is the same circuit with the pair and MB7 on sg13_hv_pmos, drawn by the same generators and held to the same specification (see The form on sg13_hv_pmos). You must tie BODY to IN at the level above. BODY is a pin of its own only so that a testbench can measure the body current through a 0 V source between the two.
 
 How it works
 ------------
@@ -92,6 +92,47 @@ The model sizes the nMOS sinks. It finds the current of MB5 that puts the forwar
 
 ``python -m javelin_bias.ekv --check`` holds the model to ngspice on MB6 of the probe sizing. It measures the forward and reverse currents of MB6 as the saturated currents of two copies with equal gate, well and drain-source voltage, one with its source at VDD and one at VX, and compares their ratio with the model within 5 %. In the run of ``python -m javelin_bias.ekv --check`` on commit e606d25, the ratio reads 20.33 to 21.55 for m = n = 4 and 16.54 to 17.42 for m = 4, n = 3, at tt (27 C, 1.2 V), ss (-40 C, 0.9 V) and ff (125 C, 1.32 V) and at 0.2, 0.4 and 0.6 V, within 3 % of the model. The simulated VDS of MB6 for m = n = 4 is 99.3 mV at tt against 108.1 mV from the model. The parameters are fitted at 27 C and only UT follows the temperature, so the model's VDS is 2.4 % high at ss, -40 C and 16 % high at ff, 125 C. The ratio does not depend on the parameters.
 
+The form on sg13_hv_pmos
+------------------------
+
+The thick-oxide sg13_hv_pmos has about twice the body effect of sg13_lv_pmos (a body swing of 173 mV per decade of drain current against 361 mV in weak inversion, :doc:`out_of_reach`), so one decade of input needs less forward bias of the well. The spec field ``device`` sets the device of M1, M2 and MB7, and ``generator_device`` that of MB5 and MB6. Any other device is refused with a message that names the field, and so is an L below the least length of either device (0.4 um on sg13_hv_pmos). The spec of the hv form is ``specs/body_mirror_pmos_hv.toml``. Its sizing is trial 26 of the stored study ``studies/hv_seed12.json`` (:doc:`study`): W = 8.5 um, L = 1 um, j = 6, k = 38, m = 9, n = 4, tail ratio 38, with MB5 and MB6 on sg13_hv_pmos. The fingers are kept within the 10 um width for which cornerMOShv.lib states its models.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Units
+     - Size
+     - Island
+   * - M1, M2 (sg13_hv_pmos)
+     - k j = 228 each
+     - 1938 um / 1 um, 228 fingers
+     - BODY
+   * - MB7 (sg13_hv_pmos)
+     - j = 6
+     - 51 um / 1 um
+     - VX
+   * - MB6 (sg13_hv_pmos)
+     - 2 j = 12
+     - 102 um / 1 um
+     - VDD
+   * - MB5 (sg13_hv_pmos)
+     - 2 j m = 108
+     - 918 um / 1 um
+     - VDD
+   * - MB1, MB4
+     - 4 each
+     - 1.2 um / 10 um
+     - substrate
+   * - MB2, MB3
+     - 2 and 8
+     - 0.6 um and 2.4 um / 10 um
+     - substrate
+
+The kit's pmosHV PCell draws ThickGateOx and an n-well 0.62 um past its active area. The PCell boxes of neighbouring lines of an island would stand closer than the 0.86 um of TGO.e, so each island is covered by one ThickGateOx box over all its lines, and its ring is kept at least 0.27 um (TGO.b) from that box.
+
+The edge of saturation of the hv form was compared at one point with the model and the bound (``tests/test_bound.py::test_generator_edge_agrees_with_the_cell``, run on commit ea07b38). At tt, 125 C and 1.2 V the drain-source voltage of MB6 in the cell is 133.2 mV, against 136.9 mV from the EKV model that sets the generator's edge in the bound and 131.4 mV for UT ln(1 + m(1 + n)) = UT ln 46. M1 itself reads 123.5 mV at 5 uA. The hv bound table gives 312.2 mV at W = 1 mm and 295.5 mV at W = 3 mm (L = 1 um) with the edge held at 100 mV, which is 302 mV at 1.94 mm when interpolated in ln W, and the table rises by about 10 mV for each 10 mV of edge. M1's edge of 123.5 mV therefore puts the bound near 325 mV, and the sign-off run reads 326.1 mV (below), although the bound is worst at ff, 125 C, 1.32 V and the cell at ss, 125 C, 0.9 V.
+
 Layout
 ------
 
@@ -100,66 +141,63 @@ Each row of devices is drawn in its own guard ring. The BODY island holds M1, M2
 Figures
 -------
 
-The figures below come from the sign-off run of commit 522ce9b in ``bash .ci/run`` on a clean clone with an empty HOME, pinned to two cores, whose steps are timed in :doc:`ci_time`. Every binding row is measured on the netlist that signoff extracts from the layout with wire resistance and capacitance (``parasitics = "rc"``), at the five corners (tt, ss, ff, sf, fs) and at every point of the row's grid, and the worst point is given. The extracted netlist of body_mirror_pmos holds 2275 fF of wiring capacitance and 2413 wire resistors.
+The figures below come from two sign-off runs on commit ea07b38 with the changes of the same session's documents, made one after the other on a machine of eight cores: ``signoff run signoff/mirror_hv.toml`` for body_mirror_pmos_hv and ``signoff run signoff/mirror.toml`` for body_mirror_pmos. The figures of body_mirror_pmos are those of the sign-off run of commit 522ce9b in ``bash .ci/run`` (:doc:`ci_time`) to the last digit. Every binding row is measured on the netlist that signoff extracts from the layout with wire resistance and capacitance (``parasitics = "rc"``), at the five corners (tt, ss, ff, sf, fs) and at every point of the row's grid, and the worst point is given.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - Worst figure
-     - Where
-     - Status
+     - body_mirror_pmos (sg13_lv_pmos)
+     - body_mirror_pmos_hv (sg13_hv_pmos)
    * - input_voltage
      - 350 mV
-     - 414.5 mV
-     - ss, 27 C, 0.9 V
-     - not met
+     - 414.5 mV at ss, 27 C, 0.9 V, not met
+     - 326.1 mV at ss, 125 C, 0.9 V, met
    * - ratio_error
      - 5 %
-     - 26.5 %
-     - ss, 125 C, 0.9 V
-     - not met
+     - 26.5 % at ss, 125 C, 0.9 V, not met
+     - 4.71 % at ff, -40 C, 1.32 V, met
    * - body_current
      - 1 %
-     - 26.6 %
-     - ss, 125 C, 0.9 V
-     - not met
+     - 26.6 % at ss, 125 C, 0.9 V, not met
+     - 0.689 % at sf, 125 C, 0.9 V, met
    * - compliance
      - 2 %
-     - 1.9985 %
-     - ss, -40 C, 1.32 V
-     - met
+     - 1.9985 % at ss, -40 C, 1.32 V, met
+     - 0.951 % at ff, -40 C, 1.32 V, met
    * - supply
      - 3 %
-     - 1.68 %
-     - ss, 125 C
-     - met
+     - 1.68 % at ss, 125 C, met
+     - 0.588 % at ff, -40 C, met
    * - mismatch (sigma of 40 samples)
      - 1.6666 %
-     - 0.597 %
-     - ss, 125 C, 0.9 V
-     - met
+     - 0.597 % at ss, 125 C, 0.9 V, met
+     - 0.472 % at ff, -40 C, 1.32 V, met
    * - copy_gain (project row, 15 uA, 27 C)
      - 5 %
-     - 1.20 %
-     - fs, 27 C, 1.32 V
-     - met
+     - 1.20 % at fs, 27 C, 1.32 V, met
+     - 1.62 % at ff, 27 C, 1.32 V, met
+   * - saturation current (isat_ua, no limit)
+     - 5 uA nominal
+     - 5.37 to 5.91 uA
+     - 5.02 to 6.14 uA
    * - area (stretch)
      - 2500 um2
-     - 24518 um2
-     - bounding box
-     - not met
+     - 24518 um2, not met
+     - 17862 um2, not met
    * - bias_current (stretch)
      - 2 uA
-     - 0.618 uA
-     - ff, -40 C, 1.32 V
-     - met
+     - 0.618 uA at ff, -40 C, 1.32 V, met
+     - 0.691 uA at ff, 125 C, 1.32 V, met
    * - decade_range (stretch)
      - 5 %
-     - 170 %
-     - ss
-     - not met
+     - 170 % at ss, not met
+     - 8.62 % at ff, not met
+
+The extracted netlist of body_mirror_pmos holds 2275 fF of wiring capacitance and 2418 wire resistors.
+
+The saturation current is k times the current of a copy of MB7 that the dc testbench biases at the cell's VG and VX, which the top cell names with texts so that the testbench can probe them on the extracted layout. It is printed at every corner and point and gates nothing. ``tests/test_benches.py::test_saturation_current_agrees_with_the_current_of_mb7`` holds it within 0.1 % to k times the current of MB7 itself, read through a 0 V source in a copy of each cell (5.527 uA for body_mirror_pmos and 5.558 uA for body_mirror_pmos_hv at tt, 27 C, 1.2 V). The least value of the hv form lies at ss, -40 C, 0.9 V and the greatest at ff, 125 C, 1.32 V, 23 % above 5 uA. The drift costs no row of the hv form, whose worst ratio error lies at ff, -40 C, so the sinks are kept.
 
 The ratio error at the lowest input (5 uA) is printed by the dc testbench as low_error_pct. In the same run it lies between 6.4 % and 20.1 %, and the worst point is ff, 125 C, 1.32 V. The cold end of ratio_error therefore fails too, and the error at 50 uA is the body share of the input, which never reaches OUT.
 
@@ -168,4 +206,6 @@ Note that compliance is met with 1.9985 % against 2 %, a relative margin of 0.07
 Rows met and rows not met
 -------------------------
 
-compliance, supply and mismatch are met at every corner and point, and so is the project row copy_gain, which holds the copy gain at a mid-range input while ratio_error fails. input_voltage, ratio_error and body_current are not met. The feasibility analysis expects them to be out of reach on sg13_lv_pmos, because one decade of input needs several hundred millivolts of body swing and the source to well junctions of M1 and M2 conduct heavily at 125 C. :doc:`out_of_reach` gives the device bound and the three recorded attempts that show them out of reach, and ``signoff/pending`` lists them with the best figure that the attempts reached. The stretch rows gate nothing. The area is dominated by the pair of 2 times 108 fingers of 15 um by 2 um, which the study chose for a lower input voltage.
+body_mirror_pmos_hv meets every gated row and the project row copy_gain at every corner and point. Its least margins are 5.8 % on ratio_error and 6.8 % on input_voltage, and its area misses the stretch row, because the input voltage needs a pair of 1.94 mm. The rest of this section is about body_mirror_pmos.
+
+On body_mirror_pmos, compliance, supply and mismatch are met at every corner and point, and so is the project row copy_gain, which holds the copy gain at a mid-range input while ratio_error fails. input_voltage, ratio_error and body_current are not met. The feasibility analysis expects them to be out of reach on sg13_lv_pmos, because one decade of input needs several hundred millivolts of body swing and the source to well junctions of M1 and M2 conduct heavily at 125 C. :doc:`out_of_reach` gives the device bound and the three recorded attempts that show them out of reach, and ``signoff/pending`` lists them with the best figure reached. The stretch rows gate nothing. The area is dominated by the pair of 2 times 108 fingers of 15 um by 2 um, which the study chose for a lower input voltage.

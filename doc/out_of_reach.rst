@@ -91,7 +91,7 @@ What the whole lv table shows (336 rows, every edge from 50 to 100 mV and the ge
 
 The three rows pull the width in opposite directions on sg13_lv_pmos: the input voltage falls with width, while the body share rises with it, because the well diode grows with the device and the body swing that one decade of current needs (361 mV, below) forward-biases it at 125 C. No size in the table meets any two of the three rows together.
 
-The hv table is the one that the second form's issue uses. At the generator's edge 25 sizes meet the input voltage row and 18 the body current row, but none meets the ratio error row (the least copy error is 5.26 % at W = 10 mm, L = 8 um). With the edge held at 100 mV at every temperature two sizes meet all three rows: W = 3 mm at L = 2 um (305.1 mV, 5.00 %, 0.61 %) and at L = 4 um (320.9 mV, 4.60 %, 0.84 %). The generator's edge is lower than 100 mV at -40 and 27 C, and a lower edge raises the copy error at 5 uA, so the hv form needs a generator whose edge stays near 100 mV when cold. Three rows of the hv table, all at W = 10 um and L = 8 um, have no input voltage and name the point in their note column: with the edge at 50 or 60 mV the device never carries 5 uA at the edge with up to 3 V on the gate, and with the edge at 100 mV it never reaches 50 uA with up to 0.9 V across it (tt, -40 C).
+The hv form of the mirror was sized from the hv table (:doc:`study`). At the generator's edge 25 sizes meet the input voltage row and 18 the body current row, but none meets the ratio error row (the least copy error is 5.26 % at W = 10 mm, L = 8 um). With the edge held at 100 mV at every temperature two sizes meet all three rows: W = 3 mm at L = 2 um (305.1 mV, 5.00 %, 0.61 %) and at L = 4 um (320.9 mV, 4.60 %, 0.84 %). The generator's edge is lower than 100 mV at -40 and 27 C, and a lower edge raises the copy error at 5 uA, so the hv form needs a generator whose edge stays near 100 mV when cold. Three rows of the hv table, all at W = 10 um and L = 8 um, have no input voltage and name the point in their note column: with the edge at 50 or 60 mV the device never carries 5 uA at the edge with up to 3 V on the gate, and with the edge at 100 mV it never reaches 50 uA with up to 0.9 V across it (tt, -40 C).
 
 Hand calculation
 ----------------
@@ -174,4 +174,4 @@ All three rows are out of reach on sg13_lv_pmos, and the signed-off lv form keep
 - Ratio error (5 %). The bound's least over every size and edge is 11.72 %. The best whole mirror of the attempts reached 27.8 % (attempt 1, trial 44, ss, 125 C, 0.9 V, 50 uA), and the adopted sizing, which is trial 44, measures 26.5 % at the same point on its extracted layout (``signoff run signoff/mirror.toml``, :doc:`mirror`). The pending list prints that 26.5 %, the best figure reached.
 - Body current (1 %). The bound's least over every size and edge is 1.79 %, and the best whole mirror reached 20.1 % (attempt 2, trial 21, ss, 125 C, 0.9 V).
 
-The pending list prints the best figure reached for each row. For the input voltage and the body current these are schematic-level figures of attempt 2, whose trials are not drawn; the signed-off lv cell itself measures 414.5 mV and 26.6 % on its extracted netlist (:doc:`mirror`). The attempt records stand in the rows' out_of_reach keys of the locked limits only after a review has read them, and until then the rows stay pending as they are. The hv bound shows that the three rows can be met together on sg13_hv_pmos, which is the second form's issue.
+The pending list prints the best figure reached for each row. For the input voltage and the body current these are schematic-level figures of attempt 2, whose trials are not drawn; the signed-off lv cell itself measures 414.5 mV and 26.6 % on its extracted netlist (:doc:`mirror`). The attempt records stand in the rows' out_of_reach keys of the locked limits only after a review has read them, and until then the rows stay pending as they are. The hv bound shows that the three rows can be met together on sg13_hv_pmos, and the hv form, body_mirror_pmos_hv, meets them on its extracted layout (:doc:`mirror`).

@@ -324,6 +324,52 @@ The best trial is number 23. The worst point of each of its rows is:
 
 The input voltage is the row of least margin in the best trial, and the best trial lies at the top of the box in L, j and m. The sampler drew MB5 and MB6 on sg13_lv_pmos in 4 of the 32 trials, all at L of 0.4 to 0.6 um, and none of them meets the ratio error row. The hv trials at the same lengths miss it as well, so this study does not separate the device of MB5 and MB6 from the length. The figures are schematic-level figures, and only the sign-off run on the extracted layout decides a row.
 
+Every trial of seed 11 that meets all gated rows has fingers of 13 to 19 um, while cornerMOShv.lib states its models for widths of 0.3 to 10 um. A second study therefore keeps the fingers at 5 to 10 um, at L of 0.8 to 1 um where the first study met every row, with MB5 and MB6 on sg13_hv_pmos, and allows more units (j up to 6, k up to 50) and a larger m(1 + n) to reach the same pair width:
+
+.. code-block:: text
+
+   $ make study SEED=12 TRIALS=32 STUDY=hv_seed12 SPEC=specs/body_mirror_pmos_hv.toml BOUNDS=studies/hv/bounds_model_width.toml
+
+``studies/hv_seed12.json`` holds that study, run with the make command above on commit 0171d68, pinned to six cores (``taskset -c 2-7``) in about 12 minutes. Every trial completed, and 23 of the 32 meet all gated rows at the schematic level. The best trial, trial 26, is the adopted sizing of the hv form (``specs/body_mirror_pmos_hv.toml``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst figure
+     - Limit
+     - Where
+   * - input_voltage
+     - 325.2 mV
+     - 350 mV
+     - ss, 125 C, 0.9 V, 50 uA
+   * - ratio_error
+     - 4.66 %
+     - 5 %
+     - ff, -40 C, 1.32 V, 5 uA
+   * - body_current
+     - 0.60 %
+     - 1 %
+     - sf, 125 C, 0.9 V
+   * - compliance
+     - 0.94 %
+     - 2 %
+     - ff, -40 C, 1.32 V
+   * - supply
+     - 0.59 %
+     - 3 %
+     - ff, -40 C
+   * - mismatch (sigma)
+     - 0.86 %
+     - 1.6666 %
+     - ff, -40 C, 1.32 V
+   * - copy_gain
+     - 1.61 %
+     - 5 %
+     - ff, 27 C, 1.32 V
+
+Trial 26 has W = 8.5 um, L = 1 um, j = 6, k = 38, m = 9, n = 4 and a tail ratio of 38, so each of M1 and M2 has 228 fingers (1.94 mm), and MB5 and MB6 are on sg13_hv_pmos. Its least relative margin, 6.9 % on the input voltage, is larger than that of the best trial of seed 11 (5.6 %).
+
 Checks of the study
 -------------------
 

@@ -21,7 +21,6 @@ GATED = [row for row in ROWS if not row["stretch"]]
 STORED = os.path.join(CASES, "study_two_batches.json")
 HV_SPEC = os.path.join(ROOT, "specs", "body_mirror_pmos_hv.toml")
 HV_BOUNDS = os.path.join(ROOT, "studies", "hv", "bounds.toml")
-HV_STUDY = os.path.join(ROOT, "studies", "hv_seed11.json")
 
 
 def results(margins):
@@ -677,15 +676,22 @@ def test_study_command_names_a_bad_spec_file(tmp_path, spec_file, field):
     assert field in result.stderr
 
 
-def test_stored_hv_study_keeps_its_box_and_best_trial():
-    with open(HV_STUDY) as handle:
+HV_STUDIES = [(11, "hv_seed11", "bounds.toml"), (12, "hv_seed12", "bounds_model_width.toml")]
+
+
+@pytest.mark.parametrize("seed, name, bounds", HV_STUDIES, ids=[study[1] for study in HV_STUDIES])
+def test_stored_hv_study_keeps_its_box_and_best_trial(seed, name, bounds):
+    with open(os.path.join(ROOT, "studies", name + ".json")) as handle:
         study = json.load(handle)
-    box, method, choices = studies.read_bounds(HV_BOUNDS, hv_base())
+    box, method, choices = studies.read_bounds(os.path.join(ROOT, "studies", "hv", bounds), hv_base())
     assert study["bounds"] == {name: list(bound) for name, bound in box.items()}
     assert study["choices"] == choices and study["method"] == method
-    assert study["out_of_reach"] == [] and study["base"] == json.loads(json.dumps(dataclasses.asdict(hv_base())))
-    assert study["command"] == ("make study SEED=11 TRIALS=32 STUDY=hv_seed11 "
-                                "SPEC=specs/body_mirror_pmos_hv.toml BOUNDS=studies/hv/bounds.toml")
+    # The base spec file has since taken the adopted sizing, so the stored base is checked as a spec of the hv form
+    base = MirrorSpec(**{field: tuple(value) if isinstance(value, list) else value
+                         for field, value in study["base"].items()})
+    assert study["out_of_reach"] == [] and (base.cell, base.device) == ("body_mirror_pmos_hv", "sg13_hv_pmos")
+    assert study["command"] == (f"make study SEED={seed} TRIALS=32 STUDY={name} "
+                                f"SPEC=specs/body_mirror_pmos_hv.toml BOUNDS=studies/hv/{bounds}")
     for record in study["trials"]:
         params = record["params"]
         assert params["generator_device"] in choices["generator_device"]

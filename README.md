@@ -9,7 +9,7 @@ Two commands cover the normal work. Both create the virtual environment in `.ven
     make          # build every view of every cell from the default spec object, then sign off
     make test     # run the test suites
 
-`make` runs `make views` (SPICE views, testbenches and GDS under `build/`) and then `make signoff`.
+`make` runs `make views` (SPICE views, testbenches and GDS under `build/`) and then `make signoff`, which signs off both forms of the mirror (`make signoff CONFIGS=mirror` runs one).
 
 ## Tools you need
 
