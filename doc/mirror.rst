@@ -141,7 +141,7 @@ Each row of devices is drawn in its own guard ring. The BODY island holds M1, M2
 Figures
 -------
 
-The figures below come from two sign-off runs on commit ea07b38 with the changes of the same session's documents, made one after the other on a machine of eight cores: ``signoff run signoff/mirror_hv.toml`` for body_mirror_pmos_hv and ``signoff run signoff/mirror.toml`` for body_mirror_pmos. The figures of body_mirror_pmos are those of the sign-off run of commit 522ce9b in ``bash .ci/run`` (:doc:`ci_time`) to the last digit. Every binding row is measured on the netlist that signoff extracts from the layout with wire resistance and capacitance (``parasitics = "rc"``), at the five corners (tt, ss, ff, sf, fs) and at every point of the row's grid, and the worst point is given.
+The figures below come from two sign-off runs on commit ea07b38, made at the same time on a machine of eight cores before the dc testbench took its shunt of 1 TOhm on every node (which keeps the sweep of a faulted layout converging and moves no figure by more than picoamperes): ``signoff run signoff/mirror_hv.toml`` for body_mirror_pmos_hv and ``signoff run signoff/mirror.toml`` for body_mirror_pmos. The figures of body_mirror_pmos are those of the sign-off run of commit 522ce9b in ``bash .ci/run`` (:doc:`ci_time`) to the last digit. Every binding row is measured on the netlist that signoff extracts from the layout with wire resistance and capacitance (``parasitics = "rc"``), at the five corners (tt, ss, ff, sf, fs) and at every point of the row's grid, and the worst point is given.
 
 .. list-table::
    :header-rows: 1
