@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the mirror, its second form and the ROM read path was reviewed by reading it against the specification and by rerunning its probes. Each table below lists a failing case that the review found, how severe it is, what was done about it, and the test or run that covers it. A case whose fix or test is not built yet says so, and its part stays in ``signoff/pending``. Figures from signoff come from the run of commit 522ce9b named in :doc:`mirror`.
+The plan of the mirror, its second form and the ROM read path was reviewed by reading it against the specification and by rerunning its probes. Each table below lists a failing case that the review found, how severe it is, what was done about it, and the test or run that covers it. A case whose fix or test is not built yet says so, and its part stays in ``signoff/pending``. Figures from signoff come from the runs of commit eae065c named in :doc:`mirror`.
 
 First review of the plan
 ------------------------
@@ -19,7 +19,7 @@ First review of the plan
      - high
      - ratio_error fails at both ends of the input range. At 5 uA M1 sits at the edge of saturation, and at 50 uA and 125 C the body current that enters through IN is lost to OUT. While the row fails on the clean design, the faults width_halved_ratio and well_merged_ratio have no passing item to break.
      - ratio_error joins the out-of-reach rows, and the sizing study searches L and m (1 + n) for it among them. Both ratio faults are written and listed in ``signoff/pending`` as misses. The device bound and the three recorded attempts are in :doc:`out_of_reach`.
-     - ``spec:ratio_error`` of ``signoff run signoff/mirror.toml`` at the five corners: 26.5 % at ss, 125 C, 0.9 V, and 6.4 to 20.1 % at 5 uA (low_error_pct of the dc testbench). The faults width_halved_ratio and well_merged_ratio of the same run. The three attempts are ``studies/attempts/ratio_error_1.json`` to ``ratio_error_3.json``, and the bound table of ``make bound`` at commit 5e9e6a7 gives at least 11.72 % over every size and edge of sg13_lv_pmos (:doc:`out_of_reach`).
+     - ``spec:ratio_error`` of ``signoff run signoff/mirror.toml`` at the five corners: 26.5 % at ss, 125 C, 0.9 V, and 6.5 to 20.2 % at 5 uA (low_error_pct of the dc testbench). The faults width_halved_ratio and well_merged_ratio of the same run. The three attempts are ``studies/attempts/ratio_error_1.json`` to ``ratio_error_3.json``, and the bound table of ``make bound`` at commit 5e9e6a7 gives at least 11.72 % over every size and edge of sg13_lv_pmos (:doc:`out_of_reach`).
    * - 2
      - high
      - The study ranks trials by the least margin over every row. That margin is always the body-current row, so a trial that makes compliance five times worse can win by lowering the body share a little.
@@ -34,7 +34,7 @@ First review of the plan
      - high
      - The plan ran signoff twice per CI run and gave its budgets for 8 cores, which would take up to 100 minutes on the 2-core machine.
      - Fixed. ``make views``, ``make test`` and ``make signoff`` are separate targets, ``.ci/run`` calls each once, and a fault build never runs signoff. Budgets are stated as wall time on two cores.
-     - The timed ``bash .ci/run`` of commit a853456 under ``taskset -c 0,1`` in :doc:`ci_time`: 1957 s in all, within 60 minutes, but 1673 s of it in the mirror's sign-off run, which misses its budget of 12 minutes since the study's sizing was adopted.
+     - The timed ``bash .ci/run`` of commit a853456 under ``taskset -c 0,1``: 1957 s in all, within 60 minutes, but 1673 s of it in the mirror's sign-off run, which misses its budget of 12 minutes since the study's sizing was adopted. The timed run of commit eae065c in :doc:`ci_time`, with both forms of the mirror, takes 4202 s in all and misses the 60 minutes.
    * - 5
      - medium
      - Two devices of an odd unit count cannot share a centroid in one row, plain ABAB interdigitation is a pitch off, an odd m leaves MB5 and MB6 apart, and MB7 as M1 over k needs a fraction of a finger.
@@ -92,7 +92,7 @@ Review of the second form
      - medium
      - The budgets had no line for the hv mirror, and at 15 minutes per mirror run the lines added up to the whole 60 minutes.
      - Each mirror signoff run has a budget of 12 minutes on two cores.
-     - The timed ``bash .ci/run`` in :doc:`ci_time` measures the lv mirror at 1673 s, over its 12 minutes. The hv run is not measured yet, because the hv form is not drawn.
+     - The timed ``bash .ci/run`` of commit eae065c in :doc:`ci_time` measures the lv mirror at 1151 s and the hv mirror at 2776 s, both over their 12 minutes.
 
 Second review of the plan
 -------------------------

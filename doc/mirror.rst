@@ -131,7 +131,7 @@ The thick-oxide sg13_hv_pmos has about twice the body effect of sg13_lv_pmos (a 
 
 The kit's pmosHV PCell draws ThickGateOx and an n-well 0.62 um past its active area. The PCell boxes of neighbouring lines of an island would stand closer than the 0.86 um of TGO.e, so each island is covered by one ThickGateOx box over all its lines, and its ring is kept at least 0.27 um (TGO.b) from that box.
 
-The edge of saturation of the hv form was compared at one point with the model and the bound (``tests/test_bound.py::test_generator_edge_agrees_with_the_cell``, run on commit ea07b38). At tt, 125 C and 1.2 V the drain-source voltage of MB6 in the cell is 133.2 mV, against 136.9 mV from the EKV model that sets the generator's edge in the bound and 131.4 mV for UT ln(1 + m(1 + n)) = UT ln 46. M1 itself reads 123.5 mV at 5 uA. The hv bound table gives 312.2 mV at W = 1 mm and 295.5 mV at W = 3 mm (L = 1 um) with the edge held at 100 mV, which is 302 mV at 1.94 mm when interpolated in ln W, and the table rises by about 10 mV for each 10 mV of edge. M1's edge of 123.5 mV therefore puts the bound near 325 mV, and the sign-off run reads 326.1 mV (below), although the bound is worst at ff, 125 C, 1.32 V and the cell at ss, 125 C, 0.9 V.
+The edge of saturation of the hv form was compared at one point with the model and the bound (``tests/test_bound.py::test_generator_edge_agrees_with_the_cell``, run on commit ea07b38). At tt, 125 C and 1.2 V the drain-source voltage of MB6 in the cell is 133.2 mV, against 136.9 mV from the EKV model that sets the generator's edge in the bound and 131.4 mV for UT ln(1 + m(1 + n)) = UT ln 46. M1 itself reads 123.5 mV at 5 uA. The hv bound table gives 312.2 mV at W = 1 mm and 295.5 mV at W = 3 mm (L = 1 um) with the edge held at 100 mV, which is 302 mV at 1.94 mm when interpolated in ln W, and the table rises by about 10 mV for each 10 mV of edge. M1's edge of 123.5 mV therefore puts the bound near 325 mV, and the sign-off run reads 325.9 mV (below), although the bound is worst at ff, 125 C, 1.32 V and the cell at ss, 125 C, 0.9 V.
 
 Layout
 ------
@@ -141,7 +141,7 @@ Each row of devices is drawn in its own guard ring. The BODY island holds M1, M2
 Figures
 -------
 
-The figures below come from two sign-off runs on commit ea07b38, made at the same time on a machine of eight cores before the dc testbench took its shunt of 1 TOhm on every node (which keeps the sweep of a faulted layout converging and moves no figure by more than picoamperes): ``signoff run signoff/mirror_hv.toml`` for body_mirror_pmos_hv and ``signoff run signoff/mirror.toml`` for body_mirror_pmos. The figures of body_mirror_pmos are those of the sign-off run of commit 522ce9b in ``bash .ci/run`` (:doc:`ci_time`) to the last digit. Every binding row is measured on the netlist that signoff extracts from the layout with wire resistance and capacitance (``parasitics = "rc"``), at the five corners (tt, ss, ff, sf, fs) and at every point of the row's grid, and the worst point is given.
+The figures below come from the sign-off runs of commit eae065c in ``bash .ci/run`` on a clean clone with an empty HOME, pinned to two cores, whose steps are timed in :doc:`ci_time`. Every binding row is measured on the netlist that signoff extracts from the layout with wire resistance and capacitance (``parasitics = "rc"``), at the five corners (tt, ss, ff, sf, fs) and at every point of the row's grid, and the worst point is given.
 
 .. list-table::
    :header-rows: 1
@@ -152,16 +152,16 @@ The figures below come from two sign-off runs on commit ea07b38, made at the sam
      - body_mirror_pmos_hv (sg13_hv_pmos)
    * - input_voltage
      - 350 mV
-     - 414.5 mV at ss, 27 C, 0.9 V, not met
-     - 326.1 mV at ss, 125 C, 0.9 V, met
+     - 414.3 mV at ss, 27 C, 0.9 V, not met
+     - 325.9 mV at ss, 125 C, 0.9 V, met
    * - ratio_error
      - 5 %
      - 26.5 % at ss, 125 C, 0.9 V, not met
-     - 4.71 % at ff, -40 C, 1.32 V, met
+     - 4.79 % at ff, -40 C, 1.32 V, met
    * - body_current
      - 1 %
      - 26.6 % at ss, 125 C, 0.9 V, not met
-     - 0.689 % at sf, 125 C, 0.9 V, met
+     - 0.683 % at sf, 125 C, 0.9 V, met
    * - compliance
      - 2 %
      - 1.9985 % at ss, -40 C, 1.32 V, met
@@ -177,35 +177,37 @@ The figures below come from two sign-off runs on commit ea07b38, made at the sam
    * - copy_gain (project row, 15 uA, 27 C)
      - 5 %
      - 1.20 % at fs, 27 C, 1.32 V, met
-     - 1.62 % at ff, 27 C, 1.32 V, met
+     - 1.64 % at ff, 27 C, 1.32 V, met
    * - saturation current (isat_ua, no limit)
      - 5 uA nominal
-     - 5.37 to 5.91 uA
-     - 5.02 to 6.14 uA
+     - 5.37 to 5.92 uA
+     - 5.02 to 6.16 uA
    * - area (stretch)
      - 2500 um2
      - 24518 um2, not met
      - 17862 um2, not met
    * - bias_current (stretch)
      - 2 uA
-     - 0.618 uA at ff, -40 C, 1.32 V, met
-     - 0.691 uA at ff, 125 C, 1.32 V, met
+     - 0.619 uA at ff, -40 C, 1.32 V, met
+     - 0.696 uA at ff, 125 C, 1.32 V, met
    * - decade_range (stretch)
      - 5 %
      - 170 % at ss, not met
      - 8.62 % at ff, not met
 
-The extracted netlist of body_mirror_pmos holds 2275 fF of wiring capacitance and 2418 wire resistors.
+The extracted netlist of body_mirror_pmos holds 2275 fF of wiring capacitance and 2418 wire resistors, that of body_mirror_pmos_hv 2407 fF and 4044 resistors.
+
+The dc testbench shunts every node with 1 TOhm, because the sweep of the hv layout under the width_halved fault otherwise falls back to a transient op at every point and runs for hours. The extracted netlists split every net into many pieces, each with its own shunt, so the shunt is not negligible on the hv form: it moved the ratio error from 4.71 to 4.79 %, the input voltage from 326.1 to 325.9 mV and the body current from 0.689 to 0.683 % (sign-off runs of commits ea07b38 and eae065c), and the lv figures by less than 0.2 % of their values. A shunt of 1 POhm also lets the faulted deck converge, in one run at ff, -40 C, 1.2 V, and is not adopted yet.
 
 The saturation current is k times the current of a copy of MB7 that the dc testbench biases at the cell's VG and VX, which the top cell names with texts so that the testbench can probe them on the extracted layout. It is printed at every corner and point and gates nothing. ``tests/test_benches.py::test_saturation_current_agrees_with_the_current_of_mb7`` holds it within 0.1 % to k times the current of MB7 itself, read through a 0 V source in a copy of each cell (5.527 uA for body_mirror_pmos and 5.558 uA for body_mirror_pmos_hv at tt, 27 C, 1.2 V). The least value of the hv form lies at ss, -40 C, 0.9 V and the greatest at ff, 125 C, 1.32 V, 23 % above 5 uA. The drift costs no row of the hv form, whose worst ratio error lies at ff, -40 C, so the sinks are kept.
 
-The ratio error at the lowest input (5 uA) is printed by the dc testbench as low_error_pct. In the same run it lies between 6.4 % and 20.1 %, and the worst point is ff, 125 C, 1.32 V. The cold end of ratio_error therefore fails too, and the error at 50 uA is the body share of the input, which never reaches OUT.
+The ratio error at the lowest input (5 uA) is printed by the dc testbench as low_error_pct. On body_mirror_pmos in the same run it lies between 6.5 % and 20.2 %, and the worst point is ff, 125 C, 1.32 V. The cold end of ratio_error therefore fails too, and the error at 50 uA is the body share of the input, which never reaches OUT.
 
 Note that compliance is met with 1.9985 % against 2 %, a relative margin of 0.07 %. The study met it at the schematic level with 1.96 %, and the wire resistance of the extracted layout adds the rest. A change to the wiring of the pair can therefore break this row.
 
 Rows met and rows not met
 -------------------------
 
-body_mirror_pmos_hv meets every gated row and the project row copy_gain at every corner and point. Its least margins are 5.8 % on ratio_error and 6.8 % on input_voltage, and its area misses the stretch row, because the input voltage needs a pair of 1.94 mm. The rest of this section is about body_mirror_pmos.
+body_mirror_pmos_hv meets every gated row and the project row copy_gain at every corner and point. Its least margins are 4.2 % on ratio_error and 6.9 % on input_voltage, and its area misses the stretch row, because the input voltage needs a pair of 1.94 mm. The rest of this section is about body_mirror_pmos.
 
 On body_mirror_pmos, compliance, supply and mismatch are met at every corner and point, and so is the project row copy_gain, which holds the copy gain at a mid-range input while ratio_error fails. input_voltage, ratio_error and body_current are not met. The feasibility analysis expects them to be out of reach on sg13_lv_pmos, because one decade of input needs several hundred millivolts of body swing and the source to well junctions of M1 and M2 conduct heavily at 125 C. :doc:`out_of_reach` gives the device bound and the three recorded attempts that show them out of reach, and ``signoff/pending`` lists them with the best figure reached. The stretch rows gate nothing. The area is dominated by the pair of 2 times 108 fingers of 15 um by 2 um, which the study chose for a lower input voltage.
