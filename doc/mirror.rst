@@ -197,7 +197,7 @@ The figures below come from the sign-off runs of commit eae065c in ``bash .ci/ru
 
 The extracted netlist of body_mirror_pmos holds 2275 fF of wiring capacitance and 2418 wire resistors, that of body_mirror_pmos_hv 2407 fF and 4044 resistors.
 
-The dc testbench shunts every node with 1 TOhm, because the sweep of the hv layout under the width_halved fault otherwise falls back to a transient op at every point and runs for hours. The extracted netlists split every net into many pieces, each with its own shunt, so the shunt is not negligible on the hv form: it moved the ratio error from 4.71 to 4.79 %, the input voltage from 326.1 to 325.9 mV and the body current from 0.689 to 0.683 % (sign-off runs of commits ea07b38 and eae065c), and the lv figures by less than 0.2 % of their values. A shunt of 1 POhm also lets the faulted deck converge, in one run at ff, -40 C, 1.2 V, and is not adopted yet.
+The dc testbench shunts every node with 1 TOhm, because the sweep of the hv layout under the width_halved fault otherwise falls back to a transient op at every point and runs for hours. The extracted netlists split every net into many pieces, each with its own shunt, so the shunt is not negligible on the hv form: it moved the ratio error from 4.71 to 4.79 %, the input voltage from 326.1 to 325.9 mV and the body current from 0.689 to 0.683 % (sign-off runs of commits ea07b38 and eae065c), and the lv figures by less than 0.2 % of their values. A shunt of 1 POhm also let the faulted deck converge, in one run at ff, -40 C, 1.2 V with the copy of MB7 left out, and is not adopted yet.
 
 The saturation current is k times the current of a copy of MB7 that the dc testbench biases at the cell's VG and VX, which the top cell names with texts so that the testbench can probe them on the extracted layout. It is printed at every corner and point and gates nothing. ``tests/test_benches.py::test_saturation_current_agrees_with_the_current_of_mb7`` holds it within 0.1 % to k times the current of MB7 itself, read through a 0 V source in a copy of each cell (5.527 uA for body_mirror_pmos and 5.558 uA for body_mirror_pmos_hv at tt, 27 C, 1.2 V). The least value of the hv form lies at ss, -40 C, 0.9 V and the greatest at ff, 125 C, 1.32 V, 23 % above 5 uA. The drift costs no row of the hv form, whose worst ratio error lies at ff, -40 C, so the sinks are kept.
 
