@@ -11,6 +11,7 @@ STUDY ?= seed$(SEED)
 BOUNDS ?=
 BOUNDS_ARG := $(if $(BOUNDS),--bounds $(BOUNDS))
 
+DESCRIPTIONS := build/spec/cells.json build/spec/cells_hv.json build/spec/primitives.json
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PDK := ihp-sg13g2
 
@@ -38,18 +39,19 @@ views: netlists benches
 netlists: $(PY)
 	$(PY) -m javelin_bias.netlist $(SPEC_ARG)
 	$(PY) -m javelin_bias.netlist --spec $(HV_SPEC) --description build/spec/cells_hv.json
+	$(PY) -m javelin_bias.netlist --primitives --description build/spec/primitives.json
 
 benches: $(PY)
 	$(PY) -m javelin_bias.benches $(SPEC_ARG)
 	$(PY) -m javelin_bias.benches --spec $(HV_SPEC) --out build/benches/hv
 
 gds: tools
-	@for description in build/spec/cells.json build/spec/cells_hv.json; do \
+	@for description in $(DESCRIPTIONS); do \
 	  test -f $$description || { echo "make: $$description is missing; run make netlists first" >&2; exit 1; }; \
 	done
 	@# The kit's PCell library writes its preprocessed modules under fixed names in TMPDIR, so
 	@# parallel KLayout runs collide there. Each run gets a TMPDIR of its own.
-	for description in build/spec/cells.json build/spec/cells_hv.json; do \
+	for description in $(DESCRIPTIONS); do \
 	  scratch=$$(mktemp -d) && \
 	  KLAYOUT_PATH=$(KIT_KLAYOUT) TMPDIR=$$scratch klayout -zz -r javelin_bias/layout/build.py \
 	    -rd description=$$description -rd out=build/gds; \

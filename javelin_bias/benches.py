@@ -4,7 +4,7 @@ import argparse
 import os
 import sys
 
-from javelin_bias import netlist
+from javelin_bias import floorplan, netlist
 from javelin_bias import spec as specs
 
 GENERATOR = "javelin_bias.benches"
@@ -28,13 +28,15 @@ def _dut(spec):
 
 def _replica(spec):
     """MB7 copied at the cell's VG and VX, fed from its own supply so that bias_ua stays the cell's."""
+    row = floorplan.mirror_rows(spec)["replica"]
+    units = row["devices"]["MB7"]["units"]
     return (f"* Replica of MB7 at the cell's VG and VX, for the saturation current\n"
             f"Vdd7 s7 0 {{vdd}}\n"
             f"Bvg g7 0 V = v(xdut.vg)\n"
             f"Bvx b7 0 V = v(xdut.vx)\n"
             f"Vmb7 d7 g7 0\n"
-            f"XR7 d7 g7 s7 b7 {spec.device} w={netlist._um(spec.j * spec.unit_w_um)} "
-            f"l={netlist._um(spec.unit_l_um)} ng={spec.j}\n")
+            f"XR7 d7 g7 s7 b7 {row['model']} w={netlist.size_um(units * row['w'])} "
+            f"l={netlist.size_um(row['l'])} ng={units}\n")
 
 
 def dc_bench(spec):

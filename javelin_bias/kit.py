@@ -14,6 +14,11 @@ DEVICES = {
                      "corners": "cornerMOShv.lib"},
 }
 
+# rppd poly resistor of the kit's PCell: least width and length in um, typical sheet resistance in
+# ohm per square (rsh_rppd of cornerRES.lib) and end resistance in ohm m (rzspec of resistors_mod.lib)
+RPPD = {"pcell": "rppd", "model": "rppd", "width_min_um": 0.5, "length_min_um": 0.5,
+        "sheet_ohm": 260.0, "end_ohm_m": 35e-6}
+
 # Process corners of cornerMOSlv and cornerMOShv
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 

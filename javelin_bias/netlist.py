@@ -1,308 +1,155 @@
 """Cell descriptions and SPICE views"""
 
 import argparse
-import itertools
 import json
 import os
 import sys
 import tempfile
 
-from javelin_bias import kit
+from javelin_bias import floorplan, kit
 from javelin_bias import spec as specs
 
 GENERATOR = "javelin_bias.netlist"
 
-# Islands of the block from top to bottom
-STACK = ("pair", "generator", "replica", "sinks")
-
 # Suffix of the island and ring cells of each form, by the device of the pair
 FORM_SUFFIX = {"sg13_lv_pmos": "", "sg13_hv_pmos": "_hv"}
 
-# Rough island geometry for folding rows, in um
-FINGER_EXTRA_UM = 0.38
-ISLAND_EXTRA_UM = 5.4
-LINE_EXTRA_UM = 0.8
-LINE_GAP_UM = 0.6
-TRACK_PITCH_UM = 0.6
-
-# Island size error of the rough geometry above, kept off the latch-up reach
-LATCHUP_MARGIN_UM = 1.0
-
-
-class FoldError(ValueError):
-    """A row that cannot be folded into a legal island."""
-
-    def __init__(self, row, message):
-        super().__init__(message)
-        self.row = row
-
-
-# Unit orders
-def symmetric_order(counts):
-    """Order units of several devices in one row with a common centroid.
-
-    The first half is built of same-device pairs, so that neighbours share a
-    drain, with an odd leftover placed at the outer end or at the middle. The
-    second half mirrors the first, which puts every centroid at the middle.
-    """
-    for name, count in counts.items():
-        if count % 2:
-            raise ValueError(f"{name}: {count} units cannot share a centroid in one row")
-    half = {name: count // 2 for name, count in counts.items()}
-    singles = [name for name, count in half.items() if count % 2]
-    pairs = {name: count // 2 for name, count in half.items()}
-
-    # Spread the pairs evenly by their remaining share
-    order = []
-    total = sum(pairs.values())
-    placed = {name: 0 for name in pairs}
-    for step in range(total):
-        name = max(pairs, key=lambda key: ((step + 1) * pairs[key] / total - placed[key], pairs[key]))
-        placed[name] += 1
-        order.extend([name, name])
-
-    # Put leftovers at the outer end and at the middle
-    if singles:
-        order.insert(0, singles[0])
-    if len(singles) > 1:
-        order.append(singles[1])
-    for name in singles[2:]:
-        order.append(name)
-    return order + order[::-1]
-
-
-def pair_order(units):
-    """ABBA order of two equal devices."""
-    if units % 2:
-        raise ValueError(f"{units} units cannot share a centroid in one row")
-    return ["A", "B", "B", "A"] * (units // 2)
-
-
-def orient(order, devices):
-    """Choose each finger's orientation so that neighbours share a column.
-
-    Returns a list of (device, left net, right net). A finger of device X is
-    drawn source-left or drain-left, and the order with the fewest diffusion
-    breaks is kept.
-    """
-    options = []
-    for name in order:
-        device = devices[name]
-        options.append([(device["s"], device["d"]), (device["d"], device["s"])])
-    count = len(order)
-    cost = [[0, 0] for _ in range(count)]
-    back = [[0, 0] for _ in range(count)]
-    for index in range(1, count):
-        for choice in (0, 1):
-            left = options[index][choice][0]
-            best = None
-            for previous in (0, 1):
-                value = cost[index - 1][previous] + (options[index - 1][previous][1] != left)
-                if best is None or value < best:
-                    best, back[index][choice] = value, previous
-            cost[index][choice] = best
-    choice = 0 if cost[-1][0] <= cost[-1][1] else 1
-    chosen = [0] * count
-    for index in range(count - 1, -1, -1):
-        chosen[index] = choice
-        choice = back[index][choice]
-    return [(name, *options[index][chosen[index]]) for index, name in enumerate(order)]
-
-
-def fold(order, devices, lines):
-    """Split a symmetric order into equal lines, each oriented on its own.
-
-    Folding line by line keeps a mirror-symmetric order point-symmetric in
-    two dimensions, so the centroids stay together.
-    """
-    per_line = len(order) // lines
-    return [orient(order[start:start + per_line], devices) for start in range(0, len(order), per_line)]
-
-
-def track_nets(row):
-    """Source and drain nets in a fixed order, then the well net for the dummies."""
-    nets = []
-    for name in sorted(row["devices"]):
-        for net in (row["devices"][name]["s"], row["devices"][name]["d"]):
-            if net not in nets:
-                nets.append(net)
-    if row["well"] not in nets:
-        nets.append(row["well"])
-    return nets
-
-
-def island_size(row, lines):
-    """Rough width and height in um of a row folded into lines, ring included."""
-    per_line = len(row["order"]) // lines
-    width = (per_line + 2) * (row["l"] + FINGER_EXTRA_UM) + ISLAND_EXTRA_UM
-    tracks = len(row["tracks"])
-    below = 0.0 if tracks * TRACK_PITCH_UM <= row["w"] else 0.2 + tracks * TRACK_PITCH_UM
-    line_height = row["w"] + LINE_EXTRA_UM + below
-    return width, lines * line_height + (lines - 1) * LINE_GAP_UM + ISLAND_EXTRA_UM
-
-
-def reaches_ring(size):
-    """True when the middle of an island lies within the latch-up reach of its guard ring."""
-    return min(size) / 2 <= kit.LATCHUP_REACH_UM - LATCHUP_MARGIN_UM
-
-
-def plan_lines(rows):
-    """Fold each stacked row so that the block comes out smallest.
-
-    Only folds whose island keeps every device within the latch-up reach of
-    its ring are tried, because the ring is the only tie of an island.
-    """
-    choices = []
-    for row in rows:
-        fits = [lines for lines in range(1, len(row["order"]) + 1)
-                if len(row["order"]) % lines == 0 and reaches_ring(island_size(row, lines))]
-        if not fits:
-            raise FoldError(row["name"], f"no fold keeps the {row['name']} row within "
-                                         f"{kit.LATCHUP_REACH_UM:g} um of its ring")
-        choices.append(fits)
-
-    def area(combination):
-        sizes = [island_size(row, lines) for row, lines in zip(rows, combination)]
-        return max(size[0] for size in sizes) * sum(size[1] for size in sizes)
-
-    best = min(itertools.product(*choices), key=area)
-    for row, lines in zip(rows, best):
-        row["lines"] = fold(row["order"], row["devices"], lines)
-
-
-# Rows of the mirror
-def mirror_rows(spec):
-    units = spec.units
-    pmos = spec.device
-    nmos = spec.sink_device
-    w, l = spec.unit_w_um, spec.unit_l_um
-    wn, ln = spec.sink_w_um, spec.sink_l_um
-
-    pair_devices = {
-        "M1": {"s": "VDD", "d": "IN", "units": units["M1"]},
-        "M2": {"s": "VDD", "d": "OUT", "units": units["M2"]},
-    }
-    pair_names = {"A": "M1", "B": "M2"}
-    pair = {
-        "name": "pair", "model": pmos, "w": w, "l": l, "gate": "VG", "well": "BODY", "tap": "ntap",
-        "devices": pair_devices,
-        "order": [pair_names[key] for key in pair_order(units["M1"])],
-    }
-
-    replica_devices = {"MB7": {"s": "VDD", "d": "VG", "units": units["MB7"]}}
-    replica = {
-        "name": "replica", "model": pmos, "w": w, "l": l, "gate": "VG", "well": "VX", "tap": "ntap",
-        "devices": replica_devices,
-        "order": ["MB7"] * units["MB7"],
-    }
-
-    generator_devices = {
-        "MB5": {"s": "VX", "d": "VC", "units": units["MB5"]},
-        "MB6": {"s": "VDD", "d": "VX", "units": units["MB6"]},
-    }
-    generator = {
-        "name": "generator", "model": spec.generator_device, "w": w, "l": l, "gate": "VC", "well": "VDD", "tap": "ntap",
-        "devices": generator_devices,
-        "order": symmetric_order({"MB5": units["MB5"], "MB6": units["MB6"]}),
-    }
-
-    sink_devices = {
-        "MB1": {"s": "VSS", "d": "IREF", "units": units["MB1"]},
-        "MB2": {"s": "VSS", "d": "VC", "units": units["MB2"]},
-        "MB3": {"s": "VSS", "d": "VX", "units": units["MB3"]},
-        "MB4": {"s": "VSS", "d": "VG", "units": units["MB4"]},
-    }
-    sinks = {
-        "name": "sinks", "model": nmos, "w": wn, "l": ln, "gate": "IREF", "well": "VSS", "tap": "ptap",
-        "devices": sink_devices,
-        "order": symmetric_order({name: device["units"] for name, device in sink_devices.items()}),
-    }
-    rows = {"pair": pair, "replica": replica, "generator": generator, "sinks": sinks}
-    for row in rows.values():
-        row["pcell"] = kit.DEVICES[row["model"]]["pcell"]
-        row["tracks"] = track_nets(row)
-    try:
-        plan_lines([rows[name] for name in STACK])
-    except FoldError as error:
-        raise specs.SpecError("sink_w_um" if error.row == "sinks" else "unit_w_um", str(error)) from None
-    return rows
-
-
-def guarded_row(base, tap, well):
-    """One finger of a row's size inside a ring, to show the ring alone."""
-    devices = {"MG": {"s": "S", "d": "D", "units": 1}}
-    row = {"name": "guarded", "model": base["model"], "pcell": base["pcell"], "w": base["w"], "l": base["l"],
-           "gate": "G", "well": well, "tap": tap, "devices": devices, "order": ["MG"], "lines": fold(["MG"], devices, 1)}
-    row["tracks"] = track_nets(row)
-    return row
-
 
 def row_ports(row):
-    nets = [row["gate"], row["well"]]
+    nets = [row["well"]]
     for device in row["devices"].values():
-        nets += [device["s"], device["d"]]
+        nets += [device.get("g", row["gate"]), device["s"], device["d"]]
     return sorted(set(nets))
 
 
 def describe(spec):
     """Every cell drawn from one spec object."""
-    rows = mirror_rows(spec)
+    rows = floorplan.mirror_rows(spec)
     suffix = FORM_SUFFIX[spec.device]
     cells = {}
     cells[spec.cell] = {
         "kind": "block",
         "ports": ["VDD", "VSS", "IREF", "IN", "BODY", "OUT"],
-        "rows": [rows[name] for name in STACK],
+        "rows": [rows[name] for name in floorplan.STACK],
     }
     cells["cc_mirror" + suffix] = {"kind": "island", "ports": row_ports(rows["pair"]), "rows": [rows["pair"]]}
     cells["nwell_island" + suffix] = {"kind": "island", "ports": row_ports(rows["replica"]),
                                       "rows": [rows["replica"]]}
     for name, base, tap, well in (("ptap_ring", rows["sinks"], "ptap", "VSS"),
                                   ("ntap_ring", rows["replica"], "ntap", "WELL")):
-        cells[name + suffix] = {"kind": "island", "rows": [guarded_row(base, tap, well)]}
+        cells[name + suffix] = {"kind": "island", "rows": [floorplan.guarded_row(base, tap, well)]}
         cells[name + suffix]["ports"] = row_ports(cells[name + suffix]["rows"][0])
     for name in ("cc_mirror" + suffix, "nwell_island" + suffix):
-        base = cells[name]
-        cells[name + "_abut"] = {
-            "kind": "abut", "of": name,
-            "ports": [f"{port}_{copy}" for copy in (1, 2) for port in base["ports"]],
-        }
+        cells[name + "_abut"] = abut(name, cells[name])
+    return cells
+
+
+def abut(name, base, shared=()):
+    """Two copies of a cell side by side; shared nets, such as the substrate, keep their name."""
+    ports = []
+    for copy in (1, 2):
+        ports += [port if port in shared else f"{port}_{copy}" for port in base["ports"]
+                  if not (copy == 2 and port in shared)]
+    return {"kind": "abut", "of": name, "shared": list(shared), "ports": ports}
+
+
+def describe_primitives(primitives):
+    """Cells of the matched pair, the resistor array and the ROM bit tiles."""
+    cells = {}
+    for spec in primitives:
+        if isinstance(spec, specs.PairSpec):
+            row = floorplan.matched_pair_row(spec)
+            cells[spec.cell] = {"kind": "island", "ports": row_ports(row), "rows": [row]}
+            shared = [row["well"]] if row["tap"] == "ptap" else []
+            cells[spec.cell + "_abut"] = abut(spec.cell, cells[spec.cell], shared)
+        elif isinstance(spec, specs.ResistorSpec):
+            units = floorplan.resistor_units(spec)
+            nets = []
+            for unit in units:
+                nets += [net for net in (unit["top"], unit["bottom"]) if net not in nets]
+            cells[spec.cell] = {
+                "kind": "resistors", "model": kit.RPPD["model"], "pcell": kit.RPPD["pcell"],
+                "w": spec.w_um, "l": spec.l_um, "bends": spec.bends, "join": spec.join,
+                "units": units, "dummy": "VSS", "tap": "ptap", "ports": sorted(nets) + ["VSS"],
+            }
+            cells[spec.cell + "_abut"] = abut(spec.cell, cells[spec.cell], ["VSS"])
+        elif isinstance(spec, specs.BitSpec):
+            tiles, word_lines, bit_lines = floorplan.bit_tiles(spec)
+            cells[spec.cell] = {
+                "kind": "rom", "model": spec.device, "pcell": kit.DEVICES[spec.device]["pcell"],
+                "w": spec.w_um, "l": spec.l_um, "tiles": tiles, "rows": len(word_lines),
+                "columns": len(bit_lines), "ports": bit_lines + ["VSS"] + word_lines,
+            }
+        else:
+            raise TypeError(f"no primitive is drawn from {type(spec).__name__}")
     return cells
 
 
 # SPICE views
-def _um(value):
+def size_um(value):
+    """A size in um as a SPICE parameter, such as 0.5u."""
     text = f"{value:.4f}".rstrip("0").rstrip(".")
     return text + "u"
 
 
-def row_devices(row, suffix=""):
+def row_devices(row, suffix="", rename=None):
     """Instance lines of one row, dummies included."""
+    rename = rename or (lambda net: net + suffix)
     lines = []
     for name, device in row["devices"].items():
         units = device["units"]
-        body = row["well"]
-        lines.append(f"X{name}{suffix} {device['d']}{suffix} {row['gate']}{suffix} {device['s']}{suffix} "
-                     f"{body}{suffix} {row['model']} w={_um(units * row['w'])} l={_um(row['l'])} ng={units} m=1")
-    well = row["well"] + suffix
+        gate = device.get("g", row["gate"])
+        lines.append(f"X{name}{suffix} {rename(device['d'])} {rename(gate)} {rename(device['s'])} "
+                     f"{rename(row['well'])} {row['model']} w={size_um(units * row['w'])} l={size_um(row['l'])} "
+                     f"ng={units} m=1")
+    well = rename(row["well"])
     for side in ("L", "R"):
         lines.append(f"XD{row['name']}{side}{suffix} {well} {well} {well} {well} {row['model']} "
-                     f"w={_um(row['w'])} l={_um(row['l'])} ng=1 m=1")
+                     f"w={size_um(row['w'])} l={size_um(row['l'])} ng=1 m=1")
     return lines
+
+
+def resistor_devices(cell, suffix="", rename=None):
+    """Instance lines of a resistor array, dummies included, on the substrate net VSS."""
+    rename = rename or (lambda net: net + suffix)
+    size = f"w={size_um(cell['w'])} l={size_um(cell['l'])} b={cell['bends']} m=1"
+    lines = [f"X{unit['name']}{suffix} {rename(unit['top'])} {rename(unit['bottom'])} {rename('VSS')} "
+             f"{cell['model']} {size}" for unit in cell["units"]]
+    dummy = rename(cell["dummy"])
+    for side in ("L", "R"):
+        lines.append(f"XRD{side}{suffix} {dummy} {dummy} {rename('VSS')} {cell['model']} {size}")
+    return lines
+
+
+def bit_devices(cell):
+    """One nMOS per bit, source and body on VSS."""
+    return [f"X{tile['name']} {tile['d']} {tile['wl']} VSS VSS {cell['model']} w={size_um(cell['w'])} "
+            f"l={size_um(cell['l'])} ng=1 m=1" for tile in cell["tiles"]]
+
+
+def cell_devices(cell, suffix="", rename=None):
+    if cell["kind"] in ("block", "island"):
+        return [line for row in cell["rows"] for line in row_devices(row, suffix, rename)]
+    if cell["kind"] == "resistors":
+        return resistor_devices(cell, suffix, rename)
+    if cell["kind"] == "rom":
+        return bit_devices(cell)
+    raise ValueError(f"no SPICE view for a cell of kind '{cell['kind']}'")
 
 
 def spice_view(name, cell, cells):
     """The SPICE view of one cell as text."""
     lines = [f"* {name}, generated by {GENERATOR}; do not edit"]
     lines.append(f".subckt {name} {' '.join(cell['ports'])}")
-    if cell["kind"] in ("block", "island"):
-        for row in cell["rows"]:
-            lines.extend(row_devices(row))
-    elif cell["kind"] == "abut":
+    if cell["kind"] == "abut":
         base = cells[cell["of"]]
+        shared = cell.get("shared", [])
         for copy in (1, 2):
-            for row in base["rows"]:
-                lines.extend(row_devices(row, suffix=f"_{copy}"))
+            def rename(net, copy=copy):
+                return net if net in shared else f"{net}_{copy}"
+            lines.extend(cell_devices(base, f"_{copy}", rename))
+    else:
+        lines.extend(cell_devices(cell))
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
@@ -324,20 +171,28 @@ def write_atomic(path, text):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m javelin_bias.netlist",
                                      description="Write the cell descriptions and SPICE views.")
-    parser.add_argument("--spec", help="spec file with a [mirror] table (default: the default spec object)")
+    parser.add_argument("--spec", help="spec file with a [mirror] table, or with --primitives the tables of "
+                                       "the primitives (default: the default spec objects)")
+    parser.add_argument("--primitives", action="store_true",
+                        help="write the primitives at their default sizes instead of a mirror")
     parser.add_argument("--cells", default="build/cells", help="folder for the SPICE views")
     parser.add_argument("--description", default="build/spec/cells.json", help="description for the layout")
     args = parser.parse_args(argv)
     try:
-        spec = specs.load(args.spec)
-        cells = describe(spec)
+        if args.primitives:
+            source = "primitives"
+            cells = describe_primitives(specs.load_primitives(args.spec))
+        else:
+            spec = specs.load(args.spec)
+            source = spec.cell
+            cells = describe(spec)
     except specs.SpecError as error:
         print(f"spec error: {error}", file=sys.stderr)
         return 2
 
     # Render everything before writing anything
     views = {name: spice_view(name, cell, cells) for name, cell in cells.items()}
-    description = json.dumps({"generator": GENERATOR, "spec": spec.cell, "cells": cells}, indent=1)
+    description = json.dumps({"generator": GENERATOR, "spec": source, "cells": cells}, indent=1)
     for name, text in views.items():
         write_atomic(os.path.join(args.cells, name + ".spice"), text)
         print(f"wrote {args.cells}/{name}.spice")

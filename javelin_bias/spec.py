@@ -34,14 +34,64 @@ def read_toml(path, field, error=SpecError):
         raise error(field, f"{path} is not valid TOML: {reason}") from None
 
 
+class Fields:
+    """Reading and writing of a spec object from a table of fields."""
+
+    TABLE = ""
+
+    @classmethod
+    def fields(cls):
+        return [field.name for field in dataclasses.fields(cls)]
+
+    @classmethod
+    def from_mapping(cls, data, where="spec"):
+        """Build a spec from a complete mapping of every field."""
+        if not isinstance(data, dict):
+            raise SpecError(where, "must be a table of fields")
+        names = cls.fields()
+        unknown = sorted(set(data) - set(names))
+        if unknown:
+            raise SpecError(unknown[0], f"is not a field of {cls.__name__}")
+        missing = [name for name in names if name not in data]
+        if missing:
+            raise SpecError(missing[0], "is missing")
+        defaults = cls()
+        values = {}
+        for name in names:
+            values[name] = _coerce(name, data[name], getattr(defaults, name))
+        return cls(**values)
+
+    @classmethod
+    def from_toml(cls, path):
+        data = read_toml(path, "spec")
+        if cls.TABLE not in data:
+            raise SpecError(cls.TABLE, f"{path} has no [{cls.TABLE}] table")
+        return cls.from_mapping(data[cls.TABLE], where=cls.TABLE)
+
+    def to_toml(self):
+        lines = [f"[{self.TABLE}]"]
+        for name in self.fields():
+            value = getattr(self, name)
+            if isinstance(value, str):
+                text = json.dumps(value)
+            elif isinstance(value, tuple):
+                text = "[" + ", ".join(json.dumps(item) for item in value) + "]"
+            else:
+                text = repr(value)
+            lines.append(f"{name} = {text}")
+        return "\n".join(lines) + "\n"
+
+
 @dataclasses.dataclass(frozen=True)
-class MirrorSpec:
+class MirrorSpec(Fields):
     """Adaptively biased body-driven current mirror, pMOS form.
 
     Sizes are in units. A pMOS unit is one finger of unit_w_um by unit_l_um,
     an nMOS unit one finger of sink_w_um by sink_l_um. The pair and MB7 are on
     device, MB5 and MB6 on generator_device.
     """
+
+    TABLE = "mirror"
 
     cell: str = "body_mirror_pmos"
     kit: str = facts.KIT
@@ -71,8 +121,7 @@ class MirrorSpec:
 
     # Field checks
     def validate(self):
-        if self.kit != facts.KIT:
-            raise SpecError("kit", f"'{self.kit}' is not a kit on this machine (known: {facts.KIT})")
+        check_kit(self.kit)
         for field in ("device", "generator_device", "sink_device"):
             name = getattr(self, field)
             if name not in facts.DEVICES:
@@ -112,21 +161,10 @@ class MirrorSpec:
         if not 10 <= self.tail_ratio <= 50:
             raise SpecError("tail_ratio", f"must lie within 10 to 50, got {self.tail_ratio}")
 
-        for field in ("unit_w_um", "sink_w_um"):
-            width = getattr(self, field)
-            if width < facts.FINGER_MIN_UM - 1e-9:
-                raise SpecError(field, f"finger width {width} um is under {facts.FINGER_MIN_UM} um")
-            if not facts.on_grid(width, facts.FINGER_GRID_UM):
-                raise SpecError(field, f"finger width {width} um is off the 10 nm grid")
-        for field, devices in (("unit_l_um", (self.device, self.generator_device)),
-                               ("sink_l_um", (self.sink_device,))):
-            length = getattr(self, field)
-            for device in devices:
-                least = facts.DEVICES[device]["length_min_um"]
-                if length < least - 1e-9:
-                    raise SpecError(field, f"length {length} um is under the {least} um least length of {device}")
-            if not facts.on_grid(length, facts.FINGER_GRID_UM):
-                raise SpecError(field, f"length {length} um is off the 10 nm grid")
+        check_finger("unit_w_um", self.unit_w_um, self.device)
+        check_finger("sink_w_um", self.sink_w_um, self.sink_device)
+        check_length("unit_l_um", self.unit_l_um, (self.device, self.generator_device))
+        check_length("sink_l_um", self.sink_l_um, (self.sink_device,))
 
         # Share a centroid with an even unit count
         if (self.k * self.j) % 2:
@@ -157,48 +195,127 @@ class MirrorSpec:
         units = self.units
         return self.iref_ua * units["MB2"] / units["MB1"]
 
-    # Reading and writing
-    @classmethod
-    def fields(cls):
-        return [field.name for field in dataclasses.fields(cls)]
+def check_kit(kit):
+    if kit != facts.KIT:
+        raise SpecError("kit", f"'{kit}' is not a kit on this machine (known: {facts.KIT})")
 
-    @classmethod
-    def from_mapping(cls, data, where="spec"):
-        """Build a spec from a complete mapping of every field."""
-        if not isinstance(data, dict):
-            raise SpecError(where, "must be a table of fields")
-        names = cls.fields()
-        unknown = sorted(set(data) - set(names))
-        if unknown:
-            raise SpecError(unknown[0], "is not a field of MirrorSpec")
-        missing = [name for name in names if name not in data]
-        if missing:
-            raise SpecError(missing[0], "is missing")
-        defaults = cls()
-        values = {}
-        for name in names:
-            values[name] = _coerce(name, data[name], getattr(defaults, name))
-        return cls(**values)
 
-    @classmethod
-    def from_toml(cls, path):
-        data = read_toml(path, "spec")
-        if "mirror" not in data:
-            raise SpecError("mirror", f"{path} has no [mirror] table")
-        return cls.from_mapping(data["mirror"], where="mirror")
+def check_device(field, name, kinds, allowed=None):
+    """Refuse a device the kit does not have, or one of the wrong kind."""
+    if name not in facts.DEVICES:
+        raise SpecError(field, f"'{name}' is not a device of {facts.KIT}")
+    if facts.DEVICES[name]["kind"] not in kinds:
+        raise SpecError(field, f"'{name}' is not a {' or '.join(kinds)} device")
+    if allowed is not None and name not in allowed:
+        raise SpecError(field, f"'{name}' cannot be drawn here (allowed: {', '.join(allowed)})")
 
-    def to_toml(self):
-        lines = ["[mirror]"]
-        for name in self.fields():
-            value = getattr(self, name)
-            if isinstance(value, str):
-                text = json.dumps(value)
-            elif isinstance(value, tuple):
-                text = "[" + ", ".join(json.dumps(item) for item in value) + "]"
-            else:
-                text = repr(value)
-            lines.append(f"{name} = {text}")
-        return "\n".join(lines) + "\n"
+
+def check_finger(field, width, device):
+    """Refuse a finger width or length that the PCell cannot draw."""
+    if width < facts.FINGER_MIN_UM - 1e-9:
+        raise SpecError(field, f"finger width {width} um is under {facts.FINGER_MIN_UM} um")
+    if not facts.on_grid(width, facts.FINGER_GRID_UM):
+        raise SpecError(field, f"finger width {width} um is off the 10 nm grid")
+
+
+def check_length(field, length, devices):
+    for device in devices:
+        least = facts.DEVICES[device]["length_min_um"]
+        if length < least - 1e-9:
+            raise SpecError(field, f"length {length} um is under the {least} um least length of {device}")
+    if not facts.on_grid(length, facts.FINGER_GRID_UM):
+        raise SpecError(field, f"length {length} um is off the 10 nm grid")
+
+
+@dataclasses.dataclass(frozen=True)
+class PairSpec(Fields):
+    """Matched pair: two devices of units fingers each in ABBA order with a shared source."""
+
+    TABLE = "matched_pair"
+
+    cell: str = "matched_pair"
+    kit: str = facts.KIT
+    device: str = "sg13_lv_nmos"
+    units: int = 4
+    w_um: float = 2.0
+    l_um: float = 0.5
+
+    def __post_init__(self):
+        check_kit(self.kit)
+        check_device("device", self.device, ("nmos", "pmos"), ("sg13_lv_nmos", "sg13_lv_pmos"))
+        if self.units < 2 or self.units % 2:
+            raise SpecError("units", f"{self.units} units per device cannot be placed in ABBA order; "
+                                     "an even count of at least 2 is needed")
+        check_finger("w_um", self.w_um, self.device)
+        check_length("l_um", self.l_um, (self.device,))
+
+
+@dataclasses.dataclass(frozen=True)
+class ResistorSpec(Fields):
+    """Row of rppd units with a dummy at each end, joined in series or in parallel."""
+
+    TABLE = "resistor_array"
+
+    cell: str = "resistor_array"
+    kit: str = facts.KIT
+    units: int = 4
+    w_um: float = 0.5
+    l_um: float = 10.0
+    bends: int = 0
+    join: str = "series"
+
+    def __post_init__(self):
+        check_kit(self.kit)
+        if self.units < 1:
+            raise SpecError("units", f"must be at least 1, got {self.units}")
+        for field, least in (("w_um", facts.RPPD["width_min_um"]), ("l_um", facts.RPPD["length_min_um"])):
+            value = getattr(self, field)
+            if value < least - 1e-9:
+                raise SpecError(field, f"{value} um is under the {least} um least of rppd")
+            if not facts.on_grid(value, facts.FINGER_GRID_UM):
+                raise SpecError(field, f"{value} um is off the 10 nm grid")
+        if self.bends < 0:
+            raise SpecError("bends", f"must be 0 or more, got {self.bends}")
+        if self.join not in ("series", "parallel"):
+            raise SpecError("join", f"'{self.join}' is neither series nor parallel")
+
+
+@dataclasses.dataclass(frozen=True)
+class BitSpec(Fields):
+    """ROM bit tiles: one sg13_lv_nmos per bit, rows of code are word lines."""
+
+    TABLE = "rom_bit"
+
+    cell: str = "rom_bit_1"
+    kit: str = facts.KIT
+    device: str = "sg13_lv_nmos"
+    w_um: float = 0.5
+    l_um: float = 0.13
+    code: tuple = ("1",)
+
+    def __post_init__(self):
+        check_kit(self.kit)
+        check_device("device", self.device, ("nmos",), ("sg13_lv_nmos",))
+        check_finger("w_um", self.w_um, self.device)
+        check_length("l_um", self.l_um, (self.device,))
+        if not self.code or not all(self.code):
+            raise SpecError("code", "needs at least one row of at least one bit")
+        if len({len(row) for row in self.code}) != 1:
+            raise SpecError("code", "rows differ in length")
+        for index, row in enumerate(self.code):
+            for bit in row:
+                if bit not in "01":
+                    raise SpecError("code", f"bit '{bit}' in row {index} is neither 0 nor 1")
+
+
+# Primitive cells at their default sizes
+PRIMITIVES = (
+    PairSpec(),
+    ResistorSpec(),
+    BitSpec(cell="rom_bit_0", code=("0",)),
+    BitSpec(cell="rom_bit_1", code=("1",)),
+    BitSpec(cell="rom_bit_2x2", code=("10", "01")),
+)
 
 
 def _coerce(name, value, default):
@@ -222,6 +339,31 @@ def _coerce(name, value, default):
             raise SpecError(name, f"garbled value {value!r}, a number is expected")
         return float(value)
     raise SpecError(name, f"garbled value {value!r}")
+
+
+def load_primitives(path=None):
+    """Primitive spec objects from a file, or the defaults.
+
+    The file holds complete [matched_pair] and [resistor_array] tables and
+    [[rom_bit]] tables, any of which may be left out.
+    """
+    if path is None:
+        return PRIMITIVES
+    data = read_toml(path, "spec")
+    unknown = sorted(set(data) - {"matched_pair", "resistor_array", "rom_bit"})
+    if unknown:
+        raise SpecError(unknown[0], f"is not a table of a primitive in {path}")
+    primitives = []
+    for kind in (PairSpec, ResistorSpec):
+        if kind.TABLE in data:
+            primitives.append(kind.from_mapping(data[kind.TABLE], where=kind.TABLE))
+    bits = data.get("rom_bit", [])
+    if not isinstance(bits, list):
+        raise SpecError("rom_bit", "must be an array of tables, written [[rom_bit]]")
+    primitives += [BitSpec.from_mapping(table, where="rom_bit") for table in bits]
+    if not primitives:
+        raise SpecError("spec", f"{path} holds no primitive")
+    return tuple(primitives)
 
 
 def load(path=None):

@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-from javelin_bias import netlist
+from javelin_bias import floorplan, netlist
 from javelin_bias.spec import MirrorSpec, SpecError
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -25,7 +25,7 @@ def breaks(fingers):
 @pytest.mark.parametrize("k, j, m, n", [(10, 1, 4, 4), (4, 1, 4, 3), (10, 2, 3, 2), (6, 1, 8, 4)])
 def test_rows_share_centroids_without_breaks(k, j, m, n):
     print(f"rows at k={k} j={j} m={m} n={n}")
-    rows = netlist.mirror_rows(MirrorSpec(k=k, j=j, m=m, n=n))
+    rows = floorplan.mirror_rows(MirrorSpec(k=k, j=j, m=m, n=n))
     for row in rows.values():
         lines = row["lines"]
         assert len({len(line) for line in lines}) == 1
@@ -42,14 +42,14 @@ def test_rows_share_centroids_without_breaks(k, j, m, n):
 def long_row(name, count, length, width):
     devices = {"A": {"s": "S", "d": "DA", "units": count // 2}, "B": {"s": "S", "d": "DB", "units": count // 2}}
     row = {"name": name, "w": width, "l": length, "devices": devices, "well": "W",
-           "order": netlist.symmetric_order({"A": count // 2, "B": count // 2})}
-    row["tracks"] = netlist.track_nets(row)
+           "order": floorplan.symmetric_order({"A": count // 2, "B": count // 2})}
+    row["tracks"] = floorplan.track_nets(row)
     return row
 
 
 def test_fold_splits_into_equal_lines():
     devices = {"A": {"s": "S", "d": "DA"}, "B": {"s": "S", "d": "DB"}}
-    lines = netlist.fold(["A", "B", "B", "A"] * 6, devices, 4)
+    lines = floorplan.fold(["A", "B", "B", "A"] * 6, devices, 4)
     assert [len(line) for line in lines] == [6, 6, 6, 6]
 
 
@@ -58,17 +58,17 @@ def test_plan_picks_the_smallest_block(swap):
     rows = [long_row("wide", 40, 4.0, 10.0), long_row("narrow", 8, 1.0, 2.0)]
     if swap:
         rows.reverse()
-    netlist.plan_lines(rows)
+    floorplan.plan_lines(rows)
     chosen = [len(row["lines"]) for row in rows]
 
     def area(counts):
-        sizes = [netlist.island_size(row, count) for row, count in zip(rows, counts)]
+        sizes = [floorplan.island_size(row, count) for row, count in zip(rows, counts)]
         return max(size[0] for size in sizes) * sum(size[1] for size in sizes)
 
     options = [(a, b) for a in range(1, 41) for b in range(1, 41)
                if len(rows[0]["order"]) % a == 0 and len(rows[1]["order"]) % b == 0
-               and netlist.reaches_ring(netlist.island_size(rows[0], a))
-               and netlist.reaches_ring(netlist.island_size(rows[1], b))]
+               and floorplan.reaches_ring(floorplan.island_size(rows[0], a))
+               and floorplan.reaches_ring(floorplan.island_size(rows[1], b))]
     print(f"chosen {chosen}, area {area(chosen):.1f} um2")
     assert area(chosen) == min(area(option) for option in options)
     assert area(chosen) < area((1, 1))
@@ -76,17 +76,17 @@ def test_plan_picks_the_smallest_block(swap):
 
 def test_orient_puts_shared_nets_side_by_side():
     devices = {"A": {"s": "S", "d": "DA"}, "B": {"s": "S", "d": "DB"}}
-    fingers = netlist.orient(["A", "B", "B", "A"], devices)
+    fingers = floorplan.orient(["A", "B", "B", "A"], devices)
     assert [finger[1:] for finger in fingers] == [("DA", "S"), ("S", "DB"), ("DB", "S"), ("S", "DA")]
-    fingers = netlist.orient(["B", "A", "A", "B"], devices)
+    fingers = floorplan.orient(["B", "A", "A", "B"], devices)
     assert breaks(fingers) == 0
 
 
 def test_odd_units_are_refused_in_a_row():
     with pytest.raises(ValueError):
-        netlist.symmetric_order({"A": 3, "B": 4})
+        floorplan.symmetric_order({"A": 3, "B": 4})
     with pytest.raises(ValueError):
-        netlist.pair_order(3)
+        floorplan.pair_order(3)
 
 
 def test_spice_view_repeats_no_own_subcircuit_and_names_its_generator():
@@ -135,24 +135,24 @@ def test_description_round_trip(tmp_path):
 @pytest.mark.parametrize("sizes", [{}, {"unit_w_um": 15.0, "unit_l_um": 1.5, "j": 2, "k": 20, "m": 6, "n": 3},
                                    {"unit_w_um": 20.0, "unit_l_um": 0.5, "j": 4, "k": 40, "m": 8, "n": 8}])
 def test_every_island_lies_within_latch_up_reach_of_its_ring(sizes):
-    rows = netlist.mirror_rows(MirrorSpec(**sizes))
-    for name in netlist.STACK:
-        size = netlist.island_size(rows[name], len(rows[name]["lines"]))
+    rows = floorplan.mirror_rows(MirrorSpec(**sizes))
+    for name in floorplan.STACK:
+        size = floorplan.island_size(rows[name], len(rows[name]["lines"]))
         print(f"{sizes or 'default'}: {name} in {len(rows[name]['lines'])} lines, {size[0]:.1f} by {size[1]:.1f} um")
         assert min(size) / 2 <= 19.0
 
 
 def test_reach_just_met_and_just_missed():
-    assert netlist.reaches_ring((100.0, 38.0))
-    assert not netlist.reaches_ring((100.0, 38.01))
-    assert not netlist.reaches_ring((38.01, 100.0))
+    assert floorplan.reaches_ring((100.0, 38.0))
+    assert not floorplan.reaches_ring((100.0, 38.01))
+    assert not floorplan.reaches_ring((38.01, 100.0))
 
 
 @pytest.mark.parametrize("field, length", [("unit_w_um", "unit_l_um"), ("sink_w_um", "sink_l_um")])
 def test_row_too_large_for_any_fold_is_refused(field, length):
     # Even one finger per line leaves the middle of a 40 um by 12 um unit out of reach
     with pytest.raises(SpecError) as caught:
-        netlist.mirror_rows(MirrorSpec(**{field: 40.0, length: 12.0}))
+        floorplan.mirror_rows(MirrorSpec(**{field: 40.0, length: 12.0}))
     print(f"refused: {caught.value}")
     assert caught.value.field == field
 

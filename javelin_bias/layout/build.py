@@ -7,7 +7,35 @@ import tempfile
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
 
-from javelin_bias.layout import draw, island, mirror  # noqa: E402
+import klayout.db as db  # noqa: E402
+
+from javelin_bias.layout import draw, island, mirror, resistors, rom  # noqa: E402
+
+# Drawers of the primitives that return their port shapes unlabelled
+DRAWERS = {"resistors": resistors.draw_resistors, "rom": rom.draw_rom}
+
+
+def label_pins(drawer, top, drawn, ports, rename=str, dx=0):
+    """Label every port of a drawn cell, moved by dx, and refuse a port without a shape."""
+    found = {net for net, _, _ in drawn.pins}
+    missing = [port for port in ports if port not in found]
+    if missing:
+        raise draw.BuildError(f"{drawn.cell.name}: no shape for ports {', '.join(missing)}")
+    for net, layer, box in drawn.pins:
+        drawer.label(top, rename(net), layer, box.moved(dx, 0))
+
+
+def abut_drawn(drawer, name, base_name, base, shared):
+    """Two copies of a drawn primitive side by side, boundary on boundary."""
+    top = drawer.cell(name)
+    drawn = DRAWERS[base["kind"]](drawer, base_name, base)
+    width = drawn.boundary.width()
+    for copy in (1, 2):
+        dx = (copy - 1) * width
+        top.insert(db.CellInstArray(drawn.cell.cell_index(), db.Trans(dx, 0)))
+        label_pins(drawer, top, drawn, base["ports"], lambda net, copy=copy: net if net in shared else f"{net}_{copy}",
+                   dx)
+    return top
 
 
 def build_cell(name, cells):
@@ -18,9 +46,19 @@ def build_cell(name, cells):
         top = mirror.draw_mirror(drawer, name, cell)
     elif kind == "island":
         top = island.island_cell(drawer, name, cell["rows"][0], cell["ports"])
+    elif kind in DRAWERS:
+        drawn = DRAWERS[kind](drawer, name, cell)
+        label_pins(drawer, drawn.cell, drawn, cell["ports"])
+        top = drawn.cell
     elif kind == "abut":
         base = cells[cell["of"]]
-        top = island.abut_cell(drawer, name, cell["of"], base["rows"][0], base["ports"])
+        shared = cell.get("shared", [])
+        if base["kind"] == "island":
+            top = island.abut_cell(drawer, name, cell["of"], base["rows"][0], base["ports"], shared)
+        elif base["kind"] in DRAWERS:
+            top = abut_drawn(drawer, name, cell["of"], base, shared)
+        else:
+            raise draw.BuildError(f"{name}: cannot abut a cell of kind '{base['kind']}'")
     else:
         raise draw.BuildError(f"{name}: unknown kind '{kind}'")
     return drawer.layout, top

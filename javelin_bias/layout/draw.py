@@ -49,6 +49,15 @@ def um(value_nm):
     return text + "u"
 
 
+class Drawn:
+    """A drawn cell with its boundary and its port shapes, (net, metal layer, box), not yet labelled."""
+
+    def __init__(self, cell, boundary, pins):
+        self.cell = cell
+        self.boundary = boundary
+        self.pins = pins
+
+
 class Drawer:
     """One layout with the kit's layers and PCell library."""
 

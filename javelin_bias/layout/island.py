@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from javelin_bias.layout import channel, draw, rings
-from javelin_bias.layout.row import BAR_TOP, TRACK, draw_row
+from javelin_bias.layout.row import TRACK, draw_row, head
 
 CLEARANCE = 500
 LINE_GAP = 600
@@ -43,7 +43,7 @@ def draw_island(drawer, name, row, ports=None):
     lines = []
     top = 0
     for fingers in row["lines"]:
-        geometry = draw_row(drawer, cell, row, fingers, 0, top - width - BAR_TOP)
+        geometry = draw_row(drawer, cell, row, fingers, 0, top - width - head(row))
         lines.append(geometry)
         top = geometry.bottom - LINE_GAP
 
@@ -76,8 +76,7 @@ def draw_island(drawer, name, row, ports=None):
     ring_x = outer.left + rings.WIDTH // 2
     for line in lines:
         found = dict(line.tracks)
-        if line.gate_track is not None:
-            found[row["gate"]] = line.gate_track
+        found.update(line.gate_tracks)
         for net, centre in found.items():
             drawer.box(cell, "Metal2", boundary.left, centre - TRACK // 2, line.track_left + TRACK,
                        centre + TRACK // 2)
@@ -97,11 +96,11 @@ def draw_island(drawer, name, row, ports=None):
     return island
 
 
-def label_wires(drawer, cell, wires, dx=0, suffix=""):
-    """Label the top of each channel wire as a port."""
+def label_wires(drawer, cell, wires, dx=0, suffix="", shared=()):
+    """Label the top of each channel wire as a port; shared nets keep their name."""
     for net, (x, low, high) in wires.items():
         box = db.Box(x - channel.WIRE // 2 + dx, high - PIN_LENGTH, x + channel.WIRE // 2 + dx, high)
-        drawer.label(cell, net + suffix, "Metal1", box)
+        drawer.label(cell, net if net in shared else net + suffix, "Metal1", box)
 
 
 def island_cell(drawer, name, row, ports):
@@ -110,7 +109,7 @@ def island_cell(drawer, name, row, ports):
     return island.cell
 
 
-def abut_cell(drawer, name, base, row, ports):
+def abut_cell(drawer, name, base, row, ports, shared=()):
     """Two copies of an island side by side, boundary on boundary."""
     top = drawer.cell(name)
     island = draw_island(drawer, base, row, ports)
@@ -118,5 +117,5 @@ def abut_cell(drawer, name, base, row, ports):
     for copy in (1, 2):
         dx = (copy - 1) * width
         top.insert(db.CellInstArray(island.cell.cell_index(), db.Trans(dx, 0)))
-        label_wires(drawer, top, island.wires, dx, suffix=f"_{copy}")
+        label_wires(drawer, top, island.wires, dx, suffix=f"_{copy}", shared=shared)
     return top

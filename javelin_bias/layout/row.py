@@ -1,4 +1,4 @@
-"""Device row with gate bar, tracks and end dummies"""
+"""Device row with gate ties, tracks and end dummies"""
 
 from javelin_bias.layout import draw
 from javelin_bias.layout.draw import BuildError, nm, snap
@@ -23,6 +23,13 @@ GATE_M1_TOP = 455
 GATE_TRACK_BOTTOM = 175
 GATE_TRACK_TOP = 475
 
+# Metal1 of a run of split gates, in nm. It reaches past the end contacts far
+# enough to hold a via with 50 nm to spare (V1.c1) and no further, so that the
+# strips of neighbouring runs keep M1.b down to the least gate length. Its top
+# is raised so that a run of one finger still has the M1.d area.
+RUN_M1_END = 145
+RUN_M1_TOP = 510
+
 
 class Row:
     """Geometry of a drawn row, in the coordinates of its cell."""
@@ -30,9 +37,24 @@ class Row:
     def __init__(self):
         self.tracks = {}
         self.gate_track = None
+        self.gate_tracks = {}
         self.columns = []
         self.left = self.right = self.bottom = self.top = 0
         self.track_left = self.track_right = 0
+
+
+def gate_nets(row):
+    """Gate nets of a row, in the order of their tracks from the fingers up."""
+    if row["gate"] is not None:
+        return [row["gate"]]
+    return sorted({device["g"] for device in row["devices"].values()})
+
+
+def head(row):
+    """Height of a row's drawing above its fingers."""
+    if row["gate"] is not None:
+        return BAR_TOP
+    return max(BAR_TOP, RUN_M1_TOP, GATE_TRACK_TOP + (len(gate_nets(row)) - 1) * TRACK_PITCH)
 
 
 def finger_params(row, width):
@@ -105,6 +127,50 @@ def draw_row(drawer, cell, row, fingers, x0=0, y0=0):
         drawer.box(cell, "Metal1", centre_x - STRIP // 2, bottom, centre_x + STRIP // 2, top)
         drawer.via1(cell, centre_x, track_y)
 
+    # Tie the active gates
+    if row["gate"] is None:
+        tie_split_gates(drawer, cell, row, placed, geometry, y0, track_left)
+    else:
+        tie_shared_gate(drawer, cell, row, placed, geometry, y0, track_left)
+
+    # Tie each dummy gate to its outer column
+    contact_y = y0 + width + (BAR_BOTTOM + BAR_TOP) // 2
+    for side, (name, left_x, _, _) in (("left", placed[0]), ("right", placed[-1])):
+        centre_x = left_x + GATE_OFFSET + length // 2
+        pad = max(length, draw.CONT + 2 * draw.CONT_IN_POLY)
+        drawer.box(cell, "GatPoly", snap(centre_x - pad // 2), y0 + width + BAR_BOTTOM,
+                   snap(centre_x - pad // 2) + pad, y0 + width + BAR_TOP)
+        left = drawer.contact(cell, centre_x, contact_y).left
+        outer_x = left_x + COLUMN // 2 if side == "left" else left_x + pitch + COLUMN // 2
+        drawer.box(cell, "Metal1", min(outer_x - STRIP // 2, left - 50), y0 + width + GATE_M1_BOTTOM,
+                   max(outer_x + STRIP // 2, left + draw.CONT + 50), y0 + width + GATE_M1_TOP)
+        drawer.box(cell, "Metal1", outer_x - STRIP // 2, y0 + width - 10, outer_x + STRIP // 2,
+                   y0 + width + GATE_M1_TOP)
+
+    geometry.left = x0
+    geometry.right = x + span
+    lowest = min(geometry.tracks.values()) - TRACK // 2
+    geometry.bottom = min(y0 - WELL_OVERHANG, lowest)
+    geometry.top = y0 + width + head(row)
+    geometry.track_left = track_left
+    geometry.track_right = track_right
+    return geometry
+
+
+def spaced(centres):
+    """Gate centres that leave room for a contact after the one kept before."""
+    kept = []
+    for centre_x in centres:
+        if not kept or centre_x - kept[-1] >= draw.CONT + draw.CONT_SPACE:
+            kept.append(centre_x)
+    return kept
+
+
+def tie_shared_gate(drawer, cell, row, placed, geometry, y0, track_left):
+    """Tie the gates of every active finger with one poly bar."""
+    width = nm(row["w"])
+    length = nm(row["l"])
+
     # Tie the gates of active fingers with a poly bar
     active = [(left_x, name) for name, left_x, _, _ in placed if name != "dummy"]
     gate_left = active[0][0] + GATE_OFFSET
@@ -113,11 +179,7 @@ def draw_row(drawer, cell, row, fingers, x0=0, y0=0):
     bar_left, bar_right = snap(gate_left - reach), snap(gate_right + reach)
     drawer.box(cell, "GatPoly", bar_left, y0 + width + BAR_BOTTOM, bar_right, y0 + width + BAR_TOP)
     contact_y = y0 + width + (BAR_BOTTOM + BAR_TOP) // 2
-    centres = [left_x + GATE_OFFSET + length // 2 for left_x, _ in active]
-    kept = []
-    for centre_x in centres:
-        if not kept or centre_x - kept[-1] >= draw.CONT + draw.CONT_SPACE:
-            kept.append(centre_x)
+    kept = spaced([left_x + GATE_OFFSET + length // 2 for left_x, _ in active])
     for centre_x in kept:
         drawer.contact(cell, centre_x, contact_y)
     strip_left = snap(kept[0] - draw.CONT // 2 - 100)
@@ -138,25 +200,59 @@ def draw_row(drawer, cell, row, fingers, x0=0, y0=0):
         for centre_x in kept[:: max(1, len(kept) // 4)]:
             drawer.via1(cell, centre_x, gate_track_y)
         geometry.gate_track = snap(gate_track_y)
+        geometry.gate_tracks[row["gate"]] = geometry.gate_track
 
-    # Tie each dummy gate to its outer column
-    for side, (name, left_x, _, _) in (("left", placed[0]), ("right", placed[-1])):
+
+def tie_split_gates(drawer, cell, row, placed, geometry, y0, track_left):
+    """Tie each run of adjacent fingers with one gate net to its own gate track.
+
+    A run gets a poly pad that ends short of its neighbours' gates. The track
+    of the first gate net lies on the pads' Metal1, each further one a track
+    pitch higher, reached by a Metal1 riser that only crosses the lower tracks.
+    """
+    width = nm(row["w"])
+    length = nm(row["l"])
+    nets = gate_nets(row)
+    pad = max(length, draw.CONT + 2 * draw.CONT_IN_POLY)
+    contact_y = y0 + width + (BAR_BOTTOM + BAR_TOP) // 2
+
+    # Group the gates into runs of one net
+    runs = []
+    for name, left_x, _, _ in placed[1:-1]:
+        net = row["devices"][name]["g"]
         centre_x = left_x + GATE_OFFSET + length // 2
-        pad = max(length, draw.CONT + 2 * draw.CONT_IN_POLY)
-        drawer.box(cell, "GatPoly", snap(centre_x - pad // 2), y0 + width + BAR_BOTTOM,
-                   snap(centre_x - pad // 2) + pad, y0 + width + BAR_TOP)
-        left = drawer.contact(cell, centre_x, contact_y).left
-        outer_x = left_x + COLUMN // 2 if side == "left" else left_x + pitch + COLUMN // 2
-        drawer.box(cell, "Metal1", min(outer_x - STRIP // 2, left - 50), y0 + width + GATE_M1_BOTTOM,
-                   max(outer_x + STRIP // 2, left + draw.CONT + 50), y0 + width + GATE_M1_TOP)
-        drawer.box(cell, "Metal1", outer_x - STRIP // 2, y0 + width - 10, outer_x + STRIP // 2,
-                   y0 + width + GATE_M1_TOP)
+        if runs and runs[-1][0] == net:
+            runs[-1][1].append(centre_x)
+        else:
+            runs.append((net, [centre_x]))
 
-    geometry.left = x0
-    geometry.right = x + span
-    lowest = min(geometry.tracks.values()) - TRACK // 2
-    geometry.bottom = min(y0 - WELL_OVERHANG, lowest)
-    geometry.top = y0 + width + BAR_TOP
-    geometry.track_left = track_left
-    geometry.track_right = track_right
-    return geometry
+    # Lay out one track per gate net
+    for index, net in enumerate(nets):
+        geometry.gate_tracks[net] = snap(y0 + width + (GATE_TRACK_BOTTOM + GATE_TRACK_TOP) // 2
+                                         + index * TRACK_PITCH)
+    reach = {net: track_left for net in nets}
+
+    # Draw each run's pad, contacts, strip and via
+    for net, centres in runs:
+        pad_left = snap(centres[0] - pad // 2)
+        pad_right = snap(centres[-1] - pad // 2) + pad
+        drawer.box(cell, "GatPoly", pad_left, y0 + width + BAR_BOTTOM, pad_right, y0 + width + BAR_TOP)
+        kept = spaced(centres)
+        for centre_x in kept:
+            drawer.contact(cell, centre_x, contact_y)
+        drawer.box(cell, "Metal1", snap(kept[0] - RUN_M1_END), y0 + width + GATE_M1_BOTTOM,
+                   snap(kept[-1] + RUN_M1_END), y0 + width + RUN_M1_TOP)
+
+        middle = snap((centres[0] + centres[-1]) // 2)
+        track_y = geometry.gate_tracks[net]
+        riser_top = track_y + draw.VIA1 // 2 + 50
+        if riser_top > y0 + width + RUN_M1_TOP:
+            drawer.box(cell, "Metal1", middle - STRIP // 2, y0 + width + GATE_M1_BOTTOM, middle + STRIP // 2,
+                       riser_top)
+        drawer.via1(cell, middle, track_y)
+        reach[net] = max(reach[net], middle + TRACK // 2)
+
+    # Run each gate track from the left end to its last via
+    for net in nets:
+        track_y = geometry.gate_tracks[net]
+        drawer.box(cell, "Metal2", track_left, track_y - TRACK // 2, reach[net], track_y + TRACK // 2)

@@ -1,0 +1,96 @@
+Primitives
+==========
+
+The library draws its blocks from six primitives. Four of them (the common-centroid mirror, the n-well island and the two guard rings) are drawn at the sizes of the mirror and are described in :doc:`mirror`. The other three are drawn from spec objects of their own: the matched pair, the resistor array and the ROM bit tile. Each of them is signed off alone and abutted with a copy of itself in ``signoff/mirror.toml``, with wire resistance and capacitance extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+     - Ports
+   * - matched_pair
+     - two sg13_lv_nmos devices MA and MB of 4 fingers of 2 um by 0.5 um in ABBA order, one dummy at each end, in a ptap ring
+     - DA, DB, GA, GB, S, VSS
+   * - matched_pair_abut
+     - two matched pairs side by side, boundary on boundary
+     - DA_1 to S_1, DA_2 to S_2, VSS
+   * - resistor_array
+     - four rppd units of 0.5 um by 10 um in series, one dummy at each end, in a ptap ring
+     - A, N1, N2, N3, B, VSS
+   * - resistor_array_abut
+     - two resistor arrays side by side
+     - A_1 to N3_1, A_2 to N3_2, VSS
+   * - rom_bit_0, rom_bit_1
+     - one bit tile of one sg13_lv_nmos of 0.5 um by 0.13 um, programmed 0 or 1
+     - BL, WL, VSS
+   * - rom_bit_2x2
+     - four tiles programmed 1, 0 in the top row and 0, 1 in the bottom row
+     - BL0, BL1, WL0, WL1, VSS
+
+VSS is one port in the abutted cells, because both copies tie the same substrate.
+
+Matched pair
+------------
+
+The two devices share the source S and have their own gates and drains. Units are placed in ABBA order, so that neighbours share a source or a drain column and the two centroids fall on the middle of the row. Each run of neighbouring fingers of one device gets a poly pad with contacts, which stops short of the other device's gates, and a via up to the gate track of its net. GA and GB run on separate Metal2 tracks above the fingers, and the source and drain tracks run below them. A channel at the left joins the tracks and carries the port labels, as in the islands of the mirror.
+
+The device is a parameter. With sg13_lv_pmos the pair is drawn in an n-well inside an ntap ring on VDD, and the abutted cell keeps VDD_1 and VDD_2 apart. Long rows are folded into lines in the same way as the rows of the mirror, only into folds that keep every device within 20 um of its ring.
+
+Resistor array
+--------------
+
+Every unit is the kit's rppd PCell with the spec's width, length and bends. A bent unit is given the spec's length as the PCell's l, because a length computed from the bent shape would be extracted longer than drawn. Units stand in one row with 300 nm of poly space, so that the implant and salicide block of neighbours merge. In series the ends alternate between the top and the bottom of the row, and every joint is one Metal1 strap between neighbours. In parallel every top end is A and every bottom end B. Each net is brought out on a Metal2 pin with the name that the SPICE view gives it. The two dummies have both ends strapped onto the ptap ring on VSS, which also ties the substrate under the units.
+
+ROM bit tile
+------------
+
+A tile is 1.02 um wide and 1.65 um high. The word line runs across the tile in poly with a contact to a Metal1 line above it, so tiles placed side by side join their word lines. The bit line is a Metal2 line over the drain from the bottom to the top of the tile, so tiles placed one above the other join their bit lines. A Via1 ties the drain to the bit line when the bit is 1. When the bit is 0 there is no via and the drain is a net of its own. The source goes down to a Metal1 VSS rail over a ptap strip at the bottom of the tile, so every tile carries its own substrate tie and any array keeps each N+ area within the 20 um of LU.b. A Metal2 VSS line over the source joins the rails of the rows in an array.
+
+Arrays are built from one tile cell for each bit value, placed by instance. The first row of the code is the top word line and the first column the left bit line.
+
+Unit orders
+-----------
+
+``javelin_bias.floorplan`` holds the order of units in every row: the common-centroid order of the mirror, the ABBA order of the pair, the folds of long rows, the ends of each resistor unit and the tiles of a bit array. The netlist writer reads the order from it, and the layout reads it from the description that the netlist writer produces, so the two cannot disagree.
+
+Your own sizes
+--------------
+
+The default sizes are the spec objects in ``javelin_bias.spec.PRIMITIVES``. To draw others, write a file with a complete ``[matched_pair]`` or ``[resistor_array]`` table or ``[[rom_bit]]`` tables (see ``tests/cases/primitives_all.toml``) and run::
+
+    .venv/bin/python -m javelin_bias.netlist --primitives --spec my_primitives.toml --description build/spec/mine.json
+
+The build stops with a message that names the field, before anything is written, for a unit count of the pair that is odd or under 2, a resistor width or length under the 0.5 um least of rppd, a bit other than 0 or 1, a finger under 0.3 um or off the 10 nm grid, a gate length under the device's least, and a kit or device that is not on this machine.
+
+Hand checks
+-----------
+
+Two checks compare the extracted netlists of the default cells with the spec objects. Both run in ``make test`` on the GDS that ``make views`` draws, and both fail when the GDS is missing.
+
+``python -m javelin_bias.checks.resistance`` simulates the extracted resistor_array in ngspice at the typical resistor corner and compares the resistance of one unit (A to N1) and of the whole array (A to B) with the kit's 260 ohm per square times the drawn squares. It fails above 10 % in either direction. On the layout of this page it read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Extracted
+     - 260 ohm x squares
+     - Difference
+   * - R1, 20 squares
+     - 5248.8 ohm
+     - 5200 ohm
+     - +0.94 %
+   * - A to B, 80 squares
+     - 20940.0 ohm
+     - 20800 ohm
+     - +0.67 %
+
+The unit figure contains 48.7 ohm of extracted wiring. The rest is the kit model, in which each end adds (35 - 4.5) ohm um / 0.5 um = 61 ohm on an extracted netlist, and the body is 260 ohm x 10 um / 0.512 um.
+
+``python -m javelin_bias.checks.sizes`` holds the gate length, finger width, finger count and total width of every MOS device in an extracted netlist equal to the SPICE view within 0.5 nm, device by device, matching devices by their nets. It runs on rom_bit_1, rom_bit_2x2 and matched_pair.
+
+Limits
+------
+
+Only the default shapes are signed off in CI. Other sizes and the pMOS pair were drawn and run through signoff's DRC, LVS and extraction while the generators were written, outside CI, and passed. Resistor units with two bends draw and pass DRC, but Magic's extraction of their dummies changed from run to run (one run in six passed LVS), so units with more than one bend should not be used. signoff's check that no cell equals a kit cell runs only for cell libraries, not for the analog configuration of these cells. It was run once on the three bit tiles from a cell-library configuration outside the project and passed.

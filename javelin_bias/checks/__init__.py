@@ -1,0 +1,1 @@
+"""Hand checks of drawn cells"""

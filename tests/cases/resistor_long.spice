@@ -1,0 +1,7 @@
+* resistor_array with units 15 % longer than drawn
+.subckt resistor_array A B N1 N2 N3 VSS
+XR1 A N1 VSS rppd w=0.5u l=11.5u b=0 m=1
+XR2 N2 N1 VSS rppd w=0.5u l=11.5u b=0 m=1
+XR3 N2 N3 VSS rppd w=0.5u l=11.5u b=0 m=1
+XR4 B N3 VSS rppd w=0.5u l=11.5u b=0 m=1
+.ends

@@ -42,6 +42,10 @@ The committed views in `cells/` and `benches/` are those of the default spec obj
 
 The second form, `body_mirror_pmos_hv`, is the same circuit with the pair and MB7 on sg13_hv_pmos. The spec fields `device` (pair and MB7) and `generator_device` (MB5 and MB6) choose the pMOS devices, and the same generators write its netlist, testbenches and layout. Its spec is `specs/body_mirror_pmos_hv.toml`, and `make views` builds it beside the default form (SPICE views in `cells/`, testbenches in `benches/hv/`). `signoff run signoff/mirror_hv.toml` signs it off against the same specification.
 
+## Primitives
+
+Beside the mirror, `make views` draws the matched pair, the resistor array and the ROM bit tiles at their default sizes (`matched_pair`, `resistor_array`, `rom_bit_0`, `rom_bit_1`, `rom_bit_2x2` and the abutted copies), and `signoff/mirror.toml` signs them off with the mirror. doc/primitives.rst describes each one, how you draw other sizes and the hand checks of their extracted netlists.
+
 ## Sizing study
 
 The default sizing is the best trial of a stored study. To run a study, give its seed:
