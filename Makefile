@@ -15,7 +15,7 @@ DESCRIPTIONS := build/spec/cells.json build/spec/cells_hv.json build/spec/primit
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PDK := ihp-sg13g2
 
-.PHONY: all views netlists benches gds test signoff study bound commit-views tools venv clean
+.PHONY: all views netlists benches gds test signoff study bound commit-views tools venv clean klayout-lvs check-rings check-centroids
 
 all: views signoff
 
@@ -61,12 +61,17 @@ gds: tools
 # Copy the built views over the committed ones
 commit-views: netlists benches
 	cp build/cells/*.spice cells/
+	cp build/cells/*.cdl cells/
 	cp build/benches/*.sp benches/
 	mkdir -p benches/hv
 	cp build/benches/hv/*.sp benches/hv/
 
 test: $(PY)
 	$(PY) -m pytest -q
+
+# Hold the gate centroids of every matched group within one grid step
+check-centroids: $(PY)
+	$(PY) -m javelin_bias.checks.centroids
 
 # Sign off every configuration, or those named in CONFIGS; a failed one fails the target after the rest run
 CONFIGS ?= mirror mirror_hv
@@ -77,6 +82,10 @@ signoff: tools
 	  signoff run signoff/$$config.toml || status=1; \
 	done; \
 	exit $$status
+
+# Prove every guard ring closed around its devices
+check-rings: $(PY)
+	$(PY) -m javelin_bias.checks.rings
 
 # Run a sizing study outside CI; the seed is required
 study: $(PY)
@@ -91,3 +100,8 @@ bound: $(PY)
 
 clean:
 	rm -rf build
+
+# Compare every cell's GDS with its CDL view by the kit's KLayout LVS, LVS_JOBS cells at a time
+LVS_JOBS ?= 1
+klayout-lvs: $(PY)
+	$(PY) -m javelin_bias.checks.klayout_lvs --jobs $(LVS_JOBS)

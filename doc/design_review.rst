@@ -39,7 +39,7 @@ First review of the plan
      - medium
      - Two devices of an odd unit count cannot share a centroid in one row, plain ABAB interdigitation is a pitch off, an odd m leaves MB5 and MB6 apart, and MB7 as M1 over k needs a fraction of a finger.
      - Fixed. Only symmetric orders are drawn. Sizes are given in units (MB7 j, M1 and M2 k j, MB6 2 j, MB5 2 j m), and the spec refuses an odd unit count for a pair that shares a centroid.
-     - ``tests/test_spec.py::test_centroid_pair_needs_even_units`` (3 units refused, 4 accepted), ``tests/test_netlist.py::test_rows_share_centroids_without_breaks`` and ``test_odd_units_are_refused_in_a_row``. The centroid check of the drawn layout is not built yet (``javelin:centroids``).
+     - ``tests/test_spec.py::test_centroid_pair_needs_even_units`` (3 units refused, 4 accepted), ``tests/test_netlist.py::test_rows_share_centroids_without_breaks`` and ``test_odd_units_are_refused_in_a_row``. ``make check-centroids`` on the drawn layout: every matched group within 0.00 nm (:doc:`checks`).
    * - 6
      - medium
      - Measuring the reverse current of MB6 as a saturated copy minus the actual current depends on the drain voltage of the copy. It reads 27.6 to 10.5 for a target of 21, and n = 3 can read exactly 21, so the check could neither hold 21 nor tell n = 3 from n = 4.

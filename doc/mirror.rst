@@ -69,7 +69,7 @@ The default spec object keeps the specification's operating point (Isat = 5 uA, 
      - 0.6 um / 10 um
      - substrate
 
-MB7 is j units, MB6 2 j and MB5 2 j m, so that M1 over MB7 stays k for every j and the saturation current stays Isat. Every row holds one dummy finger at each end, with gate, source and drain on the well net.
+MB7 is j units, MB6 2 j and MB5 2 j m, so that M1 over MB7 stays k for every j and the saturation current stays Isat. Every line of a row holds one dummy finger at each end, with gate, source and drain on the well net, and the SPICE and CDL views hold the same dummies (48 in the pair of 24 lines).
 
 The study ranks a trial first by the reachable rows and then by the rows out of reach, so the chosen sizing trades compliance margin for input voltage. The compliance row, which depends mostly on L, is the one that binds. The narrow, long nMOS unit is kept for the supply row, which is set by the output conductance of MB4: its drain is VG, which follows the supply.
 

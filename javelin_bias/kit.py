@@ -14,6 +14,13 @@ DEVICES = {
                      "corners": "cornerMOShv.lib"},
 }
 
+# Forms of the mirror by the device of its pair: block cell, suffix of the island and ring cells and
+# sign-off configuration
+FORMS = {
+    "sg13_lv_pmos": {"cell": "body_mirror_pmos", "suffix": "", "signoff": "mirror"},
+    "sg13_hv_pmos": {"cell": "body_mirror_pmos_hv", "suffix": "_hv", "signoff": "mirror_hv"},
+}
+
 # rppd poly resistor of the kit's PCell: least width and length in um, typical sheet resistance in
 # ohm per square (rsh_rppd of cornerRES.lib) and end resistance in ohm m (rzspec of resistors_mod.lib)
 RPPD = {"pcell": "rppd", "model": "rppd", "width_min_um": 0.5, "length_min_um": 0.5,

@@ -109,7 +109,10 @@ def test_block_view_holds_every_device_and_dummy():
     names = [line.split()[0] for line in lines]
     for device in ("XM1", "XM2", "XMB1", "XMB2", "XMB3", "XMB4", "XMB5", "XMB6", "XMB7"):
         assert device in names
-    assert sum(1 for name in names if name.startswith("XD")) == 8
+    drawn = sum(2 * len(row["lines"]) for row in cells[spec.cell]["rows"])
+    print(f"{drawn} end dummies in {len(cells[spec.cell]['rows'])} rows")
+    assert drawn > 8
+    assert sum(1 for name in names if name.startswith("XD")) == drawn
     m2 = next(line for line in lines if line.startswith("XM2 "))
     assert m2.split()[1:5] == ["OUT", "VG", "VDD", "BODY"]
 
@@ -129,7 +132,8 @@ def test_description_round_trip(tmp_path):
     data = json.loads((out / "cells.json").read_text())
     assert set(data["cells"]) >= {"body_mirror_pmos", "cc_mirror", "cc_mirror_abut", "nwell_island",
                                   "nwell_island_abut", "ptap_ring", "ntap_ring"}
-    assert sorted(os.listdir(out / "cells")) == sorted(name + ".spice" for name in data["cells"])
+    views = [name + suffix for name in data["cells"] for suffix in (".cdl", ".spice")]
+    assert sorted(os.listdir(out / "cells")) == sorted(views)
 
 
 @pytest.mark.parametrize("sizes", [{}, {"unit_w_um": 15.0, "unit_l_um": 1.5, "j": 2, "k": 20, "m": 6, "n": 3},

@@ -9,6 +9,7 @@ import sys
 
 import pytest
 
+from javelin_bias import kit
 from javelin_bias.spec import MirrorSpec
 from javelin_bias.study import deck as decks
 from javelin_bias.study import figures
@@ -458,7 +459,7 @@ def hv_base():
 
 
 def test_hv_rows_come_from_the_hv_limits():
-    rows, corners = figures.read_rows(ROOT, studies.SIGNOFF["body_mirror_pmos_hv"])
+    rows, corners = figures.read_rows(ROOT, kit.FORMS["sg13_hv_pmos"]["signoff"])
     print(f"hv study rows: {[row['name'] for row in rows]}")
     assert [row["name"] for row in rows] == [row["name"] for row in ROWS]
     assert corners == CORNERS

@@ -61,17 +61,45 @@ def build_cell(name, cells):
             raise draw.BuildError(f"{name}: cannot abut a cell of kind '{base['kind']}'")
     else:
         raise draw.BuildError(f"{name}: unknown kind '{kind}'")
-    return drawer.layout, top
+    return drawer.layout, top, ring_records(drawer, top)
+
+
+def ring_records(drawer, top):
+    """Every guard ring drawn, once per placement in the top cell, for the ring check."""
+    records = []
+    for index, ring in enumerate(drawer.rings):
+        found = draw.placements(drawer.layout, top, ring["cell"])
+        if not found:
+            raise draw.BuildError(f"{top.name}: the ring drawn in {ring['cell']} is not placed")
+        for copy, trans in enumerate(found, start=1):
+            name = f"{ring['cell']} ring {index + 1}" + (f" copy {copy}" if len(found) > 1 else "")
+            records.append(dict(ring, name=name, trans=trans.to_s()))
+    return records
 
 
 def write(layout, top, path):
     """Write one GDS whole or not at all."""
+    write_whole(path, ".gds", layout.write)
+
+
+def write_rings(records, name, path):
+    """Write the ring records of one cell beside its GDS."""
+    text = json.dumps({"generator": "javelin_bias.layout.build", "cell": name, "rings": records}, indent=1)
+
+    def save(temporary):
+        with open(temporary, "w") as handle:
+            handle.write(text + "\n")
+    write_whole(path, ".json", save)
+
+
+def write_whole(path, suffix, save):
+    """Write a file whole or not at all."""
     folder = os.path.dirname(path) or "."
     os.makedirs(folder, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=folder, prefix=".tmp-", suffix=".gds")
+    handle, temporary = tempfile.mkstemp(dir=folder, prefix=".tmp-", suffix=suffix)
     os.close(handle)
     try:
-        layout.write(temporary)
+        save(temporary)
         os.replace(temporary, path)
     except BaseException:
         os.unlink(temporary)
@@ -91,10 +119,11 @@ def main(description, out, only):
     for name in names:
         print(f"drawing {name}")
         drawn[name] = build_cell(name, cells)
-    for name, (layout, top) in drawn.items():
+    for name, (layout, top, rings) in drawn.items():
         path = os.path.join(out, name + ".gds")
         write(layout, top, path)
-        print(f"wrote {path}")
+        write_rings(rings, name, os.path.join(out, name + ".rings.json"))
+        print(f"wrote {path} with {len(rings)} rings")
 
 
 try:

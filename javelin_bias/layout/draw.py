@@ -49,6 +49,15 @@ def um(value_nm):
     return text + "u"
 
 
+def placements(layout, cell, target, trans=None):
+    """Transformations of every placement of the cell named target under cell."""
+    trans = trans or db.ICplxTrans()
+    found = [trans] if cell.name == target else []
+    for instance in cell.each_inst():
+        found += placements(layout, layout.cell(instance.cell_index), target, trans * instance.cplx_trans)
+    return found
+
+
 class Drawn:
     """A drawn cell with its boundary and its port shapes, (net, metal layer, box), not yet labelled."""
 
@@ -70,6 +79,7 @@ class Drawer:
             raise BuildError(f"the PCell library {LIBRARY} is not loaded; "
                              "set KLAYOUT_PATH to $PDK_ROOT/ihp-sg13g2/libs.tech/klayout")
         self.pcells = {}
+        self.rings = []
 
     def cell(self, name):
         return self.layout.create_cell(name)

@@ -21,6 +21,7 @@ def draw_ring(drawer, cell, inner, tap):
     left, bottom = snap(inner.left) - WIDTH, snap(inner.bottom) - WIDTH
     right, top = snap(inner.right) + WIDTH, snap(inner.top) + WIDTH
     outer = db.Box(left, bottom, right, top)
+    drawer.rings.append({"cell": cell.name, "tap": tap, "outer": [left, bottom, right, top], "width": WIDTH})
     sides = [
         (left, bottom, right, bottom + WIDTH),
         (left, top - WIDTH, right, top),

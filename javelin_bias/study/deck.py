@@ -56,7 +56,10 @@ def sweep_index(current_ua):
 def candidate_subckt(tag, spec):
     """The block of one candidate with a mismatch switch on every device."""
     cells = netlist.describe(spec)
-    text = netlist.spice_view(spec.cell, cells[spec.cell], cells)
+
+    # Leave out the end dummies. Every terminal of each lies on its well net, so they carry no
+    # current, and the folded rows hold dozens of them in every copy of the deck.
+    text = netlist.spice_view(spec.cell, cells[spec.cell], cells, dummies=False)
     header = f".subckt {spec.cell} "
     if header not in text:
         raise DeckError("cell", f"the view of {spec.cell} has no subcircuit line")

@@ -11,6 +11,7 @@ import shutil
 import sys
 import time
 
+from javelin_bias import kit as facts
 from javelin_bias import spec as specs
 from javelin_bias.study import deck as decks
 from javelin_bias.study import figures
@@ -34,9 +35,6 @@ CHOICES = ("generator_device",)
 
 # What the study over the default box searches
 FULL_METHOD = "the study over the full sizing range"
-
-# Sign-off configuration whose limits rank the trials, by the cell of the base spec
-SIGNOFF = {"body_mirror_pmos": "mirror", "body_mirror_pmos_hv": "mirror_hv"}
 
 # Batches asked before the sampler hears any of their results. It is fixed rather than taken
 # from the core count, because it sets the order of the sampler's questions and so the study.
@@ -276,15 +274,16 @@ def run_study(name, seed, trials, workdir, bounds=None, corners=None, batch=None
     import optuna
 
     base = base or specs.MirrorSpec()
-    if base.cell not in SIGNOFF:
-        raise StudyError("cell", f"'{base.cell}' has no sign-off limits for the study (known: {', '.join(SIGNOFF)})")
+    signoff = {form["cell"]: form["signoff"] for form in facts.FORMS.values()}
+    if base.cell not in signoff:
+        raise StudyError("cell", f"'{base.cell}' has no sign-off limits for the study (known: {', '.join(signoff)})")
     choices = check_choices(dict(choices or {}), base)
     bounds = check_bounds(dict(bounds or BOUNDS), base, choices)
     if isinstance(seed, bool) or not isinstance(seed, int) or seed < 0:
         raise StudyError("seed", f"must be a whole number of at least 0, got {seed!r}")
     if isinstance(trials, bool) or not isinstance(trials, int) or trials < 1:
         raise StudyError("trials", f"must be a whole number of at least 1, got {trials!r}")
-    rows, limit_corners = figures.read_rows(ROOT, SIGNOFF[base.cell])
+    rows, limit_corners = figures.read_rows(ROOT, signoff[base.cell])
     out = figures.out_of_reach(base.device)
     corners = list(corners or limit_corners)
     for corner in corners:

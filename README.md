@@ -46,6 +46,10 @@ The second form, `body_mirror_pmos_hv`, is the same circuit with the pair and MB
 
 Beside the mirror, `make views` draws the matched pair, the resistor array and the ROM bit tiles at their default sizes (`matched_pair`, `resistor_array`, `rom_bit_0`, `rom_bit_1`, `rom_bit_2x2` and the abutted copies), and `signoff/mirror.toml` signs them off with the mirror. doc/primitives.rst describes each one, how you draw other sizes and the hand checks of their extracted netlists.
 
+## Geometry checks
+
+Three checks of the drawn cells run after `make views`: `make check-rings` (every guard ring closed around its devices), `make check-centroids` (matched devices within 5 nm) and `make klayout-lvs` (every cell against its CDL view with the kit's KLayout LVS deck). doc/checks.rst describes them.
+
 ## Sizing study
 
 The default sizing is the best trial of a stored study. To run a study, give its seed:
@@ -67,6 +71,8 @@ It runs outside CI. doc/out_of_reach.rst gives the table in short, its checks an
 | Document | Contents |
 |---|---|
 | doc/mirror.rst | the mirror, its sizing and the figures it meets |
+| doc/primitives.rst | the matched pair, the resistor array and the ROM bit tiles |
+| doc/checks.rst | the ring, centroid and KLayout LVS checks of the drawn cells |
 | doc/ci_time.rst | wall time of each CI step |
 | doc/study.rst | the sizing study, its ranking and the stored studies |
 | doc/out_of_reach.rst | the device bound and the three attempts on the rows out of reach |
