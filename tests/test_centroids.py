@@ -52,8 +52,8 @@ def draw(description, path, shift=None, skip=(), extra=()):
     def pad(net, x, y):
         box("Cont", x - CONTACT // 2, y - CONTACT // 2, x + CONTACT // 2, y + CONTACT // 2)
         box("Metal1", x - 130, y - 130, x + 130, y + 130)
-        if "Metal1 label" not in skip:
-            top.shapes(layers["Metal1 label"]).insert(db.Text(net, db.Trans(x, y)))
+        if "Metal1.text" not in skip:
+            top.shapes(layers["Metal1.text"]).insert(db.Text(net, db.Trans(x, y)))
 
     def finger(x, y, left, gate, right):
         box("Activ", x - HALF_ACTIVE, y, x + HALF_ACTIVE, y + WIDTH)
@@ -202,7 +202,7 @@ def test_cell_missing_from_description_fails(tmp_path):
     assert refused(path, gds) == f"{path}: holds no cell {CELL}"
 
 
-@pytest.mark.parametrize("layer, spec", [("GatPoly", "5/0"), ("Metal1 label", "8/25")])
+@pytest.mark.parametrize("layer, spec", [("GatPoly", "5/0"), ("Metal1.text", "8/25")])
 def test_missing_layer_fails(tmp_path, layer, spec):
     gds = draw(load(), tmp_path / "pair.gds", skip=(layer,))
     assert refused(PAIR, gds) == f"{gds}: cell {CELL} has no shapes on {layer} ({spec})"

@@ -104,7 +104,7 @@ def test_ring_count_below_the_description_fails(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("damage, says", [
-    ("gds", "island.gds is missing"),
+    ("gds", "island.gds: is missing"),
     ("garbled gds", "cannot be read"),
     ("records", "island.rings.json is missing"),
     ("garbled records", "cannot be read"),

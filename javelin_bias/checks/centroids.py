@@ -3,13 +3,13 @@
 import argparse
 import json
 import math
-import os
 import sys
 from fractions import Fraction
 
 import klayout.db as db
 
 from javelin_bias import kit
+from javelin_bias.checks import gds
 
 # Centroids of a group may stand this far apart, one step of the drawing grid
 TOLERANCE_NM = round(kit.GRID_UM * 1000)
@@ -29,20 +29,9 @@ GROUP_ROW = "pair"
 COPIES = (1, 2)
 
 # Drawn layers read from the GDS
-LAYERS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "Metal1": (8, 0),
-    "Metal1 label": (8, 25),
-    "Metal2": (10, 0),
-    "Metal2 label": (10, 25),
-    "pSD": (14, 0),
-    "Via1": (19, 0),
-    "NWell": (31, 0),
-    "ThickGateOx": (44, 0),
-}
-ALWAYS = ("Activ", "GatPoly", "Cont", "Metal1", "Metal1 label")
+LAYERS = gds.layers("Activ", "GatPoly", "Cont", "Metal1", "Metal1.text", "Metal2", "Metal2.text", "pSD", "Via1",
+                    "NWell", "ThickGateOx")
+ALWAYS = ("Activ", "GatPoly", "Cont", "Metal1", "Metal1.text")
 PMOS_LAYERS = ("pSD", "NWell")
 HV_LAYERS = ("ThickGateOx",)
 HV_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
@@ -206,15 +195,7 @@ def cell_devices(cells, name, path):
 
 def read_layout(path, name):
     """The layout of a GDS and its cell of the given name."""
-    if not os.path.exists(path):
-        raise CentroidError(f"{path}: is missing; run make views")
-    if os.path.getsize(path) == 0:
-        raise CentroidError(f"{path}: is empty")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise CentroidError(f"{path}: cannot be read ({str(error).splitlines()[0]})") from None
+    layout = gds.read(path, CentroidError)
     top = layout.cell(name)
     if top is None:
         found = ", ".join(cell.name for cell in layout.top_cells()) or "none"
@@ -244,7 +225,7 @@ def extract(layout, top, required, path):
         if index is None:
             index = layout.layer(layer, datatype)
         shapes = top.begin_shapes_rec(index)
-        regions[name] = db.Texts(shapes) if name.endswith("label") else db.Region(shapes)
+        regions[name] = db.Texts(shapes) if name.endswith(".text") else db.Region(shapes)
 
     network = db.LayoutToNetlist(top.name, layout.dbu)
     for name, region in regions.items():
@@ -281,7 +262,7 @@ def extract(layout, top, required, path):
         network.connect(region)
     for first, second in ((pwell, ptap), (nwell, ntap), (ntap, cont), (ptap, cont), (poly, cont), (nsd, cont),
                           (psd_fet, cont), (cont, metal1), (metal1, via1), (via1, metal2),
-                          (metal1, regions["Metal1 label"]), (metal2, regions["Metal2 label"])):
+                          (metal1, regions["Metal1.text"]), (metal2, regions["Metal2.text"])):
         network.connect(first, second)
     network.extract_netlist()
 

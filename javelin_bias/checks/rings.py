@@ -7,11 +7,12 @@ import sys
 
 import klayout.db as db
 
+from javelin_bias.checks import gds
 from javelin_bias.layout import draw
 
 DESCRIPTIONS = ("build/spec/cells.json", "build/spec/cells_hv.json", "build/spec/primitives.json")
 
-LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0), "NWell": (31, 0)}
+LAYERS = gds.layers("Activ", "GatPoly", "Cont", "Metal1", "pSD", "NWell")
 
 # Layers that must cover the whole ring, by tap
 COVER = {"ptap": ("Activ", "Metal1", "pSD"), "ntap": ("Activ", "Metal1", "NWell")}
@@ -47,13 +48,7 @@ def read_json(path, what):
 
 
 def read_gds(path):
-    if not os.path.exists(path):
-        raise RingError(f"GDS {path} is missing; run make views")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise RingError(f"GDS {path} cannot be read: {error}") from None
+    layout = gds.read(path, RingError)
     tops = layout.top_cells()
     if len(tops) != 1:
         raise RingError(f"GDS {path} has {len(tops)} top cells, not one")
@@ -127,8 +122,8 @@ def judge_ring(layout, top, ring, layers):
 
 def judge_cell(name, cells, folder):
     """Report lines and failure count of one cell."""
-    gds = os.path.join(folder, name + ".gds")
-    layout, top = read_gds(gds)
+    path = os.path.join(folder, name + ".gds")
+    layout, top = read_gds(path)
     records = read_json(os.path.join(folder, name + ".rings.json"), "ring records")
     rings = records.get("rings") if isinstance(records, dict) else None
     if not isinstance(rings, list):
@@ -147,7 +142,7 @@ def judge_cell(name, cells, folder):
     for layer in LAYERS:
         layers[layer] = region(layout, top, layer)
         if layer in ("Activ", "Metal1", "Cont") and layers[layer].is_empty():
-            raise RingError(f"GDS {gds} has no shapes on layer {layer} {LAYERS[layer][0]}/{LAYERS[layer][1]}")
+            raise RingError(f"GDS {path} has no shapes on layer {layer} {LAYERS[layer][0]}/{LAYERS[layer][1]}")
     for ring in rings:
         try:
             problems = judge_ring(layout, top, ring, layers)
