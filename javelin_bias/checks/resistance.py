@@ -4,13 +4,13 @@ import argparse
 import json
 import math
 import os
-import re
 import shutil
 import subprocess
 import sys
 
 from javelin_bias import kit as facts
 from javelin_bias import spec as specs
+from javelin_bias.checks import spice
 
 GENERATOR = "javelin_bias.checks.resistance"
 
@@ -22,9 +22,6 @@ TEST_CURRENT_A = 10e-6
 
 # Time-out of the deck, which runs in well under a second
 DECK_TIMEOUT_S = 120
-
-# SPICE number with an optional scale suffix
-NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?(t|g|meg|k|m|u|n|p|f|mil)?$", re.IGNORECASE)
 
 
 class ResistanceError(specs.FieldError):
@@ -63,22 +60,6 @@ def load_cell(path, name):
 
 # Extracted netlist
 
-def statements(text, path):
-    """Lines of a SPICE file with continuations joined, as (line number, text)."""
-    joined = []
-    for number, line in enumerate(text.splitlines(), 1):
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not joined:
-                raise ResistanceError(f"{path}, line {number}", "a continuation line comes first")
-            joined[-1] = (joined[-1][0], joined[-1][1] + " " + stripped[1:].strip())
-        else:
-            joined.append((number, stripped))
-    return joined
-
-
 def read_netlist(path, name, nets):
     """Ports of one subcircuit in an extracted netlist, after checking its statements.
 
@@ -89,7 +70,10 @@ def read_netlist(path, name, nets):
         raise ResistanceError(path, "the extracted netlist does not exist; run signoff extract")
     with open(path, errors="replace") as handle:
         text = handle.read()
-    lines = statements(text, path)
+    try:
+        lines = spice.statements(text)
+    except ValueError as error:
+        raise ResistanceError(f"{path}, line {error.args[0]}", "a continuation line comes first") from None
     if not lines:
         raise ResistanceError(path, "the extracted netlist is empty")
     ports = None
@@ -110,7 +94,7 @@ def read_netlist(path, name, nets):
                 raise ResistanceError(where, ".ends without its .subckt")
             ended = True
         elif keyword[0] in "rc":
-            if ports is None or ended or len(fields) != 4 or not NUMBER.match(fields[3]):
+            if ports is None or ended or len(fields) != 4 or spice.value(fields[3]) is None:
                 raise ResistanceError(where, f"garbled element: {line[:60]!r}")
             used.update(fields[1:3])
         elif keyword[0] == "x":

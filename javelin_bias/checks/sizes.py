@@ -5,12 +5,10 @@ import re
 import sys
 
 from javelin_bias import kit
+from javelin_bias.checks import spice
 
 # Sizes closer than this are equal; the netlists print them rounded
 TOLERANCE_NM = 0.5
-
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(?:(meg|[tgkmunpf])[a-z]*)?$", re.IGNORECASE)
 
 # Pieces of one net that Magic splits by wiring resistance
 PIECE = re.compile(r"^(.+)__label\d+x[nt]\d+$", re.IGNORECASE)
@@ -40,30 +38,23 @@ class Subcircuit:
 
 def value(text, where):
     """A SPICE number with its scale suffix."""
-    found = NUMBER.match(text)
-    if not found:
+    number = spice.value(text)
+    if number is None:
         raise SizeError(f"{where}: '{text}' is not a number")
-    return float(found[1]) * SCALES.get((found[2] or "").lower(), 1.0)
+    return number
 
 
 def logical_lines(path):
     """Lines with continuations joined, as (line number, text)."""
     try:
         with open(path, errors="replace") as handle:
-            raw = handle.read().splitlines()
+            text = handle.read()
     except OSError as error:
         raise SizeError(f"{path}: cannot be read ({error.strerror})") from None
-    lines = []
-    for number, text in enumerate(raw, 1):
-        text = text.strip()
-        if not text or text.startswith("*"):
-            continue
-        if text.startswith("+"):
-            if not lines:
-                raise SizeError(f"{path}:{number}: continuation with no line before it")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + text[1:])
-        else:
-            lines.append((number, text))
+    try:
+        lines = spice.statements(text)
+    except ValueError as error:
+        raise SizeError(f"{path}:{error.args[0]}: continuation with no line before it") from None
     if not lines:
         raise SizeError(f"{path}: is empty")
     return lines
