@@ -33,7 +33,7 @@ tools:
 	done
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "make: PDK_ROOT ($(PDK_ROOT)) does not hold ihp-sg13g2" >&2; exit 1; }
 
-views: netlists benches
+views: benches
 	$(MAKE) --no-print-directory gds
 
 netlists: $(PY)
@@ -41,13 +41,15 @@ netlists: $(PY)
 	$(PY) -m javelin_bias.netlist --spec $(HV_SPEC) --description build/spec/cells_hv.json
 	$(PY) -m javelin_bias.netlist --primitives --description build/spec/primitives.json
 
-benches: $(PY)
+# The starting guesses of the benches come from ngspice runs on the schematic
+benches: $(PY) tools
 	$(PY) -m javelin_bias.benches $(SPEC_ARG)
 	$(PY) -m javelin_bias.benches --spec $(HV_SPEC) --out build/benches/hv
 
-gds: tools
+# The descriptions are written again first, so that a change to the generators reaches the layouts
+gds: tools netlists
 	@for description in $(DESCRIPTIONS); do \
-	  test -f $$description || { echo "make: $$description is missing; run make netlists first" >&2; exit 1; }; \
+	  test -f $$description || { echo "make: $$description is missing" >&2; exit 1; }; \
 	done
 	@# The kit's PCell library writes its preprocessed modules under fixed names in TMPDIR, so
 	@# parallel KLayout runs collide there. Each run gets a TMPDIR of its own.

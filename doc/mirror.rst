@@ -138,6 +138,19 @@ Layout
 
 Each row of devices is drawn in its own guard ring. The BODY island holds M1, M2 and their dummies, the VX island holds MB7, and the VDD well holds MB5 and MB6, each with an ntap ring on its own net. The nMOS sinks sit in a ptap ring, and an outer ptap ring surrounds the block. Long rows are folded into lines of equal length, row by row, which keeps every centroid at the middle of the island. The ring is the only tie of an island, so a row is folded only into islands whose middle lies within 19 um of the ring, 1 um inside the 20 um of LU.a and LU.b. The kit decks that signoff runs check LU.a but not LU.b, and before this rule the sink island of the probe sizing held N+ more than 20 um from its ptap ring. A channel of vertical Metal1 wires at the left joins the Metal2 tracks of the islands, and the ports are labelled on those wires.
 
+A device of a row may be given a finger width of its own in the description that the netlist, the tracks and the layout are drawn from, no wider than the row's. Its fingers are drawn with their tops level with the rest, so that the gate ties above the fingers reach them, and a diffusion break parts fingers of unequal width. The default cells draw every row at one width. The fault width_halved gives M2 half the unit width in that description, so that M2 stays wired as a device of half the width (``tests/faults/width_halved.patch``). ``tests/test_build.py::test_narrower_device_is_drawn_at_its_width_with_level_tops`` draws cc_mirror with M2 at 7.5 um and counts 108 fingers of 7.5 um and 156 of 15 um, with the tops of the narrow fingers level with the wide ones.
+
+Testbenches
+-----------
+
+``python -m javelin_bias.benches`` writes the five testbenches of a spec, ``benches/*.sp`` for the default form and ``benches/hv/*.sp`` for the hv form. Each gives its operating point a starting guess, a ``.nodeset`` of VG, VX, VC, IN and IREF. The guess is the schematic's own operating point at tt and the spec's lowest temperature (-40 C) at the bench's first input (5 uA for dc, 50 uA for vout, 25 uA for supply and mc, 100 nA for range), which one ngspice run of ``javelin_bias.guess`` reads at both ends of the spec's supply range. It is written as a line in {vdd}, rounded to 1 mV, so that one deck serves every supply of a row's grid. A deck cannot see the temperature of its run, so one guess serves every temperature. A guess taken at 27 C left 157 of the first 536 mismatch runs of the hv form, all at -40 C, to gmin stepping (a sign-off run that was stopped there), while the guess taken at -40 C reached the operating point directly at all 45 corners and points of sample 1 of both forms, and in every run of the dc, vout, supply and range testbenches of both forms, run on the extracted netlists of the sign-off of commit d912d98. The supply bench starts its sweep at the spec's least supply and takes the guess there. A guess asked for at a supply outside the spec's range stops with a message that names ``vdd``. Writing the testbenches therefore needs ngspice and the kit.
+
+A guess only starts Newton's method. ``tests/test_guess.py::test_guess_leaves_the_figures`` runs the dc testbench of each form on its schematic at ss, 125 C, 0.9 V with the guess and without it, and every figure agrees within 0.01 %. The project row op_stepping of both sign-off configurations reads each run of the mc testbench after it ends (``javelin_bias/checks/stepping.py``, the bench's post script) and fails when any of its operating points needed gmin stepping, source stepping or a transient op.
+
+The dc testbench sweeps the input in steps of 5 uA, whose points hold every input at which a figure is read (5, 15, 25 and 50 uA). ``tests/test_guess.py::test_coarse_sweep_finds_the_worst_of_the_fine_sweep`` runs it at ss, 125 C, 0.9 V on both schematics against the same deck in steps of 1 uA, and every figure agrees within 0.1 %, the tolerance to which Newton's method reaches a point along two different sweeps. The range testbench sweeps the input and the reference together in steps of 0.1 decade from 100 nA to 1 mA, so that each decade starts from the operating point of the step before it, and reads the ratio error at the five decades.
+
+The dc testbench shunts every node with 1 POhm (``.option rshunt=1e15``), because a faulted layout can leave pieces of a net floating. KLU was tried as the linear solver on three runs of the lv sign-off of commit d912d98: it moved the droop of the vout testbench from 1.99851 to 1.99947 % and gave no measurable gain on the mc run, so the kit's default solver is kept.
+
 Figures
 -------
 

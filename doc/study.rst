@@ -68,7 +68,7 @@ The study proposes trials with Optuna's TPE sampler in batches of three and asks
      - What it measures
    * - dc
      - 0
-     - input swept from 5 to 50 uA in 1 uA steps, output at half supply, as in the dc testbench
+     - input swept from 5 to 50 uA in 1 uA steps, output at half supply; the dc testbench sweeps the same range in 5 uA steps
    * - vout
      - 0
      - 50 uA in, 0.3 V up to half supply across M2, as in the vout testbench

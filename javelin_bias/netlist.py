@@ -88,6 +88,11 @@ def size_um(value):
     return text + "u"
 
 
+def finger_width(row, name):
+    """Finger width of one device of a row in um: its own where given, else the row's."""
+    return row["devices"][name].get("w", row["w"])
+
+
 def row_devices(row, suffix="", rename=None, dummies=True):
     """Instance lines of one row, dummies included unless told otherwise."""
     rename = rename or (lambda net: net + suffix)
@@ -96,7 +101,8 @@ def row_devices(row, suffix="", rename=None, dummies=True):
         units = device["units"]
         gate = device.get("g", row["gate"])
         lines.append(f"X{name}{suffix} {rename(device['d'])} {rename(gate)} {rename(device['s'])} "
-                     f"{rename(row['well'])} {row['model']} w={size_um(units * row['w'])} l={size_um(row['l'])} "
+                     f"{rename(row['well'])} {row['model']} w={size_um(units * finger_width(row, name))} "
+                     f"l={size_um(row['l'])} "
                      f"ng={units} m=1")
     # Write the two end dummies of every line the row is folded into
     well = rename(row["well"])

@@ -40,13 +40,15 @@ FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 
 
 def read_limits():
-    """Upper limits of the bench figures, leaving out statistics."""
+    """Upper limits of the figures that the decks print, leaving out statistics."""
     limits = {}
     for name in ("mirror.limits.toml", "mirror.toml"):
         with open(os.path.join(ROOT, "signoff", name), "rb") as handle:
             rows = tomllib.load(handle).get("spec", [])
         for row in rows:
-            if "max" in row and "statistic" not in row and row["figure"].split(".")[0] in FIGURES:
+            # Leave out figures that a post script prints, such as mc.stepping
+            bench, name = row["figure"].split(".")
+            if "max" in row and "statistic" not in row and name in FIGURES.get(bench, ()):
                 limits[row["figure"]] = row["max"]
     return limits
 
@@ -269,10 +271,11 @@ def test_parser_keeps_only_finite_numbers():
 
 
 def test_committed_decks_match_the_generator():
+    guessed = benches.guesses(SPEC)
     for bench, make in benches.BENCHES.items():
         print(f"comparing benches/{bench}.sp with its generator")
         with open(os.path.join(BENCHES, bench + ".sp")) as handle:
-            assert handle.read() == make(SPEC), bench
+            assert handle.read() == make(SPEC, guessed), bench
     assert set(benches.BENCHES) == set(FIGURES)
 
 

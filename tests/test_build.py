@@ -131,18 +131,91 @@ for layer, datatype in ((8, 2), (8, 25)):
 """
 
 
+def list_gds(tmp_path, check, cell):
+    """Lines that a KLayout script prints about a drawn GDS."""
+    script = tmp_path / "check.py"
+    script.write_text(check)
+    command = ["klayout", "-b", "-r", str(script), "-rd", f"gds={tmp_path / 'gds' / (cell + '.gds')}"]
+    return subprocess.run(command, capture_output=True, text=True, timeout=120).stdout.split("\n")
+
+
 def test_block_names_its_inner_nets_without_pins(tmp_path):
     environment = empty_home(tmp_path)
     environment["KLAYOUT_PATH"] = KIT_KLAYOUT
     result = klayout(tmp_path, environment, only="body_mirror_pmos")
     assert result.returncode == 0, result.stderr
-    script = tmp_path / "texts.py"
-    script.write_text(TEXT_CHECK)
-    command = ["klayout", "-b", "-r", str(script), "-rd", f"gds={tmp_path / 'gds' / 'body_mirror_pmos.gds'}"]
-    listing = subprocess.run(command, capture_output=True, text=True, timeout=120).stdout.split("\n")
+    listing = list_gds(tmp_path, TEXT_CHECK, "body_mirror_pmos")
     texts = {line.split()[3] for line in listing if line.startswith("text 8 25")}
     pins = sum(1 for line in listing if line.startswith("pin 8 2"))
     print(f"texts {sorted(texts)}, {pins} pin shapes")
     ports = {"VDD", "VSS", "IREF", "IN", "BODY", "OUT"}
     assert texts == ports | {"VG", "VX", "VC"}
     assert pins == len(ports)
+
+
+# Active box of every finger in a drawn GDS: height and top, in nm
+FINGER_CHECK = """
+import klayout.db as db
+layout = db.Layout()
+layout.read(gds)
+top = layout.top_cell()
+activ = layout.layer(1, 0)
+poly = layout.layer(5, 0)
+found = top.begin_instances_rec()
+while not found.at_end():
+    cell = found.inst_cell()
+    box = cell.bbox_per_layer(activ)
+    # A finger is a cell that holds both Activ and GatPoly itself
+    if not cell.shapes(activ).is_empty() and not cell.shapes(poly).is_empty():
+        placed = box.transformed(found.trans() * found.inst_trans())
+        print("finger", placed.height(), placed.top)
+    found.next()
+"""
+
+
+def narrow_m2(tmp_path, width):
+    """A description whose cc_mirror gives M2 fingers of its own width."""
+    description = tmp_path / "cells.json"
+    assert netlist.main(["--cells", str(tmp_path / "cells"), "--description", str(description)]) == 0
+    cells = json.loads(description.read_text())
+    row = cells["cells"]["cc_mirror"]["rows"][0]
+    row["devices"]["M2"]["w"] = width
+    description.write_text(json.dumps(cells))
+    return row
+
+
+def test_narrower_device_is_drawn_at_its_width_with_level_tops(tmp_path):
+    row = narrow_m2(tmp_path, 7.5)
+    environment = empty_home(tmp_path)
+    environment["KLAYOUT_PATH"] = KIT_KLAYOUT
+    result = klayout(tmp_path, environment, only="cc_mirror")
+    assert result.returncode == 0, result.stderr
+    listing = list_gds(tmp_path, FINGER_CHECK, "cc_mirror")
+    fingers = [tuple(int(value) for value in line.split()[1:]) for line in listing if line.startswith("finger ")]
+    narrow = [top for height, top in fingers if height == 7500]
+    wide = [top for height, top in fingers if height == 15000]
+    lines = len(row["lines"])
+    print(f"{len(narrow)} narrow and {len(wide)} wide fingers on {lines} lines")
+    assert len(narrow) == row["devices"]["M2"]["units"]
+    assert len(wide) == row["devices"]["M1"]["units"] + 2 * lines
+    assert len(fingers) == len(narrow) + len(wide)
+    assert set(narrow) <= set(wide)
+
+
+def test_netlist_writes_a_device_at_its_own_width():
+    row = {"name": "pair", "model": "sg13_lv_pmos", "w": 2.0, "l": 1.0, "gate": "G", "well": "B",
+           "devices": {"MA": {"s": "S", "d": "A", "units": 4}, "MB": {"s": "S", "d": "B", "units": 4, "w": 1.0}},
+           "lines": [[]]}
+    lines = netlist.row_devices(row, dummies=False)
+    print(lines)
+    assert " w=8u " in lines[0] and " w=4u " in lines[1]
+
+
+def test_device_wider_than_its_row_stops_the_build(tmp_path):
+    narrow_m2(tmp_path, 15.5)
+    environment = empty_home(tmp_path)
+    environment["KLAYOUT_PATH"] = KIT_KLAYOUT
+    result = klayout(tmp_path, environment, only="cc_mirror")
+    print(result.stderr)
+    assert result.returncode != 0
+    assert "M2 has fingers of 15500 nm" in result.stderr

@@ -69,14 +69,38 @@ def check_pcell(drawer, variant, width, length):
         raise BuildError(f"PCell {variant.name} draws Activ {box}, expected {expected}")
 
 
+def finger_widths(row):
+    """Finger width of every device of a row and of its dummies, in nm.
+
+    A device may give its own width. It must not be wider than the row's,
+    which sets the dummies, the gate ties above the fingers and the island.
+    """
+    width = nm(row["w"])
+    widths = {"dummy": width}
+    for name, device in row["devices"].items():
+        widths[name] = nm(device.get("w", row["w"]))
+        if not 0 < widths[name] <= width:
+            raise BuildError(f"{row['name']}: {name} has fingers of {widths[name]} nm, "
+                             f"outside 1 to {width} nm, the row's width")
+    return widths
+
+
 def draw_row(drawer, cell, row, fingers, x0=0, y0=0):
-    """Draw one line of fingers with a dummy at each end into cell."""
+    """Draw one line of fingers with a dummy at each end into cell.
+
+    Fingers narrower than the row's width are drawn with their tops level
+    with the rest, so that the gate ties above reach them, and a diffusion
+    break parts fingers of unequal width.
+    """
     width = nm(row["w"])
     length = nm(row["l"])
     pitch = length + 2 * GATE_GAP + COLUMN
     span = pitch + COLUMN
-    variant = drawer.pcell(row["pcell"], finger_params(row, width))
-    check_pcell(drawer, variant, width, length)
+    widths = finger_widths(row)
+    variants = {}
+    for finger_width in sorted(set(widths.values())):
+        variants[finger_width] = drawer.pcell(row["pcell"], finger_params(row, finger_width))
+        check_pcell(drawer, variants[finger_width], finger_width, length)
     geometry = Row()
 
     # Place fingers
@@ -87,13 +111,14 @@ def draw_row(drawer, cell, row, fingers, x0=0, y0=0):
     previous = None
     for name, left, right in fingers:
         if previous is not None:
-            x += pitch if previous == left else span + BREAK_GAP
+            shared = previous[1] == left and widths[previous[0]] == widths[name]
+            x += pitch if shared else span + BREAK_GAP
         placed.append((name, x, left, right))
-        previous = right
+        previous = (name, right)
     x += span + DUMMY_GAP
     placed.append(("dummy", x, row["well"], row["well"]))
     for name, left_x, _, _ in placed:
-        drawer.place(cell, variant, left_x, y0)
+        drawer.place(cell, variants[widths[name]], left_x, y0 + width - widths[name])
 
     # Collect columns by position
     columns = {}

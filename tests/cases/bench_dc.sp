@@ -20,9 +20,10 @@ Vref IREF VSS 0
 Ibias VDD VSS {bias0}
 Fbias VDD VSS Vdrain {bias_share}
 
-* Inner nets that the dc bench probes
+* Inner nets that the dc bench probes, and VC, which the benches' starting guesses name
 Vvg vg VSS 0.5
 Vvx vx VSS 0.8
+Rvc vc VSS 1meg
 .ends
 
 * Replica device: 1 uA per volt of body and 0.1 uA per volt of gate, so that a bench that swaps

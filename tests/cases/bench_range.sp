@@ -12,4 +12,9 @@ Vref IREF VSS 0
 Fout VDD OUT Vref {k * (1 + copy_error)}
 Ioffset VDD OUT {offset}
 Bsquare VDD OUT I = {square} * i(Vdrain)^2
+
+* Inner nets that the benches' starting guesses name, each held by a resistor to VSS
+Rvg vg VSS 1meg
+Rvx vx VSS 1meg
+Rvc vc VSS 1meg
 .ends

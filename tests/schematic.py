@@ -1,0 +1,21 @@
+"""A testbench run on a SPICE view with the kit's models, shared by the tests"""
+
+import os
+import shutil
+import subprocess
+
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.tech", "ngspice")
+
+
+def run_schematic(folder, view, deck, corner="tt", temp=27, vdd=1.2):
+    """Run deck (title line first) on view in a new folder, with both pMOS corner libraries loaded."""
+    title, rest = deck.split("\n", 1)
+    text = "\n".join([title, f".lib {KIT}/models/cornerMOSlv.lib mos_{corner}",
+                      f".lib {KIT}/models/cornerMOShv.lib mos_{corner}", f".temp {temp:g}", f".param vdd={vdd:g}",
+                      view, rest])
+    folder.mkdir()
+    (folder / "run.sp").write_text(text)
+    shutil.copy(os.path.join(KIT, ".spiceinit"), folder / ".spiceinit")
+    environment = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
+    return subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True,
+                          timeout=300)

@@ -17,7 +17,7 @@ Two commands cover the normal work. Both create the virtual environment in `.ven
 |---|---|
 | python3 (3.11 or newer) | the package and its tests |
 | KLayout with the kit's SG13_dev PCells | drawing the layouts |
-| ngspice | the testbenches |
+| ngspice | the testbenches, and their starting guesses, which `make views` reads from the schematics |
 | `signoff` | DRC, LVS, extraction and the specification over corners and mismatch |
 | the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | devices, models and rule decks |
 
