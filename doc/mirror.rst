@@ -145,11 +145,13 @@ Testbenches
 
 ``python -m javelin_bias.benches`` writes the five testbenches of a spec, ``benches/*.sp`` for the default form and ``benches/hv/*.sp`` for the hv form. Each gives its operating point a starting guess, a ``.nodeset`` of VG, VX, VC, IN and IREF. The guess is the schematic's own operating point at tt and the spec's lowest temperature (-40 C) at the bench's first input (5 uA for dc, 50 uA for vout, 25 uA for supply and mc, 100 nA for range), which one ngspice run of ``javelin_bias.guess`` reads at both ends of the spec's supply range. It is written as a line in {vdd}, rounded to 1 mV, so that one deck serves every supply of a row's grid. A deck cannot see the temperature of its run, so one guess serves every temperature. A guess taken at 27 C left 157 of the first 536 mismatch runs of the hv form, all at -40 C, to gmin stepping (a sign-off run that was stopped there), while the guess taken at -40 C reached the operating point directly at all 45 corners and points of sample 1 of both forms, and in every run of the dc, vout, supply and range testbenches of both forms, run on the extracted netlists of the sign-off of commit d912d98. The supply bench starts its sweep at the spec's least supply and takes the guess there. A guess asked for at a supply outside the spec's range stops with a message that names ``vdd``. Writing the testbenches therefore needs ngspice and the kit.
 
-A guess only starts Newton's method. ``tests/test_guess.py::test_guess_leaves_the_figures`` runs the dc testbench of each form on its schematic at ss, 125 C, 0.9 V with the guess and without it, and every figure agrees within 0.01 %. The project row op_stepping of both sign-off configurations reads each run of the mc testbench after it ends (``javelin_bias/checks/stepping.py``, the bench's post script) and fails when any of its operating points needed gmin stepping, source stepping or a transient op.
+A guess only starts Newton's method. ``tests/test_guess.py::test_guess_leaves_the_figures`` runs the dc testbench of each form on its schematic at ss, 125 C, 0.9 V with the guess and without it, and every figure agrees within 0.01 %. The project row op_stepping of both sign-off configurations reads the log of each run of the mc testbench after it ends (``javelin_bias/checks/stepping.awk``, the bench's post script, an awk script because a Python start costs 40 ms in each of the 1,800 runs) and fails when any of its operating points needed gmin stepping, source stepping or a transient op.
 
 The dc testbench sweeps the input in steps of 5 uA, whose points hold every input at which a figure is read (5, 15, 25 and 50 uA). ``tests/test_guess.py::test_coarse_sweep_finds_the_worst_of_the_fine_sweep`` runs it at ss, 125 C, 0.9 V on both schematics against the same deck in steps of 1 uA, and every figure agrees within 0.1 %, the tolerance to which Newton's method reaches a point along two different sweeps. The range testbench sweeps the input and the reference together in steps of 0.1 decade from 100 nA to 1 mA, so that each decade starts from the operating point of the step before it, and reads the ratio error at the five decades.
 
-The dc testbench shunts every node with 1 POhm (``.option rshunt=1e15``), because a faulted layout can leave pieces of a net floating. KLU was tried as the linear solver on three runs of the lv sign-off of commit d912d98: it moved the droop of the vout testbench from 1.99851 to 1.99947 % and gave no measurable gain on the mc run, so the kit's default solver is kept.
+The dc testbench shunts every node with 1 POhm (``.option rshunt=1e15``), because a faulted layout can leave pieces of a net floating.
+
+The mc testbench solves with KLU (``.option klu``), which reorders the matrix of the hv form's extracted netlist in 5 ms against 110 to 190 ms for the kit's default solver, and takes the analysis of one run from 0.21 to 0.11 s. Over the 45 corners and points of sample 1 of the sign-off of commit d912d98 it moved ratio_pct by at most 0.004 percentage points on the hv form and 0.0001 on the lv form, and ``tests/test_guess.py::test_klu_leaves_the_mc_figure`` holds the figure within 0.01 % of the default solver on both schematics at ss, 125 C, 0.9 V. KLU cannot place a starting guess on a net that only sources touch, and stops the run there; every guessed net of the cells has devices on it. On the vout testbench KLU moved the droop of the lv form from 1.99851 to 1.99947 % at ss, -40 C, 1.32 V, close to the 2 % limit, so the other testbenches keep the default solver.
 
 Figures
 -------

@@ -101,7 +101,7 @@ def test_bench_generator_stops_on_a_failed_guess(monkeypatch, tmp_path, capsys):
 
 # The same figures with and without the guess, a second simulation of the dc bench at ss, 125 C, 0.9 V
 
-def run_dc(tmp_path, spec, deck, name):
+def run_at_ss_hot(tmp_path, spec, deck, name):
     with open(os.path.join(ROOT, "cells", spec.cell + ".spice")) as handle:
         view = handle.read()
     result = run_schematic(tmp_path / name, view, deck, corner="ss", temp=125, vdd=0.9)
@@ -131,9 +131,9 @@ def test_guess_leaves_the_figures(tmp_path, spec):
     lines = deck.splitlines()
     assert sum(line.startswith(".nodeset ") for line in lines) == 1
     bare = "\n".join(line for line in lines if not line.startswith(".nodeset ")) + "\n"
-    with_guess, result = run_dc(tmp_path, spec, deck, "with")
+    with_guess, result = run_at_ss_hot(tmp_path, spec, deck, "with")
     assert result.returncode == 0, result.stdout + result.stderr
-    without_guess, result = run_dc(tmp_path, spec, bare, "without")
+    without_guess, result = run_at_ss_hot(tmp_path, spec, bare, "without")
     assert result.returncode == 0, result.stdout + result.stderr
     figures_agree(with_guess, without_guess, DC_FIGURES)
 
@@ -174,8 +174,24 @@ def test_coarse_sweep_finds_the_worst_of_the_fine_sweep(tmp_path, spec, monkeypa
     fine = benches.dc_bench(spec, guessed)
     assert f"dc Iin {spec.input_min_ua:g}u {spec.input_max_ua:g}u 1u" in fine
     assert coarse != fine
-    found_coarse, result = run_dc(tmp_path, spec, coarse, "coarse")
+    found_coarse, result = run_at_ss_hot(tmp_path, spec, coarse, "coarse")
     assert result.returncode == 0, result.stdout + result.stderr
-    found_fine, result = run_dc(tmp_path, spec, fine, "fine")
+    found_fine, result = run_at_ss_hot(tmp_path, spec, fine, "fine")
     assert result.returncode == 0, result.stdout + result.stderr
     figures_agree(found_coarse, found_fine, DC_FIGURES, SWEEP_SAME)
+
+
+# KLU as the solver of the mc bench against the default solver, a second simulation at ss, 125 C, 0.9 V
+
+@pytest.mark.parametrize("spec", [SPEC, HV_SPEC], ids=["lv", "hv"])
+def test_klu_leaves_the_mc_figure(tmp_path, spec):
+    deck = benches.mc_bench(spec, benches.guesses(spec))
+    lines = deck.splitlines()
+    assert lines.count(".option klu") == 1
+    default = "\n".join(line for line in lines if line != ".option klu") + "\n"
+    with_klu, result = run_at_ss_hot(tmp_path, spec, deck, "klu")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "Using KLU" in result.stdout + result.stderr
+    without_klu, result = run_at_ss_hot(tmp_path, spec, default, "sparse")
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures_agree(with_klu, without_klu, ["ratio_pct"])

@@ -20,10 +20,17 @@ Vref IREF VSS 0
 Ibias VDD VSS {bias0}
 Fbias VDD VSS Vdrain {bias_share}
 
-* Inner nets that the dc bench probes, and VC, which the benches' starting guesses name
+* Inner nets that the dc bench probes, and VC, which the benches' starting guesses name. The mc
+* bench solves with KLU, which cannot set a guess on a net that only voltage and current sources
+* touch, so each guessed net also gets a resistor, as the nets of the real cell have devices. The
+* 1 TOhm on IN takes under 1 pA, 2e-7 of the least input.
 Vvg vg VSS 0.5
 Vvx vx VSS 0.8
+Rvg vg VSS 1meg
+Rvx vx VSS 1meg
 Rvc vc VSS 1meg
+Rin IN VSS 1e12
+Riref IREF VSS 1meg
 .ends
 
 * Replica device: 1 uA per volt of body and 0.1 uA per volt of gate, so that a bench that swaps
