@@ -1,7 +1,231 @@
 CI time
 =======
 
-The times below are the wall time of each step of ``bash .ci/run`` on clean clones with an empty HOME, each pinned to two cores with ``taskset``, on 2026-12-26. Commit 361ba4f ran under ``taskset -c 0,1`` and commit d91a6e1 under ``taskset -c 2,3``, partly at the same time, while tests and short sign-off runs used other cores of the machine. Every cell is extracted with wire resistance and capacitance, and the specification runs at the five corners (tt, ss, ff, sf, fs). Both runs ended green, with ``SIGNOFF OPEN`` for both forms of the mirror.
+The budgets are wall time on a two-core machine, measured with ``bash .ci/run`` on a clean clone with an empty HOME under ``taskset -c 0,1`` (the architecture, Budgets). The three geometry checks (rings, centroids and the kit's KLayout LVS) share one budget.
+
+Runs of commits 36774f1 and a5b8338
+-----------------------------------
+
+Both runs took a clean clone of the commit, an empty HOME and ``taskset -c 0,1`` on 2026-12-26, and both ended green, with ``SIGNOFF OPEN`` for both forms of the mirror. Commit 36774f1 brought the starting guesses, the 5 uA dc sweep, the 1 POhm shunt and the wired width_halved fault. During its run, short ngspice runs of the KLU trial used four other cores of the machine for a few minutes of its hv sign-off. Commit a5b8338 adds KLU to the mc testbench and the awk post script, and ran with nothing else on the machine but file edits and, early in its hv sign-off, four single-core ngspice runs of the shunt comparison (:doc:`mirror`).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - 36774f1
+     - a5b8338
+     - Budget
+     - a5b8338 against it
+   * - set-up of the virtual environment
+     - 33 s
+     - 32 s
+     - 1 minute
+     - met
+   * - make views
+     - 12 s
+     - 12 s
+     - 1 minute
+     - met
+   * - the three geometry checks (rings, centroids, KLayout LVS of 21 cells two at a time)
+     - 76 s
+     - 81 s
+     - 2 minutes
+     - met
+   * - make test
+     - 265 s
+     - 298 s
+     - 4 minutes
+     - missed by 58 s
+   * - signoff mirror (body_mirror_pmos and the primitives)
+     - 1223 s
+     - 1188 s
+     - 17 minutes
+     - missed by 168 s
+   * - signoff mirror_hv (body_mirror_pmos_hv)
+     - 2259 s
+     - 1890 s
+     - 22 minutes
+     - missed by 570 s
+   * - CI as a whole
+     - 3867 s
+     - 3501 s
+     - 60 minutes
+     - met, 99 s to spare
+
+CI as a whole now meets its 60 minutes, and the set-up, the views and the geometry checks meet theirs. Three lines are still missed: make test by 58 s, the lv sign-off by 168 s and the hv sign-off by 570 s, and ``javelin:budgets`` in ``signoff/pending`` lists them. Against the run of commit 361ba4f before the guesses, the hv sign-off fell from 2847 to 1890 s, while the lv sign-off stayed near its 1164 s, because only 490 of its 1,800 mismatch runs had needed stepping and the expansion of its subcircuits is most of each run. In the run of a5b8338 the mismatch row takes 952 s of the lv sign-off and 1594 s of the hv sign-off, read from the times of the run folders. make test took 265 and 298 s in the two runs; its slowest suites are the study's (tools/study_benchmark.py at two corners, 121 s in a run on two cores), which run ngspice on both cores, so a second pytest process beside them gained nothing in a trial (295 s).
+
+Operating points that needed stepping
+-------------------------------------
+
+The counts are of runs whose ngspice log notes gmin stepping, source stepping or a transient op, read from every run folder that the sign-off left. The faults' columns count the dc runs of the faulted layouts; the merged well is not extracted, so its faults have no runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - lv, d912d98
+     - lv, a5b8338
+     - hv, d912d98
+     - hv, a5b8338
+   * - dc (45)
+     - 6
+     - 0
+     - 13
+     - 0
+   * - vout (45)
+     - 15
+     - 0
+     - 30
+     - 0
+   * - supply (15)
+     - 4
+     - 0
+     - 9
+     - 0
+   * - mc (1,800)
+     - 490
+     - 0
+     - 1214
+     - 0
+   * - range (5)
+     - 4
+     - 0
+     - 4
+     - 0
+   * - dc under width_halved_ratio and width_halved_copy (60)
+     - 29
+     - 0
+     - 19
+     - 0
+
+The d912d98 counts come from a sign-off of that commit on a clean clone on six cores, the a5b8338 counts from the run above.
+
+Cost of one run
+---------------
+
+``tools/run_cost.py`` copies run folders that a sign-off left, adds ``rusage all`` to the deck and runs ngspice again on one core with one thread. It takes the first five folders of each testbench in sorted order, the same ones from both sign-offs (ff at 0.9 V, and for mc samples 1, 10, 11, 12 and 13 of ff, -40 C, 0.9 V), and gives their mean. The d912d98 folders come from its sign-off on a clean clone, the a5b8338 folders from the run above. The sets ran six at a time, each on a core of its own, on an otherwise idle machine, so the times carry some contention. The faulted dc rows take the first three folders of the width_halved faults' dc runs, the old patch's for d912d98 and the wired one's for a5b8338.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Form, devices and wire resistors
+     - Wall time, d912d98
+     - Wall time, a5b8338
+     - Expansion, a5b8338
+     - Analysis and iterations, d912d98
+     - Analysis and iterations, a5b8338
+     - Runs with stepping of the five, d912d98
+   * - dc
+     - lv, 353 and 2424
+     - 1.37 s
+     - 1.31 s
+     - 0.81 s
+     - 0.452 s, 138
+     - 0.204 s, 38
+     - 0
+   * - vout
+     - lv
+     - 1.61 s
+     - 1.30 s
+     - 0.70 s
+     - 0.716 s, 259
+     - 0.368 s, 111
+     - 3
+   * - supply
+     - lv
+     - 1.57 s
+     - 1.36 s
+     - 0.76 s
+     - 0.567 s, 179
+     - 0.343 s, 95
+     - 1
+   * - mc
+     - lv
+     - 1.31 s
+     - 0.90 s
+     - 0.65 s
+     - 0.257 s, 59
+     - 0.046 s, 9
+     - 0
+   * - range
+     - lv
+     - 1.92 s
+     - 1.36 s
+     - 0.70 s
+     - 1.037 s, 280
+     - 0.395 s, 132
+     - 4
+   * - dc under width_halved
+     - lv, 353 and 2441 (d912d98), 2692 (a5b8338)
+     - 5.23 s
+     - 1.08 s
+     - 0.66 s
+     - 4.005 s, 397
+     - 0.194 s, 41
+     - 3 of 3
+   * - dc
+     - hv, 698 and 4058
+     - 3.73 s
+     - 2.18 s
+     - 1.34 s
+     - 2.107 s, 228
+     - 0.519 s, 38
+     - 2
+   * - vout
+     - hv
+     - 3.63 s
+     - 2.24 s
+     - 1.17 s
+     - 1.978 s, 266
+     - 0.834 s, 112
+     - 3
+   * - supply
+     - hv
+     - 3.81 s
+     - 2.54 s
+     - 1.32 s
+     - 2.199 s, 251
+     - 0.939 s, 95
+     - 3
+   * - mc
+     - hv
+     - 3.01 s
+     - 1.96 s
+     - 1.52 s
+     - 1.355 s, 163
+     - 0.115 s, 9
+     - 5
+   * - range
+     - hv
+     - 6.57 s
+     - 2.61 s
+     - 1.19 s
+     - 5.143 s, 568
+     - 1.158 s, 131
+     - 4
+   * - dc under width_halved
+     - hv, 698 and 4042 (d912d98), 4676 (a5b8338)
+     - 19.69 s
+     - 1.97 s
+     - 1.21 s
+     - 18.101 s, 360
+     - 0.483 s, 34
+     - 3 of 3
+
+No run of a5b8338 in the table needed stepping. The wired width_halved fault costs what a clean dc run costs, against 4 times (lv) and 9 times (hv) as much for the old patch.
+
+Cost per device
+---------------
+
+A mismatch run is the row that sets both sign-off lines: 1,800 runs, two at a time. In the run of a5b8338 the mismatch row took 952 s of the lv sign-off and 1594 s of the hv sign-off, which is 1.06 s for each run of the lv form (353 devices, 2424 wire resistors) and 1.77 s for each run of the hv form (698 devices, 4058 wire resistors), the post script and signoff's own work included. Through these two points a mismatch run costs about 0.33 s plus 2.06 ms for each device, with wire resistors in the proportion of the present layouts (about six for each device). ngspice alone, in the table above, spends 0.65 and 1.52 s of the 0.90 and 1.96 s of such a run on expanding the kit's subcircuits.
+
+The rest of each sign-off took 236 s on the lv form and 296 s on the hv form in the same run (DRC, LVS, extraction, the other testbenches and the faults). A line of 17 minutes then leaves 784 s for the lv mismatch row, 0.87 s a run, and a line of 22 minutes leaves 1024 s for the hv row, 1.14 s a run. At 0.33 s plus 2.06 ms a device that is about 260 devices for the lv form and about 390 for the hv form, dummies included, below the 400 and 550 of the plan, whose cost of 0.25 s plus 1.7 ms a device left out signoff's own work on each run. These limits hold for layouts with as many wire resistors per device as the present ones, and the rest of each sign-off shrinks with the device count too, so the next study should take them as a first estimate and time its adopted sizings again.
+
+Runs of commits 361ba4f and d91a6e1
+-----------------------------------
+
+These two runs came before the starting guesses, and their budgets are those of the plan at the time. The times are the wall time of each step of ``bash .ci/run`` on clean clones with an empty HOME, each pinned to two cores with ``taskset``, on 2026-12-26. Commit 361ba4f ran under ``taskset -c 0,1`` and commit d91a6e1 under ``taskset -c 2,3``, partly at the same time, while tests and short sign-off runs used other cores of the machine. Every cell is extracted with wire resistance and capacitance, and the specification runs at the five corners (tt, ss, ff, sf, fs). Both runs ended green, with ``SIGNOFF OPEN`` for both forms of the mirror.
 
 .. list-table::
    :header-rows: 1
@@ -9,7 +233,7 @@ The times below are the wall time of each step of ``bash .ci/run`` on clean clon
    * - Step
      - 361ba4f
      - d91a6e1
-     - Budget
+     - Budget then
    * - set-up of the virtual environment
      - 24 s
      - 25 s

@@ -119,3 +119,23 @@ These cases were given without a severity.
      - While ratio_error fails on the clean design, the faults width_halved_ratio and well_merged_ratio cannot be caught, and no other binding row breaks under a gross gain error: compliance and supply measure relative changes, and mismatch measures the spread of Iout/Iin.
      - Fixed for the halved width. The project row copy_gain holds \|Iout/Iin - 1\| at 15 uA and 27 C within 5 %, and the fault width_halved_copy fails it. ratio_error and both ratio faults are kept, and the faults stay listed as misses. The merged well cannot be caught by any spec row, because signoff does not extract a layout whose ports VDD and BODY are shorted. well_merged_lvs catches it, and well_merged_copy is listed as a miss with that reason.
      - The faults of ``signoff/mirror.toml`` in ``signoff run signoff/mirror.toml``.
+
+Third review of the plan
+------------------------
+
+The third round reviewed the cost of a sign-off run, the models' stated ranges and the study's ranking. Cases 15 to 17 belong to the re-sizing of both forms, which is not built yet (``javelin:model_range``, ``javelin:ekv_check``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 34 27 27
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 14
+     - high
+     - At the per-run costs measured in the review of commit d912d98 the budget lines cannot hold. Two cores give the lv form 15.9 minutes and the hv form 23.5 minutes with a starting guess (33 without) for the mismatch row alone, before the 60 faulted dc runs of each form, and the expansion of the kit's subcircuits alone costs the hv mismatch row 20 minutes at 698 devices.
+     - Every testbench gives its operating point a starting guess, and the project row op_stepping fails any mismatch run that needs gmin or source stepping. The dc testbench sweeps in 5 uA steps, the mc testbench solves with KLU, and the width_halved fault halves M2 in the description, so that its dc runs cost what clean runs cost (:doc:`mirror`, Testbenches). The budget lines are lv 17 and hv 22 minutes. The hv line needs a sizing of at most 550 devices, which is the re-sizing's work; :doc:`ci_time` gives the per-run cost per device that it rests on.
+     - The timed ``bash .ci/run`` of commit a5b8338 under ``taskset -c 0,1`` in :doc:`ci_time`, where the lines that are still missed are listed, as in ``javelin:budgets``. The row op_stepping of both sign-off runs: none of the 1,800 mismatch runs of either form needed stepping, and no run of any testbench did (:doc:`ci_time`). ``tests/test_guess.py`` holds the figures with and without the guess, of the coarse and the fine dc sweep, and with and without KLU.

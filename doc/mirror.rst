@@ -138,7 +138,7 @@ Layout
 
 Each row of devices is drawn in its own guard ring. The BODY island holds M1, M2 and their dummies, the VX island holds MB7, and the VDD well holds MB5 and MB6, each with an ntap ring on its own net. The nMOS sinks sit in a ptap ring, and an outer ptap ring surrounds the block. Long rows are folded into lines of equal length, row by row, which keeps every centroid at the middle of the island. The ring is the only tie of an island, so a row is folded only into islands whose middle lies within 19 um of the ring, 1 um inside the 20 um of LU.a and LU.b. The kit decks that signoff runs check LU.a but not LU.b, and before this rule the sink island of the probe sizing held N+ more than 20 um from its ptap ring. A channel of vertical Metal1 wires at the left joins the Metal2 tracks of the islands, and the ports are labelled on those wires.
 
-A device of a row may be given a finger width of its own in the description that the netlist, the tracks and the layout are drawn from, no wider than the row's. Its fingers are drawn with their tops level with the rest, so that the gate ties above the fingers reach them, and a diffusion break parts fingers of unequal width. The default cells draw every row at one width. The fault width_halved gives M2 half the unit width in that description, so that M2 stays wired as a device of half the width (``tests/faults/width_halved.patch``). ``tests/test_build.py::test_narrower_device_is_drawn_at_its_width_with_level_tops`` draws cc_mirror with M2 at 7.5 um and counts 108 fingers of 7.5 um and 156 of 15 um, with the tops of the narrow fingers level with the wide ones.
+A device of a row may be given a finger width of its own in the description that the netlist, the tracks and the layout are drawn from, no wider than the row's. Its fingers are drawn with their tops level with the rest, so that the gate ties above the fingers reach them, and a diffusion break parts fingers of unequal width. The default cells draw every row at one width. The fault width_halved gives M2 half the unit width in that description, so that M2 stays wired as a device of half the width (``tests/faults/width_halved.patch``). ``tests/test_build.py::test_narrower_device_is_drawn_at_its_width_with_level_tops`` draws cc_mirror with M2 at 7.5 um and counts 108 fingers of 7.5 um and 156 of 15 um, with the tops of the narrow fingers level with the wide ones. Under the fault, signoff's LVS reads M2 at 969 um in the hv layout against 1938 um in the schematic (810 against 1620 um on the lv form), and at tt, 27 C, 1.2 V the copy error of the faulted hv layout is 48.23 % in the sign-off of commit a5b8338. By hand, M2 at half the width carries half of the clean copy, 1.0147 / 2 = 0.5073 of the input, a copy error of 49.3 %. The faulted layout carries 2 % more than that, and so does the schematic with M2's width halved (48.23 %, ``tests/test_faults.py::test_halved_width_copies_about_half_the_input``, which holds the two within 3 %), so the difference is the narrower fingers' own. The lv form reads 47.40 % against 49.5 % by hand.
 
 Testbenches
 -----------
@@ -156,7 +156,7 @@ The mc testbench solves with KLU (``.option klu``), which reorders the matrix of
 Figures
 -------
 
-The figures below come from the sign-off runs of commit eae065c in ``bash .ci/run`` on a clean clone with an empty HOME, pinned to two cores, whose steps are timed in :doc:`ci_time`. Every binding row is measured on the netlist that signoff extracts from the layout with wire resistance and capacitance (``parasitics = "rc"``), at the five corners (tt, ss, ff, sf, fs) and at every point of the row's grid, and the worst point is given.
+The figures below come from the sign-off runs of commit a5b8338 in ``bash .ci/run`` on a clean clone with an empty HOME, pinned to two cores, whose steps are timed in :doc:`ci_time`. Every binding row is measured on the netlist that signoff extracts from the layout with wire resistance and capacitance (``parasitics = "rc"``), at the five corners (tt, ss, ff, sf, fs) and at every point of the row's grid, and the worst point is given.
 
 .. list-table::
    :header-rows: 1
@@ -167,19 +167,19 @@ The figures below come from the sign-off runs of commit eae065c in ``bash .ci/ru
      - body_mirror_pmos_hv (sg13_hv_pmos)
    * - input_voltage
      - 350 mV
-     - 414.3 mV at ss, 27 C, 0.9 V, not met
-     - 325.9 mV at ss, 125 C, 0.9 V, met
+     - 414.5 mV at ss, 27 C, 0.9 V, not met
+     - 326.1 mV at ss, 125 C, 0.9 V, met
    * - ratio_error
      - 5 %
      - 26.5 % at ss, 125 C, 0.9 V, not met
-     - 4.79 % at ff, -40 C, 1.32 V, met
+     - 4.73 % at ff, -40 C, 1.32 V, met
    * - body_current
      - 1 %
      - 26.6 % at ss, 125 C, 0.9 V, not met
-     - 0.683 % at sf, 125 C, 0.9 V, met
+     - 0.689 % at sf, 125 C, 0.9 V, met
    * - compliance
      - 2 %
-     - 1.9985 % at ss, -40 C, 1.32 V, met
+     - 1.9983 % at ss, -40 C, 1.32 V, met
      - 0.951 % at ff, -40 C, 1.32 V, met
    * - supply
      - 3 %
@@ -187,42 +187,46 @@ The figures below come from the sign-off runs of commit eae065c in ``bash .ci/ru
      - 0.588 % at ff, -40 C, met
    * - mismatch (sigma of 40 samples)
      - 1.6666 %
-     - 0.597 % at ss, 125 C, 0.9 V, met
-     - 0.472 % at ff, -40 C, 1.32 V, met
+     - 0.598 % at ss, 125 C, 0.9 V, met
+     - 0.473 % at ff, -40 C, 1.32 V, met
    * - copy_gain (project row, 15 uA, 27 C)
      - 5 %
      - 1.20 % at fs, 27 C, 1.32 V, met
-     - 1.64 % at ff, 27 C, 1.32 V, met
+     - 1.62 % at ff, 27 C, 1.32 V, met
+   * - op_stepping (project row, each mismatch run)
+     - 0
+     - 0 of 1,800 runs, met
+     - 0 of 1,800 runs, met
    * - saturation current (isat_ua, no limit)
      - 5 uA nominal
-     - 5.37 to 5.92 uA
-     - 5.02 to 6.16 uA
+     - 5.37 to 5.91 uA
+     - 5.02 to 6.14 uA
    * - area (stretch)
      - 2500 um2
      - 24518 um2, not met
      - 17862 um2, not met
    * - bias_current (stretch)
      - 2 uA
-     - 0.619 uA at ff, -40 C, 1.32 V, met
-     - 0.696 uA at ff, 125 C, 1.32 V, met
+     - 0.618 uA at ff, -40 C, 1.32 V, met
+     - 0.691 uA at ff, 125 C, 1.32 V, met
    * - decade_range (stretch)
      - 5 %
      - 170 % at ss, not met
-     - 8.62 % at ff, not met
+     - 8.60 % at ff, not met
 
 The extracted netlist of body_mirror_pmos holds 2275 fF of wiring capacitance and 2418 wire resistors, that of body_mirror_pmos_hv 2407 fF and 4044 resistors.
 
-The dc testbench shunts every node with 1 TOhm, because the sweep of the hv layout under the width_halved fault otherwise falls back to a transient op at every point and runs for hours. The extracted netlists split every net into many pieces, each with its own shunt, so the shunt is not negligible on the hv form: it moved the ratio error from 4.71 to 4.79 %, the input voltage from 326.1 to 325.9 mV and the body current from 0.689 to 0.683 % (sign-off runs of commits ea07b38 and eae065c), and the lv figures by less than 0.2 % of their values. A shunt of 1 POhm also let the faulted deck converge, in one run at ff, -40 C, 1.2 V with the copy of MB7 left out, and is not adopted yet.
+The dc testbench shunted every node with 1 TOhm up to commit d912d98, and shunts it with 1 POhm since. The shunt is the change that moved figures by more than 0.1 %. Against the sign-off of commit d912d98 (run on a clean clone on six cores), the hv form's ratio error fell from 4.79 to 4.73 %, its body current rose from 0.683 to 0.689 %, its bias current fell from 0.696 to 0.691 uA and its copy gain error from 1.64 to 1.62 %. On the lv form the ratio error rose from 26.50 to 26.54 %, the body current from 26.58 to 26.62 %, and the bias current fell from 0.619 to 0.618 uA and copy_gain from 1.199 to 1.196 %. The testbenches of commit a5b8338 run again with the 1 TOhm shunt, on the extracted netlists of its sign-off, give back d912d98's ratio error, body current, bias current and copy gain within 0.05 % at the worst point of each of these rows on both forms, so these shifts are the shunt's. At 5 uA and -40 C, where Newton's method now starts from the guess rather than from gmin stepping, the same rerun with 1 TOhm reads a ratio error within 0.4 % of d912d98's (4.808 against 4.788 % at ff, -40 C, 1.32 V on the hv form), which is the solver's relative tolerance of 1e-3 on the currents. Of the rows that the shunt does not touch, two moved by more than 0.1 %. The hv form's mismatch moved from 0.4720 to 0.4726 % (0.12 %), because each of its 40 ratios at the worst point moved by up to 0.006 percentage points from the new starting point. The hv form's decade_range (stretch) moved from 8.616 to 8.604 % (0.14 %), because its testbench now reaches each decade along a sweep instead of from a fresh operating point; the change of the current ratio behind it, 1.1e-4, lies within the solver's tolerance. Every other figure of both forms moved by less than 0.1 %.
 
 The saturation current is k times the current of a copy of MB7 that the dc testbench biases at the cell's VG and VX, which the top cell names with texts so that the testbench can probe them on the extracted layout. It is printed at every corner and point and gates nothing. ``tests/test_benches.py::test_saturation_current_agrees_with_the_current_of_mb7`` holds it within 0.1 % to k times the current of MB7 itself, read through a 0 V source in a copy of each cell (5.527 uA for body_mirror_pmos and 5.558 uA for body_mirror_pmos_hv at tt, 27 C, 1.2 V). The least value of the hv form lies at ss, -40 C, 0.9 V and the greatest at ff, 125 C, 1.32 V, 23 % above 5 uA. The drift costs no row of the hv form, whose worst ratio error lies at ff, -40 C, so the sinks are kept.
 
 The ratio error at the lowest input (5 uA) is printed by the dc testbench as low_error_pct. On body_mirror_pmos in the same run it lies between 6.5 % and 20.2 %, and the worst point is ff, 125 C, 1.32 V. The cold end of ratio_error therefore fails too, and the error at 50 uA is the body share of the input, which never reaches OUT.
 
-Note that compliance is met with 1.9985 % against 2 %, a relative margin of 0.07 %. The study met it at the schematic level with 1.96 %, and the wire resistance of the extracted layout adds the rest. A change to the wiring of the pair can therefore break this row.
+Note that compliance is met with 1.9983 % against 2 %, a relative margin of 0.08 %. The study met it at the schematic level with 1.96 %, and the wire resistance of the extracted layout adds the rest. A change to the wiring of the pair can therefore break this row.
 
 Rows met and rows not met
 -------------------------
 
-body_mirror_pmos_hv meets every gated row and the project row copy_gain at every corner and point. Its least margins are 4.2 % on ratio_error and 6.9 % on input_voltage, and its area misses the stretch row, because the input voltage needs a pair of 1.94 mm. The rest of this section is about body_mirror_pmos.
+body_mirror_pmos_hv meets every gated row and the project row copy_gain at every corner and point. Its least margins are 5.4 % on ratio_error and 6.8 % on input_voltage, and its area misses the stretch row, because the input voltage needs a pair of 1.94 mm. The rest of this section is about body_mirror_pmos.
 
 On body_mirror_pmos, compliance, supply and mismatch are met at every corner and point, and so is the project row copy_gain, which holds the copy gain at a mid-range input while ratio_error fails. input_voltage, ratio_error and body_current are not met. The feasibility analysis expects them to be out of reach on sg13_lv_pmos, because one decade of input needs several hundred millivolts of body swing and the source to well junctions of M1 and M2 conduct heavily at 125 C. :doc:`out_of_reach` gives the device bound and the three recorded attempts that show them out of reach, and ``signoff/pending`` lists them with the best figure reached. The stretch rows gate nothing. The area is dominated by the pair of 2 times 108 fingers of 15 um by 2 um, which the study chose for a lower input voltage.
