@@ -195,3 +195,22 @@ def test_klu_leaves_the_mc_figure(tmp_path, spec):
     without_klu, result = run_at_ss_hot(tmp_path, spec, default, "sparse")
     assert result.returncode == 0, result.stdout + result.stderr
     figures_agree(with_klu, without_klu, ["ratio_pct"])
+
+
+# Inputs at which the dc bench reads a figure lie on its sweep, or the spec is refused
+
+def test_default_inputs_lie_on_the_sweep():
+    assert benches.sweep_index(SPEC, SPEC.input_max_ua) == round((SPEC.input_max_ua - SPEC.input_min_ua) / 5)
+    assert benches.sweep_index(SPEC, benches.COPY_POINT_UA) == 2
+
+
+@pytest.mark.parametrize("fields", [{"input_min_ua": 4.0}, {"input_min_ua": 5.01}, {"input_max_ua": 52.0}])
+def test_input_off_the_sweep_is_refused_before_anything_is_written(tmp_path, capsys, fields):
+    spec_file = tmp_path / "spec.toml"
+    spec_file.write_text(specs.MirrorSpec(**fields).to_toml())
+    out = tmp_path / "out"
+    assert benches.main(["--spec", str(spec_file), "--out", str(out)]) == 2
+    error = capsys.readouterr().err
+    print(error)
+    assert "input_min_ua" in error and "not a point of its sweep" in error
+    assert not out.exists()
