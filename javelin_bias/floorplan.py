@@ -18,6 +18,9 @@ TRACK_PITCH_UM = 0.6
 # Island size error of the rough geometry above, kept off the latch-up reach
 LATCHUP_MARGIN_UM = 1.0
 
+# Rough block area that a fold into fewer lines may take, as a multiple of the least
+AREA_SLACK = 1.25
+
 
 class FoldError(ValueError):
     """A row that cannot be folded into a legal island."""
@@ -142,10 +145,13 @@ def reaches_ring(size):
 
 
 def plan_lines(rows):
-    """Fold each stacked row so that the block comes out smallest.
+    """Fold the stacked rows into the fewest lines whose block stays within AREA_SLACK of the least area.
 
     Only folds whose island keeps every device within the latch-up reach of
-    its ring are tried, because the ring is the only tie of an island.
+    its ring are tried, because the ring is the only tie of an island. Every
+    line holds a dummy at each end, so the fewest lines are the fewest
+    devices, which set the cost of every sign-off run; the smaller block
+    decides between folds of as many lines.
     """
     choices = []
     for row in rows:
@@ -160,7 +166,10 @@ def plan_lines(rows):
         sizes = [island_size(row, lines) for row, lines in zip(rows, combination)]
         return max(size[0] for size in sizes) * sum(size[1] for size in sizes)
 
-    best = min(itertools.product(*choices), key=area)
+    combinations = list(itertools.product(*choices))
+    least = min(area(combination) for combination in combinations)
+    best = min((combination for combination in combinations if area(combination) <= AREA_SLACK * least),
+               key=lambda combination: (sum(combination), area(combination)))
     for row, lines in zip(rows, best):
         row["lines"] = fold(row["order"], row["devices"], lines)
 
@@ -221,6 +230,13 @@ def mirror_rows(spec):
     except FoldError as error:
         raise specs.SpecError("sink_w_um" if error.row == "sinks" else "unit_w_um", str(error)) from None
     return rows
+
+
+def device_count(spec):
+    """Devices of the drawn mirror, dummies included: every finger of every row and two dummies a line."""
+    rows = mirror_rows(spec)
+    return sum(sum(device["units"] for device in row["devices"].values()) + 2 * len(row["lines"])
+               for row in rows.values())
 
 
 def guarded_row(base, tap, well):

@@ -111,7 +111,7 @@ class MirrorSpec(Fields):
     tail_ratio: float = 10.0
     k: int = 36
     j: int = 3
-    unit_w_um: float = 15.0
+    unit_w_um: float = 10.0
     unit_l_um: float = 2.0
     sink_w_um: float = 0.3
     sink_l_um: float = 10.0
@@ -161,8 +161,8 @@ class MirrorSpec(Fields):
         if not 10 <= self.tail_ratio <= 50:
             raise SpecError("tail_ratio", f"must lie within 10 to 50, got {self.tail_ratio}")
 
-        check_finger("unit_w_um", self.unit_w_um, self.device)
-        check_finger("sink_w_um", self.sink_w_um, self.sink_device)
+        check_finger("unit_w_um", self.unit_w_um, (self.device, self.generator_device))
+        check_finger("sink_w_um", self.sink_w_um, (self.sink_device,))
         check_length("unit_l_um", self.unit_l_um, (self.device, self.generator_device))
         check_length("sink_l_um", self.sink_l_um, (self.sink_device,))
 
@@ -210,8 +210,19 @@ def check_device(field, name, kinds, allowed=None):
         raise SpecError(field, f"'{name}' cannot be drawn here (allowed: {', '.join(allowed)})")
 
 
-def check_finger(field, width, device):
-    """Refuse a finger width or length that the PCell cannot draw."""
+def check_model_range(field, value, devices, what):
+    """Refuse a finger width or length outside the range for which the model file states its models."""
+    for device in devices:
+        low, high = facts.DEVICES[device][f"model_{what}_um"]
+        if not low - 1e-9 <= value <= high + 1e-9:
+            name = "finger width" if what == "w" else "length"
+            raise SpecError(field, f"{name} {value:g} um lies outside the {low:g} to {high:g} um for which "
+                                   f"{facts.DEVICES[device]['corners']} states the models of {device}")
+
+
+def check_finger(field, width, devices):
+    """Refuse a finger width that the model file does not cover or that the PCell cannot draw."""
+    check_model_range(field, width, devices, "w")
     if width < facts.FINGER_MIN_UM - 1e-9:
         raise SpecError(field, f"finger width {width} um is under {facts.FINGER_MIN_UM} um")
     if not facts.on_grid(width, facts.FINGER_GRID_UM):
@@ -219,10 +230,12 @@ def check_finger(field, width, device):
 
 
 def check_length(field, length, devices):
+    """Refuse a length under a device's least length or outside the range of its models."""
     for device in devices:
         least = facts.DEVICES[device]["length_min_um"]
         if length < least - 1e-9:
             raise SpecError(field, f"length {length} um is under the {least} um least length of {device}")
+    check_model_range(field, length, devices, "l")
     if not facts.on_grid(length, facts.FINGER_GRID_UM):
         raise SpecError(field, f"length {length} um is off the 10 nm grid")
 
@@ -246,7 +259,7 @@ class PairSpec(Fields):
         if self.units < 2 or self.units % 2:
             raise SpecError("units", f"{self.units} units per device cannot be placed in ABBA order; "
                                      "an even count of at least 2 is needed")
-        check_finger("w_um", self.w_um, self.device)
+        check_finger("w_um", self.w_um, (self.device,))
         check_length("l_um", self.l_um, (self.device,))
 
 
@@ -296,7 +309,7 @@ class BitSpec(Fields):
     def __post_init__(self):
         check_kit(self.kit)
         check_device("device", self.device, ("nmos",), ("sg13_lv_nmos",))
-        check_finger("w_um", self.w_um, self.device)
+        check_finger("w_um", self.w_um, (self.device,))
         check_length("l_um", self.l_um, (self.device,))
         if not self.code or not all(self.code):
             raise SpecError("code", "needs at least one row of at least one bit")

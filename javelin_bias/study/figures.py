@@ -256,43 +256,82 @@ def reachable(results, out=OUT_OF_REACH):
     return [name for name, point in results.items() if not point["stretch"] and name not in out]
 
 
-def rank_key(results, row=None, out=OUT_OF_REACH):
+# Guard band of the reachable rows: a relative margin above it ranks as the band itself, because
+# extraction moves the figures (2.6 points on the hv ratio error)
+BAND = 0.10
+
+# Resolution at which margins are compared: one percentage point
+RESOLUTION = 0.01
+
+
+def quantize(value):
+    """A margin floored to the resolution, so that margins within the same whole point tie."""
+    return round(math.floor(round(value / RESOLUTION, 9)) * RESOLUTION, 6)
+
+
+def rank_key(results, row=None, out=OUT_OF_REACH, devices=None):
     """Ranking key of a trial; a larger key is better.
 
-    The least margin over the reachable rows is capped at zero, so that every
-    trial that meets them ties, and then the least margin over the
-    out-of-reach rows (or one named row's own margin) decides. With no row out
-    of reach the second key is the least margin over the reachable rows itself.
+    1. The least margin over the reachable rows, capped at the guard band BAND.
+    2. The least margin over the out-of-reach rows, or one named row's own
+       margin; 0 when no row is out of reach, so that the third key decides
+       among the trials at the band.
+    3. The device count of the whole mirror, dummies included, negated.
+
+    Margins are floored to whole percentage points (quantize), so that two
+    trials whose margins lie in the same point tie and the next key decides.
     """
     names = reachable(results, out)
     if not names:
         raise FigureError("no reachable row to rank by")
     least = min(results[name]["margin"] for name in names)
-    first = min(0.0, least)
+    first = quantize(min(BAND, least))
     if row is not None:
         if row not in results:
             raise FigureError(f"row {row} is not among the results")
-        return (first, results[row]["margin"])
-    if not out:
-        return (first, least)
-    margins = [results[name]["margin"] for name in out if name in results]
-    if not margins:
-        raise FigureError("no out-of-reach row to rank by")
-    return (first, min(margins))
+        second = quantize(results[row]["margin"])
+    elif not out:
+        second = 0.0
+    else:
+        margins = [results[name]["margin"] for name in out if name in results]
+        if not margins:
+            raise FigureError("no out-of-reach row to rank by")
+        second = quantize(min(margins))
+    if devices is not None and (isinstance(devices, bool) or not isinstance(devices, int) or devices < 1):
+        raise FigureError(f"device count {devices!r} is not a whole number of at least 1")
+    return (first, second, 0 if devices is None else -devices)
 
 
-def best_trial(trials, row=None, out=OUT_OF_REACH):
-    """The trial with the largest key; the lowest number wins a tie."""
+def best_trial(trials, row=None, out=OUT_OF_REACH, devices_max=None):
+    """The trial with the largest key; the lowest number wins a tie.
+
+    With devices_max, a trial of more devices is passed over, and every trial
+    must give its device count.
+    """
     best = None
     for trial in trials:
         if trial.get("status") != "complete":
             continue
-        key = (rank_key(trial["rows"], row, out), -trial["number"])
+        devices = trial.get("devices")
+        if devices_max is not None:
+            if devices is None:
+                raise FigureError(f"trial {trial.get('number')} gives no device count")
+            if devices > devices_max:
+                continue
+        key = (rank_key(trial["rows"], row, out, devices), -trial["number"])
         if best is None or key > best[0]:
             best = (key, trial)
     return None if best is None else best[1]
 
 
-def objective(key):
-    """One number for the sampler to maximise; the best trial is picked by the key itself."""
-    return key[0] * 1e4 + max(-1e3, min(1e3, key[1]))
+def objective(key, devices=None, devices_max=None):
+    """One number for the sampler to maximise; the best trial is picked by the key itself.
+
+    A point of the first key moves it by 100, the second key by its own value held within -50 to
+    50, and each device by -0.0001. A trial above devices_max loses 200, two points of the first
+    key, so that the sampler looks within the count.
+    """
+    value = key[0] * 1e4 + max(-50.0, min(50.0, key[1])) + key[2] * 1e-4
+    if devices_max is not None and devices is not None and devices > devices_max:
+        value -= 200
+    return value

@@ -11,6 +11,7 @@ import shutil
 import sys
 import time
 
+from javelin_bias import floorplan
 from javelin_bias import kit as facts
 from javelin_bias import spec as specs
 from javelin_bias.study import deck as decks
@@ -21,7 +22,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 
 # Search box: low, high and step of each spec field
 BOUNDS = {
-    "unit_w_um": (1.0, 20.0, 0.5),
+    "unit_w_um": (1.0, 10.0, 0.5),
     "unit_l_um": (0.5, 8.0, 0.1),
     "j": (1, 4, 1),
     "k": (2, 40, 2),
@@ -29,6 +30,13 @@ BOUNDS = {
     "n": (1, 8, 1),
     "tail_ratio": (10.0, 50.0, 1.0),
 }
+
+# Most devices, dummies included, of a sizing that the study may adopt for each form. At the cost
+# of a mismatch run measured in the CI run of commit a5b8338, 0.33 s plus 2.06 ms a device
+# (doc/ci_time.rst, Cost per device), these are the counts with which the lv sign-off holds its
+# line of 17 minutes and the hv sign-off its line of 22 minutes on two cores. A trial of more
+# devices is stored but not adopted; attempts are not held to the count.
+DEVICES_MAX = {"body_mirror_pmos": 260, "body_mirror_pmos_hv": 390}
 
 # Spec fields that a bounds file can give as a choice of names
 CHOICES = ("generator_device",)
@@ -284,6 +292,7 @@ def run_study(name, seed, trials, workdir, bounds=None, corners=None, batch=None
     if isinstance(trials, bool) or not isinstance(trials, int) or trials < 1:
         raise StudyError("trials", f"must be a whole number of at least 1, got {trials!r}")
     rows, limit_corners = figures.read_rows(ROOT, signoff[base.cell])
+    devices_max = DEVICES_MAX[base.cell]
     out = figures.out_of_reach(base.device)
     corners = list(corners or limit_corners)
     for corner in corners:
@@ -317,7 +326,7 @@ def run_study(name, seed, trials, workdir, bounds=None, corners=None, batch=None
                 record = {"number": trial.number, "batch": number, "params": params}
                 try:
                     spec = dataclasses.replace(base, **params)
-                    spec.units
+                    record["devices"] = floorplan.device_count(spec)
                 except specs.SpecError as error:
                     record.update(status="failed", reason=f"spec refused: {error}")
                 else:
@@ -340,7 +349,7 @@ def run_study(name, seed, trials, workdir, bounds=None, corners=None, batch=None
                 else:
                     try:
                         results = figures.evaluate(rows, tables[tag])
-                        key = figures.rank_key(results, out=out)
+                        key = figures.rank_key(results, out=out, devices=record["devices"])
                     except figures.FigureError as error:
                         record.update(status="failed", reason=str(error))
                     else:
@@ -348,13 +357,13 @@ def run_study(name, seed, trials, workdir, bounds=None, corners=None, batch=None
                                       tail=_tail(tables[tag]))
                         kept[tag] = tables[tag]
             if record["status"] == "complete":
-                study.tell(trial, figures.objective(record["key"]))
+                study.tell(trial, figures.objective(record["key"], record["devices"], devices_max))
             else:
                 study.tell(trial, state=optuna.trial.TrialState.FAIL)
             records.append(record)
             report(_progress(record, len(records), trials, time.monotonic() - started))
 
-    best = figures.best_trial(records, out=out)
+    best = figures.best_trial(records, out=out, devices_max=devices_max)
     result = {
         "generator": f"{GENERATOR}; do not edit",
         "name": name,
@@ -369,6 +378,7 @@ def run_study(name, seed, trials, workdir, bounds=None, corners=None, batch=None
         "temps": temps,
         "supplies": supplies,
         "out_of_reach": list(out),
+        "devices_max": devices_max,
         "limits": {row["name"]: row["max"] for row in rows},
         "runs": runs,
         "trials": records,
@@ -403,7 +413,8 @@ def _progress(record, done, total, elapsed):
         return f"{head}: failed, {record['reason']}"
     rows = record["rows"]
     parts = [f"{name} {point['value']:.4g}" for name, point in rows.items()]
-    return f"{head}: {', '.join(parts)}; key {record['key'][0]:.4f}, {record['key'][1]:.4f}"
+    key = record["key"]
+    return f"{head}: {', '.join(parts)}; {record['devices']} devices; key {key[0]:.2f}, {key[1]:.2f}, {key[2]}"
 
 
 def _table(table):
