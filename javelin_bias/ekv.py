@@ -392,7 +392,8 @@ def check_deck(spec, corner, temp_c, vdd, cases=CHECK_CASES, vds_values=CHECK_VD
     """Deck with one generator per case and two saturated copies of MB6 per drain-source voltage.
 
     The forward copy has its source at VDD and the reverse copy its source at a
-    buffered VX; both share the gate VC and the well VDD of MB6.
+    buffered VX; both share the gate VC and the well VDD of MB6. Each case also
+    holds a twin of the reverse copy with its drain on its source.
     """
     corner_name(corner)
     positive("vdd", vdd)
@@ -401,6 +402,7 @@ def check_deck(spec, corner, temp_c, vdd, cases=CHECK_CASES, vds_values=CHECK_VD
     device = generator_device(spec)
     mb6 = spec.units["MB6"]
     width, length = mb6 * spec.unit_w_um, spec.unit_l_um
+    copy = f"{device} w={width:g}u l={length:g}u ng={mb6}"
     lines = [f"MB6 check of the EKV model on {device} at {corner}, written by javelin_bias.ekv",
              f".lib {facts.DEVICES[device]['corners']} mos_{corner}",
              f".temp {temp_c:g}",
@@ -411,35 +413,47 @@ def check_deck(spec, corner, temp_c, vdd, cases=CHECK_CASES, vds_values=CHECK_VD
         tag = f"m{m}n{n}"
         current = case.generator_current_ua
         lines += [f"* Generator, m = {m}, n = {n}",
-                  f"XMB6_{tag} vx_{tag} vc_{tag} vdd vdd {device} w={width:g}u l={length:g}u ng={mb6}",
+                  f"XMB6_{tag} vx_{tag} vc_{tag} vdd vdd {copy}",
                   f"XMB5_{tag} vc_{tag} vc_{tag} vx_{tag} vdd {device} w={case.units['MB5'] * spec.unit_w_um:g}u "
                   f"l={length:g}u ng={case.units['MB5']}",
                   f"Ib2_{tag} vc_{tag} 0 {current:.6g}u",
                   f"Ib3_{tag} vx_{tag} 0 {n * current:.6g}u",
                   f"Ex_{tag} sx_{tag} 0 vx_{tag} 0 1"]
+
+        # Read the copies at their sources, because at 125 C the drain junctions leak up to a fifth
+        # of the reverse current, and more at a larger VDS. The forward copy's source sits on the
+        # well. The source junction of the reverse copy is biased by VDS of MB6, so the leak of a
+        # twin with its drain on its source, which carries no channel current, is subtracted.
+        lines += [f"XZ_{tag} sx_{tag} vc_{tag} sz_{tag} vdd {copy}",
+                  f"VZ_{tag} sx_{tag} sz_{tag} 0"]
         for index, vds in enumerate(vds_values):
             point = f"{tag}_{index}"
-            lines += [f"XF_{point} df_{point} vc_{tag} vdd vdd {device} w={width:g}u l={length:g}u ng={mb6}",
+            lines += [f"XF_{point} df_{point} vc_{tag} sf_{point} vdd {copy}",
+                      f"VSF_{point} vdd sf_{point} 0",
                       f"VF_{point} vdd df_{point} {vds:g}",
-                      f"XR_{point} dr_{point} vc_{tag} sx_{tag} vdd {device} w={width:g}u l={length:g}u ng={mb6}",
+                      f"XR_{point} dr_{point} vc_{tag} sr_{point} vdd {copy}",
+                      f"VSR_{point} sx_{tag} sr_{point} 0",
                       f"VR_{point} sx_{tag} dr_{point} {vds:g}"]
-            measures.append(f"let ratio_{point} = i(VF_{point}) / i(VR_{point})")
+            measures.append(f"let ratio_{point} = i(VSF_{point}) / (i(VSR_{point}) - i(VZ_{tag}))")
             measures.append(f'echo "ratio {tag} {vds:g} = $&ratio_{point}"')
         measures.append(f"let vds_{tag} = v(vdd) - v(vx_{tag})")
         measures.append(f'echo "vds {tag} = $&vds_{tag}"')
+        measures.append(f"let vds5_{tag} = v(vx_{tag}) - v(vc_{tag})")
+        measures.append(f'echo "vds5 {tag} = $&vds5_{tag}"')
     lines += [".control", "op"] + measures + [".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def read_check(text, cases=CHECK_CASES, vds_values=CHECK_VDS):
-    """Ratios and VDS of MB6 from the output of a check deck."""
-    ratios, voltages = {}, {}
+    """Ratios, VDS of MB6 and VDS of MB5 from the output of a check deck."""
+    ratios, vds6, vds5 = {}, {}, {}
     for m, n in cases:
         tag = f"m{m}n{n}"
         for vds in vds_values:
             ratios[(m, n, vds)] = _figure(text, f"ratio {tag} {vds:g}")
-        voltages[(m, n)] = _figure(text, f"vds {tag}")
-    return ratios, voltages
+        vds6[(m, n)] = _figure(text, f"vds {tag}")
+        vds5[(m, n)] = _figure(text, f"vds5 {tag}")
+    return ratios, vds6, vds5
 
 
 def _figure(text, name):
@@ -472,7 +486,7 @@ def run_check(spec, workdir, points=CHECK_POINTS, cases=CHECK_CASES, vds_values=
         os.makedirs(folder, exist_ok=True)
         report(f"running the MB6 check at {corner}, {temp_c:g} C, {vdd:g} V")
         output, _ = run_ngspice(check_deck(spec, corner, temp_c, vdd, cases, vds_values), [], folder)
-        ratios, voltages = read_check(output, cases, vds_values)
+        ratios, vds6, vds5 = read_check(output, cases, vds_values)
         for m, n in cases:
             case = _case_spec(spec, m, n)
             model = spec_generator(case, corner, temp_c)
@@ -481,7 +495,8 @@ def run_check(spec, workdir, points=CHECK_POINTS, cases=CHECK_CASES, vds_values=
                 records.append({"corner": corner, "temp": temp_c, "vdd": vdd, "m": m, "n": n, "vds": vds,
                                 "measured": ratios[(m, n, vds)], "model": model.ratio,
                                 "deviation": deviation, "ok": ok,
-                                "vds_mb6": voltages[(m, n)], "vds_model": model.vds})
+                                "vds_mb6": vds6[(m, n)], "vds_model": model.vds,
+                                "vds_mb5": vds5[(m, n)], "vds_mb5_model": model.gate - model.vds})
     return records
 
 
@@ -565,6 +580,10 @@ def print_check(spec):
         if record["vds"] == CHECK_VDS[0]:
             print(f"VDS of MB6 at {record['corner']}, m = {record['m']}, n = {record['n']}: "
                   f"ngspice {record['vds_mb6'] * 1000:.1f} mV, model {record['vds_model'] * 1000:.1f} mV")
+    for record in records:
+        if record["vds"] == CHECK_VDS[0]:
+            print(f"VDS of MB5 at {record['corner']}, m = {record['m']}, n = {record['n']}: "
+                  f"ngspice {record['vds_mb5'] * 1000:.1f} mV, model {record['vds_mb5_model'] * 1000:.1f} mV")
     failed = sum(not record["ok"] for record in records)
     print(f"{len(records) - failed} of {len(records)} ratios within {CHECK_TOLERANCE * 100:g} % of the model")
     return 1 if failed else 0

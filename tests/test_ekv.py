@@ -239,6 +239,73 @@ def test_check_fails_on_the_inverted_ratio(check_records):
         assert not ok
 
 
+def test_check_fails_on_a_factor_of_two(check_records):
+    for record in check_records:
+        for factor in (2.0, 0.5):
+            _, ok = ekv.judge(factor * record["measured"], record["model"])
+            assert not ok
+
+
+def test_check_deck_reads_the_copies_at_their_sources():
+    deck = ekv.check_deck(SPEC, "ff", 125.0, 1.32, cases=((4, 4),), vds_values=(0.2,))
+    nodes = {line.split()[0]: line.split()[1:] for line in deck.splitlines() if line[:1] in "XVE"}
+    print("\n".join(line for line in deck.splitlines() if "_m4n4" in line))
+
+    # Each copy's source is fed through its own 0 V source
+    assert nodes["XF_m4n4_0"][2] == "sf_m4n4_0" and nodes["VSF_m4n4_0"] == ["vdd", "sf_m4n4_0", "0"]
+    assert nodes["XR_m4n4_0"][2] == "sr_m4n4_0" and nodes["VSR_m4n4_0"] == ["sx_m4n4", "sr_m4n4_0", "0"]
+
+    # The twin shares gate, well and source bias with the reverse copy and has its drain on its source
+    assert nodes["XZ_m4n4"][:4] == ["sx_m4n4", "vc_m4n4", "sz_m4n4", "vdd"]
+    assert nodes["VZ_m4n4"] == ["sx_m4n4", "sz_m4n4", "0"]
+    assert nodes["XZ_m4n4"][4:] == nodes["XR_m4n4_0"][4:]
+    assert "let ratio_m4n4_0 = i(VSF_m4n4_0) / (i(VSR_m4n4_0) - i(VZ_m4n4))" in deck.splitlines()
+
+
+# Generator of the study's lv sizing, whose copies leak most at ff, 125 C
+LEAKY = MirrorSpec(m=7, n=1, k=36, j=3, unit_w_um=10.0, unit_l_um=2.0)
+
+
+def test_check_reads_the_channel_current_at_125c(tmp_path):
+    # Read the channel current of each copy from the device model beside the check's own reading
+    deck = ekv.check_deck(LEAKY, "ff", 125.0, 1.32, cases=((4, 4),))
+    extra = []
+    for index in range(len(ekv.CHECK_VDS)):
+        point = f"m4n4_{index}"
+        extra += [f'echo "channel {point} = $&@n.xf_{point}.nsg13_lv_pmos[ids] $&@n.xr_{point}.nsg13_lv_pmos[ids]"',
+                  f'echo "drain {point} = $&i(VF_{point}) $&i(VR_{point})"']
+    lines = deck.splitlines()
+    at = lines.index("op") + 1
+    output, _ = ekv.run_ngspice("\n".join(lines[:at] + extra + lines[at:]), [], str(tmp_path))
+    ratios, _, _ = ekv.read_check(output, cases=((4, 4),))
+
+    def pair(name):
+        values = [line.split("=")[1].split() for line in output.splitlines() if line.startswith(name + " = ")]
+        assert len(values) == 1, f"{len(values)} lines of '{name}' in the output"
+        return [float(value) for value in values[0]]
+
+    for index, vds in enumerate(ekv.CHECK_VDS):
+        forward, reverse = pair(f"channel m4n4_{index}")
+        drain_forward, drain_reverse = pair(f"drain m4n4_{index}")
+        channel = forward / reverse
+        drain = drain_forward / drain_reverse
+        print(f"copy VDS {vds:g} V: check {ratios[(4, 4, vds)]:.3f}, channel {channel:.3f}, drain {drain:.3f}")
+        assert ratios[(4, 4, vds)] == pytest.approx(channel, rel=1e-3)
+        assert drain < 0.95 * channel
+    assert max(ratios.values()) / min(ratios.values()) < 1.002
+
+
+def test_check_fails_where_mb5_leaves_saturation(tmp_path):
+    # MB5 of this sizing is near 25 mV at ff, 125 C, while the model, fitted at 27 C, puts it near 80 mV
+    records = ekv.run_check(LEAKY, str(tmp_path), points=(("ff", 125.0, 1.32),), cases=((4, 4),))
+    thermal = ekv.thermal_voltage(125.0)
+    for record in records:
+        print(f"copy VDS {record['vds']:g} V: {record['measured']:.3f} against {record['model']:.3f}, "
+              f"VDS of MB5 {record['vds_mb5'] * 1000:.1f} mV, model {record['vds_mb5_model'] * 1000:.1f} mV")
+        assert record["vds_mb5"] < 2 * thermal < record["vds_mb5_model"]
+        assert not record["ok"]
+
+
 def test_vds_of_mb6_against_simulation(check_records):
     # Hand calculation at tt, 27 C: the model's VDS against the simulated VDD - VX
     record = next(item for item in check_records if item["corner"] == "tt" and item["n"] == 4)
@@ -268,14 +335,17 @@ def test_check_deck_refuses_a_corner_the_kit_lacks():
 
 
 def test_check_output_missing_or_garbled_fails():
-    good = "".join(f"ratio m4n4 {vds:g} = 21.1\n" for vds in ekv.CHECK_VDS) + "vds m4n4 = 0.1\n"
-    ratios, voltages = ekv.read_check(good, cases=((4, 4),))
-    assert ratios[(4, 4, 0.4)] == 21.1 and voltages[(4, 4)] == 0.1
+    good = ("".join(f"ratio m4n4 {vds:g} = 21.1\n" for vds in ekv.CHECK_VDS) + "vds m4n4 = 0.1\n"
+            + "vds5 m4n4 = 0.2\n")
+    ratios, vds6, vds5 = ekv.read_check(good, cases=((4, 4),))
+    assert ratios[(4, 4, 0.4)] == 21.1 and vds6[(4, 4)] == 0.1 and vds5[(4, 4)] == 0.2
     for broken in (good.replace("ratio m4n4 0.4 = 21.1\n", ""),
                    good.replace("0.4 = 21.1", "0.4 = nan"),
                    good.replace("0.4 = 21.1", "0.4 = -21.1"),
                    good.replace("0.4 = 21.1", "0.4 = 2l.1"),
-                   good + "vds m4n4 = 0.1\n"):
+                   good + "vds m4n4 = 0.1\n",
+                   good.replace("vds5 m4n4 = 0.2\n", ""),
+                   good.replace("vds5 m4n4 = 0.2", "vds5 m4n4 = 0,2")):
         with pytest.raises(ekv.ModelError):
             ekv.read_check(broken, cases=((4, 4),))
 
@@ -359,7 +429,7 @@ def test_decks_of_hv_name_its_corner_library():
     deck = ekv.check_deck(dataclasses.replace(SPEC, generator_device="sg13_hv_pmos"), "ff", 125.0, 1.32)
     devices = [line.split()[5] for line in deck.splitlines() if line.startswith("X")]
     assert ".lib cornerMOShv.lib mos_ff" in deck.splitlines()
-    assert len(devices) == 2 * (2 + 2 * len(ekv.CHECK_VDS)) and set(devices) == {"sg13_hv_pmos"}
+    assert len(devices) == 2 * (3 + 2 * len(ekv.CHECK_VDS)) and set(devices) == {"sg13_hv_pmos"}
 
 
 @pytest.mark.parametrize("call", [

@@ -54,12 +54,12 @@ def test_fold_splits_into_equal_lines():
 
 
 @pytest.mark.parametrize("swap", [False, True])
-def test_plan_picks_the_smallest_block(swap):
+def test_plan_picks_the_fewest_lines_near_the_smallest_block(swap):
     rows = [long_row("wide", 40, 4.0, 10.0), long_row("narrow", 8, 1.0, 2.0)]
     if swap:
         rows.reverse()
     floorplan.plan_lines(rows)
-    chosen = [len(row["lines"]) for row in rows]
+    chosen = tuple(len(row["lines"]) for row in rows)
 
     def area(counts):
         sizes = [floorplan.island_size(row, count) for row, count in zip(rows, counts)]
@@ -69,9 +69,38 @@ def test_plan_picks_the_smallest_block(swap):
                if len(rows[0]["order"]) % a == 0 and len(rows[1]["order"]) % b == 0
                and floorplan.reaches_ring(floorplan.island_size(rows[0], a))
                and floorplan.reaches_ring(floorplan.island_size(rows[1], b))]
-    print(f"chosen {chosen}, area {area(chosen):.1f} um2")
-    assert area(chosen) == min(area(option) for option in options)
-    assert area(chosen) < area((1, 1))
+    least = min(options, key=area)
+    near = [option for option in options if area(option) <= floorplan.AREA_SLACK * area(least)]
+    print(f"chosen {chosen}, area {area(chosen):.1f} um2; least {least}, area {area(least):.1f} um2")
+    assert chosen == min(near, key=lambda option: (sum(option), area(option)))
+    assert sum(chosen) < sum(least) and area(chosen) <= floorplan.AREA_SLACK * area(least)
+
+
+def test_plan_keeps_the_smallest_block_past_the_slack(monkeypatch):
+    # With no slack the fold of least area is kept, although it has more lines
+    rows = [long_row("wide", 40, 4.0, 10.0), long_row("narrow", 8, 1.0, 2.0)]
+    floorplan.plan_lines(rows)
+    slack = tuple(len(row["lines"]) for row in rows)
+    monkeypatch.setattr(floorplan, "AREA_SLACK", 1.0)
+    floorplan.plan_lines(rows)
+    chosen = tuple(len(row["lines"]) for row in rows)
+    areas = {counts: max(floorplan.island_size(row, count)[0] for row, count in zip(rows, counts))
+             * sum(floorplan.island_size(row, count)[1] for row, count in zip(rows, counts))
+             for counts in (slack, chosen)}
+    print(f"chosen {chosen} without slack, {slack} with it; areas {areas}")
+    assert sum(chosen) > sum(slack) and areas[chosen] < areas[slack]
+
+
+def test_device_count_holds_every_finger_and_two_dummies_a_line():
+    spec = MirrorSpec()
+    rows = floorplan.mirror_rows(spec)
+    lines = sum(len(row["lines"]) for row in rows.values())
+    units = sum(spec.units.values())
+    print(f"{units} units on {lines} lines")
+    assert floorplan.device_count(spec) == units + 2 * lines
+    view = netlist.spice_view(spec.cell, netlist.describe(spec)[spec.cell], netlist.describe(spec))
+    fingers = sum(int(part[3:]) for part in view.split() if part.startswith("ng="))
+    assert floorplan.device_count(spec) == fingers
 
 
 def test_orient_puts_shared_nets_side_by_side():
@@ -136,8 +165,8 @@ def test_description_round_trip(tmp_path):
     assert sorted(os.listdir(out / "cells")) == sorted(views)
 
 
-@pytest.mark.parametrize("sizes", [{}, {"unit_w_um": 15.0, "unit_l_um": 1.5, "j": 2, "k": 20, "m": 6, "n": 3},
-                                   {"unit_w_um": 20.0, "unit_l_um": 0.5, "j": 4, "k": 40, "m": 8, "n": 8}])
+@pytest.mark.parametrize("sizes", [{}, {"unit_w_um": 7.5, "unit_l_um": 1.5, "j": 2, "k": 20, "m": 6, "n": 3},
+                                   {"unit_w_um": 10.0, "unit_l_um": 0.5, "j": 4, "k": 40, "m": 8, "n": 8}])
 def test_every_island_lies_within_latch_up_reach_of_its_ring(sizes):
     rows = floorplan.mirror_rows(MirrorSpec(**sizes))
     for name in floorplan.STACK:
@@ -154,11 +183,17 @@ def test_reach_just_met_and_just_missed():
 
 @pytest.mark.parametrize("field, length", [("unit_w_um", "unit_l_um"), ("sink_w_um", "sink_l_um")])
 def test_row_too_large_for_any_fold_is_refused(field, length):
-    # Even one finger per line leaves the middle of a 40 um by 12 um unit out of reach
+    # The model range refuses a 40 um by 12 um unit in the spec
     with pytest.raises(SpecError) as caught:
         floorplan.mirror_rows(MirrorSpec(**{field: 40.0, length: 12.0}))
     print(f"refused: {caught.value}")
     assert caught.value.field == field
+
+    # Drawn anyway, even one finger per line leaves its middle out of reach
+    with pytest.raises(floorplan.FoldError) as folded:
+        floorplan.plan_lines([long_row("large", 4, 12.0, 40.0)])
+    print(f"refused: {folded.value}")
+    assert folded.value.row == "large"
 
 
 @pytest.mark.parametrize("generator_device", ["sg13_lv_pmos", "sg13_hv_pmos"])

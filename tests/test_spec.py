@@ -127,3 +127,70 @@ def test_command_names_the_field(capsys):
     assert specs.main([os.path.join(CASES, "spec_garbled_value.toml")]) == 2
     assert "m: garbled value" in capsys.readouterr().err
     assert dataclasses.asdict(MirrorSpec())["cell"] == "body_mirror_pmos"
+
+
+# Model ranges of cornerMOSlv.lib and cornerMOShv.lib
+
+HV = {"device": "sg13_hv_pmos", "generator_device": "sg13_hv_pmos", "unit_l_um": 1.0}
+WIDTHS = [  # constructor, field, fixed fields, device, least width of the model
+    (MirrorSpec, "unit_w_um", {}, "sg13_lv_pmos", 0.15),
+    (MirrorSpec, "sink_w_um", {}, "sg13_lv_nmos", 0.15),
+    (MirrorSpec, "unit_w_um", HV, "sg13_hv_pmos", 0.30),
+    (MirrorSpec, "sink_w_um", {"sink_device": "sg13_hv_nmos"}, "sg13_hv_nmos", 0.30),
+    (specs.PairSpec, "w_um", {"device": "sg13_lv_pmos"}, "sg13_lv_pmos", 0.15),
+    (specs.PairSpec, "w_um", {"device": "sg13_lv_nmos"}, "sg13_lv_nmos", 0.15),
+    (specs.BitSpec, "w_um", {}, "sg13_lv_nmos", 0.15),
+]
+LENGTHS = [  # constructor, field, fixed fields, device, least length of the model
+    (MirrorSpec, "unit_l_um", {}, "sg13_lv_pmos", 0.13),
+    (MirrorSpec, "sink_l_um", {}, "sg13_lv_nmos", 0.13),
+    (MirrorSpec, "unit_l_um", {"device": "sg13_hv_pmos", "generator_device": "sg13_hv_pmos"}, "sg13_hv_pmos", 0.40),
+    (MirrorSpec, "sink_l_um", {"sink_device": "sg13_hv_nmos"}, "sg13_hv_nmos", 0.45),
+    (specs.PairSpec, "l_um", {"device": "sg13_lv_pmos"}, "sg13_lv_pmos", 0.13),
+    (specs.BitSpec, "l_um", {}, "sg13_lv_nmos", 0.13),
+]
+
+
+def refused_by(kind, field, changes):
+    print(f"refusing {kind.__name__} {changes}")
+    with pytest.raises(SpecError) as caught:
+        kind(**changes)
+    assert caught.value.field == field
+    print(f"  {caught.value}")
+    return str(caught.value)
+
+
+def ident(case):
+    return f"{case[0].__name__}-{case[1]}-{case[3]}" if isinstance(case, tuple) else str(case)
+
+
+@pytest.mark.parametrize("kind, field, fixed, device, least", WIDTHS, ids=[ident(case) for case in WIDTHS])
+def test_finger_width_within_the_model_range(kind, field, fixed, device, least):
+    assert getattr(kind(**fixed, **{field: 10.0}), field) == 10.0
+    message = refused_by(kind, field, dict(fixed, **{field: 10.01}))
+    assert f"{least:g} to 10 um" in message and device in message
+
+    # The least width of the model, and a width just under it
+    below = round(least - 0.01, 2)
+    message = refused_by(kind, field, dict(fixed, **{field: below}))
+    assert f"{least:g} to 10 um" in message
+    if least >= 0.3:
+        assert getattr(kind(**fixed, **{field: least}), field) == least
+    else:
+        # The PCell cannot draw a finger under 0.3 um, which refuses the least width of the lv models
+        assert "under 0.3 um" in refused_by(kind, field, dict(fixed, **{field: least}))
+
+
+@pytest.mark.parametrize("kind, field, fixed, device, least", LENGTHS, ids=[ident(case) for case in LENGTHS])
+def test_length_within_the_model_range(kind, field, fixed, device, least):
+    assert getattr(kind(**fixed, **{field: 10.0}), field) == 10.0
+    message = refused_by(kind, field, dict(fixed, **{field: 10.01}))
+    assert f"{least:g} to 10 um" in message and device in message
+    assert getattr(kind(**fixed, **{field: least}), field) == least
+    assert device in refused_by(kind, field, dict(fixed, **{field: round(least - 0.01, 2)}))
+
+
+def test_generator_width_is_held_to_the_hv_range():
+    # MB5 and MB6 are drawn at the unit width on the generator device
+    refused("unit_w_um", generator_device="sg13_hv_pmos", unit_l_um=1.0, unit_w_um=0.29)
+    assert MirrorSpec(generator_device="sg13_hv_pmos", unit_l_um=1.0, unit_w_um=0.3).unit_w_um == 0.3

@@ -21,7 +21,7 @@ ROWS, CORNERS = figures.read_rows(ROOT)
 GATED = [row for row in ROWS if not row["stretch"]]
 STORED = os.path.join(CASES, "study_two_batches.json")
 HV_SPEC = os.path.join(ROOT, "specs", "body_mirror_pmos_hv.toml")
-HV_BOUNDS = os.path.join(ROOT, "studies", "hv", "bounds.toml")
+HV_BOUNDS = os.path.join(ROOT, "studies", "hv", "bounds_devices.toml")
 
 
 def results(margins):
@@ -30,8 +30,11 @@ def results(margins):
     return {name: {"value": 0.0, "margin": value, "stretch": stretch[name]} for name, value in margins.items()}
 
 
-def trial(number, margins):
-    return {"number": number, "status": "complete", "rows": results(margins)}
+def trial(number, margins, devices=None):
+    record = {"number": number, "status": "complete", "rows": results(margins)}
+    if devices is not None:
+        record["devices"] = devices
+    return record
 
 
 MET = {"compliance": 0.2, "supply": 0.1, "mismatch": 0.5, "copy_gain": 0.7, "bias_current": -0.1}
@@ -92,9 +95,9 @@ def test_ranking_caps_the_reachable_rows_in_both_orders():
         assert figures.best_trial(list(order))["number"] == 1
 
 
-def test_ranking_among_trials_that_meet_in_both_orders():
+def test_ranking_among_trials_at_the_band_in_both_orders():
     worse = trial(1, dict(MET, input_voltage=-1.0, ratio_error=-9.0, body_current=-40.0))
-    better = trial(2, dict(MET, compliance=0.01, input_voltage=-1.0, ratio_error=-9.0, body_current=-30.0))
+    better = trial(2, dict(MET, compliance=0.11, input_voltage=-1.0, ratio_error=-9.0, body_current=-30.0))
     for order in ((worse, better), (better, worse)):
         assert figures.best_trial(list(order))["number"] == 2
 
@@ -129,14 +132,123 @@ def test_failed_trials_never_rank():
 
 
 def test_objective_orders_the_capped_key():
-    assert figures.objective((0.0, -40.0)) > figures.objective((-0.01, -1.0))
-    assert figures.objective((0.0, -1.0)) > figures.objective((0.0, -2.0))
+    assert figures.objective((0.0, -40.0, -900)) > figures.objective((-0.01, -1.0, -100))
+    assert figures.objective((0.0, -1.0, -900)) > figures.objective((0.0, -2.0, -100))
+    assert figures.objective((0.1, 0.0, -300)) > figures.objective((0.1, 0.0, -301))
+
+    # A trial above the device count loses two points of the first key
+    inside = figures.objective((0.05, 0.0, -390), 390, 390)
+    assert figures.objective((0.06, 0.0, -391), 391, 390) < inside
+    assert figures.objective((0.08, 0.0, -391), 391, 390) > inside
+
+
+# Band, resolution and device count
+
+OUT = {"input_voltage": -1.0, "ratio_error": -9.0, "body_current": -40.0}
+
+
+def test_margins_are_floored_to_whole_points():
+    assert figures.quantize(0.07) == 0.07
+    assert figures.quantize(0.0699999) == 0.06
+    assert figures.quantize(0.0681) == figures.quantize(0.0689) == 0.06
+    assert figures.quantize(-0.001) == -0.01
+    assert figures.quantize(0.0) == 0.0
+
+
+def test_first_key_decides_in_both_orders():
+    better = trial(1, dict(MET, compliance=0.07, **OUT), devices=500)
+    worse = trial(2, dict(MET, compliance=0.05, **OUT), devices=100)
+    for order in ((better, worse), (worse, better)):
+        assert figures.best_trial(list(order))["number"] == 1
+
+
+def test_second_key_decides_in_both_orders():
+    # Both at the band; the out-of-reach margin is a point apart
+    better = trial(1, dict(MET, compliance=0.3, input_voltage=-1.0, ratio_error=-9.0, body_current=-30.0),
+                   devices=500)
+    worse = trial(2, dict(MET, compliance=0.2, input_voltage=-1.0, ratio_error=-9.0, body_current=-30.02),
+                  devices=100)
+    for order in ((better, worse), (worse, better)):
+        assert figures.best_trial(list(order))["number"] == 1
+
+
+def test_device_count_decides_at_the_band_in_both_orders():
+    # Both reach the band on every reachable row and tie out of reach
+    few = trial(1, dict(MET, compliance=0.12, **OUT), devices=300)
+    many = trial(2, dict(MET, compliance=0.30, **OUT), devices=400)
+    for order in ((few, many), (many, few)):
+        assert figures.best_trial(list(order))["number"] == 1
+    assert figures.rank_key(few["rows"], devices=300) == (0.1, -40.0, -300)
+
+
+def test_trials_within_a_point_tie_and_the_device_count_decides_in_both_orders():
+    # Trial 21 of 476 devices at 6.81 % against trial 26 of 582 at 6.89 %, as in hv_seed12
+    fewer = trial(21, dict(MET, compliance=0.2, input_voltage=0.0681, ratio_error=0.2, body_current=0.5), 476)
+    more = trial(26, dict(MET, compliance=0.2, input_voltage=0.0689, ratio_error=0.2, body_current=0.5), 582)
+    for order in ((fewer, more), (more, fewer)):
+        assert figures.best_trial(list(order), out=())["number"] == 21
+
+    # A point apart, the margin decides
+    more["rows"]["input_voltage"]["margin"] = 0.0701
+    for order in ((fewer, more), (more, fewer)):
+        assert figures.best_trial(list(order), out=())["number"] == 26
+
+
+def test_band_edge_in_both_orders():
+    # Just inside the band ranks a point lower than just outside, whatever the device count
+    inside = trial(1, dict(MET, compliance=0.0999, **OUT), devices=200)
+    outside = trial(2, dict(MET, compliance=0.1001, **OUT), devices=390)
+    for order in ((inside, outside), (outside, inside)):
+        assert figures.best_trial(list(order))["number"] == 2
+    assert figures.rank_key(inside["rows"], devices=200)[0] == 0.09
+    assert figures.rank_key(outside["rows"], devices=390)[0] == 0.1
+
+
+def test_trial_above_the_device_count_is_not_adopted_in_both_orders():
+    at = trial(1, dict(MET, compliance=0.05, **OUT), devices=390)
+    above = trial(2, dict(MET, compliance=0.30, **OUT), devices=391)
+    for order in ((at, above), (above, at)):
+        assert figures.best_trial(list(order), devices_max=390)["number"] == 1
+        assert figures.best_trial(list(order))["number"] == 2
+    assert figures.best_trial([above], devices_max=390) is None
+
+
+def test_device_count_missing_or_garbled_fails():
+    unknown = trial(1, dict(MET, **OUT))
+    with pytest.raises(figures.FigureError):
+        figures.best_trial([unknown], devices_max=390)
+    for devices in (0, -5, 2.5, True, "300"):
+        with pytest.raises(figures.FigureError):
+            figures.rank_key(unknown["rows"], devices=devices)
+
+
+def test_study_counts_the_devices_of_every_trial(tmp_path, monkeypatch):
+    seen = {}
+
+    def fake_round(batches, corners, temps, supplies, workdir, seed, cores, report):
+        for candidates in batches.values():
+            seen.update(candidates)
+        return {number: ({tag: {} for tag in candidates}, {tag: "not simulated" for tag in candidates}, 1)
+                for number, candidates in batches.items()}
+
+    monkeypatch.setattr(studies, "run_round", fake_round)
+    result = studies.run_study("counted", 3, 4, str(tmp_path), corners=["tt"], cores=1)
+    from javelin_bias import floorplan
+    for record in result["trials"]:
+        spec = seen[f"t{record['number']}"]
+        print(f"trial {record['number']}: {record['devices']} devices")
+        assert record["devices"] == floorplan.device_count(spec)
+    assert result["devices_max"] == studies.DEVICES_MAX["body_mirror_pmos"] == 260
 
 
 # Bounds
 
 @pytest.mark.parametrize("bounds, bound", [
     ({"unit_w_um": (0.2, 20.0, 0.5)}, "bound unit_w_um"),
+    ({"unit_w_um": (1.0, 10.01, 0.5)}, "bound unit_w_um"),
+    ({"unit_w_um": (9.0, 8.0, 0.5)}, "bound unit_w_um"),
+    ({"unit_l_um": (0.5, 10.01, 0.1)}, "bound unit_l_um"),
+    ({"unit_l_um": (0.12, 2.0, 0.1)}, "bound unit_l_um"),
     ({"unit_l_um": (0.5, 8.005, 0.1)}, "bound unit_l_um"),
     ({"tail_ratio": (10.0, 51.0, 1.0)}, "bound tail_ratio"),
     ({"tail_ratio": (9.0, 50.0, 1.0)}, "bound tail_ratio"),
@@ -343,11 +455,20 @@ def test_attempt_records_of_the_stored_study(tmp_path):
     written = attempts.records(study, STORED, 1)
     print({row: (record["best"], record["trial"]) for row, record in written.items()})
     assert set(written) == {"input_voltage", "ratio_error", "body_current"}
+    # Trial 0 misses the supply row, so its first key is lower and trial 1 gives every record
+    first = {trial["number"]: trial["key"][0] for trial in study["trials"]}
+    assert first[0] < 0 <= first[1]
     for row, record in written.items():
-        values = {trial["number"]: trial["rows"][row]["value"] for trial in study["trials"]}
-        assert record["best"] == min(values.values())
-        assert record["trial"] == min(values, key=values.get)
-        assert record["worst_at"]["corner"] == "tt"
+        assert record["best"] == study["trials"][1]["rows"][row]["value"]
+        assert record["trial"] == 1 and record["worst_at"]["corner"] == "tt"
+
+    # Among trials of one first key, the row's least value gives the record
+    tied = json.loads(json.dumps(study))
+    tied["trials"][0]["rows"]["supply"]["margin"] = 0.5
+    tied["trials"][0]["rows"]["supply"]["value"] = 1.5
+    for row, record in attempts.records(tied, STORED, 1).items():
+        values = {trial["number"]: trial["rows"][row]["value"] for trial in tied["trials"]}
+        assert record["best"] == min(values.values()) and record["trial"] == min(values, key=values.get)
 
 
 def test_attempt_records_refuse_bad_input(tmp_path):
@@ -582,7 +703,7 @@ def test_unknown_device_is_named_in_a_bounds_file(tmp_path):
 def test_hv_bounds_file_is_accepted():
     box, method, choices = studies.read_bounds(HV_BOUNDS, hv_base())
     print(f"hv box {box}, choices {choices}")
-    assert box["unit_l_um"] == (0.4, 1.0, 0.1)
+    assert box["unit_l_um"] == (0.7, 1.3, 0.1) and box["unit_w_um"] == (6.0, 10.0, 0.5)
     assert choices == {"generator_device": ["sg13_lv_pmos", "sg13_hv_pmos"]}
 
     # The base value of a searched length is never used, so an lv base at L = 0.3 um takes the hv choice
@@ -620,8 +741,8 @@ def test_hv_ranking_among_trials_that_meet_in_both_orders():
     wide = trial(2, dict(MET, compliance=0.05, input_voltage=0.08, ratio_error=0.06, body_current=0.5))
     for order in ((slim, wide), (wide, slim)):
         assert figures.best_trial(list(order), out=())["number"] == 2
-    assert figures.rank_key(wide["rows"], out=()) == (0.0, 0.05)
-    assert figures.rank_key(slim["rows"], out=()) == (0.0, 0.01)
+    assert figures.rank_key(wide["rows"], out=()) == (0.05, 0.0, 0)
+    assert figures.rank_key(slim["rows"], out=()) == (0.01, 0.0, 0)
 
 
 def test_hv_ranking_ignores_the_stretch_row():
@@ -643,18 +764,18 @@ def test_hv_study_takes_the_base_spec_and_the_choice(tmp_path, monkeypatch):
     monkeypatch.setattr(studies, "run_round", fake_round)
     box, method, choices = studies.read_bounds(HV_BOUNDS, hv_base())
     result = studies.run_study("hv_choices", 11, 12, str(tmp_path), bounds=box, corners=["tt"], cores=1,
-                               method=method, bounds_path="studies/hv/bounds.toml", base=hv_base(),
+                               method=method, bounds_path="studies/hv/bounds_devices.toml", base=hv_base(),
                                choices=choices, spec_path="specs/body_mirror_pmos_hv.toml")
     drawn = sorted({spec.generator_device for spec in seen})
     print(f"{len(seen)} candidates, generator devices drawn: {drawn}")
     assert len(seen) == 12 and drawn == ["sg13_hv_pmos", "sg13_lv_pmos"]
     assert {(spec.cell, spec.device) for spec in seen} == {("body_mirror_pmos_hv", "sg13_hv_pmos")}
-    assert all(0.4 <= spec.unit_l_um <= 1.0 and 4 <= spec.m <= 8 for spec in seen)
+    assert all(0.7 <= spec.unit_l_um <= 1.3 and 4 <= spec.m <= 10 and spec.unit_w_um <= 10 for spec in seen)
     assert result["out_of_reach"] == [] and result["best_by_row"] == {}
     assert result["choices"] == {"generator_device": ["sg13_lv_pmos", "sg13_hv_pmos"]}
     assert result["base"]["cell"] == "body_mirror_pmos_hv"
     assert result["command"] == ("make study SEED=11 TRIALS=12 STUDY=hv_choices "
-                                 "SPEC=specs/body_mirror_pmos_hv.toml BOUNDS=studies/hv/bounds.toml")
+                                 "SPEC=specs/body_mirror_pmos_hv.toml BOUNDS=studies/hv/bounds_devices.toml")
 
 
 def test_study_without_limits_for_its_cell_is_refused(tmp_path):
@@ -677,21 +798,23 @@ def test_study_command_names_a_bad_spec_file(tmp_path, spec_file, field):
     assert field in result.stderr
 
 
-HV_STUDIES = [(11, "hv_seed11", "bounds.toml"), (12, "hv_seed12", "bounds_model_width.toml")]
+HV_STUDIES = [(12, "hv_seed12", "bounds_model_width.toml", 32), (13, "hv_seed13", "bounds_devices.toml", 48)]
 
 
-@pytest.mark.parametrize("seed, name, bounds", HV_STUDIES, ids=[study[1] for study in HV_STUDIES])
-def test_stored_hv_study_keeps_its_box_and_best_trial(seed, name, bounds):
+@pytest.mark.parametrize("seed, name, bounds, trials", HV_STUDIES, ids=[study[1] for study in HV_STUDIES])
+def test_stored_hv_study_keeps_its_box_and_best_trial(seed, name, bounds, trials):
     with open(os.path.join(ROOT, "studies", name + ".json")) as handle:
         study = json.load(handle)
     box, method, choices = studies.read_bounds(os.path.join(ROOT, "studies", "hv", bounds), hv_base())
     assert study["bounds"] == {name: list(bound) for name, bound in box.items()}
     assert study["choices"] == choices and study["method"] == method
-    # The base spec file has since taken the adopted sizing, so the stored base is checked as a spec of the hv form
-    base = MirrorSpec(**{field: tuple(value) if isinstance(value, list) else value
-                         for field, value in study["base"].items()})
+    # The base spec file has since taken the adopted sizing, so the stored base is checked as a spec of the hv
+    # form with the searched fields of its best trial, because the base values of those are never used
+    fields = dict(study["base"])
+    fields.update(next(record for record in study["trials"] if record["number"] == study["best"])["params"])
+    base = MirrorSpec(**{field: tuple(value) if isinstance(value, list) else value for field, value in fields.items()})
     assert study["out_of_reach"] == [] and (base.cell, base.device) == ("body_mirror_pmos_hv", "sg13_hv_pmos")
-    assert study["command"] == (f"make study SEED={seed} TRIALS=32 STUDY={name} "
+    assert study["command"] == (f"make study SEED={seed} TRIALS={trials} STUDY={name} "
                                 f"SPEC=specs/body_mirror_pmos_hv.toml BOUNDS=studies/hv/{bounds}")
     for record in study["trials"]:
         params = record["params"]
@@ -699,8 +822,23 @@ def test_stored_hv_study_keeps_its_box_and_best_trial(seed, name, bounds):
         for name, (low, high, _) in box.items():
             assert low <= params[name] <= high, f"trial {record['number']}: {name} {params[name]}"
 
-    # Rank the trials again with every gated row binding
-    best = figures.best_trial(study["trials"], out=())
-    print(f"best trial {best['number']}: {best['params']}, key {best['key']}")
-    assert best["number"] == study["best"]
-    assert list(figures.rank_key(best["rows"], out=())) == best["key"]
+    # A study stored before the device count ranked by two keys, and its best is not ranked again
+    if "devices_max" not in study:
+        print(f"{name} was ranked by the two keys of its time; best trial {study['best']}")
+        assert all(len(record["key"]) == 2 for record in study["trials"] if record["status"] == "complete")
+        return
+
+    # Rank the trials again with every gated row binding and the device count of the hv line
+    best = figures.best_trial(study["trials"], out=(), devices_max=study["devices_max"])
+    print(f"best trial {best['number']}: {best['params']}, {best['devices']} devices, key {best['key']}")
+    assert best["number"] == study["best"] and best["devices"] <= studies.DEVICES_MAX["body_mirror_pmos_hv"]
+    assert list(figures.rank_key(best["rows"], out=(), devices=best["devices"])) == best["key"]
+
+
+def test_attempt_ranks_its_row_at_full_resolution_in_both_orders():
+    # Within a point of each other, the lower figure of the row still gives the record
+    lower = trial(1, dict(MET, input_voltage=-0.0310, ratio_error=-9.0, body_current=-40.0), devices=400)
+    higher = trial(2, dict(MET, input_voltage=-0.0390, ratio_error=-9.0, body_current=-40.0), devices=100)
+    for order in ((lower, higher), (higher, lower)):
+        assert figures.best_trial(list(order), "input_voltage")["number"] == 1
+        assert figures.best_trial(list(order))["number"] == 2

@@ -273,9 +273,10 @@ def rank_key(results, row=None, out=OUT_OF_REACH, devices=None):
     """Ranking key of a trial; a larger key is better.
 
     1. The least margin over the reachable rows, capped at the guard band BAND.
-    2. The least margin over the out-of-reach rows, or one named row's own
-       margin; 0 when no row is out of reach, so that the third key decides
-       among the trials at the band.
+    2. The least margin over the out-of-reach rows; 0 when no row is out of
+       reach, so that the third key decides among the trials at the band.
+       With a named row, that row's own margin, unrounded, because the
+       attempt record of the row gives its best figure.
     3. The device count of the whole mirror, dummies included, negated.
 
     Margins are floored to whole percentage points (quantize), so that two
@@ -289,7 +290,7 @@ def rank_key(results, row=None, out=OUT_OF_REACH, devices=None):
     if row is not None:
         if row not in results:
             raise FigureError(f"row {row} is not among the results")
-        second = quantize(results[row]["margin"])
+        second = results[row]["margin"]
     elif not out:
         second = 0.0
     else:
