@@ -515,9 +515,18 @@ def _positive_number(argument):
 
 
 def main(argv=None):
-    defaults = specs.MirrorSpec()
+    # Read the spec first, because its fields are the defaults of the other arguments
+    first = argparse.ArgumentParser(add_help=False)
+    first.add_argument("--spec")
+    known, _ = first.parse_known_args(argv)
+    try:
+        defaults = specs.MirrorSpec.from_toml(known.spec) if known.spec else specs.MirrorSpec()
+    except specs.SpecError as error:
+        print(f"ekv error: {error}", file=sys.stderr)
+        return 2
     parser = argparse.ArgumentParser(prog="python -m javelin_bias.ekv",
                                      description="Solve the VDSAT generator with the EKV model.")
+    parser.add_argument("--spec", help="spec file with a [mirror] table (default: the default spec object)")
     parser.add_argument("--m", type=_positive_number("m"), default=defaults.m, help="MB5 over MB6 (default 4)")
     parser.add_argument("--n", type=_positive_number("n"), default=defaults.n, help="MB3 over MB2 (default 4)")
     parser.add_argument("--current-ua", type=_positive_number("current"), default=None,
@@ -534,7 +543,7 @@ def main(argv=None):
                         help="pMOS device of MB5 and MB6 (default sg13_lv_pmos)")
     parser.add_argument("--check", action="store_true",
                         help="hold IF/IR of MB6 measured with ngspice to the model at three corners, "
-                             "with the generator of the default spec on the device")
+                             "with the generator of the spec on the device")
     parser.add_argument("--fit", action="store_true",
                         help="fit the EKV parameters of the device at every corner with ngspice")
     args = parser.parse_args(argv)

@@ -106,13 +106,13 @@ class MirrorSpec(Fields):
     temp_min: float = -40.0
     temp_max: float = 125.0
     corners: tuple = facts.CORNERS
-    m: int = 7
-    n: int = 1
+    m: int = 5
+    n: int = 2
     tail_ratio: float = 10.0
-    k: int = 36
+    k: int = 26
     j: int = 3
-    unit_w_um: float = 10.0
-    unit_l_um: float = 2.0
+    unit_w_um: float = 6.0
+    unit_l_um: float = 5.4
     sink_w_um: float = 0.3
     sink_l_um: float = 10.0
 

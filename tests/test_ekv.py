@@ -452,3 +452,20 @@ def test_check_deck_refuses_non_positive_voltages():
         with pytest.raises(ekv.ModelError) as caught:
             ekv.check_deck(**arguments)
         assert caught.value.argument == argument
+
+
+def test_cli_names_a_bad_spec_file():
+    for name, field in (("missing.toml", "spec: "), ("spec_garbled_value.toml", "garbled value")):
+        result = cli("--spec", os.path.join(os.path.dirname(__file__), "cases", name), "--check")
+        print(result.stderr.strip())
+        assert result.returncode == 2 and field in result.stderr
+        assert "ratios within" not in result.stdout
+
+
+def test_cli_takes_the_generator_of_a_spec_file():
+    result = cli("--spec", os.path.join(ROOT, "specs", "body_mirror_pmos_hv.toml"))
+    assert result.returncode == 0, result.stderr
+    spec = MirrorSpec.from_toml(os.path.join(ROOT, "specs", "body_mirror_pmos_hv.toml"))
+    expected = 1 + spec.m * (1 + spec.n)
+    print(result.stdout.splitlines()[0], f"against {expected}")
+    assert result.stdout.splitlines()[0] == f"IF/IR = {expected:.3f}"
