@@ -842,3 +842,15 @@ def test_attempt_ranks_its_row_at_full_resolution_in_both_orders():
     for order in ((lower, higher), (higher, lower)):
         assert figures.best_trial(list(order), "input_voltage")["number"] == 1
         assert figures.best_trial(list(order))["number"] == 2
+
+
+def test_attempt_takes_every_trial_that_meets_the_reachable_rows_in_both_orders():
+    # The attempt record gives the best figure of any trial that meets the reachable rows, inside the band or not
+    slim = trial(1, dict(MET, compliance=0.02, input_voltage=-0.3, ratio_error=-9.0, body_current=-40.0), 200)
+    wide = trial(2, dict(MET, compliance=0.15, input_voltage=-0.6, ratio_error=-9.0, body_current=-40.0), 200)
+    missed = trial(3, dict(MET, compliance=-0.001, input_voltage=-0.1, ratio_error=-9.0, body_current=-40.0), 200)
+    for order in ((slim, wide, missed), (missed, wide, slim)):
+        assert figures.best_trial(list(order), "input_voltage")["number"] == 1
+        assert figures.best_trial(list(order))["number"] == 2
+    assert figures.rank_key(slim["rows"], "input_voltage")[0] == 0.0
+    assert figures.rank_key(missed["rows"], "input_voltage")[0] == -0.01

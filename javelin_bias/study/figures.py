@@ -275,9 +275,12 @@ def rank_key(results, row=None, out=OUT_OF_REACH, devices=None):
     1. The least margin over the reachable rows, capped at the guard band BAND.
     2. The least margin over the out-of-reach rows; 0 when no row is out of
        reach, so that the third key decides among the trials at the band.
-       With a named row, that row's own margin, unrounded, because the
-       attempt record of the row gives its best figure.
     3. The device count of the whole mirror, dummies included, negated.
+
+    With a named row the key is that of the row's attempt record, which gives
+    the best figure of the row among the trials that meet every reachable row.
+    Its first key is capped at zero instead of the band, and its second key is
+    the row's own margin, unrounded.
 
     Margins are floored to whole percentage points (quantize), so that two
     trials whose margins lie in the same point tie and the next key decides.
@@ -286,7 +289,7 @@ def rank_key(results, row=None, out=OUT_OF_REACH, devices=None):
     if not names:
         raise FigureError("no reachable row to rank by")
     least = min(results[name]["margin"] for name in names)
-    first = quantize(min(BAND, least))
+    first = quantize(min(BAND if row is None else 0.0, least))
     if row is not None:
         if row not in results:
             raise FigureError(f"row {row} is not among the results")
