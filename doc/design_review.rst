@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the mirror, its second form and the ROM read path was reviewed by reading it against the specification and by rerunning its probes. Each table below lists a failing case that the review found, how severe it is, what was done about it, and the test or run that covers it. A case whose fix or test is not built yet says so, and its part stays in ``signoff/pending``. Figures from signoff come from the runs of commit eae065c named in :doc:`mirror`.
+The plan of the mirror, its second form and the ROM read path was reviewed by reading it against the specification and by rerunning its probes. Each table below lists a failing case that the review found, how severe it is, what was done about it, and the test or run that covers it. A case whose fix or test is not built yet says so, and its part stays in ``signoff/pending``. Figures from signoff come from the runs of commit 4660767 named in :doc:`mirror`, unless a row names another run.
 
 First review of the plan
 ------------------------
@@ -19,7 +19,7 @@ First review of the plan
      - high
      - ratio_error fails at both ends of the input range. At 5 uA M1 sits at the edge of saturation, and at 50 uA and 125 C the body current that enters through IN is lost to OUT. While the row fails on the clean design, the faults width_halved_ratio and well_merged_ratio have no passing item to break.
      - ratio_error joins the out-of-reach rows, and the sizing study searches L and m (1 + n) for it among them. Both ratio faults are written and listed in ``signoff/pending`` as misses. The device bound and the three recorded attempts are in :doc:`out_of_reach`.
-     - ``spec:ratio_error`` of ``signoff run signoff/mirror.toml`` at the five corners: 26.5 % at ss, 125 C, 0.9 V, and 6.5 to 20.2 % at 5 uA (low_error_pct of the dc testbench). The faults width_halved_ratio and well_merged_ratio of the same run. The three attempts are ``studies/attempts/ratio_error_1.json`` to ``ratio_error_3.json``, and the bound table of ``make bound`` at commit 5e9e6a7 gives at least 11.72 % over every size and edge of sg13_lv_pmos (:doc:`out_of_reach`).
+     - ``spec:ratio_error`` of ``signoff run signoff/mirror.toml`` at the five corners: 38.3 % at ss, 125 C, 0.9 V, and 5.96 to 12.27 % at 5 uA (low_error_pct of the dc testbench). The faults width_halved_ratio and well_merged_ratio of the same run. The three attempts are ``studies/attempts/ratio_error_1.json`` to ``ratio_error_3.json``, and the bound table of ``make bound`` at commit 5e9e6a7 gives at least 11.72 % over every size and edge of sg13_lv_pmos (:doc:`out_of_reach`).
    * - 2
      - high
      - The study ranks trials by the least margin over every row. That margin is always the body-current row, so a trial that makes compliance five times worse can win by lowering the body share a little.
@@ -53,8 +53,8 @@ First review of the plan
    * - 8
      - medium
      - compliance fails at the sizing of the feasibility probe (2.38 to 2.39 % droop at 1.32 V and -40 C against 2 %).
-     - Fixed. The sizing study treats compliance as a reachable row, so no trial may trade it away, and the adopted sizing (L = 2 um) meets it.
-     - ``spec:compliance`` of ``signoff run signoff/mirror.toml`` at the five corners: 1.9985 % at ss, -40 C, 1.32 V.
+     - Fixed. The sizing study treats compliance as a reachable row, so no trial may trade it away, and the adopted sizing (L = 5.4 um) meets it.
+     - ``spec:compliance`` of ``signoff run signoff/mirror.toml`` at the five corners: 1.42 % at ff, -40 C, 1.32 V.
 
 Review of the second form
 -------------------------
@@ -123,7 +123,7 @@ These cases were given without a severity.
 Third review of the plan
 ------------------------
 
-The third round reviewed the cost of a sign-off run, the models' stated ranges and the study's ranking. Cases 15 to 17 belong to the re-sizing of both forms, which is not built yet (``javelin:model_range``, ``javelin:ekv_check``).
+The third round reviewed the cost of a sign-off run, the models' stated ranges and the study's ranking. Cases 15 to 17 belong to the re-sizing of both forms within the models' ranges (:doc:`study`, :doc:`mirror`).
 
 .. list-table::
    :header-rows: 1
@@ -139,3 +139,18 @@ The third round reviewed the cost of a sign-off run, the models' stated ranges a
      - At the per-run costs measured in the review of commit d912d98 the budget lines cannot hold. Two cores give the lv form 15.9 minutes and the hv form 23.5 minutes with a starting guess (33 without) for the mismatch row alone, before the 60 faulted dc runs of each form, and the expansion of the kit's subcircuits alone costs the hv mismatch row 20 minutes at 698 devices.
      - Every testbench gives its operating point a starting guess, and the project row op_stepping fails any mismatch run that needs gmin or source stepping. The dc testbench sweeps in 5 uA steps, the mc testbench solves with KLU, and the width_halved fault halves M2 in the description, so that its dc runs cost what clean runs cost (:doc:`mirror`, Testbenches). The budget lines are lv 17 and hv 22 minutes. The hv line needs a sizing of at most 550 devices, which is the re-sizing's work; :doc:`ci_time` gives the per-run cost per device that it rests on.
      - The timed ``bash .ci/run`` of commit a5b8338 under ``taskset -c 0,1`` in :doc:`ci_time`, where the lines that are still missed are listed, as in ``javelin:budgets``. The row op_stepping of both sign-off runs: none of the 1,800 mismatch runs of either form needed stepping, and no run of any testbench did (:doc:`ci_time`). ``tests/test_guess.py`` holds the figures with and without the guess, of the coarse and the fine dc sweep, and with and without KLU.
+   * - 15
+     - high
+     - A check of the models' stated ranges refuses the default MirrorSpec (15 um fingers), so ``make views`` and CI fail on every landing, ``make study SEED=1`` stops at its bound check, and attempts 1 and 2 and the pending best figures come from sizings outside the range. The planned ranges also left out W of 0.30 to 10 um and L up to 10 um of sg13_hv_nmos.
+     - MirrorSpec, PairSpec and BitSpec refuse a finger width or length outside the range that cornerMOSlv.lib or cornerMOShv.lib states for the device, naming the field and the range, for all four devices. The check landed together with the in-range default (trial 38 of the new ``studies/seed1.json``, 6 um by 5.4 um fingers), the study box of 1 to 10 um fingers, attempt 1 rerun as that study and attempt 2 rerun with fingers of 8 to 10 um. Attempt 3 already lay inside the range and is kept. The hv form is trial 33 of ``studies/hv_seed13.json`` (9 um by 1 um fingers), and the hv study of 10 to 20 um fingers is removed.
+     - ``tests/test_spec.py::test_finger_width_within_the_model_range`` and ``test_length_within_the_model_range`` at 10.00 and 10.01 um and at each lower limit on every device. ``tests/test_study.py::test_bounds_outside_the_spec_stop_the_study`` with a bound of 10.01 um. The attempt records under ``studies/attempts/`` (:doc:`out_of_reach`).
+   * - 16
+     - medium
+     - Re-ranked with the planned keys, 11 trials of the earlier seed1 reach the 10 % band and differ in the second key, so the finger count never decides. No trial of hv_seed12 reaches the band, and its trial 26 (6.89 %) beats trial 21 (6.81 %) on a difference that extraction exceeds.
+     - The study ranks by the least reachable margin capped at 10 %, then by the out-of-reach rows, then by the device count, dummies included, and floors both margins to whole percentage points, so that trials within the same point tie. A trial above its form's device count (260 lv, 390 hv, from the per-run cost of :doc:`ci_time`) is stored but not adopted. The adopted sizings have 231 and 388 devices (:doc:`mirror`).
+     - ``tests/test_study.py``: ``test_first_key_decides_in_both_orders``, ``test_second_key_decides_in_both_orders``, ``test_device_count_decides_at_the_band_in_both_orders``, ``test_trials_within_a_point_tie_and_the_device_count_decides_in_both_orders`` (the 6.81 and 6.89 % case), ``test_band_edge_in_both_orders`` (9.99 and 10.01 %) and ``test_trial_above_the_device_count_is_not_adopted_in_both_orders``.
+   * - 17
+     - medium
+     - The sinks are drawn at L = 10 um, the top of the stated range, so the first remedy for the drift of the saturation current, a longer MB4, would be refused.
+     - No sink is longer than 10 um. On the hv form the drift (4.91 to 6.32 uA) costs the ratio error 16 points of margin but gives the input voltage, the row of least margin, 2 points, so a cascoded MB4 or a series stack of 10 um units would lower the least margin (to 2.6 and 3.8 % at the schematic level, against 4.8 %). The sinks are kept as drawn, and the comparison is given in :doc:`mirror`.
+     - The saturation-current figure of the dc testbench on both forms in the sign-off runs named in :doc:`mirror`.

@@ -39,7 +39,7 @@ Pins
 Sizing
 ------
 
-The default spec object keeps the specification's operating point (Isat = 5 uA, inputs of 5 to 50 uA, 0.9 to 1.32 V, -40 to 125 C, the five corners, tail ratio 10). Its sizing is the best trial of the stored study ``studies/seed1.json`` (:doc:`study`): W = 15 um, L = 2 um, j = 3, k = 36, m = 7 and n = 1. The sizing is given in units. A pMOS unit is one finger of 15 um by 2 um, an nMOS unit one finger of 0.3 um by 10 um.
+The default spec object keeps the specification's operating point (Isat = 5 uA, inputs of 5 to 50 uA, 0.9 to 1.32 V, -40 to 125 C, the five corners, tail ratio 10). Its sizing is the best trial of the stored study ``studies/seed1.json`` (:doc:`study`): W = 6 um, L = 5.4 um, j = 3, k = 26, m = 5 and n = 2. The sizing is given in units. A pMOS unit is one finger of 6 um by 5.4 um, an nMOS unit one finger of 0.3 um by 10 um.
 
 .. list-table::
    :header-rows: 1
@@ -49,29 +49,57 @@ The default spec object keeps the specification's operating point (Isat = 5 uA, 
      - Size
      - Island
    * - M1, M2
-     - k j = 108 each
-     - 1620 um / 2 um, 108 fingers
-     - BODY, 24 lines in a common centroid
+     - k j = 78 each
+     - 468 um / 5.4 um, 78 fingers
+     - BODY, 3 lines in a common centroid
    * - MB7
      - j = 3
-     - 45 um / 2 um
+     - 18 um / 5.4 um
      - VX
    * - MB6
      - 2 j = 6
-     - 90 um / 2 um
+     - 36 um / 5.4 um
      - VDD
    * - MB5
-     - 2 j m = 42
-     - 630 um / 2 um
+     - 2 j m = 30
+     - 180 um / 5.4 um
      - VDD
-   * - MB1, MB2, MB3, MB4
-     - 2 each
-     - 0.6 um / 10 um
+   * - MB1, MB4
+     - 6 each
+     - 1.8 um / 10 um
+     - substrate
+   * - MB2, MB3
+     - 4 and 8
+     - 1.2 um and 2.4 um / 10 um
      - substrate
 
-MB7 is j units, MB6 2 j and MB5 2 j m, so that M1 over MB7 stays k for every j and the saturation current stays Isat. Every line of a row holds one dummy finger at each end, with gate, source and drain on the well net, and the SPICE and CDL views hold the same dummies (48 in the pair of 24 lines).
+MB7 is j units, MB6 2 j and MB5 2 j m, so that M1 over MB7 stays k for every j and the saturation current stays Isat. Every line of a row holds one dummy finger at each end, with gate, source and drain on the well net, and the SPICE and CDL views hold the same dummies. The cell has 231 devices, dummies included (225 that carry current and 6 dummies on 3 lines of the pair and one line each of the other rows).
 
-The study ranks a trial first by the reachable rows and then by the rows out of reach, so the chosen sizing trades compliance margin for input voltage. The compliance row, which depends mostly on L, is the one that binds. The narrow, long nMOS unit is kept for the supply row, which is set by the output conductance of MB4: its drain is VG, which follows the supply.
+MirrorSpec, and the spec objects of the primitives, refuse a finger width or length outside the range for which the kit's model file states the models of the device, with a message that names the field and the range:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Finger width
+     - Length
+     - Model file
+   * - sg13_lv_pmos, sg13_lv_nmos
+     - 0.15 to 10 um
+     - 0.13 to 10 um
+     - cornerMOSlv.lib
+   * - sg13_hv_pmos
+     - 0.30 to 10 um
+     - 0.40 to 10 um
+     - cornerMOShv.lib
+   * - sg13_hv_nmos
+     - 0.30 to 10 um
+     - 0.45 to 10 um
+     - cornerMOShv.lib
+
+A finger is also held to the 0.3 um that the PCells can draw, so a finger of 0.15 to 0.29 um on the lv devices is refused for that reason. The unit width is checked on the device of the pair and on that of MB5 and MB6. ``tests/test_spec.py::test_finger_width_within_the_model_range`` and ``test_length_within_the_model_range`` take 10.00 um (accepted), 10.01 um (refused) and each lower limit just met and just missed on every device.
+
+The study ranks a trial first by the reachable rows, capped at a guard band of 10 %, then by the rows out of reach and then by the device count. The chosen sizing meets every reachable row with 29 % or more at the schematic level, at the cost of a higher input voltage (567.7 mV in the study against 418.8 mV for the sizing of 15 um by 2 um fingers adopted before it, whose fingers lay outside the range of cornerMOSlv.lib). The narrow, long nMOS unit is kept for the supply row, which is set by the output conductance of MB4: its drain is VG, which follows the supply.
 
 VDSAT generator
 ---------------
@@ -82,20 +110,45 @@ MB6 carries (1 + n) I and MB5 carries I, so the EKV model gives IF/IR = 1 + m (1
 
    $ .venv/bin/python -m javelin_bias.ekv --m 4 --n 4
    IF/IR = 21.000
-   VDS of MB6 = 83.4 mV
-   pinch-off voltage = -71.1 mV
-   IF/IS of MB6 = 0.05094
+   VDS of MB6 = 93.7 mV
+   pinch-off voltage = -0.3 mV
+   IF/IS of MB6 = 0.4761
 
-MB6 is the default spec's 2 j units and carries 2 IREF unless ``--w-um``, ``--l-um`` and ``--current-ua`` say otherwise. The default treats MB5 as saturated. ``--mb5 diode`` ties its drain to its gate as drawn, which gives 20.968 here in weak inversion, and ``--mb5 0.05`` holds its drain-source voltage at 50 mV to show how the ratio falls once MB5 leaves saturation. The slope factor, VT0 and specific current per square of sg13_lv_pmos are fitted at 27 C for each corner by ``python -m javelin_bias.ekv --fit`` and stored in ``javelin_bias/kit.py``.
+MB6 is the spec's 2 j units and carries 2 IREF unless ``--w-um``, ``--l-um`` and ``--current-ua`` say otherwise, and ``--spec FILE`` takes the spec from a file instead of the default spec object. The default treats MB5 as saturated. ``--mb5 diode`` ties its drain to its gate as drawn, which gives 20.998 here, and ``--mb5 0.05`` holds its drain-source voltage at 50 mV to show how the ratio falls once MB5 leaves saturation. The slope factor, VT0 and specific current per square of sg13_lv_pmos are fitted at 27 C for each corner by ``python -m javelin_bias.ekv --fit`` and stored in ``javelin_bias/kit.py``.
 
-The model sizes the nMOS sinks. It finds the current of MB5 that puts the forward level IF/IS of MB6 at the level of MB7, which is (1 + m (1 + n) - 1) / (1 + m (1 + n)) of 2 IREF / (1 + n), because MB6 also carries its reverse current. The sinks then take the fewest whole units, in even counts with MB3 = n MB2 and MB1 = MB4, whose VDS of MB6 lies within 1 % of the VDS at that current. At the default spec the matched current is 0.1296 uA, and two units for each sink give I = IREF = 0.1389 uA with a VDS of 74.5 mV against 74.3 mV. At the sizing of the feasibility probe (m = n = 4, k = 10, one 10 um by 4 um unit) the same rule gives MB1 = MB4 = 10, MB2 = 4 and MB3 = 16 units, with a VDS of 108.1 mV against 107.3 mV, and every sizing with fewer units is at least 1.9 % off.
+The model sizes the nMOS sinks. It finds the current of MB5 that puts the forward level IF/IS of MB6 at the level of MB7, which is (1 + m (1 + n) - 1) / (1 + m (1 + n)) of 2 IREF / (1 + n), because MB6 also carries its reverse current. The sinks then take the fewest whole units, in even counts with MB3 = n MB2 and MB1 = MB4, whose VDS of MB6 lies within 1 % of the VDS at that current. At the default spec the matched current is 0.1202 uA, and MB1 = MB4 = 6, MB2 = 4 and MB3 = 8 units give I = 2/3 IREF = 0.1282 uA with a VDS of 86.2 mV against 85.7 mV. At the sizing of the feasibility probe (m = n = 4, k = 10, one 10 um by 4 um unit) the same rule gives MB1 = MB4 = 10, MB2 = 4 and MB3 = 16 units, with a VDS of 108.1 mV against 107.3 mV, and every sizing with fewer units is at least 1.9 % off.
 
-``python -m javelin_bias.ekv --check`` holds the model to ngspice on MB6 of the probe sizing. It measures the forward and reverse currents of MB6 as the saturated currents of two copies with equal gate, well and drain-source voltage, one with its source at VDD and one at VX, and compares their ratio with the model within 5 %. In the run of ``python -m javelin_bias.ekv --check`` on commit e606d25, the ratio reads 20.33 to 21.55 for m = n = 4 and 16.54 to 17.42 for m = 4, n = 3, at tt (27 C, 1.2 V), ss (-40 C, 0.9 V) and ff (125 C, 1.32 V) and at 0.2, 0.4 and 0.6 V, within 3 % of the model. The simulated VDS of MB6 for m = n = 4 is 99.3 mV at tt against 108.1 mV from the model. The parameters are fitted at 27 C and only UT follows the temperature, so the model's VDS is 2.4 % high at ss, -40 C and 16 % high at ff, 125 C. The ratio does not depend on the parameters.
+``python -m javelin_bias.ekv --check`` holds the model to ngspice on MB6 of the spec, for m = n = 4 and for m = 4, n = 3. It measures the forward and reverse currents of MB6 as the saturated currents of two copies with equal gate, well and drain-source voltage, one with its source at VDD and one at VX, and compares their ratio with the model within 5 %. Each copy is read at its source. At 125 C the drain junctions of the copies leak a few nA, which is a large part of the reverse current, while the source of the forward copy lies on its well. The source junction of the reverse copy is biased by the VDS of MB6, so its leakage is read from a twin with its drain on its source, which carries no channel current, and subtracted. The check prints the VDS of MB6 and MB5 from ngspice and from the model.
+
+In the runs of ``python -m javelin_bias.ekv --check`` and ``--check --spec specs/body_mirror_pmos_hv.toml`` on commit 4660767, every one of the 18 ratios of each form lies within 5 % of the model, at tt (27 C, 1.2 V), ss (-40 C, 0.9 V) and ff (125 C, 1.32 V) and at 0.2, 0.4 and 0.6 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Form
+     - m = n = 4 (model 21)
+     - m = 4, n = 3 (model 17)
+     - Worst deviation at tt, ss, ff
+     - VDS of MB5 at ff, ngspice and model
+   * - body_mirror_pmos
+     - 19.97 to 21.24
+     - 16.29 to 17.18
+     - 0.79, 1.14, 3.84 %
+     - 85.5 and 157.3 mV
+   * - body_mirror_pmos_hv
+     - 20.91 to 21.33
+     - 16.89 to 17.24
+     - 0.70, 1.58, 0.63 %
+     - 205.6 and 358.1 mV
+
+The model at ff, 125 C is 20.77 for m = n = 4 on the lv form, below 21, because the model takes MB5 as drawn, with its drain on its gate.
+
+Before the source reading, the check failed at ff, 125 C on the sizing adopted before with its fingers narrowed to 10 um (L = 2 um, j = 3, k = 36), with 6 of its 18 ratios outside 5 % and up to 50 % low. Two causes were measured there with the channel and junction currents of the model. The drain junction of the reverse copy leaked 2.1 to 4.7 nA on a channel current of 21.3 nA for m = n = 4, which read the ratio 8 to 17 % low, and the source reading removes it. MB5 also left saturation: its VDS was 23.7 mV in ngspice against 79.8 mV from the model and a saturation voltage of 135 mV, so MB6 carried an IF/IR of 11.4 against 19.0 from the model. The model misses this because VT0 is fitted at 27 C (0.280 V at ff, against 0.207 V from a fit of the same curve at 125 C). That MB5 was 24 fingers of 10 um by 2 um at 0.14 uA, deep in weak inversion, and the generator of that spec itself (m = 7, n = 1) carried an IF/IR of 10.1 against 15. In the check of the present lv sizing, MB5 (24 fingers of 6 um by 5.4 um for m = 4) keeps 85.5 mV at ff, 125 C. ``tests/test_ekv.py::test_check_fails_where_mb5_leaves_saturation`` keeps the earlier sizing as a case that must fail. The parameters are not fitted over temperature, so the model's VDS of MB6 is 6 % high at ss, -40 C and 13 % high at ff, 125 C on the lv form.
 
 The form on sg13_hv_pmos
 ------------------------
 
-The thick-oxide sg13_hv_pmos has about twice the body effect of sg13_lv_pmos (a body swing of 173 mV per decade of drain current against 361 mV in weak inversion, :doc:`out_of_reach`), so one decade of input needs less forward bias of the well. The spec field ``device`` sets the device of M1, M2 and MB7, and ``generator_device`` that of MB5 and MB6. Any other device is refused with a message that names the field, and so is an L below the least length of either device (0.4 um on sg13_hv_pmos). The spec of the hv form is ``specs/body_mirror_pmos_hv.toml``. Its sizing is trial 26 of the stored study ``studies/hv_seed12.json`` (:doc:`study`): W = 8.5 um, L = 1 um, j = 6, k = 38, m = 9, n = 4, tail ratio 38, with MB5 and MB6 on sg13_hv_pmos. The fingers are kept within the 10 um width for which cornerMOShv.lib states its models.
+The thick-oxide sg13_hv_pmos has about twice the body effect of sg13_lv_pmos (a body swing of 173 mV per decade of drain current against 361 mV in weak inversion, :doc:`out_of_reach`), so one decade of input needs less forward bias of the well. The spec field ``device`` sets the device of M1, M2 and MB7, and ``generator_device`` that of MB5 and MB6. Any other device is refused with a message that names the field, and so is an L below the least length of either device (0.4 um on sg13_hv_pmos). The spec of the hv form is ``specs/body_mirror_pmos_hv.toml``. Its sizing is trial 33 of the stored study ``studies/hv_seed13.json`` (:doc:`study`): W = 9 um, L = 1 um, j = 4, k = 36, m = 6, n = 7, tail ratio 13, with MB5 and MB6 on sg13_hv_pmos. The cell has 388 devices, dummies included, within the count of 390 for the hv form.
 
 .. list-table::
    :header-rows: 1
@@ -105,40 +158,42 @@ The thick-oxide sg13_hv_pmos has about twice the body effect of sg13_lv_pmos (a 
      - Size
      - Island
    * - M1, M2 (sg13_hv_pmos)
-     - k j = 228 each
-     - 1938 um / 1 um, 228 fingers
-     - BODY
+     - k j = 144 each
+     - 1296 um / 1 um, 144 fingers
+     - BODY, 2 lines
    * - MB7 (sg13_hv_pmos)
-     - j = 6
-     - 51 um / 1 um
+     - j = 4
+     - 36 um / 1 um
      - VX
    * - MB6 (sg13_hv_pmos)
-     - 2 j = 12
-     - 102 um / 1 um
+     - 2 j = 8
+     - 72 um / 1 um
      - VDD
    * - MB5 (sg13_hv_pmos)
-     - 2 j m = 108
-     - 918 um / 1 um
+     - 2 j m = 48
+     - 432 um / 1 um
      - VDD
    * - MB1, MB4
-     - 4 each
-     - 1.2 um / 10 um
-     - substrate
+     - 6 each
+     - 1.8 um / 10 um
+     - substrate, 2 lines
    * - MB2, MB3
-     - 2 and 8
-     - 0.6 um and 2.4 um / 10 um
+     - 2 and 14
+     - 0.6 um and 4.2 um / 10 um
      - substrate
 
 The kit's pmosHV PCell draws ThickGateOx and an n-well 0.62 um past its active area. The PCell boxes of neighbouring lines of an island would stand closer than the 0.86 um of TGO.e, so each island is covered by one ThickGateOx box over all its lines, and its ring is kept at least 0.27 um (TGO.b) from that box.
 
-The edge of saturation of the hv form was compared at one point with the model and the bound (``tests/test_bound.py::test_generator_edge_agrees_with_the_cell``, run on commit ea07b38). At tt, 125 C and 1.2 V the drain-source voltage of MB6 in the cell is 133.2 mV, against 136.9 mV from the EKV model that sets the generator's edge in the bound and 131.4 mV for UT ln(1 + m(1 + n)) = UT ln 46. M1 itself reads 123.5 mV at 5 uA. The hv bound table gives 312.2 mV at W = 1 mm and 295.5 mV at W = 3 mm (L = 1 um) with the edge held at 100 mV, which is 302 mV at 1.94 mm when interpolated in ln W, and the table rises by about 10 mV for each 10 mV of edge. M1's edge of 123.5 mV therefore puts the bound near 325 mV, and the sign-off run reads 325.9 mV (below), although the bound is worst at ff, 125 C, 1.32 V and the cell at ss, 125 C, 0.9 V.
+The edge of saturation of the hv form was compared at one point with the model and the bound (``tests/test_bound.py::test_generator_edge_agrees_with_the_cell``, run on commit 4660767 plus the changes of the same session). At tt, 125 C and 1.2 V the drain-source voltage of MB6 in the cell is 136.1 mV, against 140.5 mV from the EKV model that sets the generator's edge in the bound and 133.5 mV for UT ln(1 + m(1 + n)) = UT ln 49. M1 itself reads 124.7 mV at 5 uA. The hv bound table gives 312.2 mV at W = 1 mm and 295.5 mV at W = 3 mm (L = 1 um) with the edge held at 100 mV, which is 308 mV at 1.30 mm when interpolated in ln W, and the table rises by about 10 mV for each 10 mV of edge. M1's edge of 124.7 mV therefore puts the bound near 333 mV, and the sign-off run reads 336.8 mV (below), although the bound is worst at ff, 125 C, 1.32 V and the cell at ss, 125 C, 0.9 V.
 
 Layout
 ------
 
 Each row of devices is drawn in its own guard ring. The BODY island holds M1, M2 and their dummies, the VX island holds MB7, and the VDD well holds MB5 and MB6, each with an ntap ring on its own net. The nMOS sinks sit in a ptap ring, and an outer ptap ring surrounds the block. Long rows are folded into lines of equal length, row by row, which keeps every centroid at the middle of the island. The ring is the only tie of an island, so a row is folded only into islands whose middle lies within 19 um of the ring, 1 um inside the 20 um of LU.a and LU.b. The kit decks that signoff runs check LU.a but not LU.b, and before this rule the sink island of the probe sizing held N+ more than 20 um from its ptap ring. A channel of vertical Metal1 wires at the left joins the Metal2 tracks of the islands, and the ports are labelled on those wires.
 
-A device of a row may be given a finger width of its own in the description that the netlist, the tracks and the layout are drawn from, no wider than the row's. Its fingers are drawn with their tops level with the rest, so that the gate ties above the fingers reach them, and a diffusion break parts fingers of unequal width. The default cells draw every row at one width. The fault width_halved gives M2 half the unit width in that description, so that M2 stays wired as a device of half the width (``tests/faults/width_halved.patch``). ``tests/test_build.py::test_narrower_device_is_drawn_at_its_width_with_level_tops`` draws cc_mirror with M2 at 7.5 um and counts 108 fingers of 7.5 um and 156 of 15 um, with the tops of the narrow fingers level with the wide ones. Under the fault, signoff's LVS reads M2 at 969 um in the hv layout against 1938 um in the schematic (810 against 1620 um on the lv form), and at tt, 27 C, 1.2 V the copy error of the faulted hv layout is 48.23 % in the sign-off of commit a5b8338. By hand, M2 at half the width carries half of the clean copy, 1.0147 / 2 = 0.5073 of the input, a copy error of 49.3 %. The faulted layout carries 2 % more than that, and so does the schematic with M2's width halved (48.23 %, ``tests/test_faults.py::test_halved_width_copies_about_half_the_input``, which holds the two within 3 %), so the difference is the narrower fingers' own. The lv form reads 47.40 % against 49.5 % by hand.
+Every line holds a dummy at each end, so the number of lines sets part of the device count and with it the cost of every sign-off run (:doc:`ci_time`). Among the folds within the latch-up reach, the rows therefore take the fewest lines whose block stays within 1.25 times the least area of any fold, and the smaller block decides between folds of as many lines (``AREA_SLACK`` in ``javelin_bias/floorplan.py``). The lv pair is folded into 3 lines and the hv pair into 2, and the other rows into one line each, apart from the 2 lines of the hv sinks. The least-area folds that were drawn before took 24 lines for each pair and 8 and 18 lines for the sinks, so the cells of the sizings adopted then held 78 and 98 dummies, against 12 for those sizings with the present rule. ``tests/test_netlist.py::test_plan_picks_the_fewest_lines_near_the_smallest_block`` holds the rule in both orders of two rows, and ``test_plan_keeps_the_smallest_block_past_the_slack`` shows that without the slack the fold of least area is kept.
+
+A device of a row may be given a finger width of its own in the description that the netlist, the tracks and the layout are drawn from, no wider than the row's. Its fingers are drawn with their tops level with the rest, so that the gate ties above the fingers reach them, and a diffusion break parts fingers of unequal width. The default cells draw every row at one width. The fault width_halved gives M2 half the unit width in that description, so that M2 stays wired as a device of half the width (``tests/faults/width_halved.patch``). ``tests/test_build.py::test_narrower_device_is_drawn_at_its_width_with_level_tops`` draws cc_mirror with M2 at 3 um and counts 78 fingers of 3 um and 84 of 6 um (M1 and the 6 dummies of 3 lines), with the tops of the narrow fingers level with the wide ones. Under the fault, signoff's LVS reads M2 at 648 um in the hv layout against 1296 um in the schematic (234 against 468 um on the lv form), and at tt, 27 C, 1.2 V the copy error of the faulted hv layout is 48.35 % in the sign-off of commit 4660767. By hand, M2 at half the width carries half of the clean copy, 1.0142 / 2 = 0.5071 of the input, a copy error of 49.3 %. The faulted layout carries 2 % more than that, and so does the schematic with M2's width halved (0.5165 of the input, ``tests/test_faults.py::test_halved_width_copies_about_half_the_input``, which holds the two within 3 %), so the difference is the narrower fingers' own. The lv form reads 47.32 % against 49.5 % by hand.
 
 Testbenches
 -----------
@@ -156,7 +211,7 @@ The mc testbench solves with KLU (``.option klu``), which reorders the matrix of
 Figures
 -------
 
-The figures below come from the sign-off runs of commit a5b8338 in ``bash .ci/run`` on a clean clone with an empty HOME, pinned to two cores, whose steps are timed in :doc:`ci_time`. Every binding row is measured on the netlist that signoff extracts from the layout with wire resistance and capacitance (``parasitics = "rc"``), at the five corners (tt, ss, ff, sf, fs) and at every point of the row's grid, and the worst point is given.
+The figures below come from the sign-off runs of commit 4660767, each pinned to two cores while other jobs ran (``taskset -c 4,5 signoff run signoff/mirror.toml`` in the working copy and ``taskset -c 6,7 signoff run signoff/mirror_hv.toml`` on a clean clone). Every binding row is measured on the netlist that signoff extracts from the layout with wire resistance and capacitance (``parasitics = "rc"``), at the five corners (tt, ss, ff, sf, fs) and at every point of the row's grid, and the worst point is given with its relative margin, (limit - value) / limit.
 
 .. list-table::
    :header-rows: 1
@@ -167,66 +222,108 @@ The figures below come from the sign-off runs of commit a5b8338 in ``bash .ci/ru
      - body_mirror_pmos_hv (sg13_hv_pmos)
    * - input_voltage
      - 350 mV
-     - 414.5 mV at ss, 27 C, 0.9 V, not met
-     - 326.1 mV at ss, 125 C, 0.9 V, met
+     - 573.3 mV at ss, 27 C, 0.9 V, margin -63.8 %, not met
+     - 336.8 mV at ss, 125 C, 0.9 V, margin 3.8 %, met
    * - ratio_error
      - 5 %
-     - 26.5 % at ss, 125 C, 0.9 V, not met
-     - 4.73 % at ff, -40 C, 1.32 V, met
+     - 38.3 % at ss, 125 C, 0.9 V, margin -667 %, not met
+     - 4.52 % at ff, -40 C, 1.32 V, margin 9.5 %, met
    * - body_current
      - 1 %
-     - 26.6 % at ss, 125 C, 0.9 V, not met
-     - 0.689 % at sf, 125 C, 0.9 V, met
+     - 38.3 % at ss, 125 C, 0.9 V, margin -3728 %, not met
+     - 0.471 % at sf, 125 C, 0.9 V, margin 52.9 %, met
    * - compliance
      - 2 %
-     - 1.9983 % at ss, -40 C, 1.32 V, met
-     - 0.951 % at ff, -40 C, 1.32 V, met
+     - 1.42 % at ff, -40 C, 1.32 V, margin 28.9 %, met
+     - 0.916 % at ff, -40 C, 1.32 V, margin 54.2 %, met
    * - supply
      - 3 %
-     - 1.68 % at ss, 125 C, met
-     - 0.588 % at ff, -40 C, met
+     - 2.11 % at ss, 125 C, margin 29.6 %, met
+     - 0.572 % at ff, -40 C, margin 80.9 %, met
    * - mismatch (sigma of 40 samples)
      - 1.6666 %
-     - 0.598 % at ss, 125 C, 0.9 V, met
-     - 0.473 % at ff, -40 C, 1.32 V, met
+     - 0.380 % at ss, 125 C, 0.9 V, margin 77.2 %, met
+     - 0.477 % at ff, -40 C, 1.32 V, margin 71.4 %, met
    * - copy_gain (project row, 15 uA, 27 C)
      - 5 %
-     - 1.20 % at fs, 27 C, 1.32 V, met
-     - 1.62 % at ff, 27 C, 1.32 V, met
+     - 1.16 % at ff, 27 C, 1.32 V, margin 76.7 %, met
+     - 1.57 % at ff, 27 C, 1.32 V, margin 68.6 %, met
    * - op_stepping (project row, each mismatch run)
      - 0
      - 0 of 1,800 runs, met
      - 0 of 1,800 runs, met
    * - saturation current (isat_ua, no limit)
      - 5 uA nominal
-     - 5.37 to 5.91 uA
-     - 5.02 to 6.14 uA
+     - 5.21 to 6.08 uA
+     - 4.91 to 6.32 uA
+   * - devices, dummies included (no limit)
+     - 260 lv, 390 hv
+     - 231
+     - 388
    * - area (stretch)
      - 2500 um2
-     - 24518 um2, not met
-     - 17862 um2, not met
+     - 18255 um2, not met
+     - 14305 um2, not met
    * - bias_current (stretch)
      - 2 uA
-     - 0.618 uA at ff, -40 C, 1.32 V, met
-     - 0.691 uA at ff, 125 C, 1.32 V, met
+     - 0.897 uA at ff, 125 C, 1.32 V, met
+     - 0.786 uA at ff, 125 C, 1.32 V, met
    * - decade_range (stretch)
      - 5 %
-     - 170 % at ss, not met
-     - 8.60 % at ff, not met
+     - 54.8 % at ss, not met
+     - 8.40 % at ss, not met
 
-The extracted netlist of body_mirror_pmos holds 2275 fF of wiring capacitance and 2418 wire resistors, that of body_mirror_pmos_hv 2407 fF and 4044 resistors.
+The extracted netlist of body_mirror_pmos holds 1863 fF of wiring capacitance and 872 wire resistors, that of body_mirror_pmos_hv 1311 fF and 1389 resistors, about 4 resistors for each device against about 6 in the cells of the earlier folds.
 
-The dc testbench shunted every node with 1 TOhm up to commit d912d98, and shunts it with 1 POhm since. The shunt is the change that moved figures by more than 0.1 %. Against the sign-off of commit d912d98 (run on a clean clone on six cores), the hv form's ratio error fell from 4.79 to 4.73 %, its body current rose from 0.683 to 0.689 %, its bias current fell from 0.696 to 0.691 uA and its copy gain error from 1.64 to 1.62 %. On the lv form the ratio error rose from 26.50 to 26.54 %, the body current from 26.58 to 26.62 %, and the bias current fell from 0.619 to 0.618 uA and copy_gain from 1.199 to 1.196 %. The testbenches of commit a5b8338 run again with the 1 TOhm shunt, on the extracted netlists of its sign-off, give back d912d98's ratio error, body current, bias current and copy gain within 0.05 % at the worst point of each of these rows on both forms, so these shifts are the shunt's. At 5 uA and -40 C, where Newton's method now starts from the guess rather than from gmin stepping, the same rerun with 1 TOhm reads a ratio error within 0.4 % of d912d98's (4.808 against 4.788 % at ff, -40 C, 1.32 V on the hv form), which is the solver's relative tolerance of 1e-3 on the currents. Of the rows that the shunt does not touch, two moved by more than 0.1 %. The hv form's mismatch moved from 0.4720 to 0.4726 % (0.12 %), because each of its 40 ratios at the worst point moved by up to 0.006 percentage points from the new starting point. The hv form's decade_range (stretch) moved from 8.616 to 8.604 % (0.14 %), because its testbench now reaches each decade along a sweep instead of from a fresh operating point; the change of the current ratio behind it, 1.1e-4, lies within the solver's tolerance. Every other figure of both forms moved by less than 0.1 %.
+Against the sizing adopted before (the sign-off of commit a5b8338), the hv form keeps every gated row and the project rows. Its least margin fell from 5.4 % (ratio_error) to 3.8 % (input_voltage, 326.1 mV before), its ratio error fell from 4.73 to 4.52 % and its body current from 0.689 to 0.471 %, with 388 devices against 698. On the lv form, compliance moved from 1.9983 % to 1.42 %, and the three rows out of reach moved from 414.5 mV, 26.5 % and 26.6 % to 573.3 mV, 38.3 % and 38.3 %, because the study now ranks for the guard band of the reachable rows and the device count (:doc:`study`).
 
-The saturation current is k times the current of a copy of MB7 that the dc testbench biases at the cell's VG and VX, which the top cell names with texts so that the testbench can probe them on the extracted layout. It is printed at every corner and point and gates nothing. ``tests/test_benches.py::test_saturation_current_agrees_with_the_current_of_mb7`` holds it within 0.1 % to k times the current of MB7 itself, read through a 0 V source in a copy of each cell (5.527 uA for body_mirror_pmos and 5.558 uA for body_mirror_pmos_hv at tt, 27 C, 1.2 V). The least value of the hv form lies at ss, -40 C, 0.9 V and the greatest at ff, 125 C, 1.32 V, 23 % above 5 uA. The drift costs no row of the hv form, whose worst ratio error lies at ff, -40 C, so the sinks are kept.
+The saturation current is k times the current of a copy of MB7 that the dc testbench biases at the cell's VG and VX, which the top cell names with texts so that the testbench can probe them on the extracted layout. It is printed at every corner and point and gates nothing. ``tests/test_benches.py::test_saturation_current_agrees_with_the_current_of_mb7`` holds it within 0.1 % to k times the current of MB7 itself, read through a 0 V source in a copy of each cell (5.674 uA for body_mirror_pmos and 5.623 uA for body_mirror_pmos_hv at tt, 27 C, 1.2 V). The least value of the hv form lies at ss, -40 C, 0.9 V and the greatest at ff, 125 C, 1.32 V, 26 % above 5 uA.
 
-The ratio error at the lowest input (5 uA) is printed by the dc testbench as low_error_pct. On body_mirror_pmos in the same run it lies between 6.5 % and 20.2 %, and the worst point is ff, 125 C, 1.32 V. The cold end of ratio_error therefore fails too, and the error at 50 uA is the body share of the input, which never reaches OUT.
+The drift comes from MB4, whose drain is VG (0.27 V at ss, -40 C, 0.9 V and 1.09 V at ff, 125 C, 1.32 V on the hv form), while MB1 sits at its own gate voltage. The dc testbench was run on the hv schematic with an ideal sink in place of MB4, and with two remedies that stay within the 10 um of the models, outside CI at the 45 corners and points of the grid. The figures are the worst over the grid, with the relative margin:
 
-Note that compliance is met with 1.9983 % against 2 %, a relative margin of 0.08 %. The study met it at the schematic level with 1.96 %, and the wire resistance of the extracted layout adds the rest. A change to the wiring of the pair can therefore break this row.
+.. list-table::
+   :header-rows: 1
+
+   * - MB1 to MB4 of the hv form
+     - Saturation current
+     - input_voltage
+     - ratio_error
+     - body_current
+   * - as drawn
+     - 4.90 to 6.32 uA
+     - 333.4 mV, 4.8 %
+     - 4.55 %, 9.1 %
+     - 0.484 %, 51.6 %
+   * - MB4 an ideal sink of IREF
+     - 5.00 uA
+     - 341.3 mV, 2.5 %
+     - 3.73 %, 25.3 %
+     - 0.592 %, 40.8 %
+   * - each sink a series stack of two 10 um units
+     - 4.92 to 5.58 uA
+     - 336.9 mV, 3.8 %
+     - 4.15 %, 17.1 %
+     - 0.526 %, 47.4 %
+   * - MB4 cascoded, the cascode bias a 10 um diode on MB1
+     - 4.88 to 5.11 uA
+     - 340.8 mV, 2.6 %
+     - 3.74 %, 25.2 %
+     - 0.577 %, 42.3 %
+
+The drift costs the ratio error 16 points of margin, but a high saturation current also lowers the input voltage and the body share, and the input voltage is the row of least margin. Both remedies recover most of the ratio error and lower the least margin, from 4.8 % to 3.8 % with the stack and to 2.6 % with the cascode, so the sinks are kept as drawn. On the lv form an ideal MB4 moves the ratio error at ff, -40 C, 1.32 V from 11.9 to 5.5 %, while the three rows out of reach stay far from their limits (574.9 mV, 40.2 % and 40.2 % with the ideal MB4). The variants are scratch copies of the SPICE views, run with ``tests/schematic.py`` on one core, and none of them is built.
+
+The ratio error at the lowest input (5 uA) is printed by the dc testbench as low_error_pct. On body_mirror_pmos in the same run it lies between 5.96 % and 12.27 %, so the cold end of ratio_error fails too, and the error at 50 uA is the body share of the input, which never reaches OUT. On body_mirror_pmos_hv the worst ratio error lies at 5 uA at every corner and point (2.87 to 4.52 %).
+
+Crossing corners
+----------------
+
+The locked corners pair ss with the worst-case resistor and capacitor corners (wcs) and ff with the best-case ones (bcs), and the rows without a grid run only at each corner's own point. You can run both forms at the crossings that the specification's ranges allow with ``tools/crossings/run.sh``, which calls ``signoff sim`` on the extracted layouts with the configurations ``tools/crossings/crossings_lv.toml`` and ``crossings_hv.toml``. They add four corners to the project configurations: ss at -40 C (ss_cold), ff at 125 C and 0.9 V (ff_hot), and ss with res, cap and hbt at bcs (ss_bcs) and ff with them at wcs (ff_wcs). The runs on the views of commit 4660767 took the dc, vout, supply and range testbenches at each crossing and the mc testbench with 40 samples at the crossings and their worst points.
+
+No operating point failed and no run needed gmin or source stepping. The dc, vout, supply and mc figures agree with those of the normal corners at the same temperature and supply within 0.02 %, because the cells contain no kit resistor, capacitor or HBT, and signoff does not scale the extracted wire resistance and capacitance with the corner. Each form therefore meets or misses the same gated rows at the crossings as at the normal corners. The worst hv figures at the crossings are 336.8 mV (ss_bcs), 4.52 % ratio error (ff_wcs), 0.447 % body current and 0.477 % mismatch. The only figure far off is the decade range at ff, 125 C, 0.9 V, where the ratio error at 100 nA reaches 419 % on body_mirror_pmos (22 % of its input in the well) and 145 % on body_mirror_pmos_hv, against a worst of 54.8 % and 8.40 % at the normal corners. decade_range is a stretch row and gates nothing, so this case is listed here and not added as a row. Note that the crossings say nothing about corners of the wire resistance and capacitance themselves.
 
 Rows met and rows not met
 -------------------------
 
-body_mirror_pmos_hv meets every gated row and the project row copy_gain at every corner and point. Its least margins are 5.4 % on ratio_error and 6.8 % on input_voltage, and its area misses the stretch row, because the input voltage needs a pair of 1.94 mm. The rest of this section is about body_mirror_pmos.
+body_mirror_pmos_hv meets every gated row and the project rows at every corner and point. Its least margins are 3.8 % on input_voltage and 9.5 % on ratio_error, and its area misses the stretch row. The rest of this section is about body_mirror_pmos.
 
-On body_mirror_pmos, compliance, supply and mismatch are met at every corner and point, and so is the project row copy_gain, which holds the copy gain at a mid-range input while ratio_error fails. input_voltage, ratio_error and body_current are not met. The feasibility analysis expects them to be out of reach on sg13_lv_pmos, because one decade of input needs several hundred millivolts of body swing and the source to well junctions of M1 and M2 conduct heavily at 125 C. :doc:`out_of_reach` gives the device bound and the three recorded attempts that show them out of reach, and ``signoff/pending`` lists them with the best figure reached. The stretch rows gate nothing. The area is dominated by the pair of 2 times 108 fingers of 15 um by 2 um, which the study chose for a lower input voltage.
+On body_mirror_pmos, compliance, supply and mismatch are met at every corner and point, and so is the project row copy_gain, which holds the copy gain at a mid-range input while ratio_error fails. input_voltage, ratio_error and body_current are not met. The feasibility analysis expects them to be out of reach on sg13_lv_pmos, because one decade of input needs several hundred millivolts of body swing and the source to well junctions of M1 and M2 conduct heavily at 125 C. :doc:`out_of_reach` gives the device bound and the three recorded attempts that show them out of reach, and ``signoff/pending`` lists them with the best figure reached. The stretch rows gate nothing.

@@ -85,7 +85,7 @@ The tables below come from ``make bound`` at commit 5e9e6a7 (sg13_lv_pmos on fiv
 
 What the whole lv table shows (336 rows, every edge from 50 to 100 mV and the generator's):
 
-- Input voltage. At the generator's edge no size reaches 350 mV; the least is 374.4 mV at W = 30 mm, L = 0.5 um. Only three rows meet the row, all at W = 30 mm with the edge held at 50 mV (343.9, 345.2 and 348.7 mV at L = 0.5, 1 and 2 um, worst at ss, 27 C, 1.32 V). At that edge the copy error at 5 uA is 84 to 88 % and the body share 47 to 49 %, and no generator of this circuit holds 50 mV at 125 C, since its edge is at least UT ln(1 + m(1 + n)).
+- Input voltage. At the generator's edge no size reaches 350 mV; the least is 374.4 mV at W = 30 mm, L = 0.5 um. Only three rows meet the row, all at W = 30 mm with the edge held at 50 mV (343.9, 345.2 and 348.7 mV at L = 0.5, 1 and 2 um, worst at ss, 27 C, 1.32 V). At that edge the copy error at 5 uA is 84 to 88 % and the body share 47 to 49 %. A generator can set such an edge, because UT ln(1 + m(1 + n)) is UT ln 3 for m = n = 1, which is 22, 28 and 38 mV at -40, 27 and 125 C. The edge then costs rows 2 and 3 what these rows show: at a 50 mV edge no size of the table has a copy error at 5 uA under 33.2 % (W = 1 mm, L = 2 um), against the 5 % of the ratio error row, and the sizes that meet the input voltage carry 47 to 49 % of their input in the well at 125 C, against 1 %.
 - Ratio error. No row meets 5 %. The least of the copy error at 5 uA and the ratio error at 50 uA, taking the larger of the two, is 11.72 % (W = 300 um, L = 0.5 um, edge 90 mV), and 14.04 % at the generator's edge (W = 300 um, L = 0.5 um).
 - Body current. No row meets 1 %. The least body share is 1.79 % (W = 30 um, L = 0.13 um, edge 50 mV), and 6.58 % at the generator's edge (W = 30 um, L = 0.13 um), where that size needs 531.9 mV of input voltage.
 
@@ -141,17 +141,17 @@ Each attempt is a run of the sizing study on the whole mirror (MB1 to MB7 includ
      - ratio_error
      - body_current
    * - 1
-     - the full search box (:doc:`study`)
+     - the full search box (:doc:`study`), fingers of 1 to 10 um
      - ``make study SEED=1``, 48 trials
-     - 418.8 mV (trial 44, ss, 27 C, 0.9 V, 50 uA)
-     - 27.8 % (trial 44, ss, 125 C, 0.9 V, 50 uA)
-     - 27.8 % (trial 44, ss, 125 C, 0.9 V)
+     - 451.7 mV (trial 3, ss, 27 C, 0.9 V, 50 uA)
+     - 28.9 % (trial 3, ss, 125 C, 0.9 V, 50 uA)
+     - 28.9 % (trial 3, ss, 125 C, 0.9 V)
    * - 2
-     - unit width 15 to 20 um, j 3 or 4 and k 30 to 40 (pairs of 1.35 to 3.2 mm), L 0.5 to 2 um, m 1 to 4 and n 1 or 2
+     - unit width 8 to 10 um, j 3 or 4 and k 30 to 40 (pairs of 0.72 to 1.6 mm), L 1.5 to 3 um, m 1 to 4 and n 1 or 2
      - ``make study SEED=2 TRIALS=36 STUDY=attempt2 BOUNDS=studies/attempts/attempt2.toml``
-     - 360.4 mV (trial 34, ss, 125 C, 0.9 V, 50 uA)
-     - 29.1 % (trial 2, ff, 125 C, 1.32 V, 5 uA)
-     - 20.1 % (trial 21, ss, 125 C, 0.9 V)
+     - 414.5 mV (trial 34, ss, 27 C, 0.9 V, 50 uA)
+     - 23.7 % (trial 19, ss, 125 C, 0.9 V, 50 uA)
+     - 21.6 % (trial 34, ss, 125 C, 0.9 V)
    * - 3
      - unit width 1 to 5 um, j 1 or 2 and k 2 to 10 (pairs of 2 to 100 um), L 6 to 8 um, tail ratio 10
      - ``make study SEED=3 TRIALS=36 STUDY=attempt3 BOUNDS=studies/attempts/attempt3.toml``
@@ -159,19 +159,21 @@ Each attempt is a run of the sizing study on the whole mirror (MB1 to MB7 includ
      - 58.4 % (trial 31, ss, 125 C, 0.9 V, 50 uA)
      - 58.3 % (trial 31, ss, 125 C, 0.9 V)
 
-Every figure is the best trial of that row among the trials that meet the reachable rows (compliance, supply, mismatch and copy_gain), at the schematic level. Attempts 2 and 3 ran with the study code of commit e0c889b on two cores each (attempt 2 on cores 6 and 7 in 41 minutes 38 seconds, attempt 3 on cores 0 and 1 in 31 minutes 3 seconds), while the bound ran on other cores. All 36 trials of each completed, and 21 of attempt 2 and 14 of attempt 3 meet the reachable rows.
+Every figure is the best trial of that row among the trials that meet the reachable rows (compliance, supply, mismatch and copy_gain), at the schematic level, whatever their device count. Every size of the three attempts lies within the range for which cornerMOSlv.lib states its models (fingers of at most 10 um, L of 0.13 to 10 um). Attempt 1 is the stored study ``studies/seed1.json``, run on commit 60cc7ca on four cores in 17 minutes. Attempt 2 ran on commit 3153c78 on two cores (``taskset -c 0,1``) in 24 minutes, and attempt 3 with the study code of commit e0c889b on two cores in 31 minutes 3 seconds. All trials of each completed, and 29 of attempt 1, 22 of attempt 2 and 14 of attempt 3 meet the reachable rows. Attempt 3 already lay inside the range and is kept as it ran. Its records, written again from ``studies/attempt3.json`` with the present ranking, are unchanged.
 
-Attempts 2 and 3 were chosen from the bound, not at random. The bound on sg13_lv_pmos shows the input voltage falling with width and with a lower edge, so attempt 2 takes the widest pairs that the study's unit grid allows (1.35 to 3.2 mm) and the lowest edge that m and n can give (m from 1 to 4, n 1 or 2, so that 1 + m(1 + n) is as small as 3). The bound also shows the body share lowest for small and long devices (1.5 % at W = 10 um, L = 8 um with a 50 mV edge at tt in the early points of the bound), so attempt 3 takes the smallest pairs at the longest lengths, with the tail ratio at its top.
+The earlier attempts 1 and 2 searched fingers of up to 20 um, outside the range of cornerMOSlv.lib, and reached 418.8 mV, 27.8 % and 27.8 % (attempt 1) and 360.4 mV, 29.1 % and 20.1 % (attempt 2). Those figures are not the process's and are no longer quoted. A first run of the new attempt 2 with L of 0.5 to 2 um (commit 3027917) met the compliance row in none of its 36 trials, the least droop being 2.10 % against 2 %, so the box was moved to L of 1.5 to 3 um, where 22 of 36 meet it.
 
-Attempt 2 lowered the input voltage from 418.8 to 360.4 mV and the body share from 27.8 to 20.1 %, but not to the limits, and the ratio error rose, because a low m(1 + n) moves M1 away from saturation at 5 uA. Attempt 3 went the wrong way on all three rows: small long pairs need much more body swing for the same current, so the input voltage rose to 787.1 mV, and the body junction then carries more than half of the input at 125 C. Trial 21 of attempt 2 ranks above the adopted sizing by the study's key (body share 20.1 % against 27.8 %), at a ratio error of 45.7 %, so it is not adopted: it trades one unmet row for a worse one.
+Attempts 2 and 3 were chosen from the bound, not at random. The bound on sg13_lv_pmos shows the input voltage falling with width and with a lower edge, so attempt 2 takes the widest pairs that the study's unit grid allows within the model's finger width (0.72 to 1.6 mm) and the lowest edge that m and n can give (m from 1 to 4, n 1 or 2, so that 1 + m(1 + n) is as small as 3). The bound also shows the body share lowest for small and long devices (1.5 % at W = 10 um, L = 8 um with a 50 mV edge at tt in the early points of the bound), so attempt 3 takes the smallest pairs at the longest lengths, with the tail ratio at its top.
+
+Attempt 2 lowered the input voltage from 451.7 to 414.5 mV, the ratio error from 28.9 to 23.7 % and the body share from 28.9 to 21.6 %, but not to the limits. Its best trials for the three rows have m of 2 or 3 and n = 1, and none of its trials drew m = n = 1. Attempt 3 went the wrong way on all three rows: small long pairs need much more body swing for the same current, so the input voltage rose to 787.1 mV, and the body junction then carries more than half of the input at 125 C. The trials of attempt 2 that give its best figures have 382 and 496 devices, above the count of 260 for the lv form, and are not adopted.
 
 Conclusion
 ----------
 
 All three rows are out of reach on sg13_lv_pmos, and the signed-off lv form keeps the sizing of :doc:`study`.
 
-- Input voltage (350 mV). The bound's least at the generator's edge is 374.4 mV (``make bound``, commit 5e9e6a7), and the best whole mirror reached 360.4 mV (attempt 2, trial 34, ss, 125 C, 0.9 V, 50 uA). The only sizes under 350 mV in the bound hold the edge at 50 mV, which no generator of this circuit sets, and fail the other two rows by a factor of 9 or more.
-- Ratio error (5 %). The bound's least over every size and edge is 11.72 %. The best whole mirror of the attempts reached 27.8 % (attempt 1, trial 44, ss, 125 C, 0.9 V, 50 uA), and the adopted sizing, which is trial 44, measures 26.5 % at the same point on its extracted layout (``signoff run signoff/mirror.toml``, :doc:`mirror`). The pending list prints that 26.5 %, the best figure reached.
-- Body current (1 %). The bound's least over every size and edge is 1.79 %, and the best whole mirror reached 20.1 % (attempt 2, trial 21, ss, 125 C, 0.9 V).
+- Input voltage (350 mV). The bound's least at the generator's edge is 374.4 mV (``make bound``, commit 5e9e6a7), and the best whole mirror reached 414.5 mV (attempt 2, trial 34, ss, 27 C, 0.9 V, 50 uA). The only sizes under 350 mV in the bound hold the edge at 50 mV. A generator with m = n = 1 sets an edge as low as that, but those sizes then fail the other two rows by a factor of 9 or more (copy error 84 to 88 %, body share 47 to 49 %).
+- Ratio error (5 %). The bound's least over every size and edge is 11.72 %. The best whole mirror of the attempts reached 23.7 % (attempt 2, trial 19, ss, 125 C, 0.9 V, 50 uA).
+- Body current (1 %). The bound's least over every size and edge is 1.79 %, and the best whole mirror reached 21.6 % (attempt 2, trial 34, ss, 125 C, 0.9 V).
 
-The pending list prints the best figure reached for each row. For the input voltage and the body current these are schematic-level figures of attempt 2, whose trials are not drawn; the signed-off lv cell itself measures 414.5 mV and 26.6 % on its extracted netlist (:doc:`mirror`). The attempt records stand in the rows' out_of_reach keys of the locked limits only after a review has read them, and until then the rows stay pending as they are. The hv bound shows that the three rows can be met together on sg13_hv_pmos, and the hv form, body_mirror_pmos_hv, meets them on its extracted layout (:doc:`mirror`).
+The pending list prints the best figure reached for each row. These are schematic-level figures of attempt 2, whose trials are not drawn. The signed-off lv cell itself measures 573.3 mV, 38.3 % and 38.3 % on its extracted netlist (:doc:`mirror`), because the adopted sizing is ranked for the guard band of the reachable rows and the device count, not for these rows. The attempt records stand in the rows' out_of_reach keys of the locked limits only after a review has read them, and until then the rows stay pending as they are. The hv bound shows that the three rows can be met together on sg13_hv_pmos, and the hv form, body_mirror_pmos_hv, meets them on its extracted layout (:doc:`mirror`).

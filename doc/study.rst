@@ -17,7 +17,7 @@ A study takes every field that it does not search (the cell, the devices, the su
 
 The study prints one line for each trial as it completes and writes ``studies/NAME.json``. The decks and raw files stay under ``build/study/NAME``. ``TRIALS`` and ``STUDY`` on the make command line set the number of trials and the name. The same seed, trial count and code give the same stored file, because the sampler and the mismatch draws both take the seed and ngspice runs with one thread.
 
-The search box is the one below. Each bound is checked against the base spec before the study starts, and a bound that MirrorSpec refuses stops the study with a message that names it. The least L depends on the device, so L = 0.35 um is accepted on the lv form and refused on the hv form.
+The search box is the one below. Each bound is checked against the base spec before the study starts, and a bound that MirrorSpec refuses stops the study with a message that names it. MirrorSpec refuses a finger width or length outside the range for which the kit's model file states the models of the device (:doc:`mirror`, Sizing), so a box that leaves that range, such as fingers of up to 10.01 um, stops the study before any deck runs. The least L depends on the device, so L = 0.35 um is accepted on the lv form and refused on the hv form.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +28,7 @@ The search box is the one below. Each bound is checked against the base spec bef
      - Step
    * - unit_w_um (W)
      - 1.0
-     - 20.0
+     - 10.0
      - 0.5
    * - unit_l_um (L)
      - 0.5
@@ -87,14 +87,21 @@ Each copy is the block's SPICE view without its end dummies, whose terminals all
 Ranking
 -------
 
-The margin of a row is (limit - value) / limit at its worst corner and point. The feasibility analysis expects input_voltage, ratio_error and body_current to be out of reach when the pair is on sg13_lv_pmos, and compliance, supply, mismatch and the project row copy_gain to be reachable. A trial is ranked by two keys:
+The margin of a row is (limit - value) / limit at its worst corner and point. The feasibility analysis expects input_voltage, ratio_error and body_current to be out of reach when the pair is on sg13_lv_pmos, and compliance, supply, mismatch and the project row copy_gain to be reachable. A trial is ranked by three keys:
 
-1. the least margin over the reachable rows, capped at zero, so that every trial that meets them ties;
-2. the least margin over the out-of-reach rows.
+1. the least margin over the reachable rows, capped at a guard band of 10 %;
+2. the least margin over the out-of-reach rows;
+3. the device count of the whole mirror, dummies included, where fewer devices rank higher.
 
-A trial can therefore never win by trading a reachable row for one that is out of reach. The attempt record of an out-of-reach row picks the trial with the same first key and that row's own margin as the second. The stretch row bias_current is reported and ranks nothing. The tail ratio only sets the study-only tail figures.
+Both margins are floored to whole percentage points before they are compared, so two trials whose margins lie in the same point (6.81 % and 6.89 %, say) tie, and the next key decides. Note that 6.95 % and 7.05 % lie in different points and do not tie. The guard band is there because extraction moves the figures by more than a point (2.6 points on the hv ratio error), and a cap at zero once let the adopted lv sizing meet compliance with 1.96 % at the schematic level and 1.9985 % on its extracted layout. Every trial that reaches the band on every reachable row and ties on the second key is then ranked by its device count, which sets both the area and the cost of every sign-off run (:doc:`ci_time`).
 
-When the pair is on sg13_hv_pmos, no row is out of reach and all gated rows bind. The first key is then the least margin over them capped at zero, and the second key is the same least margin uncapped, so that among the trials that meet all gated rows the one with the largest least margin ranks first. The stored study keeps the rows that it treats as out of reach in ``out_of_reach``, which is empty for the hv form.
+A trial can never win by trading a reachable row for one that is out of reach. The stretch row bias_current is reported and ranks nothing. The tail ratio only sets the study-only tail figures.
+
+A trial of more devices than its form's sign-off line allows is stored but never adopted as the best trial. The counts are 260 devices for the lv form and 390 for the hv form. They are what the cost of a mismatch run measured in the CI run of commit a5b8338 (0.33 s plus 2.06 ms a device) leaves for the lines of 17 and 22 minutes on two cores (:doc:`ci_time`, Cost per device). The sampler is told a score two points lower for such a trial, so that it searches within the count. The stored study keeps the count of every trial in ``devices`` and the form's count in ``devices_max``.
+
+When the pair is on sg13_hv_pmos, no row is out of reach and all gated rows bind. The first key is then the least margin over all of them capped at the band, the second key is zero for every trial, and the device count decides among the trials at the band. The stored study keeps the rows that it treats as out of reach in ``out_of_reach``, which is empty for the hv form.
+
+The attempt record of an out-of-reach row asks for the best figure of that row among the trials that meet every reachable row. Its first key is therefore capped at zero, not at the band, its second key is the row's own margin, unrounded, and the device count breaks a tie. Attempts are not held to the device count.
 
 Directed studies and attempt records
 ------------------------------------
@@ -119,7 +126,7 @@ Each bound is checked with each choice, so an hv generator refuses an L under 0.
 The stored study
 ----------------
 
-``studies/seed1.json`` holds the study of seed 1 with 48 trials, run by ``make study SEED=1`` on commit d2fe914 with ``TRIALS=48`` on two cores (``taskset -c 0,1``). It took 46 minutes 21 seconds, within the budget of 60 minutes for a full study. A rerun of the same command on commit a853456 (on cores 2 and 3, beside a CI run) wrote a file identical to the stored one in 49 minutes 30 seconds. The stored file was written again on commit 35b7978 plus the change that records the input current of each worst point (43 minutes 34 seconds on cores 2 and 3), and apart from the added current and the method and command keys it is identical to the earlier one. Every trial completed, and 32 of the 48 meet every reachable row at the schematic level. The best trial is number 44, which the default spec object now uses:
+``studies/seed1.json`` holds the study of seed 1 with 48 trials over the box above, run by ``make study SEED=1`` on commit 60cc7ca pinned to four cores (``taskset -c 0-3``). It took 17 minutes. A rerun of the same command on commit 3153c78, pinned to two cores (``taskset -c 4,5``), took 35 minutes and wrote the same trials and the same best trial. Only the best trial of each out-of-reach row changed, to trial 3, because the first run still ranked those rows by the guard band and the rerun ranks them among the trials that meet the reachable rows (see Ranking). The stored file is that of the rerun. Every trial completed, 29 of the 48 meet every reachable row at the schematic level, and 18 of them reach the band on every reachable row, all within the count of 260 devices. The best trial is number 38, which the default spec object now uses. The three that rank highest are below, with trial 3, the best of each out-of-reach row among the trials that meet the reachable rows:
 
 .. list-table::
    :header-rows: 1
@@ -127,55 +134,73 @@ The stored study
    * - Trial
      - W, L
      - j, k, m, n
+     - Devices
      - input_voltage
      - ratio_error
      - body_current
      - compliance
      - supply
      - mismatch
-   * - 44
-     - 15 um, 2.0 um
-     - 3, 36, 7, 1
-     - 418.8 mV
-     - 27.8 %
-     - 27.9 %
-     - 1.96 %
-     - 1.70 %
-     - 0.645 %
-   * - 22
-     - 16 um, 2.7 um
-     - 3, 22, 7, 1
-     - 449.7 mV
-     - 28.2 %
-     - 28.3 %
-     - 1.99 %
-     - 1.46 %
-     - 0.448 %
-   * - 26
-     - 13.5 um, 3.1 um
-     - 3, 16, 6, 1
-     - 487.0 mV
-     - 28.6 %
-     - 28.6 %
-     - 2.00 %
-     - 1.31 %
+     - copy_gain
+   * - 38
+     - 6 um, 5.4 um
+     - 3, 26, 5, 2
+     - 231
+     - 567.7 mV
+     - 37.8 %
+     - 37.8 %
+     - 1.42 %
+     - 2.10 %
+     - 0.454 %
+     - 1.17 %
+   * - 43
+     - 6.5 um, 5.7 um
+     - 3, 24, 4, 2
+     - 213
+     - 570.9 mV
+     - 37.9 %
+     - 37.9 %
+     - 1.37 %
+     - 2.06 %
+     - 0.464 %
+     - 1.16 %
+   * - 23
+     - 5 um, 3.7 um
+     - 3, 20, 6, 6
+     - 209
+     - 589.8 mV
+     - 39.1 %
+     - 39.0 %
+     - 1.79 %
+     - 2.26 %
      - 0.446 %
+     - 1.35 %
+   * - 3
+     - 10 um, 2.8 um
+     - 3, 36, 8, 1
+     - 363
+     - 451.7 mV
+     - 28.9 %
+     - 28.9 %
+     - 1.94 %
+     - 1.63 %
+     - 0.571 %
+     - 1.26 %
 
-The best trial is also the best of each out-of-reach row, so the three attempt records name trial 44. The eight trials that rank highest have n of 1 or 2 and m of 6 to 8, and most of them lie within 3 % of the compliance limit. The sign-off run of the adopted design on the extracted layout gives 414.5 mV, 26.5 % and 26.6 % for the three rows and 1.9985 % for compliance (:doc:`mirror`).
+Trial 38 reaches the band with 29 % on supply, its reachable row of least margin. The band and the 10 um finger move the best lv trial a long way from the sizing adopted before them (15 um by 2 um fingers, 418.8 mV, 27.8 % and 27.9 %): the compliance row now needs 1.8 % or less at the schematic level, and every trial of this study that meets 1.8 % has an L of 3.3 um or more (the 18 trials at the band have 3.4 to 6.6 um). Trial 3 keeps 451.7 mV and 28.9 % with compliance at 1.94 %, only 2.8 % inside the limit, and 363 devices, above the count. The eight trials that rank highest have m of 3 to 6 and L of 3.7 to 5.7 um.
 
-The tail ratio moves no gated row, so the sampler drew it at random. The study-only figures at the tail current grow with r: over the trials with r from 10 to 19, the best input voltage at r times Isat is 436 mV and the best body share 18.5 %, while every trial with r of 20 or more reads at least 617 mV and 53 %. The best designs for the tail figures therefore lie at r = 10, as expected.
+The tail ratio moves no gated row. The sampler drew r of 20 or more in 43 of the 48 trials. The study-only figures at the tail current grow with r: over the five trials with r under 20, the best input voltage at r times Isat is 468 mV and the best body share 22.8 %, while every trial with r of 20 or more reads at least 663 mV and 53.4 %. The best designs for the tail figures therefore lie at low r, as expected.
 
 Study of the hv form
 --------------------
 
-The hv form (body_mirror_pmos_hv) has the pair M1/M2 and the replica MB7 on sg13_hv_pmos. Its study takes the base spec ``specs/body_mirror_pmos_hv.toml`` and the box of ``studies/hv/bounds.toml``:
+The hv form (body_mirror_pmos_hv) has the pair M1/M2 and the replica MB7 on sg13_hv_pmos. Its study takes the base spec ``specs/body_mirror_pmos_hv.toml`` and the box of ``studies/hv/bounds_devices.toml``:
 
 .. code-block:: text
 
-   $ make study SEED=11 TRIALS=32 STUDY=hv_seed11 SPEC=specs/body_mirror_pmos_hv.toml BOUNDS=studies/hv/bounds.toml
-   .venv/bin/python -m javelin_bias.study --seed 11 --trials 32 --name hv_seed11 --spec specs/body_mirror_pmos_hv.toml --bounds studies/hv/bounds.toml
+   $ make study SEED=13 TRIALS=48 STUDY=hv_seed13 SPEC=specs/body_mirror_pmos_hv.toml BOUNDS=studies/hv/bounds_devices.toml
 
-The box lies around the least input voltage of the hv bound table (``studies/out_of_reach/bound_sg13_hv_pmos.csv``), where the input voltage falls as the pair widens. The pair width k j W runs from 0.4 to 3.2 mm. m starts at 4 because the ratio error at 5 uA falls as m(1 + n) grows. The sampler also chooses the device of MB5 and MB6. All gated rows bind, compliance included.
+The box keeps the fingers within the 0.3 to 10 um for which cornerMOShv.lib states its models, at L of 0.7 to 1.3 um, around the lengths where the earlier hv studies met every row. j and k are held low enough that a pair of 1 to 1.4 mm fits within the count of 390 devices, and m(1 + n) runs high, because the ratio error at 5 uA falls as it grows. The sampler also chooses the device of MB5 and MB6. All gated rows bind, compliance included.
 
 .. list-table::
    :header-rows: 1
@@ -185,27 +210,27 @@ The box lies around the least input voltage of the hv bound table (``studies/out
      - High
      - Step
    * - unit_w_um (W)
+     - 6.0
      - 10.0
-     - 20.0
      - 0.5
    * - unit_l_um (L)
-     - 0.4
-     - 1.0
+     - 0.7
+     - 1.3
      - 0.1
    * - j
      - 2
      - 4
      - 1
    * - k
-     - 20
-     - 40
+     - 24
+     - 60
      - 2
    * - m
      - 4
-     - 8
+     - 10
      - 1
    * - n
-     - 1
+     - 2
      - 8
      - 1
    * - tail_ratio (r)
@@ -217,61 +242,7 @@ The box lies around the least input voltage of the hv bound table (``studies/out
      -
      -
 
-``studies/hv_seed11.json`` holds the study of seed 11 with 32 trials, run with the python command above on commit 78e2bdd plus the changes of the hv study, pinned to four cores (``taskset -c 4-7``, ``--cores 4``). It took 16 minutes 5 seconds, and a rerun of the same command on the final code wrote an identical file in 16 minutes 25 seconds. Every trial completed, and 12 of the 32 meet all gated rows at the schematic level. The three that rank highest are below, with the pair width k j W:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Trial
-     - W, L
-     - j, k, m, n
-     - Pair
-     - MB5, MB6
-     - input_voltage
-     - ratio_error
-     - body_current
-     - compliance
-     - supply
-     - mismatch
-     - copy_gain
-   * - 23
-     - 14 um, 1.0 um
-     - 4, 30, 8, 5
-     - 1.68 mm
-     - sg13_hv_pmos
-     - 330.4 mV
-     - 4.40 %
-     - 0.562 %
-     - 0.926 %
-     - 0.571 %
-     - 1.082 %
-     - 1.568 %
-   * - 22
-     - 16.5 um, 0.9 um
-     - 4, 34, 8, 7
-     - 2.24 mm
-     - sg13_hv_pmos
-     - 331.9 mV
-     - 4.56 %
-     - 0.741 %
-     - 1.106 %
-     - 0.691 %
-     - 1.102 %
-     - 1.794 %
-   * - 25
-     - 17.5 um, 0.9 um
-     - 4, 38, 8, 8
-     - 2.66 mm
-     - sg13_hv_pmos
-     - 333.0 mV
-     - 4.39 %
-     - 0.881 %
-     - 1.116 %
-     - 0.695 %
-     - 1.092 %
-     - 1.773 %
-
-The best trial is number 23. The worst point of each of its rows is:
+``studies/hv_seed13.json`` holds that study, run with the make command above on commit 60cc7ca pinned to four cores (``taskset -c 4-7``) in 21 minutes. Every trial completed, 21 of the 48 meet all gated rows at the schematic level, and 18 of those lie within the count of 390 devices. None reaches the band of 10 % on every row. The sampler drew MB5 and MB6 on sg13_lv_pmos in 5 trials, and none of them meets every row. The best trial is trial 33, the adopted sizing of the hv form (``specs/body_mirror_pmos_hv.toml``): W = 9 um, L = 1 um, j = 4, k = 36, m = 6, n = 7 and a tail ratio of 13, with MB5 and MB6 on sg13_hv_pmos, so each of M1 and M2 has 144 fingers (1.30 mm), and the mirror has 388 devices. The worst point of each of its rows is:
 
 .. list-table::
    :header-rows: 1
@@ -282,105 +253,79 @@ The best trial is number 23. The worst point of each of its rows is:
      - Margin
      - Worst at
    * - input_voltage
-     - 330.4 mV
+     - 333.4 mV
      - 350 mV
-     - 5.6 %
+     - 4.75 %
      - ss, 125 C, 0.9 V, 50 uA
    * - ratio_error
-     - 4.40 %
+     - 4.55 %
      - 5 %
-     - 11.9 %
+     - 9.08 %
      - ff, -40 C, 1.32 V, 5 uA
    * - body_current
-     - 0.562 %
+     - 0.484 %
      - 1 %
-     - 43.8 %
+     - 51.6 %
      - sf, 125 C, 0.9 V
    * - compliance
-     - 0.926 %
+     - 0.915 %
      - 2 %
-     - 53.7 %
+     - 54.3 %
      - ff, -40 C, 1.32 V
    * - supply
-     - 0.571 %
+     - 0.573 %
      - 3 %
-     - 81.0 %
-     - ff, -40 C
-   * - mismatch
-     - 1.082 %
-     - 1.6666 %
-     - 35.1 %
-     - ff, -40 C, 1.32 V
-   * - copy_gain
-     - 1.568 %
-     - 5 %
-     - 68.6 %
-     - ff, 27 C, 1.32 V
-   * - bias_current (stretch)
-     - 0.957 uA
-     - 2 uA
-     - 52.2 %
-     - ff, 125 C, 1.32 V
-
-The input voltage is the row of least margin in the best trial, and the best trial lies at the top of the box in L, j and m. The sampler drew MB5 and MB6 on sg13_lv_pmos in 4 of the 32 trials, all at L of 0.4 to 0.6 um, and none of them meets the ratio error row. The hv trials at the same lengths miss it as well, so this study does not separate the device of MB5 and MB6 from the length. The figures are schematic-level figures, and only the sign-off run on the extracted layout decides a row.
-
-Every trial of seed 11 that meets all gated rows has fingers of 13 to 19 um, while cornerMOShv.lib states its models for widths of 0.3 to 10 um. A second study therefore keeps the fingers at 5 to 10 um, at L of 0.8 to 1 um where the first study met every row, with MB5 and MB6 on sg13_hv_pmos, and allows more units (j up to 6, k up to 50) and a larger m(1 + n) to reach the same pair width:
-
-.. code-block:: text
-
-   $ make study SEED=12 TRIALS=32 STUDY=hv_seed12 SPEC=specs/body_mirror_pmos_hv.toml BOUNDS=studies/hv/bounds_model_width.toml
-
-``studies/hv_seed12.json`` holds that study, run with the make command above on commit 0171d68, pinned to six cores (``taskset -c 2-7``) in about 12 minutes. Every trial completed, and 23 of the 32 meet all gated rows at the schematic level. The best trial, trial 26, is the adopted sizing of the hv form (``specs/body_mirror_pmos_hv.toml``):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Worst figure
-     - Limit
-     - Where
-   * - input_voltage
-     - 325.2 mV
-     - 350 mV
-     - ss, 125 C, 0.9 V, 50 uA
-   * - ratio_error
-     - 4.66 %
-     - 5 %
-     - ff, -40 C, 1.32 V, 5 uA
-   * - body_current
-     - 0.60 %
-     - 1 %
-     - sf, 125 C, 0.9 V
-   * - compliance
-     - 0.94 %
-     - 2 %
-     - ff, -40 C, 1.32 V
-   * - supply
-     - 0.59 %
-     - 3 %
+     - 80.9 %
      - ff, -40 C
    * - mismatch (sigma)
-     - 0.86 %
+     - 0.886 %
      - 1.6666 %
+     - 46.8 %
      - ff, -40 C, 1.32 V
    * - copy_gain
-     - 1.61 %
+     - 1.58 %
      - 5 %
+     - 68.4 %
      - ff, 27 C, 1.32 V
+   * - bias_current (stretch)
+     - 0.786 uA
+     - 2 uA
+     - 60.7 %
+     - ff, 125 C, 1.32 V
 
-Trial 26 has W = 8.5 um, L = 1 um, j = 6, k = 38, m = 9, n = 4 and a tail ratio of 38, so each of M1 and M2 has 228 fingers (1.94 mm), and MB5 and MB6 are on sg13_hv_pmos. Its least relative margin, 6.9 % on the input voltage, is larger than that of the best trial of seed 11 (5.6 %).
+Trial 40 of the same study has a least margin of 4.96 % (332.6 mV), in the same point as trial 33, but 420 devices, so it is stored and not adopted. The input voltage is the row of least margin. The sizing adopted before, trial 26 of ``studies/hv_seed12.json`` (W = 8.5 um, j = 6, k = 38, m = 9, n = 4, pairs of 1.94 mm), had 6.9 % on the input voltage at the schematic level, but 698 devices as it was then drawn and 612 with the folds of :doc:`mirror` (Layout), both above the count.
+
+``studies/hv_seed12.json`` is kept as stored. It searched fingers of 5 to 10 um at L of 0.8 to 1 um (``studies/hv/bounds_model_width.toml``, commit 0171d68) and was ranked by the two keys of its time, the least margin capped at zero and then the same margin uncapped. Ranked again with the present keys and the present folds, its trial 21 (586 devices, 6.81 %) and trial 26 (612 devices, 6.89 %) lie in the same point, and its best would be trial 5 (552 devices, also in that point). Every one of them lies above the count of 390. The first hv study, seed 11, searched fingers of 10 to 20 um, outside the range of cornerMOShv.lib. Its stored file and its bounds file are removed, because MirrorSpec now refuses that box. They remain in the history of the repository up to commit 4660767.
 
 Checks of the study
 -------------------
 
-The study's figures of the best trial at tt, 27 C and 1.2 V are held to ``signoff sim`` of the dc, vout and supply testbenches on the committed schematic within 1 % by ``tests/test_study_signoff.py``. In the run of ``make test`` on commit 522ce9b they agree to within 0.01 % (for example 408.76 mV input voltage, 8.199 % ratio error and 1.1857 % against 1.1858 % droop).
+The study's figures of the best trial at tt, 27 C and 1.2 V are held to ``signoff sim`` of the dc, vout and supply testbenches on the committed schematic within 1 % by ``tests/test_study_signoff.py``. In its run on commit 3153c78 plus the changes of the same session, on the stored study of that rerun, they agree to within 0.06 % (549.25 mV input voltage, 9.1189 % ratio error and 1.0048 % droop in both, and a body share of 0.16332 % against 0.16323 %).
 
-The mismatch sigma of the study is not rerun by ``signoff sim``. At ss, 125 C and 0.9 V the study reads 0.645 % on the schematic with its 40 copies, and the sign-off run of commit 522ce9b reads 0.597 % on the extracted layout with its own 40 samples. The two draw different samples, so they are compared only to 8 %, which still shows that the copies carry the mismatch section and that the sigma is taken in percent.
+The mismatch sigma of the study is not rerun by ``signoff sim``, so it was compared by hand at the worst point of each form with ``signoff sim ... mc --samples N`` on the schematic and on the extracted layout, on commit 3153c78:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Form and point
+     - Study, 40 copies
+     - Schematic, 40 and 300 samples
+     - Extracted layout, 40 and 300 samples
+   * - body_mirror_pmos, ss, 125 C, 0.9 V
+     - 0.454 %
+     - 0.463 and 0.426 %
+     - 0.380 and 0.494 %
+   * - body_mirror_pmos_hv, ff, -40 C, 1.32 V
+     - 0.886 %
+     - 0.682 and 0.883 %
+     - 0.477 and 0.502 %
+
+The extracted figures with 40 samples are those of the sign-off runs. A sigma from 40 samples has a standard error of about 11 %, which is the spread of the 40-sample figures here. The study agrees with 300 samples of the schematic within 7 % on the lv form and 0.4 % on the hv form, so its copies carry the mismatch section and its sigma is taken in percent. The extracted hv layout reads 0.57 times the schematic, beyond the sampling error. The schematic draws one mismatch sample for each device of 144 fingers, while the extracted netlist holds each finger as a device with its own sample, and the hv models do not give the same sigma for the two. The study's mismatch figure of the hv form is therefore 1.76 times that of its layout, and it ranks trials on the safe side. On the lv form the extracted layout reads 1.16 times the schematic with 300 samples, a difference of about three standard errors whose cause was not looked for.
 
 Benchmark of the batching
 -------------------------
 
-``tools/study_benchmark.py`` runs one batch of three candidates (the default spec and two others) at the five corners in two ways, both with two ngspice processes at a time: as the study does, with one deck per corner, and with one ngspice process per candidate and corner. It prints the number of processes and the wall time of each way and then compares their figures. In its run on commit 522ce9b, pinned to two cores (``taskset -c 2,3``) while other jobs ran on the remaining cores, it printed:
+``tools/study_benchmark.py`` runs one batch of three candidates (the default spec and two others of other L, m and n) at the five corners in two ways, both with two ngspice processes at a time: as the study does, with one deck per corner, and with one ngspice process per candidate and corner. It prints the number of processes and the wall time of each way and then compares their figures within 1 %. In its run on commit 3153c78, pinned to two cores (``taskset -c 6,7``) while other jobs ran on the remaining cores, it printed:
 
 .. list-table::
    :header-rows: 1
@@ -390,9 +335,9 @@ Benchmark of the batching
      - Wall time
    * - one deck per corner
      - 5
-     - 204.7 s
+     - 123.1 s
    * - one process per candidate and corner
      - 15
-     - 234.2 s
+     - 176.1 s
 
-Batching saves the model loads and 13 % of the wall time at this size. The comparison then failed on 8 of 1395 figures. At sf, 125 C and 1.32 V, the batched deck converged the 5 uA point of one candidate 0.16 % off in Iout, which is within ngspice's default reltol of 1e-3 but moves its droop from 1.349 % to 1.503 % and its supply change by 3 %. The same deck with reltol = 1e-4 runs 7.5 times slower and moves that point further (a droop of 3.25 %), so a tighter tolerance is not the cure, and the cause is not found yet. The single-candidate deck at reltol = 1e-3 and 1e-4 gives the same 1.349 %. Note that the study's compliance and supply figures can therefore be off by up to about 10 % of their value at a single point, and that only the sign-off run on the extracted layout decides a row. ``tests/test_study_benchmark.py::test_sf_corner_agrees_within_one_percent`` holds this case as an expected failure.
+Batching saves the model loads and 30 % of the wall time at this size, and all 1800 figures agree within 1 % (or 0.001 absolute). An earlier run on commit 522ce9b, with the candidates of 15 um fingers of that time, failed on 8 of 1395 figures: at sf, 125 C and 1.32 V the batched deck converged the 5 uA point of one candidate 0.16 % off in Iout, which moved its droop from 1.349 % to 1.503 %, and a reltol of 1e-4 did not remove it. Those candidates lie outside the range of cornerMOSlv.lib and cannot be built now, and the cause was not found. ``tests/test_study_benchmark.py::test_sf_corner_agrees_within_one_percent``, which held that case as an expected failure, now passes at sf with the present candidates, and so did the same three candidates with their fingers narrowed to 10 um in a run at sf on commit 3153c78. Note that only the sign-off run on the extracted layout decides a row.

@@ -185,15 +185,16 @@ def narrow_m2(tmp_path, width):
 
 
 def test_narrower_device_is_drawn_at_its_width_with_level_tops(tmp_path):
-    row = narrow_m2(tmp_path, 7.5)
+    row = narrow_m2(tmp_path, 3.0)
+    assert row["w"] == 6.0
     environment = empty_home(tmp_path)
     environment["KLAYOUT_PATH"] = KIT_KLAYOUT
     result = klayout(tmp_path, environment, only="cc_mirror")
     assert result.returncode == 0, result.stderr
     listing = list_gds(tmp_path, FINGER_CHECK, "cc_mirror")
     fingers = [tuple(int(value) for value in line.split()[1:]) for line in listing if line.startswith("finger ")]
-    narrow = [top for height, top in fingers if height == 7500]
-    wide = [top for height, top in fingers if height == 15000]
+    narrow = [top for height, top in fingers if height == 3000]
+    wide = [top for height, top in fingers if height == 6000]
     lines = len(row["lines"])
     print(f"{len(narrow)} narrow and {len(wide)} wide fingers on {lines} lines")
     assert len(narrow) == row["devices"]["M2"]["units"]
@@ -212,10 +213,11 @@ def test_netlist_writes_a_device_at_its_own_width():
 
 
 def test_device_wider_than_its_row_stops_the_build(tmp_path):
-    narrow_m2(tmp_path, 15.5)
+    row = narrow_m2(tmp_path, 6.5)
+    assert row["w"] == 6.0
     environment = empty_home(tmp_path)
     environment["KLAYOUT_PATH"] = KIT_KLAYOUT
     result = klayout(tmp_path, environment, only="cc_mirror")
     print(result.stderr)
     assert result.returncode != 0
-    assert "M2 has fingers of 15500 nm" in result.stderr
+    assert "M2 has fingers of 6500 nm" in result.stderr

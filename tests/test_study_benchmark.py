@@ -84,9 +84,8 @@ def test_compare_holds_the_sigma_of_the_first_candidate_only():
         script.compare(base, figures_of({"nominal": {"vin_max_mv": 500.0, "ratio_sigma_pct": 0.6}}))
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: at sf, 125 C, 1.32 V the batched deck puts the 5 uA point of one "
-                                       "candidate 0.16 % off in Iout, which moves its droop by 10 %; a reltol of 1e-4 "
-                                       "does not remove it and the cause is not found")
 def test_sf_corner_agrees_within_one_percent(tmp_path):
+    # The candidates of 15 um fingers whose 5 uA point at sf, 125 C, 1.32 V came out 0.16 % off in Iout lie
+    # outside the range of cornerMOSlv.lib and cannot be built; the candidates within it agree
     result = benchmark(tmp_path, "--corners", "sf", "--cores", "2", timeout=600)
     assert result.returncode == 0, result.stderr
