@@ -100,7 +100,7 @@ class Size:
 
 def lengths(device):
     """Swept lengths of a device, from its least."""
-    least = facts.DEVICES[device_name(device)]["length_min_um"]
+    least = facts.DEVICES[device_name(device)]["model_l_um"][0]
     return (least,) + tuple(length for length in LENGTHS_UM if length > least)
 
 

@@ -2,17 +2,17 @@
 
 KIT = "ihp-sg13g2"
 
-# Devices, their supply range in volts, least gate length in um and corner library. model_w_um and
-# model_l_um are the finger width and length in um for which the corner library states its models
-# ("Valid range for model" in the heads of cornerMOSlv.lib and cornerMOShv.lib).
+# Devices, their supply range in volts and corner library. model_w_um and model_l_um are the finger
+# width and length in um for which the corner library states its models ("Valid range for model" in
+# the heads of cornerMOSlv.lib and cornerMOShv.lib).
 DEVICES = {
-    "sg13_lv_pmos": {"kind": "pmos", "pcell": "pmos", "vdd_max": 1.32, "length_min_um": 0.13,
+    "sg13_lv_pmos": {"kind": "pmos", "pcell": "pmos", "vdd_max": 1.32,
                      "corners": "cornerMOSlv.lib", "model_w_um": (0.15, 10.0), "model_l_um": (0.13, 10.0)},
-    "sg13_lv_nmos": {"kind": "nmos", "pcell": "nmos", "vdd_max": 1.32, "length_min_um": 0.13,
+    "sg13_lv_nmos": {"kind": "nmos", "pcell": "nmos", "vdd_max": 1.32,
                      "corners": "cornerMOSlv.lib", "model_w_um": (0.15, 10.0), "model_l_um": (0.13, 10.0)},
-    "sg13_hv_pmos": {"kind": "pmos", "pcell": "pmosHV", "vdd_max": 3.63, "length_min_um": 0.40,
+    "sg13_hv_pmos": {"kind": "pmos", "pcell": "pmosHV", "vdd_max": 3.63,
                      "corners": "cornerMOShv.lib", "model_w_um": (0.30, 10.0), "model_l_um": (0.40, 10.0)},
-    "sg13_hv_nmos": {"kind": "nmos", "pcell": "nmosHV", "vdd_max": 3.63, "length_min_um": 0.45,
+    "sg13_hv_nmos": {"kind": "nmos", "pcell": "nmosHV", "vdd_max": 3.63,
                      "corners": "cornerMOShv.lib", "model_w_um": (0.30, 10.0), "model_l_um": (0.45, 10.0)},
 }
 

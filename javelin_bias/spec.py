@@ -230,11 +230,7 @@ def check_finger(field, width, devices):
 
 
 def check_length(field, length, devices):
-    """Refuse a length under a device's least length or outside the range of its models."""
-    for device in devices:
-        least = facts.DEVICES[device]["length_min_um"]
-        if length < least - 1e-9:
-            raise SpecError(field, f"length {length} um is under the {least} um least length of {device}")
+    """Refuse a length outside the range of the models of any of the devices."""
     check_model_range(field, length, devices, "l")
     if not facts.on_grid(length, facts.FINGER_GRID_UM):
         raise SpecError(field, f"length {length} um is off the 10 nm grid")
