@@ -527,8 +527,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m javelin_bias.ekv",
                                      description="Solve the VDSAT generator with the EKV model.")
     parser.add_argument("--spec", help="spec file with a [mirror] table (default: the default spec object)")
-    parser.add_argument("--m", type=_positive_number("m"), default=defaults.m, help="MB5 over MB6 (default: that of the spec)")
-    parser.add_argument("--n", type=_positive_number("n"), default=defaults.n, help="MB3 over MB2 (default: that of the spec)")
+    parser.add_argument("--m", type=_positive_number("m"), default=defaults.m,
+                        help="MB5 over MB6 (default: that of the spec)")
+    parser.add_argument("--n", type=_positive_number("n"), default=defaults.n,
+                        help="MB3 over MB2 (default: that of the spec)")
     parser.add_argument("--current-ua", type=_positive_number("current"), default=None,
                         help="current of MB5 in uA (default: 2 IREF / (1 + n) of the default spec)")
     parser.add_argument("--w-um", type=_positive_number("w_um"), default=None,
