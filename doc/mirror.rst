@@ -25,7 +25,7 @@ Pins
      - substrate and nMOS sources
    * - IREF
      - input
-     - bias current Isat / k = 0.139 uA flowing into the pin
+     - bias current Isat / k flowing into the pin (0.192 uA for body_mirror_pmos, 0.139 uA for body_mirror_pmos_hv)
    * - IN
      - input
      - mirror input, 5 to 50 uA drawn out of the pin

@@ -13,7 +13,7 @@ The bound looks at the pair alone, with ideal bias, and asks what the best size 
 - the ratio error at 50 uA,
 - the body share at 50 uA and 125 C (the input current that does not flow through M1's channel).
 
-Each figure is the worst over the five corners, -40, 27 and 125 C and 0.9, 1.2 and 1.32 V. The widths run by decades from 10 um to 30 mm in fingers of 10 um, the lengths from the device's least (0.13 um on sg13_lv_pmos, 0.4 um on sg13_hv_pmos) to 8 um, and the edge voltage from 50 mV up to the highest that the generator sets, in steps of 10 mV. One more row for each size takes the edge that the generator of the default sizing sets at each corner and temperature, from the EKV model (``edge_mv`` is ``generator``). That edge is at least UT ln(1 + m(1 + n)), which is 54, 70 and 93 mV at -40, 27 and 125 C for m = 7 and n = 1.
+Each figure is the worst over the five corners, -40, 27 and 125 C and 0.9, 1.2 and 1.32 V. The widths run by decades from 10 um to 30 mm in fingers of 10 um, the lengths from the device's least (0.13 um on sg13_lv_pmos, 0.4 um on sg13_hv_pmos) to 8 um, and the edge voltage from 50 mV up to the highest that the generator sets, in steps of 10 mV. One more row for each size takes the edge that the generator of the default sizing sets at each corner and temperature, from the EKV model (``edge_mv`` is ``generator``). That edge is at least UT ln(1 + m(1 + n)), which is 54, 70 and 93 mV at -40, 27 and 125 C for m = 7 and n = 1, the sizing of the run below. The present default (m = 5, n = 2) gives 56, 72 and 95 mV, and its generator sets 64, 80 and 104 mV in the cell at tt. The bound was not run again for it, so its generator rows below are those of m = 7 and n = 1, and the present edge at 125 C lies just above the highest swept edge of 100 mV.
 
 You run the bound with ``make bound``. It writes ``studies/out_of_reach/bound_sg13_lv_pmos.csv`` and ``bound_sg13_hv_pmos.csv``, one row for each size and edge, and ``swing_DEVICE.csv`` with the hand calculation. One deck for each corner holds every size, so the models are loaded once per corner. A size that never carries 5 uA at the edge with up to 3 V on its gate, or never reaches 50 uA with up to the supply across it, gets no input voltage, fails rows 1 and 2 and names the point in its ``note`` column. A simulation that fails, or a gate that the deck set away from its own sweep, stops the bound and names the point.
 
@@ -124,7 +124,7 @@ Both agree within 15 %. The lv device is further from the formula because its sl
 
 The lv device needs more than twice the body swing of the hv device for a decade of current, which is why the rows below are out of reach on it. A factor of 2 or a body bias of the wrong sense would show as a difference far beyond 15 %.
 
-Two more checks hold the bound's figures to a second simulation. ``test_input_voltage_agrees_with_a_sweep_of_one_pair`` sweeps one pair (W = 1 mm, L = 1 um, edge 80 mV, tt, 27 C) in steps of 0.5 mV at the gate that the bound found, and the two input voltages agree within 0.5 mV. ``test_generator_edge_agrees_with_the_cell`` compares the EKV edge with the drain-source voltage of MB6 in the default cell at tt: 57.9, 74.5 and 98.0 mV from the model against 56.0, 71.4 and 89.1 mV in the cell at -40, 27 and 125 C. The model's edge is therefore up to 10 % high at 125 C, which makes the generator rows of the bound slightly pessimistic there.
+Two more checks hold the bound's figures to a second simulation. ``test_input_voltage_agrees_with_a_sweep_of_one_pair`` sweeps one pair (W = 1 mm, L = 1 um, edge 80 mV, tt, 27 C) in steps of 0.5 mV at the gate that the bound found, and the two input voltages agree within 0.5 mV. ``test_generator_edge_agrees_with_the_cell`` compares the EKV edge with the drain-source voltage of MB6 in the default cell at tt: 66.9, 86.2 and 114.2 mV from the model against 64.3, 80.2 and 103.6 mV in the cell at -40, 27 and 125 C (run on commit 4660767 plus the changes of the same session). The model's edge is therefore up to 10 % high at 125 C, which makes the generator rows of the bound slightly pessimistic there.
 
 The three attempts
 ------------------
