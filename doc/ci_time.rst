@@ -3,6 +3,49 @@ CI time
 
 The budgets are wall time on a two-core machine, measured with ``bash .ci/run`` on a clean clone with an empty HOME under ``taskset -c 0,1`` (the architecture, Budgets). The three geometry checks (rings, centroids and the kit's KLayout LVS) share one budget.
 
+Run of commit 701a777
+---------------------
+
+Commit 701a777 carries the sizings of both forms within the models' stated ranges (:doc:`mirror`), with 231 devices on the lv form and 388 on the hv form against 353 and 698 before, and folds that take the fewest lines. Its run took a clean clone, an empty HOME and ``taskset -c 0,1`` on 2026-12-26 and ended green, with ``SIGNOFF OPEN`` for both forms. Other jobs used cores 4 to 7 for part of it (a few single-core ngspice runs and a pytest run). The final commit of the same change differs from 701a777 in the least length of each device, now read from its model range, and in documents, and its own run is named in the closing note of the change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - 701a777
+     - Budget
+     - Against it
+   * - set-up of the virtual environment
+     - 35 s
+     - 1 minute
+     - met
+   * - make views
+     - 11 s
+     - 1 minute
+     - met
+   * - the three geometry checks (rings, centroids, KLayout LVS of 21 cells two at a time)
+     - 81 s
+     - 2 minutes
+     - met
+   * - make test
+     - 245 s
+     - 4 minutes
+     - missed by 5 s
+   * - signoff mirror (body_mirror_pmos and the primitives)
+     - 829 s
+     - 17 minutes
+     - met, 191 s to spare
+   * - signoff mirror_hv (body_mirror_pmos_hv)
+     - 1165 s
+     - 22 minutes
+     - met, 155 s to spare
+   * - CI as a whole
+     - 2366 s
+     - 60 minutes
+     - met, 1234 s to spare
+
+Both sign-off lines now hold. The mismatch row took 668 s of the lv sign-off and 982 s of the hv sign-off, read from the times of the run folders, which is 0.74 s and 1.09 s for each of the 1,800 runs on two cores, against 1.06 s and 1.77 s in the run of a5b8338. make test misses its line by 5 s, and ``javelin:budgets`` in ``signoff/pending`` lists it. The same suite took 203 s on two otherwise idle cores (``taskset -c 6,7 .venv/bin/python -m pytest --durations=25``), where its slowest tests are the two runs of ``tools/study_benchmark.py`` at one corner each (40 s each) and the two-batch study (28 s).
+
 Runs of commits 36774f1 and a5b8338
 -----------------------------------
 
@@ -221,6 +264,8 @@ Cost per device
 A mismatch run is the row that sets both sign-off lines: 1,800 runs, two at a time. In the run of a5b8338 the mismatch row took 952 s of the lv sign-off and 1594 s of the hv sign-off, which is 1.06 s for each run of the lv form (353 devices, 2424 wire resistors) and 1.77 s for each run of the hv form (698 devices, 4058 wire resistors), the post script and signoff's own work included. Through these two points a mismatch run costs about 0.33 s plus 2.06 ms for each device, with wire resistors in the proportion of the present layouts (about six for each device). ngspice alone, in the table above, spends 0.65 and 1.52 s of the 0.90 and 1.96 s of such a run on expanding the kit's subcircuits.
 
 The rest of each sign-off took 236 s on the lv form and 296 s on the hv form in the same run (DRC, LVS, extraction, the other testbenches and the faults). A line of 17 minutes then leaves 784 s for the lv mismatch row, 0.87 s a run, and a line of 22 minutes leaves 1024 s for the hv row, 1.14 s a run. At 0.33 s plus 2.06 ms a device that is about 260 devices for the lv form and about 390 for the hv form, dummies included, below the 400 and 550 of the plan, whose cost of 0.25 s plus 1.7 ms a device left out signoff's own work on each run. These limits hold for layouts with as many wire resistors per device as the present ones, and the rest of each sign-off shrinks with the device count too, so the next study should take them as a first estimate and time its adopted sizings again.
+
+The sizings adopted since were timed again in the run of 701a777 above. Each mismatch run of the lv form (231 devices, 872 wire resistors) took 0.74 s and each of the hv form (388 devices, 1389 wire resistors) 1.09 s, two at a time, and the rest of each sign-off took 161 s and 183 s. These points give about 0.23 s plus 2.2 ms for each device, close to the earlier estimate, with about four wire resistors for each device. ``tools/run_cost.py`` on the first three mc runs of the sign-offs of commit 4660767 gives 0.91 s (0.60 s of expansion) for the lv form and 1.29 s (0.91 s) for the hv form, each on one core beside other jobs.
 
 Runs of commits 361ba4f and d91a6e1
 -----------------------------------
