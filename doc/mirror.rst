@@ -73,7 +73,7 @@ The default spec object keeps the specification's operating point (Isat = 5 uA, 
      - 1.2 um and 2.4 um / 10 um
      - substrate
 
-MB7 is j units, MB6 2 j and MB5 2 j m, so that M1 over MB7 stays k for every j and the saturation current stays Isat. Every line of a row holds one dummy finger at each end, with gate, source and drain on the well net, and the SPICE and CDL views hold the same dummies. The cell has 231 devices, dummies included (225 that carry current and 6 dummies on 3 lines of the pair and one line each of the other rows).
+MB7 is j units, MB6 2 j and MB5 2 j m, so that M1 over MB7 stays k for every j and the saturation current stays Isat. Every line of a row holds one dummy finger at each end, with gate, source and drain on the well net, and the SPICE and CDL views hold the same dummies. The cell has 231 devices, dummies included: 219 that carry current and 12 dummies, two on each of the 3 lines of the pair and of the single lines of the other rows.
 
 MirrorSpec, and the spec objects of the primitives, refuse a finger width or length outside the range for which the kit's model file states the models of the device, with a message that names the field and the range:
 
@@ -191,7 +191,7 @@ Layout
 
 Each row of devices is drawn in its own guard ring. The BODY island holds M1, M2 and their dummies, the VX island holds MB7, and the VDD well holds MB5 and MB6, each with an ntap ring on its own net. The nMOS sinks sit in a ptap ring, and an outer ptap ring surrounds the block. Long rows are folded into lines of equal length, row by row, which keeps every centroid at the middle of the island. The ring is the only tie of an island, so a row is folded only into islands whose middle lies within 19 um of the ring, 1 um inside the 20 um of LU.a and LU.b. The kit decks that signoff runs check LU.a but not LU.b, and before this rule the sink island of the probe sizing held N+ more than 20 um from its ptap ring. A channel of vertical Metal1 wires at the left joins the Metal2 tracks of the islands, and the ports are labelled on those wires.
 
-Every line holds a dummy at each end, so the number of lines sets part of the device count and with it the cost of every sign-off run (:doc:`ci_time`). Among the folds within the latch-up reach, the rows therefore take the fewest lines whose block stays within 1.25 times the least area of any fold, and the smaller block decides between folds of as many lines (``AREA_SLACK`` in ``javelin_bias/floorplan.py``). The lv pair is folded into 3 lines and the hv pair into 2, and the other rows into one line each, apart from the 2 lines of the hv sinks. The least-area folds that were drawn before took 24 lines for each pair and 8 and 18 lines for the sinks, so the cells of the sizings adopted then held 78 and 98 dummies, against 12 for those sizings with the present rule. ``tests/test_netlist.py::test_plan_picks_the_fewest_lines_near_the_smallest_block`` holds the rule in both orders of two rows, and ``test_plan_keeps_the_smallest_block_past_the_slack`` shows that without the slack the fold of least area is kept.
+Every line holds a dummy at each end, so the number of lines sets part of the device count and with it the cost of every sign-off run (:doc:`ci_time`). Among the folds within the latch-up reach, the rows therefore take the fewest lines whose block stays within 1.25 times the least area of any fold, and the smaller block decides between folds of as many lines (``AREA_SLACK`` in ``javelin_bias/floorplan.py``). The lv pair is folded into 3 lines and the hv pair into 2, and the other rows into one line each, apart from the 2 lines of the hv sinks. The least-area folds that were drawn before took 24 lines for each pair and 8 and 18 lines for the sinks, so the cells of the sizings adopted then held 78 (lv) and 98 (hv) dummies, against 10 and 12 for those sizings with the present rule. ``tests/test_netlist.py::test_plan_picks_the_fewest_lines_near_the_smallest_block`` holds the rule in both orders of two rows, and ``test_plan_keeps_the_smallest_block_past_the_slack`` shows that without the slack the fold of least area is kept.
 
 A device of a row may be given a finger width of its own in the description that the netlist, the tracks and the layout are drawn from, no wider than the row's. Its fingers are drawn with their tops level with the rest, so that the gate ties above the fingers reach them, and a diffusion break parts fingers of unequal width. The default cells draw every row at one width. The fault width_halved gives M2 half the unit width in that description, so that M2 stays wired as a device of half the width (``tests/faults/width_halved.patch``). ``tests/test_build.py::test_narrower_device_is_drawn_at_its_width_with_level_tops`` draws cc_mirror with M2 at 3 um and counts 78 fingers of 3 um and 84 of 6 um (M1 and the 6 dummies of 3 lines), with the tops of the narrow fingers level with the wide ones. Under the fault, signoff's LVS reads M2 at 648 um in the hv layout against 1296 um in the schematic (234 against 468 um on the lv form), and at tt, 27 C, 1.2 V the copy error of the faulted hv layout is 48.35 % in the sign-off of commit 4660767. By hand, M2 at half the width carries half of the clean copy, 1.0142 / 2 = 0.5071 of the input, a copy error of 49.3 %. The faulted layout carries 2 % more than that, and so does the schematic with M2's width halved (0.5165 of the input, ``tests/test_faults.py::test_halved_width_copies_about_half_the_input``, which holds the two within 3 %), so the difference is the narrower fingers' own. The lv form reads 47.32 % against 49.5 % by hand.
 
@@ -211,7 +211,7 @@ The mc testbench solves with KLU (``.option klu``), which reorders the matrix of
 Figures
 -------
 
-The figures below come from the sign-off runs of commit 4660767, each pinned to two cores while other jobs ran (``taskset -c 4,5 signoff run signoff/mirror.toml`` in the working copy and ``taskset -c 6,7 signoff run signoff/mirror_hv.toml`` on a clean clone). Every binding row is measured on the netlist that signoff extracts from the layout with wire resistance and capacitance (``parasitics = "rc"``), at the five corners (tt, ss, ff, sf, fs) and at every point of the row's grid, and the worst point is given with its relative margin, (limit - value) / limit.
+The figures below come from the sign-off runs of commit 4660767, each pinned to two cores while other jobs ran (``taskset -c 4,5 signoff run signoff/mirror.toml`` in the working copy and ``taskset -c 6,7 signoff run signoff/mirror_hv.toml`` on a clean clone). The sign-offs in ``bash .ci/run`` of commits 701a777 and ae0c629 (:doc:`ci_time`) print the same worst figures. Every binding row is measured on the netlist that signoff extracts from the layout with wire resistance and capacitance (``parasitics = "rc"``), at the five corners (tt, ss, ff, sf, fs) and at every point of the row's grid, and the worst point is given with its relative margin, (limit - value) / limit.
 
 .. list-table::
    :header-rows: 1

@@ -200,7 +200,7 @@ The hv form (body_mirror_pmos_hv) has the pair M1/M2 and the replica MB7 on sg13
 
    $ make study SEED=13 TRIALS=48 STUDY=hv_seed13 SPEC=specs/body_mirror_pmos_hv.toml BOUNDS=studies/hv/bounds_devices.toml
 
-The box keeps the fingers within the 0.3 to 10 um for which cornerMOShv.lib states its models, at L of 0.7 to 1.3 um, around the lengths where the earlier hv studies met every row. j and k are held low enough that a pair of 1 to 1.4 mm fits within the count of 390 devices, and m(1 + n) runs high, because the ratio error at 5 uA falls as it grows. The sampler also chooses the device of MB5 and MB6. All gated rows bind, compliance included.
+The box keeps the fingers within the 0.3 to 10 um for which cornerMOShv.lib states its models, at L of 0.7 to 1.3 um, around the lengths where the earlier hv studies met every row. j and k run from 2 to 4 and from 24 to 60, which spans pairs of 0.29 to 2.4 mm, and the sampler's lower score for a trial above the count of 390 devices keeps it mostly within the count (40 of the 48 trials). m(1 + n) runs high, because the ratio error at 5 uA falls as it grows. The sampler also chooses the device of MB5 and MB6. All gated rows bind, compliance included.
 
 .. list-table::
    :header-rows: 1
