@@ -52,7 +52,7 @@ Commit 701a777 carries the sizings of both forms within the models' stated range
      - 60 minutes
      - met, at least 1157 s to spare
 
-Both sign-off lines now hold. The mismatch row took 668 and 740 s of the lv sign-off and 982 and 991 s of the hv sign-off, read from the times of the run folders, which is 0.74 to 0.82 s and 1.09 to 1.10 s for each of the 1,800 runs on two cores, against 1.06 s and 1.77 s in the run of a5b8338. make test holds its line only narrowly (216 and 245 s against 240 s), and ``javelin:budgets`` in ``signoff/pending`` keeps it. The same suite took 203 s on two otherwise idle cores (``taskset -c 6,7 .venv/bin/python -m pytest --durations=25``), where its slowest tests are the two runs of ``tools/study_benchmark.py`` at one corner each (40 s each) and the two-batch study (28 s).
+Both sign-off lines now hold. The mismatch row took 668 and 740 s of the lv sign-off and 982 and 991 s of the hv sign-off, read from the times of the run folders, which is 0.74 to 0.82 s and 1.09 to 1.10 s for each of the 1,800 runs on two cores, against 1.06 s and 1.77 s in the run of a5b8338. make test does not hold its line reliably (245 and 216 s against 240 s, and 279 s in a run of commit 9fea0dd, a change of documents only, which was stopped after make test), and ``javelin:budgets`` in ``signoff/pending`` keeps it. The same suite took 203 s on two otherwise idle cores (``taskset -c 6,7 .venv/bin/python -m pytest --durations=25``), where its slowest tests are the two runs of ``tools/study_benchmark.py`` at one corner each (40 s each) and the two-batch study (28 s).
 
 Runs of commits 36774f1 and a5b8338
 -----------------------------------

@@ -138,7 +138,7 @@ The third round reviewed the cost of a sign-off run, the models' stated ranges a
      - high
      - At the per-run costs measured in the review of commit d912d98 the budget lines cannot hold. Two cores give the lv form 15.9 minutes and the hv form 23.5 minutes with a starting guess (33 without) for the mismatch row alone, before the 60 faulted dc runs of each form, and the expansion of the kit's subcircuits alone costs the hv mismatch row 20 minutes at 698 devices.
      - Every testbench gives its operating point a starting guess, and the project row op_stepping fails any mismatch run that needs gmin or source stepping. The dc testbench sweeps in 5 uA steps, the mc testbench solves with KLU, and the width_halved fault halves M2 in the description, so that its dc runs cost what clean runs cost (:doc:`mirror`, Testbenches). The budget lines are lv 17 and hv 22 minutes. The re-sized forms have 231 and 388 devices, within the counts of 260 and 390 that the measured cost per device gives (:doc:`ci_time`).
-     - The timed ``bash .ci/run`` of commits a5b8338, 701a777 and ae0c629 under ``taskset -c 0,1`` in :doc:`ci_time`. In the runs of 701a777 and ae0c629 both sign-off lines hold (829 and 914 s for the lv form, 1165 and 1200 s for the hv form), and make test holds its line only narrowly (245 and 216 s), as ``javelin:budgets`` lists. The row op_stepping of both sign-off runs: none of the 1,800 mismatch runs of either form needed stepping, and no run of any testbench did (:doc:`ci_time`). ``tests/test_guess.py`` holds the figures with and without the guess, of the coarse and the fine dc sweep, and with and without KLU.
+     - The timed ``bash .ci/run`` of commits a5b8338, 701a777 and ae0c629 under ``taskset -c 0,1`` in :doc:`ci_time`. In the runs of 701a777 and ae0c629 both sign-off lines hold (829 and 914 s for the lv form, 1165 and 1200 s for the hv form), and make test does not hold its line reliably (245, 216 and 279 s), as ``javelin:budgets`` lists. The row op_stepping of both sign-off runs: none of the 1,800 mismatch runs of either form needed stepping, and no run of any testbench did (:doc:`ci_time`). ``tests/test_guess.py`` holds the figures with and without the guess, of the coarse and the fine dc sweep, and with and without KLU.
    * - 15
      - high
      - A check of the models' stated ranges refuses the default MirrorSpec (15 um fingers), so ``make views`` and CI fail on every landing, ``make study SEED=1`` stops at its bound check, and attempts 1 and 2 and the pending best figures come from sizings outside the range. The planned ranges also left out W of 0.30 to 10 um and L up to 10 um of sg13_hv_nmos.
