@@ -16,11 +16,14 @@ DEVICES = {
                      "corners": "cornerMOShv.lib", "model_w_um": (0.30, 10.0), "model_l_um": (0.45, 10.0)},
 }
 
-# Forms of the mirror by the device of its pair: block cell, suffix of the island and ring cells and
-# sign-off configuration
+# Forms of the mirror by the device of its pair: block cell, suffix of the island and ring cells,
+# sign-off configuration and the most devices, dummies included, of a sizing that the study may adopt.
+# At the cost of a mismatch run measured in the CI run of commit a5b8338, 0.33 s plus 2.06 ms a device
+# (doc/ci_time.rst, Cost per device), these counts hold the lv sign-off to its line of 17 minutes and
+# the hv sign-off to its line of 22 minutes on two cores.
 FORMS = {
-    "sg13_lv_pmos": {"cell": "body_mirror_pmos", "suffix": "", "signoff": "mirror"},
-    "sg13_hv_pmos": {"cell": "body_mirror_pmos_hv", "suffix": "_hv", "signoff": "mirror_hv"},
+    "sg13_lv_pmos": {"cell": "body_mirror_pmos", "suffix": "", "signoff": "mirror", "devices_max": 260},
+    "sg13_hv_pmos": {"cell": "body_mirror_pmos_hv", "suffix": "_hv", "signoff": "mirror_hv", "devices_max": 390},
 }
 
 # rppd poly resistor of the kit's PCell: least width and length in um, typical sheet resistance in

@@ -262,7 +262,7 @@ def test_check_deck_reads_the_copies_at_their_sources():
     assert "let ratio_m4n4_0 = i(VSF_m4n4_0) / (i(VSR_m4n4_0) - i(VZ_m4n4))" in deck.splitlines()
 
 
-# Generator of the study's lv sizing, whose copies leak most at ff, 125 C
+# Sizing adopted before the model range, its fingers narrowed to 10 um; its copies leak most at ff, 125 C
 LEAKY = MirrorSpec(m=7, n=1, k=36, j=3, unit_w_um=10.0, unit_l_um=2.0)
 
 

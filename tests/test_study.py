@@ -238,7 +238,7 @@ def test_study_counts_the_devices_of_every_trial(tmp_path, monkeypatch):
         spec = seen[f"t{record['number']}"]
         print(f"trial {record['number']}: {record['devices']} devices")
         assert record["devices"] == floorplan.device_count(spec)
-    assert result["devices_max"] == studies.DEVICES_MAX["body_mirror_pmos"] == 260
+    assert result["devices_max"] == kit.FORMS["sg13_lv_pmos"]["devices_max"] == 260
 
 
 # Bounds
@@ -831,7 +831,7 @@ def test_stored_hv_study_keeps_its_box_and_best_trial(seed, name, bounds, trials
     # Rank the trials again with every gated row binding and the device count of the hv line
     best = figures.best_trial(study["trials"], out=(), devices_max=study["devices_max"])
     print(f"best trial {best['number']}: {best['params']}, {best['devices']} devices, key {best['key']}")
-    assert best["number"] == study["best"] and best["devices"] <= studies.DEVICES_MAX["body_mirror_pmos_hv"]
+    assert best["number"] == study["best"] and best["devices"] <= kit.FORMS["sg13_hv_pmos"]["devices_max"]
     assert list(figures.rank_key(best["rows"], out=(), devices=best["devices"])) == best["key"]
 
 

@@ -31,13 +31,6 @@ BOUNDS = {
     "tail_ratio": (10.0, 50.0, 1.0),
 }
 
-# Most devices, dummies included, of a sizing that the study may adopt for each form. At the cost
-# of a mismatch run measured in the CI run of commit a5b8338, 0.33 s plus 2.06 ms a device
-# (doc/ci_time.rst, Cost per device), these are the counts with which the lv sign-off holds its
-# line of 17 minutes and the hv sign-off its line of 22 minutes on two cores. A trial of more
-# devices is stored but not adopted; attempts are not held to the count.
-DEVICES_MAX = {"body_mirror_pmos": 260, "body_mirror_pmos_hv": 390}
-
 # Spec fields that a bounds file can give as a choice of names
 CHOICES = ("generator_device",)
 
@@ -282,17 +275,18 @@ def run_study(name, seed, trials, workdir, bounds=None, corners=None, batch=None
     import optuna
 
     base = base or specs.MirrorSpec()
-    signoff = {form["cell"]: form["signoff"] for form in facts.FORMS.values()}
-    if base.cell not in signoff:
-        raise StudyError("cell", f"'{base.cell}' has no sign-off limits for the study (known: {', '.join(signoff)})")
+    forms = {form["cell"]: form for form in facts.FORMS.values()}
+    if base.cell not in forms:
+        raise StudyError("cell", f"'{base.cell}' has no sign-off limits for the study (known: {', '.join(forms)})")
     choices = check_choices(dict(choices or {}), base)
     bounds = check_bounds(dict(bounds or BOUNDS), base, choices)
     if isinstance(seed, bool) or not isinstance(seed, int) or seed < 0:
         raise StudyError("seed", f"must be a whole number of at least 0, got {seed!r}")
     if isinstance(trials, bool) or not isinstance(trials, int) or trials < 1:
         raise StudyError("trials", f"must be a whole number of at least 1, got {trials!r}")
-    rows, limit_corners = figures.read_rows(ROOT, signoff[base.cell])
-    devices_max = DEVICES_MAX[base.cell]
+    # A trial above its form's device count is stored but not adopted; attempts are not held to it
+    rows, limit_corners = figures.read_rows(ROOT, forms[base.cell]["signoff"])
+    devices_max = forms[base.cell]["devices_max"]
     out = figures.out_of_reach(base.device)
     corners = list(corners or limit_corners)
     for corner in corners:
