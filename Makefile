@@ -15,7 +15,7 @@ DESCRIPTIONS := build/spec/cells.json build/spec/cells_hv.json build/spec/primit
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PDK := ihp-sg13g2
 
-.PHONY: all views netlists benches gds test signoff study bound commit-views tools venv clean klayout-lvs check-rings check-centroids
+.PHONY: all views netlists benches gds test signoff study bound commit-views tools venv clean klayout-lvs check-rings check-centroids check-rules
 
 all: views signoff
 
@@ -88,6 +88,10 @@ signoff: tools
 # Prove every guard ring closed around its devices
 check-rings: $(PY)
 	$(PY) -m javelin_bias.checks.rings
+
+# Check LU.b, whole contacts and the space beside wide metal on every cell
+check-rules: $(PY)
+	$(PY) -m javelin_bias.checks.rules
 
 # Run a sizing study outside CI; the seed is required
 study: $(PY)

@@ -189,7 +189,7 @@ The edge of saturation of the hv form was compared at one point with the model a
 Layout
 ------
 
-Each row of devices is drawn in its own guard ring. The BODY island holds M1, M2 and their dummies, the VX island holds MB7, and the VDD well holds MB5 and MB6, each with an ntap ring on its own net. The nMOS sinks sit in a ptap ring, and an outer ptap ring surrounds the block. Long rows are folded into lines of equal length, row by row, which keeps every centroid at the middle of the island. The ring is the only tie of an island, so a row is folded only into islands whose middle lies within 19 um of the ring, 1 um inside the 20 um of LU.a and LU.b. The kit decks that signoff runs check LU.a but not LU.b, and before this rule the sink island of the probe sizing held N+ more than 20 um from its ptap ring. A channel of vertical Metal1 wires at the left joins the Metal2 tracks of the islands, and the ports are labelled on those wires.
+Each row of devices is drawn in its own guard ring. The BODY island holds M1, M2 and their dummies, the VX island holds MB7, and the VDD well holds MB5 and MB6, each with an ntap ring on its own net. The nMOS sinks sit in a ptap ring, and an outer ptap ring surrounds the block. Long rows are folded into lines of equal length, row by row, which keeps every centroid at the middle of the island. The ring is the only tie of an island, so a row is folded only into islands whose middle lies within 19 um of the ring, 1 um inside the 20 um of LU.a and LU.b. The kit's KLayout deck flags LU.b only for an N+ area that lies wholly beyond 20 um of every tie, so an area that reaches into that zone at one end passes however far it extends. ``make check-rules`` measures LU.b over every part of every N+ area (:doc:`checks`). Before this rule the sink island of the probe sizing held N+ more than 20 um from its ptap ring. A channel of vertical Metal1 wires at the left joins the Metal2 tracks of the islands, and the ports are labelled on those wires.
 
 Every line holds a dummy at each end, so the number of lines sets part of the device count and with it the cost of every sign-off run (:doc:`ci_time`). Among the folds within the latch-up reach, the rows therefore take the fewest lines whose block stays within 1.25 times the least area of any fold, and the smaller block decides between folds of as many lines (``AREA_SLACK`` in ``javelin_bias/floorplan.py``). The lv pair is folded into 3 lines and the hv pair into 2, and the other rows into one line each, apart from the 2 lines of the hv sinks. The least-area folds that were drawn before took 24 lines for each pair and 8 and 18 lines for the sinks, so the cells of the sizings adopted then held 78 (lv) and 98 (hv) dummies, against 10 and 12 for those sizings with the present rule. ``tests/test_netlist.py::test_plan_picks_the_fewest_lines_near_the_smallest_block`` holds the rule in both orders of two rows, and ``test_plan_keeps_the_smallest_block_past_the_slack`` shows that without the slack the fold of least area is kept.
 

@@ -6,7 +6,7 @@ import os
 import klayout.db as db
 import pytest
 
-from javelin_bias.checks import rings
+from javelin_bias.checks import gds, rings
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -131,9 +131,9 @@ def test_missing_layer_fails(tmp_path, capsys):
 
 
 def test_built_cells_are_closed(capsys):
-    missing = [path for path in rings.DESCRIPTIONS if not os.path.exists(os.path.join(ROOT, path))]
+    missing = [path for path in gds.DESCRIPTIONS if not os.path.exists(os.path.join(ROOT, path))]
     assert not missing, f"{', '.join(missing)} missing; run make views"
-    status = rings.main(["--descriptions", *[os.path.join(ROOT, path) for path in rings.DESCRIPTIONS],
+    status = rings.main(["--descriptions", *[os.path.join(ROOT, path) for path in gds.DESCRIPTIONS],
                          "--gds", os.path.join(ROOT, "build", "gds")])
     text = capsys.readouterr().out
     print(text)

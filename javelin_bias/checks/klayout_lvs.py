@@ -3,7 +3,6 @@
 import argparse
 import concurrent.futures
 import glob
-import json
 import os
 import re
 import shutil
@@ -13,7 +12,8 @@ import time
 
 import klayout.db as db
 
-DESCRIPTIONS = ("build/spec/cells.json", "build/spec/cells_hv.json", "build/spec/primitives.json")
+from javelin_bias.checks.gds import DESCRIPTIONS, described_cells
+
 KIT = "ihp-sg13g2"
 KIT_KLAYOUT = os.path.join(KIT, "libs.tech", "klayout")
 RUN_LVS = os.path.join(KIT_KLAYOUT, "tech", "lvs", "run_lvs.py")
@@ -82,26 +82,6 @@ def read_pending(path):
                 raise CheckError(f"{path}: the row '{line}' names no cell or gives no reason")
             listed[cell] = reason.strip()
     return listed
-
-
-def read_cells(paths):
-    """Cell names of the descriptions, in their order."""
-    names = []
-    for path in paths:
-        try:
-            with open(path) as handle:
-                cells = json.load(handle)["cells"]
-        except FileNotFoundError:
-            raise CheckError(f"description {path} is missing; run make views") from None
-        except (OSError, ValueError, KeyError, TypeError) as error:
-            raise CheckError(f"description {path} cannot be read ({error})") from None
-        if not isinstance(cells, dict) or not cells:
-            raise CheckError(f"description {path} names no cell")
-        for name in cells:
-            if name in names:
-                raise CheckError(f"cell {name} is described twice")
-            names.append(name)
-    return names
 
 
 def read_summary(run_dir):
@@ -313,7 +293,7 @@ def main(argv=None):
         pdk_root = os.environ.get("PDK_ROOT", "")
         if not os.path.isfile(os.path.join(pdk_root, RUN_LVS)):
             raise CheckError(f"the kit's deck {os.path.join(pdk_root, RUN_LVS)} is missing; set PDK_ROOT")
-        described = read_cells(args.description or DESCRIPTIONS)
+        described = described_cells(args.description or DESCRIPTIONS, CheckError)
         unknown = [cell for cell in args.cells if cell not in described]
         if unknown:
             raise CheckError(f"no description holds the cells {', '.join(unknown)}")

@@ -10,8 +10,6 @@ import klayout.db as db
 from javelin_bias.checks import gds
 from javelin_bias.layout import draw
 
-DESCRIPTIONS = ("build/spec/cells.json", "build/spec/cells_hv.json", "build/spec/primitives.json")
-
 LAYERS = gds.layers("Activ", "GatPoly", "Cont", "Metal1", "pSD", "NWell")
 
 # Layers that must cover the whole ring, by tap
@@ -158,7 +156,7 @@ def judge_cell(name, cells, folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m javelin_bias.checks.rings",
                                      description="Prove every guard ring of every cell closed around its devices.")
-    parser.add_argument("--descriptions", nargs="+", default=list(DESCRIPTIONS), help="cell descriptions")
+    parser.add_argument("--descriptions", nargs="+", default=list(gds.DESCRIPTIONS), help="cell descriptions")
     parser.add_argument("--gds", default="build/gds", help="folder of the drawn cells and their ring records")
     args = parser.parse_args(argv)
 

@@ -48,7 +48,7 @@ Beside the mirror, `make views` draws the matched pair, the resistor array and t
 
 ## Geometry checks
 
-Three checks of the drawn cells run after `make views`: `make check-rings` (every guard ring closed around its devices), `make check-centroids` (matched devices within 5 nm) and `make klayout-lvs` (every cell against its CDL view with the kit's KLayout LVS deck). doc/checks.rst describes them.
+Four checks of the drawn cells run after `make views`: `make check-rings` (every guard ring closed around its devices), `make check-centroids` (matched devices within 5 nm), `make check-rules` (LU.b over every N+ area, whole contacts and the space beside wide metal) and `make klayout-lvs` (every cell against its CDL view with the kit's KLayout LVS deck). doc/checks.rst describes them.
 
 ## Sizing study
 
