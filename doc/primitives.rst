@@ -40,7 +40,13 @@ The device is a parameter. With sg13_lv_pmos the pair is drawn in an n-well insi
 Resistor array
 --------------
 
-Every unit is the kit's rppd PCell with the spec's width, length and bends. A bent unit is given the spec's length as the PCell's l, because a length computed from the bent shape would be extracted longer than drawn. Units stand in one row with 300 nm of poly space, so that the implant and salicide block of neighbours merge. In series the ends alternate between the top and the bottom of the row, and every joint is one Metal1 strap between neighbours. In parallel every top end is A and every bottom end B. Each net is brought out on a Metal2 pin with the name that the SPICE view gives it. The two dummies have both ends strapped onto the ptap ring on VSS, which also ties the substrate under the units.
+Every unit is the kit's rppd PCell with the spec's width, length and bends. A bent unit is given the spec's length as the PCell's l, because a length computed from the bent shape would be extracted longer than drawn. Units stand in one row with 300 nm of poly space, so that the implant and salicide block of neighbours merge. In series the ends alternate between the top and the bottom of the row, and every joint is one Metal1 strap between neighbours. In parallel every top end is A and every bottom end B. Each net is brought out on a Metal2 pin with the name that the SPICE view gives it.
+
+With an odd number of bends both ends of a unit lie at the bottom of the row. Neighbouring units are then mirrored in turn, and each dummy is mirrored against its neighbour, so that facing ends stand at the same height. From 3 bends on, the PCell draws its right end 10 to 20 nm lower than its left end, and two unlike ends side by side would leave a step in the merged salicide block within the 0.2 um of Sal.d from the next contact head.
+
+The dummies are the same PCell as the units. Each dummy has one end strapped onto the ptap ring on VSS and the other end left open on a net of its own (DUMMY_L and DUMMY_R in the views). The dummy body is held at VSS through its tied end and carries no current. The ring also ties the substrate under the units.
+
+Do not tie both ends of a dummy to VSS. Magic then extracts a bent dummy as a resistor with a single terminal. With an even number of bends the two ends face opposite ways, Magic takes the device for a ring-shaped one, finds no width, and writes whatever its width variable held before (the width of the previous device or a random value). signoff's LVS fails when that value is negative. In repeated runs of signoff's LVS on arrays of four units drawn with both dummy ends on VSS (commit 814dc1a, outside CI), 19 of 36 runs failed with 2 bends and 16 of 24 with 4.
 
 ROM bit tile
 ------------
@@ -93,4 +99,4 @@ The unit figure contains 48.7 ohm of extracted wiring. The rest is the kit model
 Limits
 ------
 
-Only the default shapes are signed off in CI. Other sizes and the pMOS pair were drawn and run through signoff's DRC, LVS and extraction while the generators were written, outside CI, and passed. Resistor units with two bends draw and pass DRC, but Magic's extraction of their dummies changed from run to run (one run in six passed LVS), so units with more than one bend should not be used. signoff's check that no cell equals a kit cell runs only for cell libraries, not for the analog configuration of these cells. It was run once on the three bit tiles from a cell-library configuration outside the project and passed.
+Only the default shapes are signed off in CI. Other sizes and the pMOS pair were drawn and run through signoff's DRC, LVS and extraction while the generators were written, outside CI, and passed. With the present dummies, arrays of 0 to 5 bends in series, of 2 and 3 bends in parallel and of 2 parallel units with 1 and 3 bends passed signoff's DRC once and its LVS in every one of 6 or 12 repeated runs, outside CI, and ``make test`` draws and matches bent arrays in series and in parallel in signoff's LVS. The kit's KLayout LVS does not match bent units, because it reads a length of 10.5 um at 1 bend and 10.73 um at 2 bends where the PCell's l is 10 um, so ``make klayout-lvs`` runs on the unbent default cells only. signoff's check that no cell equals a kit cell runs only for cell libraries, not for the analog configuration of these cells. It was run once on the three bit tiles from a cell-library configuration outside the project and passed.

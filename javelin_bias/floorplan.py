@@ -290,6 +290,17 @@ def resistor_units(spec):
     return units
 
 
+def resistor_dummies(ground):
+    """Dummies left and right of the units, each with one end on ground and the other open on a net of its own.
+
+    Magic extracts a bent resistor with both ends on one net as a device of
+    one terminal, and with an even number of bends leaves its width unset.
+    The layout ties whichever end lies next to the ring.
+    """
+    return [{"name": "RDL", "top": "DUMMY_L", "bottom": ground},
+            {"name": "RDR", "top": ground, "bottom": "DUMMY_R"}]
+
+
 def bit_tiles(spec):
     """Tiles of a bit array by row and column, with the net of each drain.
 

@@ -66,7 +66,8 @@ def describe_primitives(primitives):
             cells[spec.cell] = {
                 "kind": "resistors", "model": kit.RPPD["model"], "pcell": kit.RPPD["pcell"],
                 "w": spec.w_um, "l": spec.l_um, "bends": spec.bends, "join": spec.join,
-                "units": units, "dummy": "VSS", "tap": "ptap", "ports": sorted(nets) + ["VSS"],
+                "units": units, "dummy": "VSS", "dummies": floorplan.resistor_dummies("VSS"), "tap": "ptap",
+                "ports": sorted(nets) + ["VSS"],
             }
             cells[spec.cell + "_abut"] = abut(spec.cell, cells[spec.cell], ["VSS"])
         elif isinstance(spec, specs.BitSpec):
@@ -119,12 +120,8 @@ def resistor_devices(cell, suffix="", rename=None):
     """Instance lines of a resistor array, dummies included, on the substrate net VSS."""
     rename = rename or (lambda net: net + suffix)
     size = f"w={size_um(cell['w'])} l={size_um(cell['l'])} b={cell['bends']} m=1"
-    lines = [f"X{unit['name']}{suffix} {rename(unit['top'])} {rename(unit['bottom'])} {rename('VSS')} "
-             f"{cell['model']} {size}" for unit in cell["units"]]
-    dummy = rename(cell["dummy"])
-    for side in ("L", "R"):
-        lines.append(f"XRD{side}{suffix} {dummy} {dummy} {rename('VSS')} {cell['model']} {size}")
-    return lines
+    return [f"X{unit['name']}{suffix} {rename(unit['top'])} {rename(unit['bottom'])} {rename('VSS')} "
+            f"{cell['model']} {size}" for unit in cell["units"] + cell["dummies"]]
 
 
 def bit_devices(cell):

@@ -104,6 +104,18 @@ def test_series_units_join_neighbours():
     assert chain == ["A", "N1", "N2", "N3", "N4", "B"]
 
 
+@pytest.mark.parametrize("bends", [0, 1, 2, 3])
+def test_every_resistor_has_its_ends_on_two_nets(bends):
+    cells = netlist.describe_primitives([ResistorSpec(bends=bends)])
+    view = netlist.spice_view("resistor_array", cells["resistor_array"], cells)
+    print(view)
+    for line in view.splitlines():
+        if line.startswith("X"):
+            name, first, second = line.split()[:3]
+            assert first != second, f"{name} has both ends on {first}"
+    assert "XRDL DUMMY_L VSS VSS" in view and "XRDR VSS DUMMY_R VSS" in view
+
+
 def test_abut_keeps_the_substrate_net_once():
     cells = netlist.describe_primitives(specs.PRIMITIVES)
     view = netlist.spice_view("matched_pair_abut", cells["matched_pair_abut"], cells)

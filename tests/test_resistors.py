@@ -9,6 +9,7 @@ import pytest
 
 from javelin_bias import netlist
 from javelin_bias.checks import resistance
+from javelin_bias.layout import resistors
 from javelin_bias.spec import ResistorSpec
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -158,8 +159,21 @@ def test_extracted_array_is_within_ten_percent(tmp_path):
 
 # Layout
 
-@pytest.mark.parametrize("fields", [{"join": "parallel"}, {"bends": 1}])
-def test_other_forms_draw_with_a_pin_on_every_port(tmp_path, fields):
+@pytest.mark.parametrize("fields", [{}, {"units": 3}, {"join": "parallel", "units": 3}, {"units": 1}])
+def test_units_and_dummies_alternate_with_odd_bends_only(fields):
+    for bends in (1, 2, 3):
+        cell = array_cell(bends=bends, **fields)
+        flags = resistors.orientations(cell["units"], bends)
+        print(f"{fields} with {bends} bends: {flags}")
+        assert len(flags) == len(cell["units"]) + 2
+        if bends % 2:
+            assert all(left != right for left, right in zip(flags, flags[1:]))
+        else:
+            assert not any(flags)
+
+
+@pytest.mark.parametrize("fields", [{"join": "parallel", "units": 2, "bends": 3}, {"bends": 2}, {"bends": 3}])
+def test_other_forms_draw_with_a_pin_on_every_port_and_match(tmp_path, fields):
     assert shutil.which("klayout"), "klayout is not on PATH"
     cells = netlist.describe_primitives([ResistorSpec(**fields)])
     description = tmp_path / "cells.json"
@@ -182,3 +196,16 @@ def test_other_forms_draw_with_a_pin_on_every_port(tmp_path, fields):
         labels = {line.split()[1] for line in listing if line.startswith("label ")}
         print(f"{name} {fields}: {sorted(labels)}")
         assert labels == set(cells[name]["ports"])
+
+    # Match the array with its SPICE view in signoff
+    assert shutil.which("signoff"), "signoff is not on PATH; it matches the array"
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "resistor_array.spice").write_text(
+        netlist.spice_view("resistor_array", cells["resistor_array"], cells))
+    command = ["signoff", "run", os.path.join(CASES, "resistor_drawn.toml"), "--only", "lvs", "-D",
+               f"folder={tmp_path}"]
+    print("running", " ".join(command))
+    result = subprocess.run(command, cwd=ROOT, env=dict(os.environ, PDK="ihp-sg13g2"), capture_output=True,
+                            text=True, timeout=300)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0 and "PASS  lvs" in result.stdout

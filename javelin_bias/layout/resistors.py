@@ -47,30 +47,40 @@ def unit_params(cell):
 
 
 def check_variant(drawer, name, variant):
-    """Stop when the PCell does not draw a unit with two contacted ends."""
-    pads = sorted(db.Region(variant.begin_shapes_rec(drawer.layer["Metal1"])).merged().each(),
-                  key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left))
-    contacts = db.Region(variant.begin_shapes_rec(drawer.layer["Cont"])).merged()
-    if len(pads) != 2 or contacts.count() < 2:
-        raise BuildError(f"{name}: PCell {variant.name} draws {len(pads)} Metal1 ends and "
-                         f"{contacts.count()} contacts, 2 and at least 2 expected")
+    """Stop when the PCell does not draw a unit with two contacted ends.
+
+    Returns the two end pads, the lower first or, with both ends on one
+    side, the left one first, and the poly extent.
+    """
     poly = variant.bbox_per_layer(drawer.layer["GatPoly"])
     if poly.empty():
         raise BuildError(f"{name}: PCell {variant.name} draws no GatPoly")
-    return [polygon.bbox() for polygon in pads], poly
+    contacts = db.Region(variant.begin_shapes_rec(drawer.layer["Cont"])).merged()
+    pads = [polygon.bbox() for polygon in
+            db.Region(variant.begin_shapes_rec(drawer.layer["Metal1"])).merged().each()]
+    if len(pads) != 2 or contacts.count() < 2:
+        raise BuildError(f"{name}: PCell {variant.name} draws {len(pads)} Metal1 ends and "
+                         f"{contacts.count()} contacts, 2 and at least 2 expected")
+
+    # Order by side, not by height: from 3 bends on the PCell draws its right end 10 to 20 nm lower
+    pads.sort(key=lambda box: (box.center().y > poly.center().y, box.left))
+    return pads, poly
 
 
 def orientations(units, bends):
-    """Mirror flags by unit, so that each joint of neighbours is one strap.
+    """Mirror flags of the left dummy, the units and the right dummy, so that each joint is one strap.
 
     With an even number of bends the first end (PLUS, the description's
-    bottom) lies at the bottom and the other at the top, and no unit is
+    bottom) lies at the bottom and the other at the top, and nothing is
     mirrored. With an odd number both ends lie at the bottom, PLUS at the
     left, and a unit is mirrored when that puts more of its ends next to an
-    end of the same net on a neighbour.
+    end of the same net on a neighbour, so the units alternate. Each dummy
+    is mirrored against its neighbour as well. From 3 bends on the PCell
+    draws its right end lower, and two unlike ends side by side leave a
+    step in the merged SalBlock closer than Sal.d to the next contact head.
     """
     if bends % 2 == 0:
-        return [False] * len(units)
+        return [False] * (len(units) + 2)
     flags = []
     previous = None
     for index, unit in enumerate(units):
@@ -83,7 +93,13 @@ def orientations(units, bends):
         mirror = score(unit["top"], unit["bottom"]) > score(unit["bottom"], unit["top"])
         flags.append(mirror)
         previous = unit["bottom"] if mirror else unit["top"]
-    return flags
+    return [not flags[0]] + flags + [not flags[-1]]
+
+
+def dummy_ends(dummy, ground, ground_first):
+    """Nets of a dummy's first and second end, with ground on the end that is strapped to the ring."""
+    open_end = dummy["top"] if dummy["bottom"] == ground else dummy["bottom"]
+    return (ground, open_end) if ground_first else (open_end, ground)
 
 
 def place_units(drawer, cell, variant, pads, poly, nets, flags):
@@ -128,8 +144,8 @@ def via_on(drawer, cell, pad):
     return x, y
 
 
-def route(drawer, cell, name, groups, extent, ground):
-    """Wire each side's signal nets, every net but ground.
+def route(drawer, cell, name, groups, extent, signals):
+    """Wire each side's signal nets, the ports but ground.
 
     A net with one group per side gets a Metal2 stub out of the ring. Where
     a net has several groups on a side, every signal net of that side gets a
@@ -142,14 +158,14 @@ def route(drawer, cell, name, groups, extent, ground):
     sides = {}
     for side, row in groups.items():
         for group in row:
-            if group[0].net != ground:
+            if group[0].net in signals:
                 sides.setdefault(group[0].net, set()).add(side)
     both = sorted(net for net, found in sides.items() if len(found) > 1)
     if both:
         raise BuildError(f"{name}: nets {', '.join(both)} have ends on both sides of the row")
 
     for side, row in groups.items():
-        signal = [group for group in row if group[0].net != ground]
+        signal = [group for group in row if group[0].net in signals]
         nets = []
         for group in signal:
             if group[0].net not in nets:
@@ -176,9 +192,12 @@ def route(drawer, cell, name, groups, extent, ground):
                 drawer.box(cell, "Metal1", x - RISER // 2, inner, x + RISER // 2, reach)
                 drawer.via1(cell, x, centre)
                 xs.append(x)
+            # Run the track at least one pin long, since a net of one group would
+            # otherwise get a track of one via, short of M2.d and of its own label
             reach = draw.VIA1 // 2 + VIA1_M_ENDCAP
-            track = drawer.box(cell, "Metal2", min(xs) - reach, centre - TRACK // 2, max(xs) + reach,
-                               centre + TRACK // 2)
+            start = min(xs) - reach
+            end = max(max(xs) + reach, start + PIN_LENGTH)
+            track = drawer.box(cell, "Metal2", start, centre - TRACK // 2, end, centre + TRACK // 2)
             pins.append((net, "Metal2", db.Box(track.left, track.bottom, track.left + PIN_LENGTH, track.top)))
     return stubs, pins
 
@@ -208,17 +227,18 @@ def draw_resistors(drawer, name, cell):
     variant = drawer.pcell(cell["pcell"], unit_params(cell))
     pads, poly = check_variant(drawer, name, variant)
 
-    # Place units between the dummies
-    dummy = {"top": ground, "bottom": ground}
-    units = [dummy] + cell["units"] + [dummy]
-    flags = orientations(units, int(cell["bends"]))
-    nets = [(unit["bottom"], unit["top"]) for unit in units]
+    # Place units between the dummies, each dummy tied at the end next to the ring
+    flags = orientations(cell["units"], int(cell["bends"]))
+    left, right = cell["dummies"]
+    nets = ([dummy_ends(left, ground, not flags[0])] + [(unit["bottom"], unit["top"]) for unit in cell["units"]]
+            + [dummy_ends(right, ground, flags[-1])])
     placed = place_units(drawer, top, variant, pads, poly, nets, flags)
     extent = drawer.bbox(top)
 
     # Join ends and wire the signal nets
     groups = strap_neighbours(drawer, top, placed)
-    stubs, pins = route(drawer, top, name, groups, extent, ground)
+    signals = set(cell["ports"]) - {ground}
+    stubs, pins = route(drawer, top, name, groups, extent, signals)
 
     # Ring the row, clear of the PCells and of the wiring
     inner = extent.enlarged(RING_CLEARANCE, RING_CLEARANCE)
