@@ -117,7 +117,7 @@ Touching contact shapes are merged, and each merged shape must be a rectangle th
 Space beside wide metal
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The wide part of a line is what remains after the merged layer is shrunk and grown again by half the rule's width, so only parts strictly wider than the width are kept. For each edge of a wide part on the outline of the layer, the check finds every facing edge of the layer (another line, or the other side of a notch) closer than the rule's space, and reports the pair when the two edges share a run longer than the rule's run. A space equal to the rule's value passes, as does a run equal to the rule's run. The line of each cell gives the least space found beside a wide line with such a run, up to 1 um beyond the rule's space. The check handles Manhattan edges only and stops on any other edge, naming the file.
+The wide part of a line is what remains after the merged layer is shrunk and grown again by half the rule's width, so only parts strictly wider than the width are kept. For each edge of a wide part on the outline of the layer, the check finds every facing edge of the layer (another line, or the other side of a notch) closer than the rule's space, and reports the pair when the two edges share a run longer than the rule's run. A space equal to the rule's value passes, as does a run equal to the rule's run. The line of each cell gives the least space found beside a wide line with such a run, up to 1 um beyond the rule's space, or says that no line is wider than the rule's width. The check handles Manhattan edges only and stops on any other edge, naming the file.
 
 Results and faults
 ~~~~~~~~~~~~~~~~~~

@@ -99,6 +99,8 @@ def test_widespace_limit(tmp_path, capsys, limit, wider, longer, under, wide_fir
     assert status == (1 if caught else 0)
     if caught:
         assert f"FAIL {limit['rule']}: {space / 1000:.3f} um space over a {run / 1000:.3f} um run" in text
+    if not wider:
+        assert f"{limit['rule']} on {limit['layer']} (no line wider than {limit['width'] / 1000:g} um)" in text
 
 
 @pytest.mark.parametrize("left, right", [(500, 300), (300, 500)])

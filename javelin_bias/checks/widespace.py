@@ -71,14 +71,15 @@ def wide_edges(metal, width):
 
 
 def judge_rule(rule, metal):
-    """Faults of one rule on one merged metal layer, each a place, a space and a run in nm, and the least
-    space beside a wide line within WINDOW beyond the rule's space, or None."""
+    """Faults of one rule on one merged metal layer, each a place, a space and a run in nm, the number of
+    wide edges, and the least space beside a wide line within WINDOW beyond the rule's space, or None."""
     table = index_edges(metal)
     positions = {outward: [row[0] for row in rows] for outward, rows in table.items()}
     reach = rule.space + WINDOW
-    faults = {}
+    faults = set()
     least = None
-    for edge in wide_edges(metal, rule.width).each():
+    edges = wide_edges(metal, rule.width)
+    for edge in edges.each():
         outward, position, span = side(edge)
         rows = table.get(FACING[outward], [])
         across = positions.get(FACING[outward], [])
@@ -99,9 +100,8 @@ def judge_rule(rule, metal):
                 place = (min(position, other), start)
             else:
                 place = (start, min(position, other))
-            key = (place, space, run)
-            faults[key] = key
-    return sorted(faults), least
+            faults.add((place, space, run))
+    return sorted(faults), edges.count(), least
 
 
 def judge(layers):
@@ -113,8 +113,10 @@ def judge(layers):
         metal = layers[rule.layer].merged()
         if metal.is_empty():
             continue
-        faults, least = judge_rule(rule, metal)
-        if least is None:
+        faults, count, least = judge_rule(rule, metal)
+        if not count:
+            judged.append(f"{rule.name} on {rule.layer} (no line wider than {rule.width / 1000:g} um)")
+        elif least is None:
             judged.append(f"{rule.name} on {rule.layer} (no line within {(rule.space + WINDOW) / 1000:g} um)")
         else:
             judged.append(f"{rule.name} on {rule.layer} (least space {least / 1000:.3f} um)")
