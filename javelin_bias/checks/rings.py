@@ -47,10 +47,7 @@ def read_json(path, what):
 
 def read_gds(path):
     layout = gds.read(path, RingError)
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise RingError(f"GDS {path} has {len(tops)} top cells, not one")
-    return layout, tops[0]
+    return layout, gds.top_cell(layout, path, RingError)
 
 
 def region(layout, cell, layer, trans=None):

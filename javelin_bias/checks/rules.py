@@ -68,7 +68,8 @@ def main(argv=None):
         if args.file:
             jobs = [(args.file, args.cell)]
         else:
-            jobs = [(os.path.join(args.gds, name + ".gds"), name) for name in gds.described_cells(args.descriptions, RuleError)]
+            names = gds.described_cells(args.descriptions, RuleError)
+            jobs = [(os.path.join(args.gds, name + ".gds"), name) for name in names]
         for path, name in jobs:
             lines, count = judge_file(path, name, args.only)
             print("\n".join(lines), flush=True)
