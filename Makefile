@@ -91,7 +91,7 @@ check-rings: $(PY)
 
 # Check LU.b, whole contacts and the space beside wide metal on every cell
 check-rules: $(PY)
-	$(PY) -m javelin_bias.checks.rules
+	$(PY) -m javelin_bias.checks.rules --descriptions $(DESCRIPTIONS)
 
 # Run a sizing study outside CI; the seed is required
 study: $(PY)

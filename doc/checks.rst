@@ -124,7 +124,7 @@ Results and faults
 
 On the cells of this commit the run of ``make check-rules`` judged 21 cells with no violation in 2 s. The largest distance from N+ to a tie was 3.835 um (``body_mirror_pmos_hv``), and the least space beside a wide Metal1 line was 0.545 um, beside the 0.36 um Metal1 of the guard rings. No cell draws Metal2 wider than 0.39 um, so Mn.e and Mn.f found nothing to judge there, and no cell draws Metal3 or above. The distances printed by the check were compared with a hand calculation on the planted cases: a strip whose far end lies 25 um from the tie reads 25.000 um, and a corner 12 um across and 16 um up from the tie's corner reads 20.000 um.
 
-Three faults in ``signoff/mirror.toml`` rebuild the GDS with a patch from ``tests/faults`` and require ``make check-rules`` to fail:
+Three faults in ``signoff/mirror.toml`` rebuild the GDS of the primitives with a patch from ``tests/faults`` and require ``make check-rules DESCRIPTIONS=build/spec/primitives.json`` to fail. The primitives hold every kind of ring, so each patch reaches them, and building only them keeps each fault to about 6 s (5.2 s to build and 0.8 s to check on two idle cores, against 12.3 s and 2.6 s for all 21 cells):
 
 .. list-table::
    :header-rows: 1

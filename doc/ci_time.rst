@@ -3,6 +3,49 @@ CI time
 
 The budgets are wall time on a two-core machine, measured with ``bash .ci/run`` on a clean clone with an empty HOME under ``taskset -c 0,1`` (the architecture, Budgets). The three geometry checks (rings, centroids and the kit's KLayout LVS) share one budget.
 
+Run of commit fcb32c4
+---------------------
+
+Commit fcb32c4 adds the own rule checks (``make check-rules``, a fourth geometry check, and three faults that rebuild the GDS) and draws the resistor dummies with one end open. Its run took a clean clone, an empty HOME and ``taskset -c 0,1`` on 2026-12-26 with no other job on the machine, and ended green in 2993 s, with ``SIGNOFF OPEN`` for both forms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - fcb32c4
+     - Budget
+     - Against it
+   * - set-up of the virtual environment
+     - 43 s
+     - 1 minute
+     - met
+   * - make views
+     - 13 s
+     - 1 minute
+     - met
+   * - the four geometry checks (rings 1 s, centroids 3 s, rules 1 s, KLayout LVS 93 s)
+     - 98 s
+     - 2 minutes
+     - met
+   * - make test
+     - 310 s
+     - 4 minutes
+     - missed by 70 s
+   * - signoff mirror (body_mirror_pmos and the primitives)
+     - 1036 s
+     - 17 minutes
+     - missed by 16 s
+   * - signoff mirror_hv (body_mirror_pmos_hv)
+     - 1494 s
+     - 22 minutes
+     - missed by 174 s
+   * - CI as a whole
+     - 2993 s
+     - 60 minutes
+     - met, 607 s to spare
+
+In the lv sign-off the faults took 140 s against 109 s in the run of 814dc1a, because each of the three new faults rebuilt the GDS of all 21 cells. They now build and check the primitives only (:doc:`checks`), which saves about 27 s. The spec rows took 896 s against 820 s, and 1377 s against 1146 s on the hv form, with the same extracted netlists (231 devices and 872 wire resistors, 388 and 1,389) and the same Newton iteration counts in both runs, read with ``tools/run_cost.py`` on the run folders of both commits. The first 20 mc runs of the lv form took 1.03 s each against 0.90 s. Nothing in the change reaches those rows, and the cause of their slower runs was not found. ``javelin:budgets`` in ``signoff/pending`` lists the three lines that this run missed.
+
 Runs of commits 701a777 and ae0c629
 -----------------------------------
 
