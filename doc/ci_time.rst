@@ -3,48 +3,56 @@ CI time
 
 The budgets are wall time on a two-core machine, measured with ``bash .ci/run`` on a clean clone with an empty HOME under ``taskset -c 0,1`` (the architecture, Budgets). The three geometry checks (rings, centroids and the kit's KLayout LVS) share one budget.
 
-Run of commit fcb32c4
----------------------
+Runs of commits fcb32c4 and 59da7be
+-----------------------------------
 
-Commit fcb32c4 adds the own rule checks (``make check-rules``, a fourth geometry check, and three faults that rebuild the GDS) and draws the resistor dummies with one end open. Its run took a clean clone, an empty HOME and ``taskset -c 0,1`` on 2026-12-26 with no other job on the machine, and ended green in 2993 s, with ``SIGNOFF OPEN`` for both forms.
+Commit fcb32c4 adds the own rule checks (``make check-rules``, a fourth geometry check, and three faults that rebuild the GDS) and draws the resistor dummies with one end open. Commit 59da7be builds and checks only the primitives in those three faults. Both runs took a clean clone, an empty HOME and ``taskset -c 0,1`` on 2026-12-26 with no other job on the machine, and ended green in 2993 s and 2544 s, with ``SIGNOFF OPEN`` for both forms.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - fcb32c4
+     - 59da7be
      - Budget
-     - Against it
+     - 59da7be against it
    * - set-up of the virtual environment
      - 43 s
+     - 36 s
      - 1 minute
      - met
    * - make views
      - 13 s
+     - 13 s
      - 1 minute
      - met
-   * - the four geometry checks (rings 1 s, centroids 3 s, rules 1 s, KLayout LVS 93 s)
+   * - the four geometry checks (rings, centroids, rules, KLayout LVS of 21 cells two at a time)
      - 98 s
+     - 101 s
      - 2 minutes
      - met
    * - make test
      - 310 s
+     - 307 s
      - 4 minutes
-     - missed by 70 s
+     - missed by 67 s
    * - signoff mirror (body_mirror_pmos and the primitives)
      - 1036 s
+     - 953 s
      - 17 minutes
-     - missed by 16 s
+     - met, 67 s to spare
    * - signoff mirror_hv (body_mirror_pmos_hv)
      - 1494 s
+     - 1134 s
      - 22 minutes
-     - missed by 174 s
+     - met, 186 s to spare
    * - CI as a whole
      - 2993 s
+     - 2544 s
      - 60 minutes
-     - met, 607 s to spare
+     - met, 1056 s to spare
 
-In the lv sign-off the faults took 140 s against 109 s in the run of 814dc1a, because each of the three new faults rebuilt the GDS of all 21 cells. They now build and check the primitives only (:doc:`checks`), which saves about 27 s. The spec rows took 896 s against 820 s, and 1377 s against 1146 s on the hv form, with the same extracted netlists (231 devices and 872 wire resistors, 388 and 1,389) and the same Newton iteration counts in both runs, read with ``tools/run_cost.py`` on the run folders of both commits. The first 20 mc runs of the lv form took 1.03 s each against 0.90 s. Nothing in the change reaches those rows, and the cause of their slower runs was not found. ``javelin:budgets`` in ``signoff/pending`` lists the three lines that this run missed.
+In the lv sign-off of fcb32c4 the faults took 140 s against 109 s in the run of 814dc1a, because each of the three new faults rebuilt the GDS of all 21 cells. In 59da7be they build and check the primitives only (:doc:`checks`), and the faults took 101 s. The spec rows of fcb32c4 took 896 s against 820 s, and 1377 s against 1146 s on the hv form, with the same extracted netlists (231 devices and 872 wire resistors, 388 and 1,389) and the same Newton iteration counts in both runs, read with ``tools/run_cost.py`` on the run folders of both commits. The first 20 mc runs of the lv form took 1.03 s each against 0.90 s. Nothing in the change reaches those rows, and the cause of their slower runs was not found. In the run of 59da7be the spec rows took 1040 s on the hv form. Both sign-off lines therefore hold in one run and not in the other, and ``javelin:budgets`` in ``signoff/pending`` lists them with make test.
 
 Runs of commits 701a777 and ae0c629
 -----------------------------------
