@@ -176,4 +176,18 @@ All three rows are out of reach on sg13_lv_pmos, and the signed-off lv form keep
 - Ratio error (5 %). The bound's least over every size and edge is 11.72 %. The best whole mirror of the attempts reached 23.7 % (attempt 2, trial 19, ss, 125 C, 0.9 V, 50 uA).
 - Body current (1 %). The bound's least over every size and edge is 1.79 %, and the best whole mirror reached 21.6 % (attempt 2, trial 34, ss, 125 C, 0.9 V).
 
-The pending list prints the best figure reached for each row. These are schematic-level figures of attempt 2, whose trials are not drawn. The signed-off lv cell itself measures 573.3 mV, 38.3 % and 38.3 % on its extracted netlist (:doc:`mirror`), because the adopted sizing is ranked for the guard band of the reachable rows and the device count, not for these rows. The attempt records stand in the rows' out_of_reach keys of the locked limits only after a review has read them, and until then the rows stay pending as they are. The hv bound shows that the three rows can be met together on sg13_hv_pmos, and the hv form, body_mirror_pmos_hv, meets them on its extracted layout (:doc:`mirror`).
+The pending list prints the best figure reached for each row. These are schematic-level figures of attempt 2, whose trials are not drawn. The signed-off lv cell itself measures 573.3 mV, 38.3 % and 38.3 % on its extracted netlist (:doc:`mirror`), because the adopted sizing is ranked for the guard band of the reachable rows and the device count, not for these rows. The locked limits file signoff/mirror.limits.toml names the three attempt records of each row in that row's out_of_reach key:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Records in its out_of_reach key
+   * - input_voltage
+     - ``studies/attempts/input_voltage_1.json``, ``input_voltage_2.json`` and ``input_voltage_3.json``
+   * - ratio_error
+     - ``studies/attempts/ratio_error_1.json``, ``ratio_error_2.json`` and ``ratio_error_3.json``
+   * - body_current
+     - ``studies/attempts/body_current_1.json``, ``body_current_2.json`` and ``body_current_3.json``
+
+``signoff run signoff/mirror.toml --only spec`` on commit cf4dcfe with the lock copied (2026-12-26) printed each of the three rows as failed and open, with the note that it is unmet and recorded as out of reach, followed by its three records. The rows stay in signoff/pending with their best figures, because a row out of reach stays printed as unmet. The hv bound shows that the three rows can be met together on sg13_hv_pmos, and the hv form, body_mirror_pmos_hv, meets them on its extracted layout (:doc:`mirror`).
