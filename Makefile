@@ -68,8 +68,18 @@ commit-views: netlists benches
 	mkdir -p benches/hv
 	cp build/benches/hv/*.sp benches/hv/
 
+# Two pytest processes share the cores: one runs the suites of the study, whose decks run two ngspice
+# processes at a time, and of the drawn resistor and ROM cells, the other every other suite. The first
+# writes its report to build/test/second.out, which is printed when both have ended.
+SECOND_TESTS := tests/test_study.py tests/test_study_benchmark.py tests/test_resistors.py tests/test_rom_bit.py
 test: $(PY)
-	$(PY) -m pytest -q
+	@mkdir -p build/test
+	@$(PY) -m pytest -q -p no:cacheprovider --basetemp=build/test/second $(SECOND_TESTS) > build/test/second.out 2>&1 & \
+	second=$$!; \
+	$(PY) -m pytest -q $(addprefix --ignore=,$(SECOND_TESTS)); first=$$?; \
+	wait $$second; status=$$?; \
+	echo "pytest of $(SECOND_TESTS):"; cat build/test/second.out; \
+	test $$first -eq 0 && test $$status -eq 0
 
 # Hold the gate centroids of every matched group within one grid step
 check-centroids: $(PY)

@@ -11,7 +11,9 @@ import sys
 
 from javelin_bias import ekv
 from javelin_bias import kit as facts
+from javelin_bias import simulation
 from javelin_bias import spec as specs
+from javelin_bias.study import figures
 
 GENERATOR = "javelin_bias.bound"
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -35,10 +37,6 @@ ROWS = ("input_voltage", "ratio_error", "body_current")
 
 # A deck that runs this long has hung
 DECK_TIMEOUT_S = 3600
-
-# OSDI models that the kit's .spiceinit loads
-OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
-
 
 class BoundError(specs.FieldError):
     """A bound that cannot be computed, with the field or point that stopped it."""
@@ -149,10 +147,7 @@ def corner_sizes(all_sizes, generator_by_corner, corner):
 # Deck
 
 def kit_folder():
-    folder = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "ngspice")
-    if not os.path.isfile(os.path.join(folder, "models", "cornerMOSlv.lib")):
-        raise BoundError("PDK_ROOT", f"{folder} holds no models/cornerMOSlv.lib")
-    return folder
+    return simulation.kit_folder("models/cornerMOSlv.lib", error=BoundError)
 
 
 # Sweeps of the deck: the common gate of the edge copies, and the voltage across the input copies
@@ -218,8 +213,8 @@ def bound_deck(device, corner, points, raw, isat_ua=5.0, imax_ua=50.0, temps=TEM
 
     lines.append(".save v(vdd)")
     lines += [f"+ {vector}" for vector in saves]
-    lines += [".control"]
-    lines += [f"pre_osdi {kit}/osdi/{name}.osdi" for name in OSDI]
+    lines += [".control", simulation.ONE_THREAD]
+    lines += [f"pre_osdi {kit}/osdi/{name}.osdi" for name in simulation.OSDI]
     lines.append("set appendwrite")
     for position, temp in enumerate(temps):
         lines += [f"* {temp:g} C", f"option temp = {temp:g}"]
@@ -246,7 +241,7 @@ def run_deck(text, folder, raw="bound.raw"):
         os.remove(path)
     with open(os.path.join(folder, "deck.sp"), "w") as handle:
         handle.write(text)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    environment = dict(os.environ, PDK=facts.KIT)
     try:
         result = subprocess.run(["ngspice", "-b", "-o", "run.log", "deck.sp"], cwd=folder, env=environment,
                                 capture_output=True, text=True, timeout=DECK_TIMEOUT_S)
@@ -454,8 +449,6 @@ def worst(points, figure, temps=None):
 
 def limits(root=ROOT):
     """Limits of the three rows from the specification."""
-    from javelin_bias.study import figures
-
     try:
         rows, _ = figures.read_rows(root)
     except figures.FigureError as error:
@@ -543,7 +536,8 @@ def swing_deck(device, corner, w_um, l_um, temp_c, raw, vsd=SWING_VSD, kit=None)
         f"XM1 d g vdd b {device} w={size.w_um:g}u l={size.l_um:g}u ng={size.fingers}",
         ".save i(vsd)",
         ".control",
-        *[f"pre_osdi {kit}/osdi/{name}.osdi" for name in OSDI],
+        simulation.ONE_THREAD,
+        *[f"pre_osdi {kit}/osdi/{name}.osdi" for name in simulation.OSDI],
         f"dc Vsg {low:g} {high:g} {step:g} Vsb {-SWING_BODY_STEP:g} {SWING_BODY_STEP:g} {SWING_BODY_STEP:g}",
         f"write {raw}",
         ".endc",

@@ -11,6 +11,7 @@ import sys
 import tempfile
 
 from javelin_bias import kit as facts
+from javelin_bias import simulation
 from javelin_bias import spec as specs
 
 BOLTZMANN = 1.380649e-23
@@ -59,19 +60,15 @@ def corner_name(corner):
     return corner
 
 
-def device_pmos(device, field="device"):
-    """A pMOS device of the kit, whether or not the model holds its parameters."""
-    if not isinstance(device, str) or facts.DEVICES.get(device, {}).get("kind") != "pmos":
-        known = ", ".join(name for name in facts.DEVICES if facts.DEVICES[name]["kind"] == "pmos")
-        raise ModelError(field, f"{device!r} is not a pMOS device of {facts.KIT} (known: {known})")
-    return device
-
-
-def device_name(device, field="device"):
-    """A pMOS device that kit.py holds EKV parameters of; field names the argument on refusal."""
-    if not isinstance(device, str) or device not in facts.EKV_PMOS:
-        raise ModelError(field, f"the EKV model holds no parameters of {device!r} "
-                                f"(known: {', '.join(facts.EKV_PMOS)})")
+def device_name(device, field="device", fitted=True):
+    """A pMOS device of the kit, and with fitted one that kit.py holds EKV parameters of; field names the argument."""
+    known = [name for name, entry in facts.DEVICES.items() if entry["kind"] == "pmos"]
+    if fitted:
+        known = [name for name in known if name in facts.EKV_PMOS]
+    if not isinstance(device, str) or device not in known:
+        if fitted:
+            raise ModelError(field, f"the EKV model holds no parameters of {device!r} (known: {', '.join(known)})")
+        raise ModelError(field, f"{device!r} is not a pMOS device of {facts.KIT} (known: {', '.join(known)})")
     return device
 
 
@@ -180,6 +177,25 @@ def interpolation_root(value):
     return 2 * math.log(math.expm1(root))
 
 
+def units(spec):
+    """Units of every device of a mirror spec; the model sizes MB1 to MB6.
+
+    A spec whose generator the model cannot size raises SpecError naming the field.
+    """
+    counts = {"M1": spec.k * spec.j, "M2": spec.k * spec.j, "MB7": spec.j}
+    try:
+        counts.update(size_generator(spec))
+    except ModelError as error:
+        raise specs.SpecError(error.field, error.message) from None
+    return counts
+
+
+def generator_current_ua(spec):
+    """Current of MB2 (I), set by the unit counts of MB2 and MB1."""
+    counts = units(spec)
+    return spec.iref_ua * counts["MB2"] / counts["MB1"]
+
+
 def generator_device(spec):
     """The device of MB5 and MB6 of a spec, refused naming generator_device when the model lacks it."""
     return device_name(spec.generator_device, "generator_device")
@@ -188,9 +204,8 @@ def generator_device(spec):
 def spec_generator(spec, corner="tt", temp_c=27.0, mb5="diode"):
     """Generator of a spec object at its own sizes and bias."""
     device = generator_device(spec)
-    units = spec.units
-    return solve_generator(spec.m, spec.n, spec.generator_current_ua * 1e-6,
-                           units["MB6"] * spec.unit_w_um, spec.unit_l_um, corner, temp_c, mb5, device)
+    return solve_generator(spec.m, spec.n, generator_current_ua(spec) * 1e-6,
+                           units(spec)["MB6"] * spec.unit_w_um, spec.unit_l_um, corner, temp_c, mb5, device)
 
 
 # Largest count of nMOS units that the sizing search tries for MB2 and for MB1
@@ -273,7 +288,7 @@ FIT_RANGE = (0.1, 1.0)
 
 def fit_deck(corner, device="sg13_lv_pmos"):
     corner_name(corner)
-    device_pmos(device)
+    device_name(device, fitted=False)
     return f"""EKV fit of {device} at {corner}, written by javelin_bias.ekv
 .lib {facts.DEVICES[device]["corners"]} mos_{corner}
 .temp 27
@@ -294,13 +309,10 @@ def run_ngspice(deck, files, workdir):
     """Run one deck in workdir and return the text of the files it writes."""
     if shutil.which("ngspice") is None:
         raise ModelError("ngspice", "ngspice is not on PATH")
-    spiceinit = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
-    if not os.path.isfile(spiceinit):
-        raise ModelError("PDK_ROOT", f"{spiceinit} does not exist")
-    shutil.copy(spiceinit, os.path.join(workdir, ".spiceinit"))
+    simulation.write_spiceinit(workdir, error=ModelError)
     with open(os.path.join(workdir, "run.sp"), "w") as handle:
         handle.write(deck)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    environment = dict(os.environ, PDK=facts.KIT)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=workdir, env=environment,
                             capture_output=True, text=True, timeout=300)
     if result.returncode != 0:
@@ -400,7 +412,7 @@ def check_deck(spec, corner, temp_c, vdd, cases=CHECK_CASES, vds_values=CHECK_VD
     for vds in vds_values:
         positive("vds", vds)
     device = generator_device(spec)
-    mb6 = spec.units["MB6"]
+    mb6 = units(spec)["MB6"]
     width, length = mb6 * spec.unit_w_um, spec.unit_l_um
     copy = f"{device} w={width:g}u l={length:g}u ng={mb6}"
     lines = [f"MB6 check of the EKV model on {device} at {corner}, written by javelin_bias.ekv",
@@ -411,11 +423,12 @@ def check_deck(spec, corner, temp_c, vdd, cases=CHECK_CASES, vds_values=CHECK_VD
     for m, n in cases:
         case = _case_spec(spec, m, n)
         tag = f"m{m}n{n}"
-        current = case.generator_current_ua
+        current = generator_current_ua(case)
+        mb5 = units(case)["MB5"]
         lines += [f"* Generator, m = {m}, n = {n}",
                   f"XMB6_{tag} vx_{tag} vc_{tag} vdd vdd {copy}",
-                  f"XMB5_{tag} vc_{tag} vc_{tag} vx_{tag} vdd {device} w={case.units['MB5'] * spec.unit_w_um:g}u "
-                  f"l={length:g}u ng={case.units['MB5']}",
+                  f"XMB5_{tag} vc_{tag} vc_{tag} vx_{tag} vdd {device} w={mb5 * spec.unit_w_um:g}u "
+                  f"l={length:g}u ng={mb5}",
                   f"Ib2_{tag} vc_{tag} 0 {current:.6g}u",
                   f"Ib3_{tag} vx_{tag} 0 {n * current:.6g}u",
                   f"Ex_{tag} sx_{tag} 0 vx_{tag} 0 1"]
@@ -552,14 +565,14 @@ def main(argv=None):
 
     try:
         if args.fit:
-            return print_fit(device_pmos(args.device))
+            return print_fit(device_name(args.device, fitted=False))
         if args.check:
             device_name(args.device)
             return print_check(dataclasses.replace(defaults, generator_device=args.device))
         device_name(args.device)
         corner_name(args.corner)
         current = args.current_ua if args.current_ua is not None else 2 * defaults.iref_ua / (1 + args.n)
-        width = args.w_um if args.w_um is not None else defaults.units["MB6"] * defaults.unit_w_um
+        width = args.w_um if args.w_um is not None else units(defaults)["MB6"] * defaults.unit_w_um
         mb5 = args.mb5
         if mb5 not in ("saturated", "diode"):
             try:
@@ -579,7 +592,7 @@ def main(argv=None):
 
 
 def print_check(spec):
-    print(f"MB5 and MB6 on {spec.generator_device}, units {spec.units}")
+    print(f"MB5 and MB6 on {spec.generator_device}, units {units(spec)}")
     with tempfile.TemporaryDirectory() as workdir:
         records = run_check(spec, workdir)
     print("corner  temp  vdd    m  n  vds   measured  model    deviation")

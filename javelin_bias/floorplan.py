@@ -2,7 +2,7 @@
 
 import itertools
 
-from javelin_bias import kit
+from javelin_bias import ekv, kit
 from javelin_bias import spec as specs
 
 # Islands of the block from top to bottom
@@ -176,7 +176,7 @@ def plan_lines(rows):
 
 # Rows of the mirror
 def mirror_rows(spec):
-    units = spec.units
+    units = ekv.units(spec)
     pmos = spec.device
     nmos = spec.sink_device
     w, l = spec.unit_w_um, spec.unit_l_um

@@ -88,7 +88,8 @@ class MirrorSpec(Fields):
 
     Sizes are in units. A pMOS unit is one finger of unit_w_um by unit_l_um,
     an nMOS unit one finger of sink_w_um by sink_l_um. The pair and MB7 are on
-    device, MB5 and MB6 on generator_device.
+    device, MB5 and MB6 on generator_device. javelin_bias.ekv.units gives the
+    unit count of every device.
     """
 
     TABLE = "mirror"
@@ -177,23 +178,6 @@ class MirrorSpec(Fields):
     def iref_ua(self):
         return self.isat_ua / self.k
 
-    @property
-    def units(self):
-        """Units of every device; the EKV model sizes MB1 to MB6."""
-        from javelin_bias import ekv
-
-        units = {"M1": self.k * self.j, "M2": self.k * self.j, "MB7": self.j}
-        try:
-            units.update(ekv.size_generator(self))
-        except ekv.ModelError as error:
-            raise SpecError(error.field, error.message) from None
-        return units
-
-    @property
-    def generator_current_ua(self):
-        """Current of MB2 (I), set by the unit counts of MB2 and MB1."""
-        units = self.units
-        return self.iref_ua * units["MB2"] / units["MB1"]
 
 def check_kit(kit):
     if kit != facts.KIT:

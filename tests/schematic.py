@@ -1,8 +1,9 @@
 """A testbench run on a SPICE view with the kit's models, shared by the tests"""
 
 import os
-import shutil
 import subprocess
+
+from javelin_bias import simulation
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.tech", "ngspice")
 
@@ -15,7 +16,7 @@ def run_schematic(folder, view, deck, corner="tt", temp=27, vdd=1.2):
                       view, rest])
     folder.mkdir()
     (folder / "run.sp").write_text(text)
-    shutil.copy(os.path.join(KIT, ".spiceinit"), folder / ".spiceinit")
-    environment = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
+    simulation.write_spiceinit(str(folder))
+    environment = dict(os.environ, PDK="ihp-sg13g2")
     return subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True,
                           timeout=300)

@@ -5,12 +5,12 @@ import os
 import re
 import shutil
 import subprocess
-import tomllib
 
 import pytest
 
 from javelin_bias import benches
 from javelin_bias.spec import MirrorSpec
+from javelin_bias.study import figures
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCHES = os.path.join(ROOT, "benches")
@@ -41,15 +41,13 @@ FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 
 def read_limits():
     """Upper limits of the figures that the decks print, leaving out statistics."""
+    rows, _ = figures.read_spec(ROOT)
     limits = {}
-    for name in ("mirror.limits.toml", "mirror.toml"):
-        with open(os.path.join(ROOT, "signoff", name), "rb") as handle:
-            rows = tomllib.load(handle).get("spec", [])
-        for row in rows:
-            # Leave out figures that a post script prints, such as mc.stepping
-            bench, name = row["figure"].split(".")
-            if "max" in row and "statistic" not in row and name in FIGURES.get(bench, ()):
-                limits[row["figure"]] = row["max"]
+    for row in rows:
+        # Leave out figures that a post script prints, such as mc.stepping
+        bench, name = row["figure"].split(".")
+        if "max" in row and "statistic" not in row and name in FIGURES.get(bench, ()):
+            limits[row["figure"]] = row["max"]
     return limits
 
 

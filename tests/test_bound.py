@@ -8,6 +8,7 @@ import pytest
 
 from javelin_bias import bound
 from javelin_bias import kit as facts
+from javelin_bias import simulation
 from javelin_bias.spec import MirrorSpec
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -218,7 +219,8 @@ def sweep_crossing(tmp_path, vsg, size, imax_ua=50.0, temp_c=27.0, vdd=1.2):
         f"XM2 r g vdd q sg13_lv_pmos {geometry}",
         f"Vr r 0 {vdd / 2:g}",
         ".control",
-        *[f"pre_osdi {kit}/osdi/{name}.osdi" for name in bound.OSDI],
+        simulation.ONE_THREAD,
+        *[f"pre_osdi {kit}/osdi/{name}.osdi" for name in simulation.OSDI],
         "dc Vsd 0 0.9 0.0005",
         f"write {raw}",
         ".endc",
@@ -305,7 +307,8 @@ def test_generator_edge_agrees_with_the_cell(tmp_path, spec_file):
             "Ex edge 0 vdd xdut.vx 1",
             "Em1 across 0 vdd in 1",
             ".control",
-            *[f"pre_osdi {kit}/osdi/{name}.osdi" for name in bound.OSDI],
+            simulation.ONE_THREAD,
+            *[f"pre_osdi {kit}/osdi/{name}.osdi" for name in simulation.OSDI],
             "op",
             f"write {raw} v(edge) v(across)",
             ".endc",

@@ -17,7 +17,7 @@ CASES = os.path.join(os.path.dirname(__file__), "cases")
 # The sizing of the feasibility probe (m = n = 4, k = 10, one 10 um by 4 um unit), on which the
 # model's figures are checked; the default spec is the study's best trial
 SPEC = MirrorSpec(m=4, n=4, k=10, j=1, unit_w_um=10.0, unit_l_um=4.0)
-WIDTH = SPEC.units["MB6"] * SPEC.unit_w_um
+WIDTH = ekv.units(SPEC)["MB6"] * SPEC.unit_w_um
 LENGTH = SPEC.unit_l_um
 
 # Current of MB5 in A for each inversion level of MB6
@@ -65,7 +65,7 @@ def test_mb5_out_of_saturation_departs_from_the_formula():
 def test_drawn_diode_departs_little_at_the_default_bias():
     result = ekv.spec_generator(SPEC)
     departure = result.ratio / 21 - 1
-    print(f"MB5 diode-connected at {SPEC.generator_current_ua:.3g} uA: IF/IR = {result.ratio:.5f}, "
+    print(f"MB5 diode-connected at {ekv.generator_current_ua(SPEC):.3g} uA: IF/IR = {result.ratio:.5f}, "
           f"{departure * 1e6:+.0f} ppm from 21")
     assert -1e-3 < departure < 0
 
@@ -145,7 +145,7 @@ def test_sizing_of_the_probe_spec():
     counts = ekv.size_generator(SPEC)
     print(f"sizing of the probe spec: {counts}")
     assert counts == {"MB1": 10, "MB2": 4, "MB3": 16, "MB4": 10, "MB5": 8, "MB6": 2}
-    assert SPEC.generator_current_ua == pytest.approx(0.2)
+    assert ekv.generator_current_ua(SPEC) == pytest.approx(0.2)
 
 
 def test_sizing_of_the_default_spec():
@@ -153,7 +153,7 @@ def test_sizing_of_the_default_spec():
     counts = ekv.size_generator(spec)
     width = counts["MB6"] * spec.unit_w_um
     matched = ekv.solve_generator(spec.m, spec.n, ekv.matched_current(spec), width, spec.unit_l_um, mb5="diode")
-    drawn = ekv.solve_generator(spec.m, spec.n, spec.generator_current_ua * 1e-6, width, spec.unit_l_um, mb5="diode")
+    drawn = ekv.solve_generator(spec.m, spec.n, ekv.generator_current_ua(spec) * 1e-6, width, spec.unit_l_um, mb5="diode")
     print(f"sizing of the default spec: {counts}, VDS of MB6 {drawn.vds * 1000:.2f} mV "
           f"against {matched.vds * 1000:.2f} mV matched")
     assert counts["MB6"] == 2 * spec.j and counts["MB5"] == spec.m * counts["MB6"]
@@ -182,7 +182,7 @@ def test_sizing_puts_mb6_at_the_level_of_the_replica():
 
 def test_sizing_follows_n():
     spec = MirrorSpec(n=3)
-    units = spec.units
+    units = ekv.units(spec)
     print(f"sizing at n = 3: {units}")
     assert units["MB3"] == 3 * units["MB2"]
     assert units["MB1"] == units["MB4"]
@@ -201,11 +201,11 @@ def test_spec_refuses_a_generator_without_a_sizing(monkeypatch):
     print(f"refused: {caught.value}")
     assert caught.value.argument == "n"
 
-    # The spec reports the model's refusal as a field error
+    # The unit counts report the model's refusal as a field error of the spec
     original = ekv.size_generator
     monkeypatch.setattr(ekv, "size_generator", lambda spec: original(spec, tolerance=1e-9))
     with pytest.raises(SpecError) as caught:
-        MirrorSpec(m=5).units
+        ekv.units(MirrorSpec(m=5))
     assert caught.value.field == "n"
 
 
@@ -414,7 +414,7 @@ def test_device_without_parameters_is_refused_naming_its_field(monkeypatch):
             ekv.matched_current(spec)
         assert caught.value.argument == field
         with pytest.raises(SpecError) as caught:
-            spec.units
+            ekv.units(spec)
         print(f"refused: {caught.value}")
         assert caught.value.field == field
 

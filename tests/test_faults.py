@@ -10,7 +10,7 @@ import sys
 import pytest
 from schematic import run_schematic
 
-from javelin_bias import benches
+from javelin_bias import benches, simulation
 from javelin_bias import spec as specs
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -40,7 +40,7 @@ def ratio_at_copy_point(folder, view):
     """Iout/Iin at the copy point of the hv dc testbench, on a SPICE view of the cell."""
     with open(os.path.join(ROOT, "benches", "hv", "dc.sp")) as handle:
         title, rest = handle.read().split("\n", 1)
-    index = round((benches.COPY_POINT_UA - HV_SPEC.input_min_ua) / benches.DC_STEP_UA)
+    index = round((simulation.COPY_POINT_UA - HV_SPEC.input_min_ua) / benches.DC_STEP_UA)
     rest = rest.replace('echo "copy_error_pct = $&copy_error_pct"',
                         'echo "copy_error_pct = $&copy_error_pct"\nlet ratio = iout / iin\n'
                         f'let copy_ratio = ratio[{index}]\necho "copy_ratio = $&copy_ratio"')

@@ -6,7 +6,7 @@ import shutil
 
 import pytest
 
-from javelin_bias import benches, guess
+from javelin_bias import benches, guess, simulation
 from javelin_bias import spec as specs
 from schematic import run_schematic
 
@@ -161,7 +161,7 @@ def test_agreement_fails_just_past_the_tolerance():
 
 def test_coarse_step_is_a_divisor_of_the_figure_points():
     # Every point that a figure reads (the ends, 15 and 25 uA) lies on the coarse sweep
-    for current in (SPEC.input_min_ua, benches.COPY_POINT_UA, benches.MID_POINT_UA, SPEC.input_max_ua):
+    for current in (SPEC.input_min_ua, simulation.COPY_POINT_UA, simulation.MID_POINT_UA, SPEC.input_max_ua):
         steps = (current - SPEC.input_min_ua) / benches.DC_STEP_UA
         assert steps == pytest.approx(round(steps)), current
 
@@ -201,7 +201,7 @@ def test_klu_leaves_the_mc_figure(tmp_path, spec):
 
 def test_default_inputs_lie_on_the_sweep():
     assert benches.sweep_index(SPEC, SPEC.input_max_ua) == round((SPEC.input_max_ua - SPEC.input_min_ua) / 5)
-    assert benches.sweep_index(SPEC, benches.COPY_POINT_UA) == 2
+    assert benches.sweep_index(SPEC, simulation.COPY_POINT_UA) == 2
 
 
 @pytest.mark.parametrize("fields", [{"input_min_ua": 4.0}, {"input_min_ua": 5.01}, {"input_max_ua": 52.0}])

@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-from javelin_bias import floorplan, netlist
+from javelin_bias import benches, ekv, floorplan, netlist
 from javelin_bias.spec import MirrorSpec, SpecError
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -95,7 +95,7 @@ def test_device_count_holds_every_finger_and_two_dummies_a_line():
     spec = MirrorSpec()
     rows = floorplan.mirror_rows(spec)
     lines = sum(len(row["lines"]) for row in rows.values())
-    units = sum(spec.units.values())
+    units = sum(ekv.units(spec).values())
     print(f"{units} units on {lines} lines")
     assert floorplan.device_count(spec) == units + 2 * lines
     view = netlist.spice_view(spec.cell, netlist.describe(spec)[spec.cell], netlist.describe(spec))
@@ -218,3 +218,18 @@ def test_hv_form_comes_from_the_same_code(tmp_path, generator_device):
 def test_lv_form_keeps_its_cell_names():
     assert set(netlist.describe(MirrorSpec())) == {"body_mirror_pmos", "cc_mirror", "cc_mirror_abut", "nwell_island",
                                                    "nwell_island_abut", "ptap_ring", "ntap_ring"}
+
+
+def test_spec_whose_generator_the_model_cannot_size_writes_nothing(tmp_path, capsys):
+    # m = 40 and n = 100 parse and validate, but no sink sizing of up to 64 units meets the VDS of MB6
+    path = os.path.join(CASES, "spec_unsized_generator.toml")
+    MirrorSpec.from_toml(path)
+    out = tmp_path / "build"
+    code = netlist.main(["--spec", path, "--cells", str(out / "cells"), "--description", str(out / "cells.json")])
+    assert code == 2
+    message = capsys.readouterr().err
+    print(message)
+    assert message.startswith("spec error: n: no sink sizing")
+    assert benches.main(["--spec", path, "--out", str(out / "benches")]) == 2
+    assert capsys.readouterr().err.startswith("spec error: n: no sink sizing")
+    assert not out.exists()

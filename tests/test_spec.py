@@ -5,6 +5,7 @@ import os
 
 import pytest
 
+from javelin_bias import ekv
 from javelin_bias import spec as specs
 from javelin_bias.spec import MirrorSpec, SpecError
 
@@ -47,7 +48,7 @@ def test_tail_ratio_bounds():
 
 def test_centroid_pair_needs_even_units():
     refused("k", k=3, j=1)
-    assert MirrorSpec(k=4, j=1).units["M1"] == 4
+    assert ekv.units(MirrorSpec(k=4, j=1))["M1"] == 4
 
 
 def test_finger_width_limits():
@@ -87,7 +88,7 @@ def test_length_is_held_to_the_least_of_each_device():
 
 def test_unit_rule_keeps_m1_over_mb7_at_k():
     spec = MirrorSpec(k=10, j=2)
-    units = spec.units
+    units = ekv.units(spec)
     assert units["M1"] / units["MB7"] == spec.k
     assert units["MB6"] == 2 * units["MB7"]
     assert units["MB5"] == spec.m * units["MB6"]

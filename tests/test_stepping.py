@@ -1,6 +1,7 @@
-"""The stepping figure of the mc bench's post script, and its Python reader"""
+"""The stepping figure of the mc bench's post script, and the Python call of it"""
 
 import os
+import shutil
 import subprocess
 
 import pytest
@@ -77,3 +78,30 @@ def test_post_script_reads_a_named_log():
     result = post(None, os.path.join(CASES, "stepping_gmin.log"))
     assert result.returncode == 0, result.stderr
     assert result.stdout == "stepping = 1\n"
+
+
+def test_named_figure_marks_a_finished_run():
+    text = read("stepping_clean.log").replace("ratio_pct", "elapsed")
+    print("running the rule with figure=elapsed")
+    assert stepping.stepping(text, figure="elapsed") == 0
+    with pytest.raises(stepping.LogError):
+        stepping.stepping(text)
+
+
+@pytest.mark.parametrize("line, finished", [("Total iterations = 12", True), ("Total iterations = 12  ", True),
+                                             ("Total iterations = twelve", False), (" Total iterations = 12", False),
+                                             ("Total iterations 12", False)])
+def test_figure_line_must_hold_a_number(line, finished):
+    text = "Note: Starting dynamic gmin stepping\n" + line + "\n"
+    if finished:
+        assert stepping.stepping(text, figure="Total iterations") == 1
+    else:
+        with pytest.raises(stepping.LogError):
+            stepping.stepping(text, figure="Total iterations")
+
+
+def test_missing_awk_is_refused(monkeypatch):
+    monkeypatch.setattr(shutil, "which", lambda name: None)
+    with pytest.raises(stepping.LogError) as caught:
+        stepping.stepping(read("stepping_clean.log"))
+    assert "awk" in str(caught.value)

@@ -9,7 +9,7 @@ import sys
 
 import pytest
 
-from javelin_bias import kit
+from javelin_bias import kit, simulation
 from javelin_bias.spec import MirrorSpec
 from javelin_bias.study import deck as decks
 from javelin_bias.study import figures
@@ -313,9 +313,7 @@ def run_deck(folder, text):
     path = os.path.join(folder, "deck.sp")
     with open(path, "w") as handle:
         handle.write(text)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, env=environment, capture_output=True, text=True,
-                            timeout=600)
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stderr[-2000:]
     return result.stdout
 
@@ -372,9 +370,9 @@ def test_raw_file_with_other_plots_or_vectors_fails(small_raw):
 
 def test_mismatch_switch_off_equals_the_nominal_section(tmp_path):
     # One copy with mm_ok=0 under the mismatch section against the same copy under the nominal section
-    kit = decks.kit_folder()
+    kit = simulation.kit_folder()
     subckt = "\n".join(decks.candidate_subckt("t0", MirrorSpec()))
-    osdi = "\n".join(f"pre_osdi {kit}/osdi/{name}.osdi" for name in decks.OSDI)
+    osdi = "\n".join(f"pre_osdi {kit}/osdi/{name}.osdi" for name in simulation.OSDI)
     readings = {}
     for section in ("mos_tt", "mos_tt_mismatch"):
         text = f"""mm_ok check under {section}
@@ -387,6 +385,7 @@ Iin in 0 25u
 Vout out half 0
 Ehalf half 0 vdd 0 0.5
 .control
+{simulation.ONE_THREAD}
 {osdi}
 op
 print i(Vout)
@@ -603,9 +602,9 @@ def test_deck_of_mixed_generators_loads_both_libraries():
     for first, second in (("sg13_lv_pmos", "sg13_hv_pmos"), ("sg13_hv_pmos", "sg13_lv_pmos")):
         candidates = {"t0": dataclasses.replace(base, generator_device=first),
                       "t1": dataclasses.replace(base, generator_device=second)}
-        assert decks.libraries(candidates) == ["cornerMOSlv.lib", "cornerMOShv.lib"]
-    assert decks.libraries({"t0": MirrorSpec()}) == ["cornerMOSlv.lib"]
-    assert decks.libraries({"t0": MirrorSpec(generator_device="sg13_hv_pmos")}) == ["cornerMOSlv.lib",
+        assert simulation.libraries(candidates.values()) == ["cornerMOSlv.lib", "cornerMOShv.lib"]
+    assert simulation.libraries([MirrorSpec()]) == ["cornerMOSlv.lib"]
+    assert simulation.libraries([MirrorSpec(generator_device="sg13_hv_pmos")]) == ["cornerMOSlv.lib",
                                                                                     "cornerMOShv.lib"]
 
 

@@ -20,12 +20,17 @@ def benchmark(work, *arguments, timeout=120):
     return result
 
 
-def test_one_corner(tmp_path):
-    result = benchmark(tmp_path, "--corners", "tt", "--cores", "2")
-    processes = {way: int(count) for way, count in RESULT_LINE.findall(result.stdout)}
-    assert processes == {"batched": 1, "unbatched": 3}, result.stdout + result.stderr
-    assert result.returncode == 0, result.stderr
-    assert "summary: " in result.stdout
+@pytest.fixture(scope="module")
+def two_corners(tmp_path_factory):
+    """One run of both ways at tt and sf, shared by the tests that read it."""
+    return benchmark(tmp_path_factory.mktemp("benchmark"), "--corners", "tt,sf", "--cores", "2", timeout=600)
+
+
+def test_one_process_per_corner_batched_and_per_candidate_unbatched(two_corners):
+    processes = {way: int(count) for way, count in RESULT_LINE.findall(two_corners.stdout)}
+    assert processes == {"batched": 2, "unbatched": 6}, two_corners.stdout + two_corners.stderr
+    assert two_corners.returncode == 0, two_corners.stderr
+    assert "summary: " in two_corners.stdout
 
 
 def test_unknown_corner(tmp_path):
@@ -84,8 +89,10 @@ def test_compare_holds_the_sigma_of_the_first_candidate_only():
         script.compare(base, figures_of({"nominal": {"vin_max_mv": 500.0, "ratio_sigma_pct": 0.6}}))
 
 
-def test_sf_corner_agrees_within_one_percent(tmp_path):
+def test_sf_corner_agrees_within_one_percent(two_corners):
     # The candidates of 15 um fingers whose 5 uA point at sf, 125 C, 1.32 V came out 0.16 % off in Iout lie
     # outside the range of cornerMOSlv.lib and cannot be built; the candidates within it agree
-    result = benchmark(tmp_path, "--corners", "sf", "--cores", "2", timeout=600)
-    assert result.returncode == 0, result.stderr
+    assert two_corners.returncode == 0, two_corners.stderr
+    assert "candidates at tt, sf;" in two_corners.stdout
+    # 360 figures at each corner: three candidates at nine points, the mismatch sigma of the first only
+    assert "figures: all 720 agree" in two_corners.stdout

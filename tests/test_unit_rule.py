@@ -5,14 +5,15 @@ import re
 import shutil
 import subprocess
 
+from javelin_bias import simulation
+
 CASES = os.path.join(os.path.dirname(__file__), "cases")
-SPICEINIT = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
 
 
 def run_deck(tmp_path, name):
     shutil.copy(os.path.join(CASES, name), tmp_path)
-    shutil.copy(SPICEINIT, tmp_path / ".spiceinit")
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    simulation.write_spiceinit(str(tmp_path))
+    environment = dict(os.environ, PDK="ihp-sg13g2")
     print(f"running ngspice on {name}")
     result = subprocess.run(["ngspice", "-b", name], cwd=tmp_path, env=environment, capture_output=True,
                             text=True, timeout=120)

@@ -21,9 +21,9 @@ import sys
 import tempfile
 import time
 
-from javelin_bias.checks.stepping import STEPPING
+from javelin_bias import simulation
+from javelin_bias.checks import stepping
 
-KIT_SPICEINIT = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
 
 # rusage lines that every costed run must print, and the key of each
 FIELDS = {"Subckt and Param expansion time": "expansion_s", "Total analysis time (seconds)": "analysis_s",
@@ -47,7 +47,10 @@ def parse(text):
     missing = [name for name, key in FIELDS.items() if key not in found]
     if missing:
         raise CostError(f"the output holds no '{missing[0]}' line")
-    found["stepping"] = 1 if STEPPING.search(text) else 0
+    try:
+        found["stepping"] = stepping.stepping(text, figure="Total iterations")
+    except stepping.LogError as error:
+        raise CostError(str(error)) from None
     return found
 
 
@@ -75,18 +78,19 @@ def cost_run(folder):
     deck = os.path.join(folder, "run.sp")
     if not os.path.isfile(deck):
         raise CostError(f"{folder} holds no run.sp")
-    if not os.path.isfile(KIT_SPICEINIT):
-        raise CostError(f"{KIT_SPICEINIT} does not exist")
     with tempfile.TemporaryDirectory() as copy:
         for name in os.listdir(folder):
             if name.endswith((".sp", ".spice")):
                 shutil.copy(os.path.join(folder, name), copy)
-        shutil.copy(KIT_SPICEINIT, os.path.join(copy, ".spiceinit"))
+        try:
+            simulation.write_spiceinit(copy)
+        except simulation.KitError as error:
+            raise CostError(str(error)) from None
         with open(deck) as handle:
             text = with_rusage(handle.read())
         with open(os.path.join(copy, "run.sp"), "w") as handle:
             handle.write(text)
-        environment = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
+        environment = dict(os.environ, PDK="ihp-sg13g2")
         start = time.perf_counter()
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=copy, env=environment, capture_output=True,
                                 text=True, timeout=600)

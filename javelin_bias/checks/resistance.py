@@ -9,6 +9,7 @@ import subprocess
 import sys
 
 from javelin_bias import kit as facts
+from javelin_bias import simulation
 from javelin_bias import spec as specs
 from javelin_bias.checks import spice
 
@@ -115,11 +116,7 @@ def read_netlist(path, name, nets):
 # Deck
 
 def kit_folder():
-    folder = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "ngspice")
-    for part in ("models/cornerRES.lib", ".spiceinit"):
-        if not os.path.isfile(os.path.join(folder, part)):
-            raise ResistanceError("PDK_ROOT", f"{folder} holds no {part}")
-    return folder
+    return simulation.kit_folder("models/cornerRES.lib", ".spiceinit", error=ResistanceError)
 
 
 def copy_line(label, name, ports, ends, driven, ground):
@@ -156,15 +153,15 @@ def resistance_deck(netlist, name, ports, unit_ends, array_ends, ground, kit, cu
     return "\n".join(lines)
 
 
-def run_deck(text, folder, kit):
+def run_deck(text, folder):
     """Run one deck in batch mode with one thread and return its output."""
     if shutil.which("ngspice") is None:
         raise ResistanceError("ngspice", "ngspice is not on PATH")
     os.makedirs(folder, exist_ok=True)
-    shutil.copy(os.path.join(kit, ".spiceinit"), os.path.join(folder, ".spiceinit"))
+    simulation.write_spiceinit(folder, error=ResistanceError)
     with open(os.path.join(folder, "deck.sp"), "w") as handle:
         handle.write(text)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    environment = dict(os.environ, PDK=facts.KIT)
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
                                 capture_output=True, text=True, timeout=DECK_TIMEOUT_S)
@@ -217,7 +214,7 @@ def check(netlist, cell, name, folder, report=print):
     ports = read_netlist(netlist, name, sorted(set(unit_ends + array_ends + (ground,))))
     kit = kit_folder()
     report(f"simulating {netlist} in {folder}")
-    output = run_deck(resistance_deck(netlist, name, ports, unit_ends, array_ends, ground, kit), folder, kit)
+    output = run_deck(resistance_deck(netlist, name, ports, unit_ends, array_ends, ground, kit), folder)
     measured = {"unit": read_figure(output, "unit_ohm"), "array": read_figure(output, "array_ohm")}
     deviations, failed = judge(measured, expected)
     labels = {"unit": f"unit {first['name']} ({unit_ends[0]} to {unit_ends[1]})",

@@ -1,10 +1,12 @@
-# Gmin or source stepping in one run of the mc bench, the bench's post script in signoff.
-# Reads $SIGNOFF_DIR/run.log, or the log named as the one argument, and prints "stepping = 1"
-# when ngspice needed gmin stepping, source stepping or a transient op for the operating
-# point, else "stepping = 0". A missing log, or one without the bench's ratio_pct figure,
-# exits 2 and prints no figure. javelin_bias/checks/stepping.py reads logs in the same way
-# for tools/run_cost.py, and tests/test_stepping.py holds the two to the same answers.
+# Gmin or source stepping in one ngspice run
+
+# Print "stepping = 1" when the operating point needed gmin stepping, source stepping or a transient
+# op, else "stepping = 0". The run must have printed "FIGURE = number" (ratio_pct of the mc bench
+# unless -v figure=NAME is given); without that line, or without a log, it exits 2 and prints no figure.
 BEGIN {
+    if (figure == "")
+        figure = "ratio_pct"
+    # Read $SIGNOFF_DIR/run.log unless a log is named
     if (ARGC < 2) {
         if (ENVIRON["SIGNOFF_DIR"] == "") {
             print "stepping: SIGNOFF_DIR is not set and no log was named" > "/dev/stderr"
@@ -21,6 +23,7 @@ BEGIN {
         exit 2
     }
     close(path)
+    prefix = figure " = "
     stepped = 0
     finished = 0
 }
@@ -28,14 +31,14 @@ BEGIN {
     text = tolower($0)
     if (text ~ /starting (dynamic |true )?gmin stepping|starting source stepping|transient op/)
         stepped = 1
-    if ($0 ~ /^ratio_pct = [-+0-9.eE]+$/)
+    if (index($0, prefix) == 1 && substr($0, length(prefix) + 1) ~ /^[-+0-9.eE]+[ \t\r]*$/)
         finished = 1
 }
 END {
     if (failed)
         exit 2
     if (!finished) {
-        print "stepping: " path ": the log holds no 'ratio_pct = number' line, so the run did not finish" > "/dev/stderr"
+        print "stepping: " path ": the log holds no '" prefix "number' line, so the run did not finish" > "/dev/stderr"
         exit 2
     }
     print "stepping = " stepped

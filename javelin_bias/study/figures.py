@@ -5,6 +5,7 @@ import os
 import statistics
 import tomllib
 
+from javelin_bias import simulation
 from javelin_bias.study import deck as decks
 
 # Rows that the feasibility analysis expects out of reach, and the pair device where they are
@@ -42,8 +43,8 @@ def out_of_reach(device):
     return OUT_OF_REACH if device == OUT_OF_REACH_DEVICE else ()
 
 
-def read_rows(root, signoff="mirror"):
-    """Gated and stretch rows of the mirror that the study can evaluate, and the corners."""
+def read_spec(root, signoff="mirror"):
+    """[[spec]] rows and corner processes of a configuration and its limits file, in that file order."""
     rows = []
     corners = []
     for name in (f"{signoff}.limits.toml", f"{signoff}.toml"):
@@ -56,20 +57,28 @@ def read_rows(root, signoff="mirror"):
         except tomllib.TOMLDecodeError as error:
             raise FigureError(f"limits: {path} is not valid TOML: {error}") from None
         corners += [corner["process"] for corner in data.get("corner", [])]
-        for row in data.get("spec", []):
-            if row.get("figure") not in FIGURES:
-                continue
-            if "max" not in row:
-                raise FigureError(f"limits: row {row.get('name')} has no max")
-            at = row.get("at", {})
-            rows.append({
-                "name": row["name"],
-                "figure": FIGURES[row["figure"]],
-                "max": float(row["max"]),
-                "stretch": bool(row.get("stretch", False)),
-                "temps": [float(value) for value in _listed(at.get("temp"))],
-                "supplies": [float(value) for value in _listed(at.get("vdd"))],
-            })
+        rows += data.get("spec", [])
+    return rows, corners
+
+
+def read_rows(root, signoff="mirror"):
+    """Gated and stretch rows of the mirror that the study can evaluate, and the corners."""
+    rows = []
+    spec_rows, corners = read_spec(root, signoff)
+    for row in spec_rows:
+        if row.get("figure") not in FIGURES:
+            continue
+        if "max" not in row:
+            raise FigureError(f"limits: row {row.get('name')} has no max")
+        at = row.get("at", {})
+        rows.append({
+            "name": row["name"],
+            "figure": FIGURES[row["figure"]],
+            "max": float(row["max"]),
+            "stretch": bool(row.get("stretch", False)),
+            "temps": [float(value) for value in _listed(at.get("temp"))],
+            "supplies": [float(value) for value in _listed(at.get("vdd"))],
+        })
     if not corners:
         raise FigureError("limits: no [[corner]] is given")
     if not rows:
@@ -155,8 +164,8 @@ def candidate_figures(tag, wave, vdd):
     """Bench figures of one candidate from the vectors of one sweep."""
     low = decks.sweep_index(decks.SWEEP_START_UA)
     high = decks.sweep_index(decks.SWEEP_STOP_UA)
-    middle = decks.sweep_index(decks.MISMATCH_POINT_UA)
-    copy = decks.sweep_index(decks.COPY_POINT_UA)
+    middle = decks.sweep_index(simulation.MID_POINT_UA)
+    copy = decks.sweep_index(simulation.COPY_POINT_UA)
 
     # dc bench
     iin = wave(f"i(vsense_{tag}_dc)")

@@ -197,7 +197,6 @@ def run_decks(jobs, temps, supplies, seed, cores):
     if shutil.which("ngspice") is None:
         raise StudyError("ngspice", "ngspice is not on PATH")
     NGspiceSimulator.set_compatibility_mode(None)
-    os.environ["OMP_NUM_THREADS"] = "1"
     # spicelib looks for the raw file that -r names, but ngspice deletes that file when a
     # .control section writes its own plots to it, so the decks write RAW and the warning is muted
     logging.getLogger("spicelib").setLevel(logging.CRITICAL)

@@ -1,0 +1,1 @@
+"""Package with an import circle hidden in a function"""

@@ -1,0 +1,1 @@
+"""Package whose modules form layers"""

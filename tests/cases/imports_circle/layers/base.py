@@ -1,0 +1,3 @@
+"""Lowest layer"""
+
+FLOOR = 0

@@ -1,0 +1,5 @@
+"""Middle layer"""
+
+from layers import base
+
+LOW = base.FLOOR + 1
