@@ -205,7 +205,7 @@ The d912d98 counts come from a sign-off of that commit on a clean clone on six c
 Cost of one run
 ---------------
 
-``tools/run_cost.py`` copies run folders that a sign-off left, adds ``rusage all`` to the deck and runs ngspice again on one core with one thread. It takes the first five folders of each testbench in sorted order, the same ones from both sign-offs (ff at 0.9 V, and for mc samples 1, 10, 11, 12 and 13 of ff, -40 C, 0.9 V), and gives their mean. The d912d98 folders come from its sign-off on a clean clone, the a5b8338 folders from the run above. The sets ran six at a time, each on a core of its own, on an otherwise idle machine, so the times carry some contention. The faulted dc rows take the first three folders of the width_halved faults' dc runs, the old patch's for d912d98 and the wired one's for a5b8338.
+``tools/run_cost.py`` copies run folders that a sign-off left, adds ``rusage all`` to the deck and runs ngspice again on one core. Before commit ab05836 it gave each copy the kit's .spiceinit alone, so ngspice evaluated the devices on two OpenMP threads on that one core, and the figures below were taken that way. Since then it sets one thread, as signoff does. It takes the first five folders of each testbench in sorted order, the same ones from both sign-offs (ff at 0.9 V, and for mc samples 1, 10, 11, 12 and 13 of ff, -40 C, 0.9 V), and gives their mean. The d912d98 folders come from its sign-off on a clean clone, the a5b8338 folders from the run above. The sets ran six at a time, each on a core of its own, on an otherwise idle machine, so the times carry some contention. The faulted dc rows take the first three folders of the width_halved faults' dc runs, the old patch's for d912d98 and the wired one's for a5b8338.
 
 .. list-table::
    :header-rows: 1

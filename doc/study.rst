@@ -82,7 +82,7 @@ The study proposes trials with Optuna's TPE sampler in batches of three and asks
      - 1
      - the dc copy with mismatch, read at 25 uA as in the mc testbench
 
-Each copy is the block's SPICE view without its end dummies, whose terminals all lie on their well net, so that a copy holds only the devices that carry current. Three candidates make 132 copies, within the limit of 160 copies in one deck. The vout and supply copies ride on the dc sweep, so their sweeps have 46 points instead of the 51 and 43 of their testbenches. A ``.control`` loop steps the temperature and the supply over the grid of the specification (-40, 27 and 125 C, 0.9, 1.2 and 1.32 V) and writes every dc sweep into one raw file. spicelib runs the decks, one ngspice process per deck with one thread, and no more processes at once than the cores of the study process. A raw file that is missing, short or garbled fails every candidate of its deck, and a candidate whose vectors are missing or not finite fails alone. A failed trial keeps its reason and never ranks.
+Each copy is the block's SPICE view without its end dummies, whose terminals all lie on their well net, so that a copy holds only the devices that carry current. Three candidates make 132 copies, within the limit of 160 copies in one deck. The vout and supply copies ride on the dc sweep, so their sweeps have 46 points instead of the 51 and 43 of their testbenches. A ``.control`` loop steps the temperature and the supply over the grid of the specification (-40, 27 and 125 C, 0.9, 1.2 and 1.32 V) and writes every dc sweep into one raw file. spicelib runs the decks, one ngspice process per deck with one thread, and no more processes at once than the cores of the study process. Each deck sets ``num_threads=1`` in its ``.control`` section, because ngspice otherwise evaluates the devices on two OpenMP threads and ignores OMP_NUM_THREADS. A raw file that is missing, short or garbled fails every candidate of its deck, and a candidate whose vectors are missing or not finite fails alone. A failed trial keeps its reason and never ranks.
 
 Ranking
 -------
@@ -325,7 +325,7 @@ The extracted figures with 40 samples are those of the sign-off runs. A sigma fr
 Benchmark of the batching
 -------------------------
 
-``tools/study_benchmark.py`` runs one batch of three candidates (the default spec and two others of other L, m and n) at the five corners in two ways, both with two ngspice processes at a time: as the study does, with one deck per corner, and with one ngspice process per candidate and corner. It prints the number of processes and the wall time of each way and then compares their figures within 1 %. In its run on commit 3153c78, pinned to two cores (``taskset -c 6,7``) while other jobs ran on the remaining cores, it printed:
+``tools/study_benchmark.py`` runs one batch of three candidates (the default spec and two others of other L, m and n) at the five corners in two ways, both with two ngspice processes at a time: as the study does, with one deck per corner, and with one ngspice process per candidate and corner. It prints the number of processes and the wall time of each way and then compares their figures within 1 %. In its run on the code of commit ab05836, pinned to two cores (``taskset -c 4,5``) while a test run used two other cores, it printed:
 
 .. list-table::
    :header-rows: 1
@@ -335,9 +335,11 @@ Benchmark of the batching
      - Wall time
    * - one deck per corner
      - 5
-     - 123.1 s
+     - 73.1 s
    * - one process per candidate and corner
      - 15
-     - 176.1 s
+     - 61.2 s
 
-Batching saves the model loads and 30 % of the wall time at this size, and all 1800 figures agree within 1 % (or 0.001 absolute). An earlier run on commit 522ce9b, with the candidates of 15 um fingers of that time, failed on 8 of 1395 figures: at sf, 125 C and 1.32 V the batched deck converged the 5 uA point of one candidate 0.16 % off in Iout, which moved its droop from 1.349 % to 1.503 %, and a reltol of 1e-4 did not remove it. Those candidates lie outside the range of cornerMOSlv.lib and cannot be built now, and the cause was not found. ``tests/test_study_benchmark.py::test_sf_corner_agrees_within_one_percent``, which held that case as an expected failure, now passes at sf with the present candidates, and so did the same three candidates with their fingers narrowed to 10 um in a run at sf on commit 3153c78. Note that only the sign-off run on the extracted layout decides a row.
+All 1800 figures agree within 1 % (or 0.001 absolute). Batching saves the model loads, one for each corner instead of one for each candidate and corner, but not wall time. A batched deck solves its copies in one matrix, so every copy is evaluated at each Newton iteration of the slowest. The batched deck at tt took 22.6 s of analysis in 1736 iterations, and the three decks of one candidate took 5.3, 5.9 and 8.8 s in 1853, 1475 and 2049 iterations, each run alone on one core. The earlier run on commit 3153c78 printed 123.1 s for the batched way and 176.1 s for the other, when every ngspice run evaluated its devices on two threads (:doc:`ci_time`).
+
+An earlier run on commit 522ce9b, with the candidates of 15 um fingers of that time, failed on 8 of 1395 figures: at sf, 125 C and 1.32 V the batched deck converged the 5 uA point of one candidate 0.16 % off in Iout, which moved its droop from 1.349 % to 1.503 %, and a reltol of 1e-4 did not remove it. Those candidates lie outside the range of cornerMOSlv.lib and cannot be built now, and the cause was not found. ``tests/test_study_benchmark.py::test_sf_corner_agrees_within_one_percent``, which held that case as an expected failure, now passes at sf with the present candidates, and so did the same three candidates with their fingers narrowed to 10 um in a run at sf on commit 3153c78. Note that only the sign-off run on the extracted layout decides a row.

@@ -9,7 +9,7 @@ Two commands cover the normal work. Both create the virtual environment in `.ven
     make          # build every view of every cell from the default spec object, then sign off
     make test     # run the test suites
 
-`make` runs `make views` (SPICE views, testbenches and GDS under `build/`) and then `make signoff`, which signs off both forms of the mirror (`make signoff CONFIGS=mirror` runs one).
+`make` runs `make views` (SPICE views, testbenches and GDS under `build/`) and then `make signoff`, which signs off both forms of the mirror (`make signoff CONFIGS=mirror` runs one). `make test` runs the suites in two pytest processes, one for each core of a two-core machine. The second holds the suites of the study, the resistor array and the ROM tiles, and its report is printed after the first one's.
 
 ## Tools you need
 
