@@ -126,7 +126,7 @@ Each bound is checked with each choice, so an hv generator refuses an L under 0.
 The stored study
 ----------------
 
-``studies/seed1.json`` holds the study of seed 1 with 48 trials over the box above, run by ``make study SEED=1`` on commit 60cc7ca pinned to four cores (``taskset -c 0-3``). It took 17 minutes. A rerun of the same command on commit 3153c78, pinned to two cores (``taskset -c 4,5``), took 35 minutes and wrote the same trials and the same best trial. Only the best trial of each out-of-reach row changed, to trial 3, because the first run still ranked those rows by the guard band and the rerun ranks them among the trials that meet the reachable rows (see Ranking). The stored file is that of the rerun. Every trial completed, 29 of the 48 meet every reachable row at the schematic level, and 18 of them reach the band on every reachable row, all within the count of 260 devices. The best trial is number 38, which the default spec object now uses. The three that rank highest are below, with trial 3, the best of each out-of-reach row among the trials that meet the reachable rows:
+``studies/seed1.json`` holds the study of seed 1 with 48 trials over the box above, run by ``make study SEED=1`` on commit 60cc7ca pinned to four cores (``taskset -c 0-3``). It took 17 minutes. A rerun of the same command on commit 3153c78, pinned to two cores (``taskset -c 4,5``), took 35 minutes and wrote the same trials and the same best trial. A rerun on commit 75b00ae, whose decks set one ngspice thread, pinned to two cores (``taskset -c 6,7``) while a CI run used cores 0 and 1, took 1274 s (21 minutes) and wrote a file equal to the stored one. Only the best trial of each out-of-reach row changed, to trial 3, because the first run still ranked those rows by the guard band and the rerun ranks them among the trials that meet the reachable rows (see Ranking). The stored file is that of the rerun. Every trial completed, 29 of the 48 meet every reachable row at the schematic level, and 18 of them reach the band on every reachable row, all within the count of 260 devices. The best trial is number 38, which the default spec object now uses. The three that rank highest are below, with trial 3, the best of each out-of-reach row among the trials that meet the reachable rows:
 
 .. list-table::
    :header-rows: 1

@@ -56,7 +56,7 @@ The default sizing is the best trial of a stored study. To run a study, give its
 
     make study SEED=1             # 48 trials, stored as studies/seed1.json
 
-A study of 48 trials takes about 55 minutes on two cores. doc/study.rst describes what it searches, how it ranks the trials and how you reproduce a stored study. A directed study narrows the search box with a bounds file (`BOUNDS=studies/attempts/attempt2.toml`).
+A study of 48 trials takes about 21 minutes on two cores (doc/study.rst). doc/study.rst describes what it searches, how it ranks the trials and how you reproduce a stored study. A directed study narrows the search box with a bounds file (`BOUNDS=studies/attempts/attempt2.toml`).
 
 ## Device bound
 
