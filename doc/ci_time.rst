@@ -3,53 +3,61 @@ CI time
 
 The budgets are wall time on a two-core machine, measured with ``bash .ci/run`` on a clean clone with an empty HOME under ``taskset -c 0,1`` (the architecture, Budgets). The three geometry checks (rings, centroids and the kit's KLayout LVS) share one budget.
 
-Run of commit 75b00ae
----------------------
+Runs of commits 75b00ae and bae0f3b
+-----------------------------------
 
-Commit ab05836 splits ``make test`` into two pytest processes and makes every ngspice run of the project take one thread, and commit 75b00ae adds documents. The run of 75b00ae took a clean clone, an empty HOME and ``taskset -c 0,1`` on 2026-12-26 and ended green in 2631 s, with ``SIGNOFF OPEN`` for both forms. Its clone had no ``../shared`` beside it, so signoff's lock check printed N/A; ``signoff lock`` in the working tree passed. During make test and the lv sign-off a rerun of the study of seed 1 used cores 6 and 7 (:doc:`study`). The hv sign-off ran with nothing else on the machine.
+Commit ab05836 splits ``make test`` into two pytest processes and makes every ngspice run of the project take one thread. Commits 75b00ae and bae0f3b add documents only. Both runs took a clean clone, an empty HOME and ``taskset -c 0,1`` on 2026-12-26 and 2026-12-27 and ended green in 2631 s and 2959 s, with ``SIGNOFF OPEN`` for both forms. The clone of 75b00ae lay where signoff finds no locked files beside the project, so its lock check printed N/A, and ``signoff lock`` in the working tree passed. The clone of bae0f3b passed the lock check in both sign-offs. During make test and the lv sign-off of 75b00ae a rerun of the study of seed 1 used cores 6 and 7 (:doc:`study`). Nothing else ran on the machine during the rest of that run or during the run of bae0f3b.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - 75b00ae
+     - bae0f3b
      - Budget
      - Against it
    * - set-up of the virtual environment
      - 43 s
+     - 38 s
      - 1 minute
      - met
    * - make views
      - 15 s
+     - 12 s
      - 1 minute
      - met
    * - the four geometry checks (rings, centroids, rules, KLayout LVS of 21 cells two at a time)
      - 97 s
+     - 95 s
      - 2 minutes
      - met
    * - make test
      - 141 s
+     - 144 s
      - 4 minutes
-     - met, 99 s to spare
+     - met, at least 96 s to spare
    * - signoff mirror (body_mirror_pmos and the primitives)
      - 974 s
+     - 1105 s
      - 17 minutes
-     - met, 46 s to spare
+     - met in the first run, missed by 85 s in the second
    * - signoff mirror_hv (body_mirror_pmos_hv)
      - 1361 s
+     - 1565 s
      - 22 minutes
-     - missed by 41 s
+     - missed by 41 and 245 s
    * - CI as a whole
      - 2631 s
+     - 2959 s
      - 60 minutes
-     - met, 969 s to spare
+     - met, at least 641 s to spare
 
-make test took 307 and 310 s in the runs of 59da7be and fcb32c4 below. Two changes bring it to 141 s:
+make test took 307 and 310 s in the runs of 59da7be and fcb32c4 below. Two changes bring it to 141 and 144 s:
 
 - ngspice evaluates the OSDI devices on two OpenMP threads unless its variable ``num_threads`` is set, and it does not read OMP_NUM_THREADS, which the project set before. Two copies of one study deck (one candidate at tt, nine sweeps) run at once under ``taskset -c 0,1`` took 26 to 28 s of analysis each with the default, and 4.9 s each with ``set num_threads=1`` (one run alone took 4.3 s with two threads). Every deck that the project writes now sets one thread in its ``.control`` section, and every run that reads the kit's .spiceinit gets a copy with that line added. signoff already sets one thread in its own start-up file, so the sign-off runs are unchanged. The two-batch study test fell from 32 to 11 s. The trial of a second pytest process described under the runs of 36774f1 and a5b8338 (295 s) ran with two threads in every ngspice process.
 - make test runs two pytest processes at once, one with the suites of the study, the resistor array and the ROM tiles and one with the others. In a run of commit ab05836 on two otherwise idle cores (``taskset -c 0,1 make test``) they took 144 and 135 s and the whole target 145 s. One pytest process with the one-thread decks took 231 s, and on commit cf4dcfe, before either change, 266 and 286 s in two runs. The two tests of ``tools/study_benchmark.py`` now share one run at tt and sf (52 s).
 
-The lv sign-off met its line and the hv sign-off missed its line by 41 s in this run. Every hv spec row passed, and both forms end ``SIGNOFF OPEN`` on their listed rows. The hv sign-off took 1134 to 1494 s in the last four timed runs, and ``javelin:budgets`` in ``signoff/pending`` keeps that line.
+Neither change reaches the sign-off runs, which take the committed testbenches and signoff's own start-up file. Their time still varies from run to run: the spec rows took 862 and 982 s of the lv sign-off and 1250 and 1451 s of the hv sign-off in these two runs, with the same netlists. The lv sign-off took 953 to 1105 s and the hv sign-off 1134 to 1565 s in the last five timed runs, so neither line holds reliably, and ``javelin:budgets`` in ``signoff/pending`` keeps both. Every hv spec row passed in both runs.
 
 Runs of commits fcb32c4 and 59da7be
 -----------------------------------
