@@ -68,9 +68,9 @@ commit-views: netlists benches
 	mkdir -p benches/hv
 	cp build/benches/hv/*.sp benches/hv/
 
-# Two pytest processes share the cores: one runs the suites of the study, whose decks run two ngspice
-# processes at a time, and of the drawn resistor and ROM cells, the other every other suite. The first
-# writes its report to build/test/second.out, which is printed when both have ended.
+# Two pytest processes share the cores. The second runs SECOND_TESTS, the suites of the study, whose
+# decks run two ngspice processes at a time, and of the drawn resistor and ROM cells. It writes its
+# report to build/test/second.out, which is printed when both have ended. The first runs the others.
 SECOND_TESTS := tests/test_study.py tests/test_study_benchmark.py tests/test_resistors.py tests/test_rom_bit.py
 test: $(PY)
 	@mkdir -p build/test

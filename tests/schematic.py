@@ -5,14 +5,13 @@ import subprocess
 
 from javelin_bias import simulation
 
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.tech", "ngspice")
-
 
 def run_schematic(folder, view, deck, corner="tt", temp=27, vdd=1.2):
     """Run deck (title line first) on view in a new folder, with both pMOS corner libraries loaded."""
+    kit = simulation.kit_folder("models/cornerMOSlv.lib", "models/cornerMOShv.lib")
     title, rest = deck.split("\n", 1)
-    text = "\n".join([title, f".lib {KIT}/models/cornerMOSlv.lib mos_{corner}",
-                      f".lib {KIT}/models/cornerMOShv.lib mos_{corner}", f".temp {temp:g}", f".param vdd={vdd:g}",
+    text = "\n".join([title, f".lib {kit}/models/cornerMOSlv.lib mos_{corner}",
+                      f".lib {kit}/models/cornerMOShv.lib mos_{corner}", f".temp {temp:g}", f".param vdd={vdd:g}",
                       view, rest])
     folder.mkdir()
     (folder / "run.sp").write_text(text)
