@@ -15,7 +15,7 @@ DESCRIPTIONS := build/spec/cells.json build/spec/cells_hv.json build/spec/primit
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PDK := ihp-sg13g2
 
-.PHONY: all views netlists benches gds test signoff study bound commit-views tools venv clean klayout-lvs check-rings check-centroids check-rules
+.PHONY: all views netlists benches schematics xschem check-xschem gds test signoff study bound commit-views tools venv clean klayout-lvs check-rings check-centroids check-rules
 
 all: views signoff
 
@@ -28,13 +28,14 @@ $(PY): pyproject.toml
 
 # Stop early on a missing tool
 tools:
-	@for tool in klayout ngspice signoff; do \
+	@for tool in klayout ngspice signoff xschem netgen; do \
 	  command -v $$tool >/dev/null || { echo "make: $$tool is not on PATH; it is needed to build and sign off the cells" >&2; exit 1; }; \
 	done
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "make: PDK_ROOT ($(PDK_ROOT)) does not hold ihp-sg13g2" >&2; exit 1; }
 
 views: benches
 	$(MAKE) --no-print-directory gds
+	$(MAKE) --no-print-directory schematics xschem
 
 netlists: $(PY)
 	$(PY) -m javelin_bias.netlist $(SPEC_ARG)
@@ -60,13 +61,46 @@ gds: tools netlists
 	  status=$$?; rm -rf $$scratch; test $$status -eq 0 || exit $$status; \
 	done
 
+# xschem schematics and symbols of the cells, and schematics of the benches beside their decks
+schematics: netlists benches
+	$(PY) -m javelin_bias.schematic --descriptions $(DESCRIPTIONS) --cells build/cells \
+	  --benches build/benches build/benches/hv
+
+# Netlist every committed schematic with xschem in batch, as a designer's xschem would. The cells are
+# netlisted as subcircuits; the benches find the cell symbols through XSCHEM_USER_LIBRARY_PATH.
+# xschem exits 1 with no netlist when HOME has no .xschem, and some runs started in quick succession
+# do the same unless undo_type is memory.
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM := XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/cells xschem -n -s -q -x --rcfile $(XSCHEMRC)
+xschem: tools
+	@mkdir -p $(HOME)/.xschem build/xschem/benches/hv
+	@for schematic in cells/*.sch; do \
+	  name=$$(basename $$schematic .sch); \
+	  $(XSCHEM) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem \
+	    -l build/xschem/$$name.log $$schematic || { echo "make: xschem failed on $$schematic" >&2; exit 1; }; \
+	  echo "netlisted $$schematic"; \
+	done
+	@for folder in benches benches/hv; do \
+	  for schematic in $$folder/*.sch; do \
+	    name=$$(basename $$schematic .sch); \
+	    $(XSCHEM) --tcl 'set undo_type memory' -o build/xschem/$$folder -l build/xschem/$$folder/$$name.log \
+	      $$schematic || { echo "make: xschem failed on $$schematic" >&2; exit 1; }; \
+	    echo "netlisted $$schematic"; \
+	  done; \
+	done
+
+# Match each cell's xschem netlist with its SPICE view, and each bench's with its deck
+check-xschem: $(PY)
+	$(PY) -m javelin_bias.checks.xschem --descriptions $(DESCRIPTIONS) --jobs 2
+
 # Copy the built views over the committed ones
-commit-views: netlists benches
+commit-views: netlists benches schematics
 	cp build/cells/*.spice cells/
 	cp build/cells/*.cdl cells/
-	cp build/benches/*.sp benches/
+	cp build/cells/*.sch build/cells/*.sym cells/
+	cp build/benches/*.sp build/benches/*.sch benches/
 	mkdir -p benches/hv
-	cp build/benches/hv/*.sp benches/hv/
+	cp build/benches/hv/*.sp build/benches/hv/*.sch benches/hv/
 
 # Two pytest processes share the cores. The second runs SECOND_TESTS, the suites of the study, whose
 # decks run two ngspice processes at a time, and of the drawn resistor and ROM cells. It writes its

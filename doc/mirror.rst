@@ -208,6 +208,23 @@ The dc testbench shunts every node with 1 POhm (``.option rshunt=1e15``), becaus
 
 The mc testbench solves with KLU (``.option klu``), which reorders the matrix of the hv form's extracted netlist in 5 ms against 110 to 190 ms for the kit's default solver, and takes the analysis of one run from 0.21 to 0.11 s. Over the 45 corners and points of sample 1 of the sign-off of commit d912d98 it moved ratio_pct by at most 0.004 percentage points on the hv form and 0.0001 on the lv form, and ``tests/test_guess.py::test_klu_leaves_the_mc_figure`` holds the figure within 0.01 % of the default solver on both schematics at ss, 125 C, 0.9 V. KLU cannot place a starting guess on a net that only sources touch, and stops the run there; every guessed net of the cells has devices on it. On the vout testbench KLU moved the droop of the lv form from 1.99851 to 1.99947 % at ss, -40 C, 1.32 V, close to the 2 % limit, so the other testbenches keep the default solver.
 
+Schematics in xschem
+--------------------
+
+Every cell has an xschem schematic and symbol beside its SPICE view (``cells/NAME.sch`` and ``cells/NAME.sym``), and every testbench has a schematic beside its deck (``benches/NAME.sch`` and ``benches/hv/NAME.sch``). ``python -m javelin_bias.schematic`` writes them from the same cell descriptions as the SPICE views, and from the bench decks, with the kit's device symbols (``sg13g2_pr``) at the sizes of the SPICE view (w is the total width of all fingers, ng the finger count). A cell's schematic places its devices in the rows of the floorplan, dummies at the row ends, with a net label on every pin. Its symbol carries the ports in the order of the SPICE view, with the directions of the pins table: supplies on top, ground at the bottom, outputs on the right and the other pins on the left. A bench schematic places the cell's symbol, the sources and the probes, and holds the analysis and the measurements in one code block.
+
+To open a cell or a bench, start xschem from the project's root with the kit's xschemrc and the cell folder on the library path, so that a bench finds the cell symbols:
+
+.. code-block:: sh
+
+   export PDK_ROOT=/opt/pdk PDK=ihp-sg13g2
+   export XSCHEM_USER_LIBRARY_PATH=$PWD/cells
+   xschem --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc benches/dc.sch
+
+To place the mirror in a schematic of your own, set the same library path and insert ``body_mirror_pmos.sym`` (or ``body_mirror_pmos_hv.sym``). Its netlist carries the cell's subcircuit from ``cells/body_mirror_pmos.sch``, and your deck loads the kit's models as the testbenches do. A bench schematic netlists to a deck that sets the supply from ``{vdd}``, so give that parameter, the corner library and the temperature before you run it. signoff supplies all three when it runs the committed decks.
+
+``make views`` writes the schematics under ``build/``, where signoff's rebuilt check holds the committed copies equal to them, and netlists every committed schematic with xschem in batch (``xschem -n -s -q -x`` with the kit's xschemrc) into ``build/xschem/``. A schematic that xschem netlists with an error stops the build. ``make check-xschem`` then matches each cell's netlist with its SPICE view in netgen, device for device with every size and with the ports in order (``javelin_bias/checks/xschem_netgen.tcl``), and runs each bench deck of both forms twice at tt, 27 C, 1.2 V, once as committed with the cell's SPICE view and once as xschem netlists its schematic. Every printed figure must agree within 0.01 %. CI runs the check after ``make views``. In the run of this change all 21 cells matched, and the figures of all ten benches agreed to the six digits that the decks print.
+
 Figures
 -------
 

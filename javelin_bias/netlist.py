@@ -11,6 +11,16 @@ from javelin_bias import spec as specs
 
 GENERATOR = "javelin_bias.netlist"
 
+# Direction and use of each port of the mirror block
+MIRROR_PINS = {
+    "VDD": {"direction": "inout", "use": "power"},
+    "VSS": {"direction": "inout", "use": "ground"},
+    "IREF": {"direction": "input", "use": "signal"},
+    "IN": {"direction": "input", "use": "signal"},
+    "BODY": {"direction": "inout", "use": "signal"},
+    "OUT": {"direction": "output", "use": "signal"},
+}
+
 def row_ports(row):
     nets = [row["well"]]
     for device in row["devices"].values():
@@ -37,7 +47,55 @@ def describe(spec):
         cells[name + suffix]["ports"] = row_ports(cells[name + suffix]["rows"][0])
     for name in ("cc_mirror" + suffix, "nwell_island" + suffix):
         cells[name + "_abut"] = abut(name, cells[name])
+
+    # Pins: the block's own table, which the islands cut from its rows keep for the block's nets
+    cells[spec.cell]["pins"] = {port: dict(MIRROR_PINS[port]) for port in cells[spec.cell]["ports"]}
+    for name in ("cc_mirror" + suffix, "nwell_island" + suffix):
+        cells[name]["pins"] = cell_pins(cells[name], cells, MIRROR_PINS)
+    for name in ("ptap_ring" + suffix, "ntap_ring" + suffix):
+        cells[name]["pins"] = cell_pins(cells[name], cells)
+    for name in ("cc_mirror" + suffix, "nwell_island" + suffix):
+        cells[name + "_abut"]["pins"] = abut_pins(cells[name + "_abut"], cells)
     return cells
+
+
+def cell_pins(cell, cells, block_pins=None):
+    """Direction and use of each port of a cell.
+
+    A net of the block keeps the block's pin. In a cell that no block owns, the substrate under an nMOS or
+    a resistor is ground and the n-well under a pMOS is power. Otherwise a net that is only a gate is an
+    input, and every other net is an inout signal.
+    """
+    roles = {}
+    for record in records(cell, cells):
+        kind = kit.DEVICES.get(record["model"], {}).get("kind", "resistor")
+        terminals = ("d", "g", "s", "b") if kind in ("nmos", "pmos") else ("p", "m", "b")
+        for terminal, net in zip(terminals, record["nets"]):
+            roles.setdefault(net, set()).add((kind, terminal))
+    pins = {}
+    for port in cell["ports"]:
+        role = roles.get(port, set())
+        if block_pins and port in block_pins:
+            pins[port] = dict(block_pins[port])
+        elif not block_pins and any(terminal == "b" for kind, terminal in role):
+            use = "power" if {kind for kind, terminal in role if terminal == "b"} == {"pmos"} else "ground"
+            pins[port] = {"direction": "inout", "use": use}
+        elif role and all(terminal == "g" for kind, terminal in role):
+            pins[port] = {"direction": "input", "use": "signal"}
+        else:
+            pins[port] = {"direction": "inout", "use": "signal"}
+    return pins
+
+
+def abut_pins(cell, cells):
+    """Pins of an abutted pair, those of its base under the copies' names."""
+    base = cells[cell["of"]]
+    shared = cell.get("shared", [])
+    pins = {}
+    for copy in (1, 2):
+        for port, pin in base["pins"].items():
+            pins[port if port in shared else f"{port}_{copy}"] = dict(pin)
+    return {port: pins[port] for port in cell["ports"]}
 
 
 def abut(name, base, shared=()):
@@ -57,7 +115,9 @@ def describe_primitives(primitives):
             row = floorplan.matched_pair_row(spec)
             cells[spec.cell] = {"kind": "island", "ports": row_ports(row), "rows": [row]}
             shared = [row["well"]] if row["tap"] == "ptap" else []
+            cells[spec.cell]["pins"] = cell_pins(cells[spec.cell], cells)
             cells[spec.cell + "_abut"] = abut(spec.cell, cells[spec.cell], shared)
+            cells[spec.cell + "_abut"]["pins"] = abut_pins(cells[spec.cell + "_abut"], cells)
         elif isinstance(spec, specs.ResistorSpec):
             units = floorplan.resistor_units(spec)
             nets = []
@@ -69,7 +129,9 @@ def describe_primitives(primitives):
                 "units": units, "dummy": "VSS", "dummies": floorplan.resistor_dummies("VSS"), "tap": "ptap",
                 "ports": sorted(nets) + ["VSS"],
             }
+            cells[spec.cell]["pins"] = cell_pins(cells[spec.cell], cells)
             cells[spec.cell + "_abut"] = abut(spec.cell, cells[spec.cell], ["VSS"])
+            cells[spec.cell + "_abut"]["pins"] = abut_pins(cells[spec.cell + "_abut"], cells)
         elif isinstance(spec, specs.BitSpec):
             tiles, word_lines, bit_lines = floorplan.bit_tiles(spec)
             cells[spec.cell] = {
@@ -77,6 +139,7 @@ def describe_primitives(primitives):
                 "w": spec.w_um, "l": spec.l_um, "tiles": tiles, "rows": len(word_lines),
                 "columns": len(bit_lines), "ports": bit_lines + ["VSS"] + word_lines,
             }
+            cells[spec.cell]["pins"] = cell_pins(cells[spec.cell], cells)
         else:
             raise TypeError(f"no primitive is drawn from {type(spec).__name__}")
     return cells
@@ -94,65 +157,94 @@ def finger_width(row, name):
     return row["devices"][name].get("w", row["w"])
 
 
-def row_devices(row, suffix="", rename=None, dummies=True):
-    """Instance lines of one row, dummies included unless told otherwise."""
+def mos_record(name, nets, model, w_um, l_um, fingers, place):
+    """One MOS device: nets in the order d g s b, the sizes as the kit's models and symbols take them."""
+    return {"name": name, "nets": list(nets), "model": model, "place": place,
+            "params": {"w": size_um(w_um), "l": size_um(l_um), "ng": str(fingers), "m": "1"}}
+
+
+def row_records(row, index=0, suffix="", rename=None, dummies=True, first_column=0):
+    """Devices of one row, dummies included unless told otherwise, placed left to right."""
     rename = rename or (lambda net: net + suffix)
-    lines = []
+    records = []
+    column = first_column
     for name, device in row["devices"].items():
         units = device["units"]
         gate = device.get("g", row["gate"])
-        lines.append(f"X{name}{suffix} {rename(device['d'])} {rename(gate)} {rename(device['s'])} "
-                     f"{rename(row['well'])} {row['model']} w={size_um(units * finger_width(row, name))} "
-                     f"l={size_um(row['l'])} "
-                     f"ng={units} m=1")
-    # Write the two end dummies of every line the row is folded into
+        nets = [rename(device["d"]), rename(gate), rename(device["s"]), rename(row["well"])]
+        records.append(mos_record(name + suffix, nets, row["model"], units * finger_width(row, name), row["l"],
+                                  units, (index, column)))
+        column += 1
+
+    # Add the two end dummies of every line the row is folded into
     well = rename(row["well"])
     folds = len(row["lines"]) if dummies else 0
-    for index in range(1, folds + 1):
-        line = str(index) if folds > 1 else ""
+    for fold in range(1, folds + 1):
+        line = str(fold) if folds > 1 else ""
         for side in ("L", "R"):
-            lines.append(f"XD{row['name']}{side}{line}{suffix} {well} {well} {well} {well} {row['model']} "
-                         f"w={size_um(row['w'])} l={size_um(row['l'])} ng=1 m=1")
-    return lines
+            records.append(mos_record(f"D{row['name']}{side}{line}{suffix}", [well] * 4, row["model"], row["w"],
+                                      row["l"], 1, (index, column)))
+            column += 1
+    return records
 
 
-def resistor_devices(cell, suffix="", rename=None):
-    """Instance lines of a resistor array, dummies included, on the substrate net VSS."""
+def resistor_records(cell, suffix="", rename=None, first_column=0):
+    """Units and dummies of a resistor array, left to right; the third net is the substrate VSS."""
     rename = rename or (lambda net: net + suffix)
-    size = f"w={size_um(cell['w'])} l={size_um(cell['l'])} b={cell['bends']} m=1"
-    return [f"X{unit['name']}{suffix} {rename(unit['top'])} {rename(unit['bottom'])} {rename('VSS')} "
-            f"{cell['model']} {size}" for unit in cell["units"] + cell["dummies"]]
+    params = {"w": size_um(cell["w"]), "l": size_um(cell["l"]), "b": str(cell["bends"]), "m": "1"}
+    return [{"name": unit["name"] + suffix, "nets": [rename(unit["top"]), rename(unit["bottom"]), rename("VSS")],
+             "model": cell["model"], "params": dict(params), "place": (0, first_column + column)}
+            for column, unit in enumerate(cell["units"] + cell["dummies"])]
 
 
-def bit_devices(cell):
-    """One nMOS per bit, source and body on VSS."""
-    return [f"X{tile['name']} {tile['d']} {tile['wl']} VSS VSS {cell['model']} w={size_um(cell['w'])} "
-            f"l={size_um(cell['l'])} ng=1 m=1" for tile in cell["tiles"]]
+def bit_records(cell):
+    """One nMOS per bit, source and body on VSS, placed by word line and bit line."""
+    return [mos_record(tile["name"], [tile["d"], tile["wl"], "VSS", "VSS"], cell["model"], cell["w"], cell["l"], 1,
+                       (tile["row"], tile["column"])) for tile in cell["tiles"]]
 
 
-def cell_devices(cell, suffix="", rename=None, dummies=True):
+def base_records(cell, suffix="", rename=None, dummies=True, first_column=0):
     if cell["kind"] in ("block", "island"):
-        return [line for row in cell["rows"] for line in row_devices(row, suffix, rename, dummies)]
+        return [record for index, row in enumerate(cell["rows"])
+                for record in row_records(row, index, suffix, rename, dummies, first_column)]
     if cell["kind"] == "resistors":
-        return resistor_devices(cell, suffix, rename)
+        return resistor_records(cell, suffix, rename, first_column)
     if cell["kind"] == "rom":
-        return bit_devices(cell)
-    raise ValueError(f"no SPICE view for a cell of kind '{cell['kind']}'")
+        return bit_records(cell)
+    raise ValueError(f"no devices for a cell of kind '{cell['kind']}'")
+
+
+def records(cell, cells, dummies=True):
+    """Every device of a cell; an abutted pair holds two copies of its base, the second to the right."""
+    if cell["kind"] != "abut":
+        return base_records(cell, dummies=dummies)
+    base = cells[cell["of"]]
+    shared = cell.get("shared", [])
+    devices = []
+    for copy in (1, 2):
+        def rename(net, copy=copy):
+            return net if net in shared else f"{net}_{copy}"
+        width = 1 + max((record["place"][1] for record in devices), default=-1)
+        devices += base_records(base, f"_{copy}", rename, dummies, width + (1 if devices else 0))
+    return devices
+
+
+def instance_line(record):
+    """One device as an X line of the SPICE view."""
+    params = " ".join(f"{key}={value}" for key, value in record["params"].items())
+    return f"X{record['name']} {' '.join(record['nets'])} {record['model']} {params}"
+
+
+def row_devices(row, suffix="", rename=None, dummies=True):
+    """Instance lines of one row, dummies included unless told otherwise."""
+    return [instance_line(record) for record in row_records(row, 0, suffix, rename, dummies)]
 
 
 def spice_view(name, cell, cells, dummies=True):
     """The SPICE view of one cell as text; without dummies for simulation only."""
     lines = [f"* {name}, generated by {GENERATOR}; do not edit"]
     lines.append(f".subckt {name} {' '.join(cell['ports'])}")
-    if cell["kind"] == "abut":
-        base = cells[cell["of"]]
-        shared = cell.get("shared", [])
-        for copy in (1, 2):
-            def rename(net, copy=copy):
-                return net if net in shared else f"{net}_{copy}"
-            lines.extend(cell_devices(base, f"_{copy}", rename))
-    else:
-        lines.extend(cell_devices(cell, dummies=dummies))
+    lines.extend(instance_line(record) for record in records(cell, cells, dummies))
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 

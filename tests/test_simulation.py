@@ -7,7 +7,7 @@ import subprocess
 import pytest
 
 from javelin_bias import bound, ekv, guess, simulation
-from javelin_bias.checks import resistance
+from javelin_bias.checks import resistance, xschem
 from javelin_bias.spec import MirrorSpec
 from javelin_bias.study import deck as decks
 
@@ -67,11 +67,12 @@ def test_ngspice_reads_one_thread_from_the_spiceinit(tmp_path):
     assert "threads = 1" in result.stdout.splitlines()
 
 
-def test_runs_of_the_ekv_and_resistance_checks_take_the_spiceinit(tmp_path):
+def test_runs_of_the_ekv_resistance_and_xschem_checks_take_the_spiceinit(tmp_path):
     (tmp_path / "ekv").mkdir()
     ekv.run_ngspice("check\nR1 a 0 1k\n.control\nop\n.endc\n.end\n", [], str(tmp_path / "ekv"))
     resistance.run_deck("check\nR1 a 0 1k\n.control\nop\n.endc\n.end\n", str(tmp_path / "resistance"))
-    for folder in ("ekv", "resistance"):
+    xschem.run_deck(["check", "R1 a 0 1k", ".control", "op", ".endc", ".end"], str(tmp_path / "xschem"), "check")
+    for folder in ("ekv", "resistance", "xschem"):
         assert (tmp_path / folder / ".spiceinit").read_text().splitlines()[-1] == simulation.ONE_THREAD
 
 

@@ -9,7 +9,7 @@ Two commands cover the normal work. Both create the virtual environment in `.ven
     make          # build every view of every cell from the default spec object, then sign off
     make test     # run the test suites
 
-`make` runs `make views` (SPICE views, testbenches and GDS under `build/`) and then `make signoff`, which signs off both forms of the mirror (`make signoff CONFIGS=mirror` runs one). `make test` runs the suites in two pytest processes, one for each core of a two-core machine. The second holds the suites of the study, the resistor array and the ROM tiles, and its report is printed after the first one's.
+`make` runs `make views` (SPICE views, xschem schematics and symbols, testbenches and GDS under `build/`) and then `make signoff`, which signs off both forms of the mirror (`make signoff CONFIGS=mirror` runs one). `make test` runs the suites in two pytest processes, one for each core of a two-core machine. The second holds the suites of the study, the resistor array and the ROM tiles, and its report is printed after the first one's.
 
 ## Tools you need
 
@@ -18,12 +18,22 @@ Two commands cover the normal work. Both create the virtual environment in `.ven
 | python3 (3.11 or newer) | the package and its tests |
 | KLayout with the kit's SG13_dev PCells | drawing the layouts |
 | ngspice | the testbenches, and their starting guesses, which `make views` reads from the schematics |
+| xschem and netgen | netlisting the schematics, and matching them with the SPICE views |
 | `signoff` | DRC, LVS, extraction and the specification over corners and mismatch |
 | the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | devices, models and rule decks |
 
 The Makefile sets `KLAYOUT_PATH` to the kit's KLayout folder for the layout step, because KLayout does not load SG13_dev without it, and sets `PDK=ihp-sg13g2` for ngspice. A missing tool stops `make` with a message that names it.
 
 `signoff` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make signoff` prints with its reasons.
+
+## Schematics
+
+Every cell has an xschem schematic and symbol in `cells/`, and every testbench a schematic beside its deck in `benches/` and `benches/hv/`. Open them with the kit's xschemrc and the cell folder on xschem's library path:
+
+    XSCHEM_USER_LIBRARY_PATH=$PWD/cells PDK=ihp-sg13g2 \
+      xschem --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc cells/body_mirror_pmos.sch
+
+`make check-xschem` matches xschem's netlist of each cell with its SPICE view and reruns each bench from its schematic. doc/mirror.rst (Schematics in xschem) describes both and how you place a cell in a schematic of your own.
 
 ## Your own spec
 
