@@ -15,7 +15,7 @@ DESCRIPTIONS := build/spec/cells.json build/spec/cells_hv.json build/spec/primit
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PDK := ihp-sg13g2
 
-.PHONY: all views netlists benches schematics xschem check-xschem gds test signoff study bound commit-views tools venv clean klayout-lvs check-rings check-centroids check-rules
+.PHONY: all views netlists benches lef schematics xschem check-xschem gds test signoff study bound commit-views tools venv clean klayout-lvs check-rings check-centroids check-rules
 
 all: views signoff
 
@@ -35,7 +35,7 @@ tools:
 
 views: benches
 	$(MAKE) --no-print-directory gds
-	$(MAKE) --no-print-directory schematics xschem
+	$(MAKE) --no-print-directory lef schematics xschem
 
 netlists: $(PY)
 	$(PY) -m javelin_bias.netlist $(SPEC_ARG)
@@ -60,6 +60,10 @@ gds: tools netlists
 	    -rd description=$$description -rd out=build/gds; \
 	  status=$$?; rm -rf $$scratch; test $$status -eq 0 || exit $$status; \
 	done
+
+# LEF abstracts of the drawn cells
+lef: $(PY)
+	$(PY) -m javelin_bias.lef --descriptions $(DESCRIPTIONS) --gds build/gds --out build/lef
 
 # xschem schematics and symbols of the cells, and schematics of the benches beside their decks
 schematics: netlists benches
@@ -94,10 +98,12 @@ check-xschem: $(PY)
 	$(PY) -m javelin_bias.checks.xschem --descriptions $(DESCRIPTIONS) --jobs 2
 
 # Copy the built views over the committed ones
-commit-views: netlists benches schematics
+commit-views: netlists benches lef schematics
 	cp build/cells/*.spice cells/
 	cp build/cells/*.cdl cells/
 	cp build/cells/*.sch build/cells/*.sym cells/
+	mkdir -p lef
+	cp build/lef/*.lef lef/
 	cp build/benches/*.sp build/benches/*.sch benches/
 	mkdir -p benches/hv
 	cp build/benches/hv/*.sp build/benches/hv/*.sch benches/hv/

@@ -96,6 +96,22 @@ The unit figure contains 48.7 ohm of extracted wiring. The rest is the kit model
 
 ``python -m javelin_bias.checks.sizes`` holds the gate length, finger width, finger count and total width of every MOS device in an extracted netlist equal to the SPICE view within 0.5 nm, device by device, matching devices by their nets. It runs on rom_bit_1, rom_bit_2x2 and matched_pair.
 
+LEF abstracts
+-------------
+
+Every cell has a LEF abstract in ``lef/NAME.lef``, the mirror cells of both forms included, so that a digital flow such as OpenROAD can place a block beside standard cells. ``python -m javelin_bias.lef`` writes it from the drawn GDS (``make views`` writes ``build/lef/``), with the layer names of the kit's technology LEF (``libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef``) and their GDS layers from the kit's layer map. Each abstract is a ``CLASS BLOCK`` macro whose size and origin come from the cell's boundary (prBoundary), so the macro's lower left corner is that of the boundary. It holds one pin for each port, in the order of the SPICE view, with the direction and use of the cell's pins table (the mirror's supply is ``USE POWER`` and its ground ``USE GROUND``). The pin's rectangles are the pin shapes that the top cell labels with the port's name. Every other metal shape of the cell, on every metal that it draws (Metal1 and Metal2 for the present cells), is an obstruction, so a router reaches a pin only at its pin shape.
+
+To place a cell, read the kit's technology LEF and the cell's LEF, and give the cell's GDS to the step that merges the layout:
+
+.. code-block:: tcl
+
+   read_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+   read_lef lef/body_mirror_pmos.lef
+
+In OpenROAD-flow-scripts the LEF goes in ``ADDITIONAL_LEFS`` and the GDS in ``ADDITIONAL_GDS``. A cell abstract has no site, because a block is not placed in a row. Only reading the abstracts into OpenROAD is tested. No cell has been placed and routed to in a flow yet, so whether a router reaches each pin past the obstructions is not known.
+
+signoff's lef check judges each committed abstract against its layout (size, pins on their own nets, all metal covered), and its rebuilt check holds the committed copies equal to the built ones. ``tests/test_lef.py`` reads every cell LEF into OpenROAD and fails on any warning or error, and compares the size, origin and one pin rectangle of rom_bit_2x2 (BL0) and cc_mirror (VG) with a KLayout query of a fresh drawing. A GDS that is missing, unreadable or has more than one top cell, a port without a labelled pin shape, a pin shape without a label, a label that names no port, a coordinate off the 5 nm grid and a metal that the technology LEF lacks each stop the writer with a message that names the cell, and nothing is written.
+
 Limits
 ------
 

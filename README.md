@@ -19,6 +19,7 @@ Two commands cover the normal work. Both create the virtual environment in `.ven
 | KLayout with the kit's SG13_dev PCells | drawing the layouts |
 | ngspice | the testbenches, and their starting guesses, which `make views` reads from the schematics |
 | xschem and netgen | netlisting the schematics, and matching them with the SPICE views |
+| OpenROAD | the test that reads every cell LEF |
 | `signoff` | DRC, LVS, extraction and the specification over corners and mismatch |
 | the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | devices, models and rule decks |
 
@@ -35,6 +36,10 @@ Every cell has an xschem schematic and symbol in `cells/`, and every testbench a
 
 `make check-xschem` matches xschem's netlist of each cell with its SPICE view and reruns each bench from its schematic. doc/mirror.rst (Schematics in xschem) describes both and how you place a cell in a schematic of your own.
 
+## LEF abstracts
+
+Every cell has a LEF abstract in `lef/`, written from its GDS by `make views`. Read the kit's technology LEF (`$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef`) and then the cell's LEF into OpenROAD, and add the cell's GDS where the flow merges the layout. doc/primitives.rst (LEF abstracts) describes them.
+
 ## Your own spec
 
 The default spec object is the specification's operating point. To build a mirror of another size, write the whole spec to a file, edit it, and pass it to make:
@@ -46,7 +51,7 @@ Every field must be present. A field that is missing, unknown, garbled or out of
 
 The unit counts of MB1 to MB6 come from the EKV model of the VDSAT generator (`.venv/bin/python -m javelin_bias.ekv --m 4 --n 4`), which doc/mirror.rst describes. A spec that the model cannot size stops the build in the same way.
 
-The committed views in `cells/` and `benches/` are those of the default spec object. After a change to the generators, `make commit-views` copies the built views over them.
+The committed views in `cells/`, `lef/` and `benches/` are those of the default spec object. After a change to the generators, `make commit-views` copies the built views over them.
 
 ## The form on sg13_hv_pmos
 
@@ -81,7 +86,7 @@ It runs outside CI. doc/out_of_reach.rst gives the table in short, its checks an
 | Document | Contents |
 |---|---|
 | doc/mirror.rst | the mirror, its sizing and the figures it meets |
-| doc/primitives.rst | the matched pair, the resistor array and the ROM bit tiles |
+| doc/primitives.rst | the matched pair, the resistor array, the ROM bit tiles and the LEF abstracts |
 | doc/checks.rst | the ring, centroid and KLayout LVS checks of the drawn cells |
 | doc/ci_time.rst | wall time of each CI step |
 | doc/study.rst | the sizing study, its ranking and the stored studies |
