@@ -227,11 +227,7 @@ def main(argv=None):
     except guess.GuessError as error:
         print(f"guess error: {error}", file=sys.stderr)
         return 2
-    decks = {name: make(spec, guessed) for name, make in BENCHES.items()}
-    for name, text in decks.items():
-        path = os.path.join(args.out, name + ".sp")
-        netlist.write_atomic(path, text)
-        print(f"wrote {path}")
+    netlist.write_all({os.path.join(args.out, name + ".sp"): make(spec, guessed) for name, make in BENCHES.items()})
     return 0
 
 

@@ -214,10 +214,7 @@ def main(argv=None):
     except LefError as error:
         print(f"lef error: {error}", file=sys.stderr)
         return 2
-    for name, text in texts.items():
-        path = os.path.join(args.out, name + ".lef")
-        netlist.write_atomic(path, text)
-        print(f"wrote {path}")
+    netlist.write_all({os.path.join(args.out, name + ".lef"): text for name, text in texts.items()})
     return 0
 
 

@@ -289,6 +289,13 @@ def write_atomic(path, text):
         raise
 
 
+def write_all(texts):
+    """Write every file of a mapping from path to text, each whole, and report it."""
+    for path, text in texts.items():
+        write_atomic(path, text)
+        print(f"wrote {path}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m javelin_bias.netlist",
                                      description="Write the cell descriptions, SPICE and CDL views.")
@@ -315,14 +322,10 @@ def main(argv=None):
     views = {name: spice_view(name, cell, cells) for name, cell in cells.items()}
     cdl_views = {name: cdl_view(name, cell, cells) for name, cell in cells.items()}
     description = json.dumps({"generator": GENERATOR, "spec": source, "cells": cells}, indent=1)
-    for name, text in views.items():
-        write_atomic(os.path.join(args.cells, name + ".spice"), text)
-        print(f"wrote {args.cells}/{name}.spice")
-    for name, text in cdl_views.items():
-        write_atomic(os.path.join(args.cells, name + ".cdl"), text)
-        print(f"wrote {args.cells}/{name}.cdl")
-    write_atomic(args.description, description + "\n")
-    print(f"wrote {args.description}")
+    files = {os.path.join(args.cells, name + ".spice"): text for name, text in views.items()}
+    files.update({os.path.join(args.cells, name + ".cdl"): text for name, text in cdl_views.items()})
+    files[args.description] = description + "\n"
+    write_all(files)
     return 0
 
 

@@ -410,9 +410,7 @@ def main(argv=None):
     except (SchematicError, OSError, ValueError, KeyError) as error:
         print(f"schematic error: {error}", file=sys.stderr)
         return 2
-    for path, text in texts.items():
-        netlist.write_atomic(path, text)
-        print(f"wrote {path}")
+    netlist.write_all(texts)
     return 0
 
 
