@@ -6,6 +6,8 @@ PY := $(VENV)/bin/python
 SPEC ?=
 SPEC_ARG := $(if $(SPEC),--spec $(SPEC))
 HV_SPEC ?= specs/body_mirror_pmos_hv.toml
+ROM_SPEC ?=
+ROM_SPEC_ARG := $(if $(ROM_SPEC),--spec $(ROM_SPEC))
 TRIALS ?= 48
 STUDY ?= seed$(SEED)
 BOUNDS ?=
@@ -41,11 +43,13 @@ netlists: $(PY)
 	$(PY) -m javelin_bias.netlist $(SPEC_ARG)
 	$(PY) -m javelin_bias.netlist --spec $(HV_SPEC) --description build/spec/cells_hv.json
 	$(PY) -m javelin_bias.netlist --primitives --description build/spec/primitives.json
+	$(PY) -m javelin_bias.netlist --rom $(ROM_SPEC_ARG) --description build/spec/rom.json
 
 # The starting guesses of the benches come from ngspice runs on the schematic
 benches: $(PY) tools
 	$(PY) -m javelin_bias.benches $(SPEC_ARG)
 	$(PY) -m javelin_bias.benches --spec $(HV_SPEC) --out build/benches/hv
+	$(PY) -m javelin_bias.rom $(ROM_SPEC_ARG) --out build/benches/rom
 
 # The descriptions are written again first, so that a change to the generators reaches the layouts
 gds: tools netlists
@@ -105,8 +109,9 @@ commit-views: netlists benches lef schematics
 	mkdir -p lef
 	cp build/lef/*.lef lef/
 	cp build/benches/*.sp build/benches/*.sch benches/
-	mkdir -p benches/hv
+	mkdir -p benches/hv benches/rom
 	cp build/benches/hv/*.sp build/benches/hv/*.sch benches/hv/
+	cp build/benches/rom/*.sp benches/rom/
 
 # Two pytest processes share the cores. The second runs SECOND_TESTS, the suites of the study, whose
 # decks run two ngspice processes at a time, and of the drawn resistor and ROM cells. It writes its
@@ -126,7 +131,7 @@ check-centroids: $(PY)
 	$(PY) -m javelin_bias.checks.centroids
 
 # Sign off every configuration, or those named in CONFIGS; a failed one fails the target after the rest run
-CONFIGS ?= mirror mirror_hv
+CONFIGS ?= mirror mirror_hv rom
 signoff: tools
 	@status=0; \
 	for config in $(CONFIGS); do \

@@ -11,11 +11,7 @@ starts the Newton iteration: the operating point that ngspice finds is the
 same with it and without it, within the solver's tolerance.
 """
 
-import os
 import re
-import shutil
-import subprocess
-import tempfile
 
 from javelin_bias import netlist, simulation
 from javelin_bias import spec as specs
@@ -89,21 +85,9 @@ def parse(text, count):
 
 def operating_points(spec, cases, temp):
     """Voltages of the guessed nets at tt and temp (C) for each case (supply in V, input and reference in A)."""
-    if shutil.which("ngspice") is None:
-        raise GuessError("ngspice", "ngspice is not on PATH; it reads the schematic's operating point")
-    deck = _deck(spec, cases, temp)
-    with tempfile.TemporaryDirectory() as folder:
-        path = os.path.join(folder, "guess.sp")
-        with open(path, "w") as handle:
-            handle.write(deck)
-        try:
-            result = subprocess.run(["ngspice", "-b", "guess.sp"], cwd=folder, capture_output=True, text=True,
-                                    timeout=TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            raise GuessError("ngspice", f"the operating points took more than {TIMEOUT_S} s") from None
-    if result.returncode != 0:
-        raise GuessError("ngspice", f"exited with {result.returncode}: {result.stderr.strip()[-400:]}")
-    return parse(result.stdout, len(cases))
+    output = simulation.run_ngspice(_deck(spec, cases, temp), GuessError, TIMEOUT_S,
+                                    "the schematic's operating points", spiceinit=False)
+    return parse(output, len(cases))
 
 
 class Guesses:

@@ -145,6 +145,81 @@ def describe_primitives(primitives):
     return cells
 
 
+# Direction and use of each port of the ROM read path
+def rom_pins(ports):
+    pins = {"VDD": {"direction": "inout", "use": "power"}, "VSS": {"direction": "inout", "use": "ground"},
+            "IREF": {"direction": "input", "use": "signal"}}
+    for port in ports:
+        if port.startswith("WL"):
+            pins[port] = {"direction": "input", "use": "signal"}
+        elif port.startswith("DOUT"):
+            pins[port] = {"direction": "output", "use": "signal"}
+    return {port: pins[port] for port in ports}
+
+
+def describe_rom(roms):
+    """The read path of each ROM code, and the mirror block that each one instantiates."""
+    cells = {}
+    for rom in roms:
+        mirror = describe(rom.mirror)[rom.mirror.cell]
+        if cells.get(rom.mirror.cell, mirror) != mirror:
+            raise specs.SpecError("mirror", f"two ROM cells hold different mirrors named {rom.mirror.cell}")
+        cells[rom.mirror.cell] = mirror
+        tiles, word_lines, bit_lines = floorplan.bit_tiles(rom_bits(rom))
+        ports = ["VDD", "VSS", "IREF"] + word_lines + [f"DOUT{index}" for index in range(len(bit_lines))]
+        cells[rom.cell] = {
+            "kind": "rom_path", "ports": ports, "pins": rom_pins(ports), "code": list(rom.code),
+            "tile": {"model": rom.tile_device, "w": rom.tile_w_um, "l": rom.tile_l_um},
+            "tiles": tiles, "word_lines": word_lines, "bit_lines": bit_lines,
+            "mirror": {"cell": rom.mirror.cell, "nets": ["VDD", "VSS", "IREF", "IN", "IN", "OUT"]},
+            "diode": {"model": rom.tile_device, "w": rom.diode_w_um, "l": rom.diode_l_um},
+            "source": {"model": "sg13_lv_pmos", "w": rom.source_w_um, "l": rom.source_l_um},
+            "inverter": {"n": {"model": rom.tile_device, "w": rom.inverter_n_w_um, "l": rom.inverter_l_um},
+                         "p": {"model": "sg13_lv_pmos", "w": rom.inverter_p_w_um, "l": rom.inverter_l_um}},
+        }
+    return cells
+
+
+def rom_bits(rom):
+    """The ROM's code as a bit-tile spec, for the tile floorplan."""
+    return specs.BitSpec(cell=rom.cell, device=rom.tile_device, w_um=rom.tile_w_um, l_um=rom.tile_l_um,
+                         code=rom.code)
+
+
+def rom_records(cell):
+    """Devices of a ROM read path: the array, the half-cell replica, the mirror, the distribution and the
+    inverters, placed in the array's rows and then one row for each part."""
+    tile = cell["tile"]
+    rows = len(cell["word_lines"])
+    records = [mos_record(record["name"], [record["d"], record["wl"], "VSS", "VSS"], tile["model"], tile["w"],
+                          tile["l"], 1, (record["row"], record["column"])) for record in cell["tiles"]]
+
+    # Two tiles in series with their gates on VDD draw half a cell's current out of the mirror's input
+    records += [mos_record("MR1", ["IN", "VDD", "RMID", "VSS"], tile["model"], tile["w"], tile["l"], 1, (rows, 0)),
+                mos_record("MR2", ["RMID", "VDD", "VSS", "VSS"], tile["model"], tile["w"], tile["l"], 1, (rows, 1))]
+    records.append({"name": "mirror", "nets": list(cell["mirror"]["nets"]), "model": cell["mirror"]["cell"],
+                    "params": {}, "place": (rows, 2)})
+
+    # Distribution: the mirror's output into an nMOS diode, copied out of a pMOS diode into eight sources
+    diode, source = cell["diode"], cell["source"]
+    for column, (name, nets, size) in enumerate((("MD", ["OUT", "OUT", "VSS", "VSS"], diode),
+                                                 ("MC", ["PBIAS", "OUT", "VSS", "VSS"], diode),
+                                                 ("MP", ["PBIAS", "PBIAS", "VDD", "VDD"], source))):
+        records.append(mos_record(name, nets, size["model"], size["w"], size["l"], 1, (rows + 1, column)))
+    for column, line in enumerate(cell["bit_lines"]):
+        records.append(mos_record(f"MS{column}", [line, "PBIAS", "VDD", "VDD"], source["model"], source["w"],
+                                  source["l"], 1, (rows + 2, column)))
+
+    # Sense inverters, DOUT high for a bit line pulled below half supply
+    n, p = cell["inverter"]["n"], cell["inverter"]["p"]
+    for column, line in enumerate(cell["bit_lines"]):
+        records.append(mos_record(f"MIP{column}", [f"DOUT{column}", line, "VDD", "VDD"], p["model"], p["w"], p["l"],
+                                  1, (rows + 3, column)))
+        records.append(mos_record(f"MIN{column}", [f"DOUT{column}", line, "VSS", "VSS"], n["model"], n["w"], n["l"],
+                                  1, (rows + 4, column)))
+    return records
+
+
 # SPICE views
 def size_um(value):
     """A size in um as a SPICE parameter, such as 0.5u."""
@@ -211,6 +286,8 @@ def base_records(cell, suffix="", rename=None, dummies=True, first_column=0):
         return resistor_records(cell, suffix, rename, first_column)
     if cell["kind"] == "rom":
         return bit_records(cell)
+    if cell["kind"] == "rom_path":
+        return rom_records(cell)
     raise ValueError(f"no devices for a cell of kind '{cell['kind']}'")
 
 
@@ -230,9 +307,10 @@ def records(cell, cells, dummies=True):
 
 
 def instance_line(record):
-    """One device as an X line of the SPICE view."""
-    params = " ".join(f"{key}={value}" for key, value in record["params"].items())
-    return f"X{record['name']} {' '.join(record['nets'])} {record['model']} {params}"
+    """One device or subcircuit as an X line of the SPICE view."""
+    words = [f"X{record['name']}", *record["nets"], record["model"]]
+    words += [f"{key}={value}" for key, value in record["params"].items()]
+    return " ".join(words)
 
 
 def row_devices(row, suffix="", rename=None, dummies=True):
@@ -241,8 +319,14 @@ def row_devices(row, suffix="", rename=None, dummies=True):
 
 
 def spice_view(name, cell, cells, dummies=True):
-    """The SPICE view of one cell as text; without dummies for simulation only."""
+    """The SPICE view of one cell as text; without dummies for simulation only.
+
+    A ROM read path holds the subcircuit of its mirror before its own.
+    """
     lines = [f"* {name}, generated by {GENERATOR}; do not edit"]
+    if cell["kind"] == "rom_path":
+        mirror = cell["mirror"]["cell"]
+        lines += spice_view(mirror, cells[mirror], cells, dummies).splitlines()[1:] + [""]
     lines.append(f".subckt {name} {' '.join(cell['ports'])}")
     lines.extend(instance_line(record) for record in records(cell, cells, dummies))
     lines.append(".ends")
@@ -254,9 +338,14 @@ def spice_view(name, cell, cells, dummies=True):
 ELEMENTS = {**{model: "M" for model in kit.DEVICES}, kit.RPPD["model"]: "R"}
 
 
-def cdl_element(line):
-    """One instance line of a SPICE view as a CDL element, the letter of its model in place of the X."""
+def cdl_element(line, subcircuits=()):
+    """One instance line of a SPICE view as a CDL element, the letter of its model in place of the X.
+
+    An instance of a subcircuit of the view stays an X line.
+    """
     fields = line.split()
+    if fields and fields[0].startswith("X") and fields[-1] in subcircuits:
+        return line
     models = [field for field in fields[1:] if field in ELEMENTS]
     if not fields[0].startswith("X") or len(models) != 1:
         raise ValueError(f"no CDL element for the line '{line}'")
@@ -272,7 +361,8 @@ def cdl_view(name, cell, cells):
     """
     lines = spice_view(name, cell, cells).splitlines()
     lines[0] = f"* {name}, CDL view generated by {GENERATOR}; do not edit"
-    return "\n".join(cdl_element(line) if line.startswith("X") else line for line in lines) + "\n"
+    subcircuits = [cell["mirror"]["cell"]] if cell["kind"] == "rom_path" else []
+    return "\n".join(cdl_element(line, subcircuits) if line.startswith("X") else line for line in lines) + "\n"
 
 
 def write_atomic(path, text):
@@ -303,13 +393,21 @@ def main(argv=None):
                                        "the primitives (default: the default spec objects)")
     parser.add_argument("--primitives", action="store_true",
                         help="write the primitives at their default sizes instead of a mirror")
+    parser.add_argument("--rom", action="store_true",
+                        help="write the ROM read paths of the three signed-off codes, or with --spec those of a "
+                             "file of [[rom]] tables, instead of a mirror")
     parser.add_argument("--cells", default="build/cells", help="folder for the SPICE and CDL views")
     parser.add_argument("--description", default="build/spec/cells.json", help="description for the layout")
     args = parser.parse_args(argv)
     try:
+        if args.primitives and args.rom:
+            raise specs.SpecError("rom", "--rom and --primitives write different cells; give one of them")
         if args.primitives:
             source = "primitives"
             cells = describe_primitives(specs.load_primitives(args.spec))
+        elif args.rom:
+            source = "rom"
+            cells = describe_rom(specs.load_rom(args.spec))
         else:
             spec = specs.load(args.spec)
             source = spec.cell
@@ -318,9 +416,10 @@ def main(argv=None):
         print(f"spec error: {error}", file=sys.stderr)
         return 2
 
-    # Render everything before writing anything
-    views = {name: spice_view(name, cell, cells) for name, cell in cells.items()}
-    cdl_views = {name: cdl_view(name, cell, cells) for name, cell in cells.items()}
+    # Render everything before writing anything; a ROM description holds its mirror, whose views are the mirror's
+    written = {name: cell for name, cell in cells.items() if not args.rom or cell["kind"] == "rom_path"}
+    views = {name: spice_view(name, cell, cells) for name, cell in written.items()}
+    cdl_views = {name: cdl_view(name, cell, cells) for name, cell in written.items()}
     description = json.dumps({"generator": GENERATOR, "spec": source, "cells": cells}, indent=1)
     files = {os.path.join(args.cells, name + ".spice"): text for name, text in views.items()}
     files.update({os.path.join(args.cells, name + ".cdl"): text for name, text in cdl_views.items()})

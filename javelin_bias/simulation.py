@@ -1,6 +1,9 @@
 """Operating points and kit files of the simulations"""
 
 import os
+import shutil
+import subprocess
+import tempfile
 
 from javelin_bias import kit as facts
 from javelin_bias import spec as specs
@@ -56,3 +59,25 @@ def libraries(mirrors):
         if device in used and entry["corners"] not in names:
             names.append(entry["corners"])
     return names
+
+
+def run_ngspice(deck, error, timeout, what, spiceinit=True):
+    """Output of one batch run of a deck in a folder of its own, with the kit's .spiceinit and one thread.
+
+    A missing ngspice, a time-out and a run that exits non-zero raise error naming ngspice.
+    """
+    if shutil.which("ngspice") is None:
+        raise error("ngspice", f"ngspice is not on PATH; it runs {what}")
+    with tempfile.TemporaryDirectory() as folder:
+        if spiceinit:
+            write_spiceinit(folder, error=error)
+        with open(os.path.join(folder, "run.sp"), "w") as handle:
+            handle.write(deck)
+        try:
+            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                                    timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise error("ngspice", f"{what} took more than {timeout} s") from None
+    if result.returncode != 0:
+        raise error("ngspice", f"exited with {result.returncode} on {what}: {result.stderr.strip()[-400:]}")
+    return result.stdout

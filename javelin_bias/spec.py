@@ -46,20 +46,21 @@ class Fields:
     @classmethod
     def from_mapping(cls, data, where="spec"):
         """Build a spec from a complete mapping of every field."""
+        return cls(**cls.values(data, cls.fields(), where))
+
+    @classmethod
+    def values(cls, data, names, where, tables=()):
+        """Checked values of the named fields of a mapping, which holds them all and only them and tables."""
         if not isinstance(data, dict):
             raise SpecError(where, "must be a table of fields")
-        names = cls.fields()
-        unknown = sorted(set(data) - set(names))
+        unknown = sorted(set(data) - set(names) - set(tables))
         if unknown:
             raise SpecError(unknown[0], f"is not a field of {cls.__name__}")
         missing = [name for name in names if name not in data]
         if missing:
             raise SpecError(missing[0], "is missing")
         defaults = cls()
-        values = {}
-        for name in names:
-            values[name] = _coerce(name, data[name], getattr(defaults, name))
-        return cls(**values)
+        return {name: _coerce(name, data[name], getattr(defaults, name)) for name in names}
 
     @classmethod
     def from_toml(cls, path):
@@ -301,6 +302,144 @@ class BitSpec(Fields):
                     raise SpecError("code", f"bit '{bit}' in row {index} is neither 0 nor 1")
 
 
+def rom_code(rule):
+    """Eight words of eight bits, bit c of word k set where rule(k, c) holds."""
+    return tuple("".join("1" if rule(word, bit) else "0" for bit in range(ROM_BITS)) for word in range(ROM_WORDS))
+
+
+ROM_WORDS = 8
+ROM_BITS = 8
+
+
+@dataclasses.dataclass(frozen=True)
+class RomSpec(Fields):
+    """8x8 via-programmed ROM read path with a half-cell reference from one mirror.
+
+    Character c of word k is the bit that word line k reads on DOUTc. The
+    read bench holds each word line high from word_rise_ns to word_fall_ns of
+    its cycle and strobes DOUT at strobe_ns. The distribution's nMOS diode and
+    copy are diode_w_um by diode_l_um, its pMOS diode and the eight bit-line
+    sources source_w_um by source_l_um, each one finger.
+    """
+
+    TABLE = "rom"
+
+    cell: str = "rom8x8_checkerboard"
+    kit: str = facts.KIT
+    code: tuple = rom_code(lambda word, bit: (word + bit) % 2 == 0)
+    cycle_ns: float = 50.0
+    word_rise_ns: float = 1.0
+    word_fall_ns: float = 49.0
+    strobe_ns: float = 45.0
+    edge_ns: float = 0.5
+    tile_device: str = "sg13_lv_nmos"
+    tile_w_um: float = 0.5
+    tile_l_um: float = 0.13
+    diode_w_um: float = 2.0
+    diode_l_um: float = 1.0
+    source_w_um: float = 4.0
+    source_l_um: float = 1.0
+    inverter_n_w_um: float = 0.5
+    inverter_p_w_um: float = 1.0
+    inverter_l_um: float = 0.13
+    mirror: MirrorSpec = dataclasses.field(default_factory=MirrorSpec)
+
+    # Least time from the word line rising to the strobe, in ns
+    SETTLE_NS = 5.0
+
+    def __post_init__(self):
+        check_kit(self.kit)
+        if not isinstance(self.mirror, MirrorSpec):
+            raise SpecError("mirror", "must be a mirror spec object")
+        check_rom_code(self.code)
+        for field in ("cycle_ns", "word_rise_ns", "word_fall_ns", "strobe_ns", "edge_ns"):
+            if getattr(self, field) <= 0:
+                raise SpecError(field, f"must be positive, got {getattr(self, field)}")
+        if self.strobe_ns - self.word_rise_ns < self.SETTLE_NS - 1e-9:
+            raise SpecError("strobe_ns", f"the strobe at {self.strobe_ns:g} ns leaves "
+                                         f"{self.strobe_ns - self.word_rise_ns:g} ns after the word line rises at "
+                                         f"{self.word_rise_ns:g} ns, under the {self.SETTLE_NS:g} ns needed")
+        if not self.word_rise_ns + self.edge_ns <= self.strobe_ns < self.word_fall_ns:
+            raise SpecError("word_fall_ns", f"the word line must still be high at the strobe ({self.strobe_ns:g} ns), "
+                                            f"and it falls at {self.word_fall_ns:g} ns")
+        if self.word_fall_ns + self.edge_ns > self.cycle_ns + 1e-9:
+            raise SpecError("cycle_ns", f"the word line falls at {self.word_fall_ns:g} ns with a "
+                                        f"{self.edge_ns:g} ns edge, past the end of the {self.cycle_ns:g} ns cycle")
+        check_device("tile_device", self.tile_device, ("nmos",), ("sg13_lv_nmos",))
+        for width, length, device in (("tile_w_um", "tile_l_um", self.tile_device),
+                                      ("diode_w_um", "diode_l_um", "sg13_lv_nmos"),
+                                      ("source_w_um", "source_l_um", "sg13_lv_pmos"),
+                                      ("inverter_n_w_um", "inverter_l_um", "sg13_lv_nmos"),
+                                      ("inverter_p_w_um", "inverter_l_um", "sg13_lv_pmos")):
+            check_finger(width, getattr(self, width), (device,))
+            check_length(length, getattr(self, length), (device,))
+
+    @classmethod
+    def checkerboard(cls, **fields):
+        """Bit c of word k is set where k + c is even."""
+        return cls(cell="rom8x8_checkerboard", code=rom_code(lambda word, bit: (word + bit) % 2 == 0), **fields)
+
+    @classmethod
+    def diagonal(cls, **fields):
+        """Word k has bit k set."""
+        return cls(cell="rom8x8_diagonal", code=rom_code(lambda word, bit: word == bit), **fields)
+
+    @classmethod
+    def ones(cls, **fields):
+        """Every bit is set."""
+        return cls(cell="rom8x8_ones", code=rom_code(lambda word, bit: True), **fields)
+
+    @classmethod
+    def from_mapping(cls, data, where="rom"):
+        """Build a ROM spec from a complete table, its mirror a complete [rom.mirror] table."""
+        values = cls.values(data, [name for name in cls.fields() if name != "mirror"], where, ("mirror",))
+        if "mirror" not in data:
+            raise SpecError("mirror", f"is missing; write the mirror's fields in a [{where}.mirror] table")
+        return cls(mirror=MirrorSpec.from_mapping(data["mirror"], where=f"{where}.mirror"), **values)
+
+    def to_toml(self):
+        """One [[rom]] table and its [rom.mirror] table."""
+        lines = [line for line in Fields.to_toml(self).splitlines()[1:] if not line.startswith("mirror = ")]
+        mirror = self.mirror.to_toml().splitlines()[1:]
+        return "\n".join([f"[[{self.TABLE}]]"] + lines + ["", f"[{self.TABLE}.mirror]"] + mirror) + "\n"
+
+
+def check_rom_code(code):
+    """Refuse a code that is not eight words of eight bits of 0 or 1."""
+    if not isinstance(code, tuple) or not all(isinstance(word, str) for word in code):
+        raise SpecError("code", "must be a list of words, each a string of bits")
+    if len(code) != ROM_WORDS:
+        raise SpecError("code", f"holds {len(code)} words, not {ROM_WORDS}")
+    for index, word in enumerate(code):
+        if len(word) != ROM_BITS:
+            raise SpecError("code", f"word {index} holds {len(word)} bits, not {ROM_BITS}")
+        for bit in word:
+            if bit not in "01":
+                raise SpecError("code", f"bit '{bit}' in word {index} is neither 0 nor 1")
+
+
+# The signed-off codes of the ROM read path
+ROM_CODES = (RomSpec.checkerboard(), RomSpec.diagonal(), RomSpec.ones())
+
+
+def load_rom(path=None):
+    """ROM spec objects from a file of [[rom]] tables, or the three signed-off codes."""
+    if path is None:
+        return ROM_CODES
+    data = read_toml(path, "spec")
+    unknown = sorted(set(data) - {"rom"})
+    if unknown:
+        raise SpecError(unknown[0], f"is not a table of the ROM in {path}")
+    tables = data.get("rom")
+    if not isinstance(tables, list) or not tables:
+        raise SpecError("rom", f"{path} must hold one or more [[rom]] tables")
+    roms = tuple(RomSpec.from_mapping(table, where="rom") for table in tables)
+    cells = [rom.cell for rom in roms]
+    if len(set(cells)) != len(cells):
+        raise SpecError("cell", "two ROM tables name the same cell")
+    return roms
+
+
 # Primitive cells at their default sizes
 PRIMITIVES = (
     PairSpec(),
@@ -365,19 +504,23 @@ def load(path=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m javelin_bias.spec", description="Check or print a mirror spec.")
+    parser = argparse.ArgumentParser(prog="python -m javelin_bias.spec", description="Check or print a mirror or "
+                                                                                   "ROM spec.")
     parser.add_argument("spec", nargs="?", help="spec file with a [mirror] table (default: the default spec object)")
     parser.add_argument("--dump", action="store_true", help="print the spec as TOML")
+    parser.add_argument("--rom", action="store_true", help="a ROM spec file of [[rom]] tables (default: the three "
+                                                           "signed-off codes)")
     args = parser.parse_args(argv)
     try:
-        spec = load(args.spec)
+        objects = load_rom(args.spec) if args.rom else (load(args.spec),)
     except SpecError as error:
         print(f"spec error: {error}", file=sys.stderr)
         return 2
     if args.dump:
-        sys.stdout.write(spec.to_toml())
+        sys.stdout.write("\n".join(spec.to_toml() for spec in objects))
     else:
-        print(f"{spec.cell}: spec is valid")
+        for spec in objects:
+            print(f"{spec.cell}: spec is valid")
     return 0
 
 

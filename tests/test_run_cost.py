@@ -52,3 +52,23 @@ def test_costs_a_run_folder(tmp_path):
 def test_missing_bench_folder_fails(tmp_path):
     shutil.copytree(os.path.join(CASES, "run_cost"), tmp_path / "run")
     assert run_cost.main([str(tmp_path / "run"), "--benches", "dc"]) == 2
+
+
+def test_flatten_writes_one_device_for_each_finger():
+    text = ("XM1 IN VG VDD BODY sg13_lv_pmos w=468u l=5.4u ng=78 m=1\n"
+            "XM2 OUT VG VDD BODY sg13_lv_pmos w=6u l=5.4u ng=1 m=1\n"
+            "R1 a b 12.5\n")
+    lines = run_cost.flatten_fingers(text).splitlines()
+    assert len(lines) == 78 + 2
+    assert lines[0] == "XM1f1 IN VG VDD BODY sg13_lv_pmos w=6u l=5.4u ng=1 m=1"
+    assert lines[77] == "XM1f78 IN VG VDD BODY sg13_lv_pmos w=6u l=5.4u ng=1 m=1"
+    assert lines[78:] == ["XM2 OUT VG VDD BODY sg13_lv_pmos w=6u l=5.4u ng=1 m=1", "R1 a b 12.5"]
+    with pytest.raises(run_cost.CostError, match="is not a number"):
+        run_cost.flatten_fingers("XM1 a b c d sg13_lv_nmos w=wide l=1u ng=2 m=1\n")
+
+
+def test_point_picks_one_folder(tmp_path):
+    shutil.copytree(os.path.join(CASES, "run_cost"), tmp_path / "run")
+    assert run_cost.cost_bench(str(tmp_path / "run" / "spec"), "mc", 5, point="tt_sample_1")["runs"] == 1
+    with pytest.raises(run_cost.CostError, match="holds no run folder named tt_sample_9"):
+        run_cost.cost_bench(str(tmp_path / "run" / "spec"), "mc", 5, point="tt_sample_9")

@@ -6,9 +6,9 @@ import subprocess
 
 import pytest
 
-from javelin_bias import bound, ekv, guess, simulation
+from javelin_bias import bound, ekv, guess, netlist, rom, simulation
 from javelin_bias.checks import resistance, xschem
-from javelin_bias.spec import MirrorSpec
+from javelin_bias.spec import MirrorSpec, RomSpec
 from javelin_bias.study import deck as decks
 
 ANALYSIS = re.compile(r"^\s*(op|dc|ac|tran|noise)\b")
@@ -30,12 +30,15 @@ def one_thread_first(text):
 
 def test_every_deck_writer_sets_one_thread_before_its_analysis(tmp_path):
     spec = MirrorSpec()
+    roms = netlist.describe_rom([RomSpec()])
     size = bound.Size(100.0, 1.0, "none", (0.08,) * len(bound.TEMPS))
     written = {
         "study batch": decks.batch_deck("t", "tt", {"t0": spec}, [27.0], [1.2], str(tmp_path / "x.raw"), 1),
         "guess": guess._deck(spec, [(0.9, 5e-6, spec.iref_ua * 1e-6)], -40.0),
         "bound": bound.bound_deck("sg13_lv_pmos", "tt", [size], str(tmp_path / "b.raw")),
         "swing": bound.swing_deck("sg13_lv_pmos", "tt", 10.0, 1.0, 27.0, str(tmp_path / "s.raw")),
+        "rom guess": rom.guess_deck(RomSpec(), roms),
+        "rom read": rom.read_bench(RomSpec(), roms, {node: 0.5 for node in rom.guessed_nodes(roms[RomSpec().cell])}),
     }
     for name, text in written.items():
         print(f"{name}: {control(text)[:2]}")

@@ -22,7 +22,7 @@ import tempfile
 import time
 
 from javelin_bias import simulation
-from javelin_bias.checks import stepping
+from javelin_bias.checks import spice, stepping
 
 
 # rusage lines that every costed run must print, and the key of each
@@ -66,6 +66,26 @@ def count_elements(netlist):
     return devices, resistors
 
 
+def flatten_fingers(text):
+    """A netlist with every kit device of ng fingers written as ng devices of one finger each."""
+    lines = []
+    for line in text.splitlines():
+        fields = line.split()
+        params = dict(field.split("=", 1) for field in fields if "=" in field)
+        fingers = int(params.get("ng", "1")) if DEVICE_LINE.match(line) else 1
+        if fingers <= 1:
+            lines.append(line)
+            continue
+        width = spice.value(params["w"])
+        if width is None:
+            raise CostError(f"the width of '{line}' is not a number")
+        head = [field for field in fields if "=" not in field]
+        for finger in range(1, fingers + 1):
+            sizes = dict(params, w=f"{width / fingers * 1e6:.6g}u", ng="1")
+            lines.append(" ".join([f"{head[0]}f{finger}"] + head[1:] + [f"{key}={value}" for key, value in sizes.items()]))
+    return "\n".join(lines) + "\n"
+
+
 def with_rusage(deck):
     """The deck with `rusage all` as the last command of its control section."""
     if deck.count("\n.endc") != 1:
@@ -73,8 +93,8 @@ def with_rusage(deck):
     return deck.replace("\n.endc", "\nrusage all\n.endc", 1)
 
 
-def cost_run(folder):
-    """Cost of one run folder, run again in a copy."""
+def cost_run(folder, flatten=False):
+    """Cost of one run folder, run again in a copy, with its cell's fingers flattened if asked."""
     deck = os.path.join(folder, "run.sp")
     if not os.path.isfile(deck):
         raise CostError(f"{folder} holds no run.sp")
@@ -82,6 +102,14 @@ def cost_run(folder):
         for name in os.listdir(folder):
             if name.endswith((".sp", ".spice")):
                 shutil.copy(os.path.join(folder, name), copy)
+        if flatten:
+            cells = os.path.join(copy, "cells.spice")
+            if not os.path.isfile(cells):
+                raise CostError(f"{folder} holds no cells.spice to flatten")
+            with open(cells) as handle:
+                text = flatten_fingers(handle.read())
+            with open(cells, "w") as handle:
+                handle.write(text)
         try:
             simulation.write_spiceinit(copy)
         except simulation.KitError as error:
@@ -102,14 +130,21 @@ def cost_run(folder):
     return found
 
 
-def cost_bench(spec_folder, bench, count):
+def cost_bench(spec_folder, bench, count, point=None, flatten=False):
     folders = sorted(os.path.join(spec_folder, bench, name) for name in os.listdir(os.path.join(spec_folder, bench)))
-    folders = [folder for folder in folders if os.path.isdir(folder)][:count]
+    folders = [folder for folder in folders if os.path.isdir(folder)
+               and (point is None or os.path.basename(folder) == point)][:count]
     if not folders:
-        raise CostError(f"{spec_folder}/{bench} holds no run folder")
-    runs = [cost_run(folder) for folder in folders]
+        raise CostError(f"{spec_folder}/{bench} holds no run folder" + (f" named {point}" if point else ""))
+    runs = [cost_run(folder, flatten) for folder in folders]
     netlist = os.path.join(folders[0], "cells.spice")
-    devices, resistors = count_elements(netlist) if os.path.isfile(netlist) else (0, 0)
+    if os.path.isfile(netlist) and flatten:
+        with open(netlist) as handle:
+            text = flatten_fingers(handle.read())
+        devices = sum(1 for line in text.splitlines() if DEVICE_LINE.match(line))
+        resistors = sum(1 for line in text.splitlines() if RESISTOR_LINE.match(line))
+    else:
+        devices, resistors = count_elements(netlist) if os.path.isfile(netlist) else (0, 0)
     mean = {key: sum(run[key] for run in runs) / len(runs) for key in runs[0]}
     mean.update(runs=len(runs), devices=devices, resistors=resistors,
                 stepped=sum(run["stepping"] for run in runs), first=os.path.basename(folders[0]))
@@ -121,6 +156,9 @@ def main(argv=None):
     parser.add_argument("run", help="signoff's folder of the run, such as build/signoff/mirror_hv")
     parser.add_argument("--count", type=int, default=3, help="runs of each bench, the first in sorted order")
     parser.add_argument("--benches", default="dc,vout,supply,mc,range")
+    parser.add_argument("--point", help="cost only the run folder of this name in each bench, such as tt_temp_27")
+    parser.add_argument("--flatten", action="store_true",
+                        help="write every kit device of ng fingers as ng devices of one finger before the run")
     args = parser.parse_args(argv)
     if args.count < 1:
         print("run_cost: --count must be at least 1", file=sys.stderr)
@@ -131,7 +169,7 @@ def main(argv=None):
         for bench in args.benches.split(","):
             if not os.path.isdir(os.path.join(spec_folder, bench)):
                 raise CostError(f"{spec_folder} holds no folder of the {bench} bench")
-            row = cost_bench(spec_folder, bench, args.count)
+            row = cost_bench(spec_folder, bench, args.count, args.point, args.flatten)
             print(f"{bench} {row['runs']} {row['devices']} {row['resistors']} {row['wall_s']:.2f} "
                   f"{row['expansion_s']:.2f} {row['analysis_s']:.3f} {row['iterations']:.0f} {row['stepped']} "
                   f"{row['first']}")
