@@ -3,6 +3,32 @@ CI time
 
 The budgets are wall time on a two-core machine, measured with ``bash .ci/run`` on a clean clone with an empty HOME under ``taskset -c 0,1`` (the architecture, Budgets). The three geometry checks (rings, centroids and the kit's KLayout LVS) share one budget.
 
+ROM read path
+-------------
+
+``tools/run_cost.py build/signoff/rom --benches read_checkerboard --point tt_temp_27 --count 1`` reran the tt, 27 C run of the checkerboard bench that ``signoff run signoff/rom.toml`` at commit 1f0ff61 left, on core 0 of an otherwise idle machine. With ``--flatten`` it first writes every kit device of the run's netlist that has ng fingers as ng devices of one finger, which is the deck of the plan's 6.9 s figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Devices
+     - Wall time
+     - Expansion
+     - Analysis and iterations
+   * - as signoff runs it on the schematic
+     - 114
+     - 3.96 to 4.05 s (three runs)
+     - 0.23 to 0.27 s
+     - 2.95 to 3.11 s, 3266
+   * - every finger a device
+     - 324
+     - 10.33 and 11.45 s (two runs)
+     - 0.68 and 0.78 s
+     - 8.43 and 9.10 s, 3268
+
+The flattened deck costs more than the plan's 6.9 s, whose probe was not this bench. The sign-off runs the netlist as written, with the mirror's fingers in one device each, and the whole ROM sign-off on the schematic took 98 s on cores 4 and 5 at commit 1f0ff61, while a CI run used cores 0 and 1.
+
 Runs of commits 75b00ae and bae0f3b
 -----------------------------------
 

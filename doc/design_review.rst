@@ -154,3 +154,38 @@ The third round reviewed the cost of a sign-off run, the models' stated ranges a
      - The sinks are drawn at L = 10 um, the top of the stated range, so the first remedy for the drift of the saturation current, a longer MB4, would be refused.
      - No sink is longer than 10 um. On the hv form the drift (4.91 to 6.32 uA) costs the ratio error 16 points of margin but gives the input voltage, the row of least margin, 2 points, so a cascoded MB4 or a series stack of 10 um units would lower the least margin (to 2.6 and 3.8 % at the schematic level, against 4.8 %). The sinks are kept as drawn, and the comparison is given in :doc:`mirror`.
      - The saturation-current figure of the dc testbench on both forms in the sign-off runs named in :doc:`mirror`.
+
+Review of the ROM read path
+---------------------------
+
+The fourth round reviewed the plan of the ROM read path against schematic-level probes of the whole path. Cases 20 and the layout half of case 19 belong to the ROM layout, which is not drawn yet, so their tests are not built and the binding ROM rows stay in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 34 27 27
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 18
+     - high
+     - With eight 468 um copies of M2 sourcing the bit lines, the all-ones code reads its first cycle wrong at tt and ss, -40 and 27 C. The eight outputs leave their linear region at once, their channel charge pulls VG down, and the BODY loop needs 150 to 200 ns to recover.
+     - One instance of body_mirror_pmos drives an nMOS diode, whose copy feeds a pMOS diode and eight small pMOS sources at L = 1 um, one per bit line (:doc:`rom`, Parts). The nMOS diode holds M2 between 0.3 V and half supply. The ROM's supply is 0.9 V only.
+     - The read bench of all three codes at all nine points, from the operating point with every word line low, in ``signoff run signoff/rom.toml`` on the schematic (:doc:`rom`, Figures on the schematic): no error in any code, margins of at least 361 mV, and vm2_mv of 338 to 377 mV.
+   * - 19
+     - high
+     - The eight-output path costs 19.9 s a run flattened, so its 65 transients would miss the ROM's 10 minutes before DRC, LVS and extraction.
+     - The distribution of case 18 brings the path to 114 devices as signoff runs it (324 with every finger of the mirror a device of its own). The ROM's cost is timed on the schematic now and on the extracted path once it is drawn.
+     - ``tools/run_cost.py`` on the tt, 27 C run of read_checkerboard, as signoff runs it and flattened, and the timed ``bash .ci/run`` in :doc:`ci_time`. The timing on the extracted path is not done yet, because the layout is not drawn.
+   * - 20
+     - high
+     - Under a layout fault signoff names an unlabelled inner net by its place, so the bench's measures of the bit lines would find no vector, and neither via_missing nor replica_single could be caught.
+     - BL0 to BL7, IN, OUT and every inner net that the read bench reads or sets are to be labelled on metal in the top cell of each ROM layout.
+     - Not built yet: it comes with the layout and its faults, and ``rom:spec:checkerboard_errors`` and ``rom:spec:checkerboard_margin`` in ``signoff/pending`` name the faults that must fail them.
+   * - 21
+     - medium
+     - access_ns timed from the word line of its own cycle is negative for a falling DOUT, which follows the previous word line falling, and a measure that finds no edge would void the run.
+     - A rising DOUT is timed from its own word line rising and a falling DOUT from the previous word line falling, each searched between the previous strobe and its own. A measure that finds no edge makes the bench print no access_ns.
+     - access_ns of ``signoff run signoff/rom.toml`` at all nine points (the stretch row access_time). ``tests/test_rom.py::test_margin_and_access_read_off_the_waveform`` reads it off the waveform at tt, 27 C, and ``test_word_line_that_never_rises_prints_no_access_time`` shows that a missing edge prints no figure.

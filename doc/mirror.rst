@@ -211,7 +211,7 @@ The mc testbench solves with KLU (``.option klu``), which reorders the matrix of
 Schematics in xschem
 --------------------
 
-Every cell has an xschem schematic and symbol beside its SPICE view (``cells/NAME.sch`` and ``cells/NAME.sym``), and every testbench has a schematic beside its deck (``benches/NAME.sch`` and ``benches/hv/NAME.sch``). ``python -m javelin_bias.schematic`` writes them from the same cell descriptions as the SPICE views, and from the bench decks, with the kit's device symbols (``sg13g2_pr``) at the sizes of the SPICE view (w is the total width of all fingers, ng the finger count). A cell's schematic places its devices in the rows of the floorplan, dummies at the row ends, with a net label on every pin. Its symbol carries the ports in the order of the SPICE view, with the directions of the pins table: supplies on top, ground at the bottom, outputs on the right and the other pins on the left. A bench schematic places the cell's symbol, the sources and the probes, and holds the analysis and the measurements in one code block.
+Every cell of both forms and every primitive has an xschem schematic and symbol beside its SPICE view (``cells/NAME.sch`` and ``cells/NAME.sym``), and every testbench of the mirror has a schematic beside its deck (``benches/NAME.sch`` and ``benches/hv/NAME.sch``). ``python -m javelin_bias.schematic`` writes them from the same cell descriptions as the SPICE views, and from the bench decks, with the kit's device symbols (``sg13g2_pr``) at the sizes of the SPICE view (w is the total width of all fingers, ng the finger count). A cell's schematic places its devices in the rows of the floorplan, dummies at the row ends, with a net label on every pin. Its symbol carries the ports in the order of the SPICE view, with the directions of the pins table: supplies on top, ground at the bottom, outputs on the right and the other pins on the left. A bench schematic places the cell's symbol, the sources and the probes, and holds the analysis and the measurements in one code block.
 
 To open a cell or a bench, start xschem from the project's root with the kit's xschemrc and the cell folder on the library path, so that a bench finds the cell symbols:
 
@@ -223,7 +223,7 @@ To open a cell or a bench, start xschem from the project's root with the kit's x
 
 To place the mirror in a schematic of your own, set the same library path and insert ``body_mirror_pmos.sym`` (or ``body_mirror_pmos_hv.sym``). Its netlist carries the cell's subcircuit from ``cells/body_mirror_pmos.sch``, and your deck loads the kit's models as the testbenches do. A bench schematic netlists to a deck that sets the supply from ``{vdd}``, so give that parameter, the corner library and the temperature before you run it. signoff supplies all three when it runs the committed decks.
 
-``make views`` writes the schematics under ``build/``, where signoff's rebuilt check holds the committed copies equal to them, and netlists every committed schematic with xschem in batch (``xschem -n -s -q -x`` with the kit's xschemrc) into ``build/xschem/``. A schematic that xschem netlists with an error stops the build. ``make check-xschem`` then matches each cell's netlist with its SPICE view in netgen, device for device with every size and with the ports in order (``javelin_bias/checks/xschem_netgen.tcl``), and runs each bench deck of both forms twice at tt, 27 C, 1.2 V, once as committed with the cell's SPICE view and once as xschem netlists its schematic. Every printed figure must agree within 0.01 %. CI runs the check after ``make views``. In the run of this change all 21 cells matched, and the figures of all ten benches agreed to the six digits that the decks print.
+``make views`` writes the schematics under ``build/``, where signoff's rebuilt check holds the committed copies equal to them, and netlists every committed schematic with xschem in batch (``xschem -n -s -q -x`` with the kit's xschemrc) into ``build/xschem/``. A schematic that xschem netlists with an error stops the build. ``make check-xschem`` then matches each cell's netlist with its SPICE view in netgen, device for device with every size and with the ports in order (``javelin_bias/checks/xschem_netgen.tcl``), and runs each bench deck of both forms twice at tt, 27 C, 1.2 V, once as committed with the cell's SPICE view and once as xschem netlists its schematic. Every printed figure must agree within 0.01 %. CI runs the check after ``make views``. In the CI run of commit 73b555f all 21 cells matched, and the figures of all ten benches agreed to the six digits that the decks print (a largest difference of 0 %).
 
 Figures
 -------

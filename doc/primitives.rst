@@ -99,7 +99,7 @@ The unit figure contains 48.7 ohm of extracted wiring. The rest is the kit model
 LEF abstracts
 -------------
 
-Every cell has a LEF abstract in ``lef/NAME.lef``, the mirror cells of both forms included, so that a digital flow such as OpenROAD can place a block beside standard cells. ``python -m javelin_bias.lef`` writes it from the drawn GDS (``make views`` writes ``build/lef/``), with the layer names of the kit's technology LEF (``libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef``) and their GDS layers from the kit's layer map. Each abstract is a ``CLASS BLOCK`` macro whose size and origin come from the cell's boundary (prBoundary), so the macro's lower left corner is that of the boundary. It holds one pin for each port, in the order of the SPICE view, with the direction and use of the cell's pins table (the mirror's supply is ``USE POWER`` and its ground ``USE GROUND``). The pin's rectangles are the pin shapes that the top cell labels with the port's name. Every other metal shape of the cell, on every metal that it draws (Metal1 and Metal2 for the present cells), is an obstruction, so a router reaches a pin only at its pin shape.
+Every drawn cell has a LEF abstract in ``lef/NAME.lef``, the mirror cells of both forms included, so that a digital flow such as OpenROAD can place a block beside standard cells. ``python -m javelin_bias.lef`` writes it from the drawn GDS (``make views`` writes ``build/lef/``), with the layer names of the kit's technology LEF (``libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef``) and their GDS layers from the kit's layer map. Each abstract is a ``CLASS BLOCK`` macro whose size and origin come from the cell's boundary (prBoundary), so the macro's lower left corner is that of the boundary. It holds one pin for each port, in the order of the SPICE view, with the direction and use of the cell's pins table (the mirror's supply is ``USE POWER`` and its ground ``USE GROUND``). The pin's rectangles are the pin shapes that the top cell labels with the port's name. Every other metal shape of the cell, on every metal that it draws (Metal1 and Metal2 for the present cells), is an obstruction, so a router reaches a pin only at its pin shape.
 
 To place a cell, read the kit's technology LEF and the cell's LEF, and give the cell's GDS to the step that merges the layout:
 

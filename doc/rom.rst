@@ -1,0 +1,184 @@
+ROM read path, 8x8
+==================
+
+The ROM read path is an 8x8 array of ROM bit tiles, programmed by where each tile's drain lands, and read by a current-mode sense column whose reference comes from one instance of ``body_mirror_pmos``. Each bit line is compared with half a cell current: a selected 1 cell sinks about twice the reference and pulls its bit line low, while a 0 cell or an unselected column sinks only leakage, so the reference holds the bit line near VDD. An inverter on each bit line gives DOUT, high for a 1. The read is static. There is no precharge, clock or latch, and the testbench strobes DOUT.
+
+The three signed-off codes are cells of their own, which differ only in the drains of their tiles:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Code
+   * - rom8x8_checkerboard
+     - bit c of word k is 1 where k + c is even
+   * - rom8x8_diagonal
+     - word k has only bit k set
+   * - rom8x8_ones
+     - every bit is 1
+
+The path has no layout yet. Every row of the specification is held on the schematic in ``signoff run signoff/rom.toml``, and each binding row stays in ``signoff/pending`` until the layout exists.
+
+Parts
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Devices
+     - Function
+   * - bit tile
+     - one sg13_lv_nmos of 0.5 um by 0.13 um per bit (M00 to M77), gate on its word line, source and body on VSS
+     - a 1 has its drain on its bit line; a 0 has it on a stub net of its own (D00 to D77)
+   * - half-cell replica
+     - two tiles in series (MR1, MR2), both gates on VDD
+     - draws about half a cell's current out of the mirror's IN
+   * - reference mirror
+     - one instance of body_mirror_pmos (Xmirror), IN and BODY tied
+     - copies the replica's current to its OUT
+   * - distribution
+     - an nMOS diode on OUT (MD) and its copy (MC), 2 um by 1 um; a pMOS diode (MP) and eight pMOS sources (MS0 to MS7), 4 um by 1 um
+     - sources one reference current into each bit line
+   * - sense inverter
+     - MIP0 to MIP7 (pMOS, 1 um by 0.13 um) and MIN0 to MIN7 (nMOS, 0.5 um by 0.13 um)
+     - DOUTk is high when bit line k lies below half supply
+
+The nMOS diode sets the voltage across M2 of the mirror, which must lie between 0.3 V and half supply, the range over which the mirror's rows hold. The read bench prints it as ``vm2_mv``, from the operating point with every word line low. The reference reaches each bit line through the pMOS diode, which carries the whole reference, rather than through eight copies of M2, so that the mirror's VG does not move when the eight bit lines switch at once.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - 0.9 V
+   * - VSS
+     - ground
+     - substrate, tile sources and nMOS sources
+   * - IREF
+     - input
+     - bias current of the reference mirror, Isat / k flowing into the pin (0.192 uA)
+   * - WL0 to WL7
+     - input
+     - word lines, one high at a time
+   * - DOUT0 to DOUT7
+     - output
+     - data out, high for a 1
+
+The SPICE view ``cells/rom8x8_CODE.spice`` holds the subcircuit of body_mirror_pmos before that of the read path, and the CDL view keeps the mirror as an X instance.
+
+Your own code
+-------------
+
+A ROM spec object (``RomSpec`` in ``javelin_bias/spec.py``) holds the cell name, the code as eight words of eight bits, the timing of the read bench, the sizes of the tiles, the distribution and the inverters, and the mirror's spec object. Character c of word k is the bit that word line k reads on DOUTc. To program a code of your own, write the three signed-off codes to a file, edit one of them or add a ``[[rom]]`` table with its own cell name, and pass the file to make:
+
+.. code-block:: sh
+
+   .venv/bin/python -m javelin_bias.spec --rom --dump > my_rom.toml
+   make views ROM_SPEC=my_rom.toml
+
+Each ``[[rom]]`` table needs every field and a complete ``[rom.mirror]`` table. A code that is not eight words of eight bits, a bit that is not 0 or 1, a tile size outside the range of the kit's model, a strobe less than 5 ns after the word line rises, a missing or unknown field and a file that is not TOML each stop the build with a message that names the field, before anything is written. ``make views`` writes the SPICE and CDL views of every cell of the file under ``build/cells`` and a read bench for each under ``build/benches/rom`` (``read_CODE.sp`` for a cell named ``rom8x8_CODE``).
+
+Read bench
+----------
+
+``python -m javelin_bias.rom`` writes one read bench for each code (``benches/rom/read_CODE.sp``). It starts from the operating point with every word line low and then reads words 0 to 7 twice, one 50 ns cycle each. Each word line rises at 1 ns and falls at 49 ns of its cycle with 0.5 ns edges, from an ideal source, and DOUT is strobed at 45 ns. The transient runs in 1 ns steps with ``.option klu``, and a ``.nodeset`` of the mirror's VG, VX and VC, the path's IN, OUT and PBIAS and every bit line gives the operating point a starting guess. The guess is the schematic's operating point at tt, -40 C and 0.9 V, which one ngspice run reads when the bench is written.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - errors
+     - bits read wrong at the 16 strobes
+   * - bits
+     - bits compared (128)
+   * - margin_mv
+     - the least distance of a bit line from half supply at the strobe, over the 128 bits, on the side that the code needs
+   * - access_ns
+     - the longest time from a word line edge to a DOUT change, both at half supply
+   * - vm2_mv
+     - the voltage across M2 of the mirror at the operating point
+
+A DOUT change is a strobe that reads otherwise than the strobe before it (the first strobe is compared with the operating point). A rising DOUT is timed from its own word line rising, a falling one from the previous word line falling, and each is searched between the previous strobe and its own. A falling DOUT follows the previous word line within a nanosecond, before its own word line rises. Every word line edge is measured too. A measure that finds no edge leaves its sentinel, and the bench then prints no access_ns, so that signoff fails the run instead of reading a zero. A change that the strobes do not see is not timed, such as the short fall of every DOUT of the all-ones code between two cycles. The measures of each strobe and edge print their own lines to ``/dev/null``, because ngspice prints a line for every measure, and the bench prints only the figures above.
+
+ngspice reads ``>`` and ``<`` in a command of the control section as a redirection of its output, so the bench compares with ``gt``, ``lt``, ``eq`` and ``ne``. ``tests/test_rom.py::test_bench_compares_with_gt_and_lt`` holds every bench to that.
+
+Figures on the schematic
+------------------------
+
+The figures below come from ``signoff run signoff/rom.toml`` at commit 1f0ff61, at tt, ss and ff, each at -40, 27 and 125 C and 0.9 V, on the schematic (the SPICE views). Every code reads its 128 bits with no error at all nine points, and the checkerboard code reads with no error in each of the 20 mismatch samples at tt, 27 C.
+
+Each cell is given by the margin_mv and access_ns of its own bench, and vm2_mv is the same for the three codes, because the reference does not see the array at the operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - checkerboard margin, access
+     - diagonal margin, access
+     - all-ones margin, access
+     - vm2_mv
+   * - tt, -40 C
+     - 370.1 mV, 0.449 ns
+     - 369.7 mV, 0.402 ns
+     - 370.1 mV, 0.518 ns
+     - 362.4
+   * - tt, 27 C
+     - 373.7 mV, 0.406 ns
+     - 371.4 mV, 0.354 ns
+     - 374.1 mV, 0.447 ns
+     - 344.7
+   * - tt, 125 C
+     - 379.3 mV, 0.334 ns
+     - 380.7 mV, 0.317 ns
+     - 381.7 mV, 0.364 ns
+     - 362.6
+   * - ss, -40 C
+     - 377.3 mV, 0.578 ns
+     - 378.8 mV, 0.476 ns
+     - 377.3 mV, 0.742 ns
+     - 349.0
+   * - ss, 27 C
+     - 378.8 mV, 0.484 ns
+     - 379.2 mV, 0.458 ns
+     - 378.9 mV, 0.643 ns
+     - 337.9
+   * - ss, 125 C
+     - 383.2 mV, 0.443 ns
+     - 383.5 mV, 0.414 ns
+     - 383.3 mV, 0.467 ns
+     - 347.8
+   * - ff, -40 C
+     - 361.4 mV, 0.344 ns
+     - 361.7 mV, 0.323 ns
+     - 363.9 mV, 0.408 ns
+     - 370.8
+   * - ff, 27 C
+     - 366.8 mV, 0.316 ns
+     - 366.8 mV, 0.303 ns
+     - 369.3 mV, 0.339 ns
+     - 349.9
+   * - ff, 125 C
+     - 378.2 mV, 0.275 ns
+     - 379.2 mV, 0.263 ns
+     - 378.4 mV, 0.294 ns
+     - 376.9
+
+The least margin is 361.4 mV (checkerboard at ff, -40 C), well above the 100 mV of the margin rows, and M2 sees 337.9 to 376.9 mV, inside the 0.3 V to half supply (450 mV) over which the mirror's rows hold. The longest access time is 0.742 ns (all-ones at ss, -40 C), against the 20 ns of the stretch row access_time, which holds the checkerboard code only. These are schematic figures, with no wire resistance or capacitance, so they say nothing yet about the bit-line load of a drawn array.
+
+Hand checks
+-----------
+
+``tests/test_rom.py::test_diagonal_read_with_the_checkerboard_bench`` reads the diagonal cell with the checkerboard bench. Word k of the checkerboard has the four bits c with k + c even, and bit k is one of them, so 3 bits of each of the 8 words differ, 24 bits in all and 48 over the 16 cycles, and the bench prints 48 errors. ``test_margin_and_access_read_off_the_waveform`` writes the bit lines, the outputs and the word lines of a checkerboard run at tt, 27 C with ``wrdata``, reads them in Python by linear interpolation between the printed points, and finds the bench's margin_mv within 0.5 mV and its access_ns within 0.02 ns (at commit 1f0ff61 the bench printed 373.673 mV and 0.406106 ns, and the waveform gave 373.673 mV and 0.4061 ns). ``test_word_line_that_never_rises_prints_no_access_time`` holds WL0 low: the four 1 bits of word 0 read wrong in both of its cycles (8 errors), and no access_ns is printed.
+
+Cost
+----
+
+One read run of the checkerboard bench at tt, 27 C costs 4.0 s on the schematic as signoff runs it (114 devices), and 10.3 to 11.5 s on a deck with every finger of the mirror written as a device of its own (324 devices), measured with ``tools/run_cost.py`` on one core (:doc:`ci_time`, ROM read path). The sign-off of the three codes on the schematic runs 27 code runs and 20 mismatch runs.

@@ -9,7 +9,7 @@ Two commands cover the normal work. Both create the virtual environment in `.ven
     make          # build every view of every cell from the default spec object, then sign off
     make test     # run the test suites
 
-`make` runs `make views` (SPICE views, xschem schematics and symbols, testbenches and GDS under `build/`) and then `make signoff`, which signs off both forms of the mirror (`make signoff CONFIGS=mirror` runs one). `make test` runs the suites in two pytest processes, one for each core of a two-core machine. The second holds the suites of the study, the resistor array and the ROM tiles, and its report is printed after the first one's.
+`make` runs `make views` (SPICE views, xschem schematics and symbols, testbenches and GDS under `build/`) and then `make signoff`, which signs off both forms of the mirror and the ROM read path (`make signoff CONFIGS=mirror` runs one). `make test` runs the suites in two pytest processes, one for each core of a two-core machine. The second holds the suites of the study, the resistor array and the ROM tiles, and its report is printed after the first one's.
 
 ## Tools you need
 
@@ -27,9 +27,18 @@ The Makefile sets `KLAYOUT_PATH` to the kit's KLayout folder for the layout step
 
 `signoff` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make signoff` prints with its reasons.
 
+## ROM read path
+
+The second block is an 8x8 via-programmed ROM read path whose half-cell reference comes from one instance of `body_mirror_pmos`. `make views` writes the SPICE and CDL views of its three signed-off codes (`rom8x8_checkerboard`, `rom8x8_diagonal`, `rom8x8_ones`) and a read bench for each in `benches/rom/`, and `signoff run signoff/rom.toml` holds them to the ROM's specification on the schematic, since the layout is not drawn yet. To program a code of your own:
+
+    .venv/bin/python -m javelin_bias.spec --rom --dump > my_rom.toml   # edit a code or add a [[rom]] table
+    make views ROM_SPEC=my_rom.toml
+
+doc/rom.rst describes the path, its pins, the bench and its figures.
+
 ## Schematics
 
-Every cell has an xschem schematic and symbol in `cells/`, and every testbench a schematic beside its deck in `benches/` and `benches/hv/`. Open them with the kit's xschemrc and the cell folder on xschem's library path:
+Every cell of both mirror forms and every primitive has an xschem schematic and symbol in `cells/`, and every testbench of the mirror a schematic beside its deck in `benches/` and `benches/hv/`. The ROM cells and their read benches have none yet. Open them with the kit's xschemrc and the cell folder on xschem's library path:
 
     XSCHEM_USER_LIBRARY_PATH=$PWD/cells PDK=ihp-sg13g2 \
       xschem --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc cells/body_mirror_pmos.sch
@@ -38,7 +47,7 @@ Every cell has an xschem schematic and symbol in `cells/`, and every testbench a
 
 ## LEF abstracts
 
-Every cell has a LEF abstract in `lef/`, written from its GDS by `make views`. Read the kit's technology LEF (`$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef`) and then the cell's LEF into OpenROAD, and add the cell's GDS where the flow merges the layout. doc/primitives.rst (LEF abstracts) describes them.
+Every drawn cell has a LEF abstract in `lef/`, written from its GDS by `make views`. The ROM cells are not drawn yet, so they have none. Read the kit's technology LEF (`$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef`) and then the cell's LEF into OpenROAD, and add the cell's GDS where the flow merges the layout. doc/primitives.rst (LEF abstracts) describes them.
 
 ## Your own spec
 
@@ -86,6 +95,7 @@ It runs outside CI. doc/out_of_reach.rst gives the table in short, its checks an
 | Document | Contents |
 |---|---|
 | doc/mirror.rst | the mirror, its sizing and the figures it meets |
+| doc/rom.rst | the ROM read path, its read bench and its figures on the schematic |
 | doc/primitives.rst | the matched pair, the resistor array, the ROM bit tiles and the LEF abstracts |
 | doc/checks.rst | the ring, centroid and KLayout LVS checks of the drawn cells |
 | doc/ci_time.rst | wall time of each CI step |
