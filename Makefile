@@ -17,7 +17,7 @@ DESCRIPTIONS := build/spec/cells.json build/spec/cells_hv.json build/spec/primit
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PDK := ihp-sg13g2
 
-.PHONY: all views netlists benches lef schematics xschem check-xschem gds test signoff study bound commit-views tools venv clean klayout-lvs check-rings check-centroids check-rules
+.PHONY: all views netlists benches lef schematics xschem check-xschem osdi check-veriloga fit-veriloga gds test signoff study bound commit-views tools venv clean klayout-lvs check-rings check-centroids check-rules
 
 all: views signoff
 
@@ -37,7 +37,7 @@ tools:
 
 views: benches
 	$(MAKE) --no-print-directory gds
-	$(MAKE) --no-print-directory lef schematics xschem
+	$(MAKE) --no-print-directory lef schematics xschem osdi
 
 netlists: $(PY)
 	$(PY) -m javelin_bias.netlist $(SPEC_ARG)
@@ -64,6 +64,30 @@ gds: tools netlists
 	    -rd description=$$description -rd out=build/gds; \
 	  status=$$?; rm -rf $$scratch; test $$status -eq 0 || exit $$status; \
 	done
+
+# Compile the Verilog-A model of the mirror; a compile error stops the build with OpenVAF's message
+VERILOGA ?= veriloga/body_mirror.va
+OSDI_OUT ?= build/osdi/body_mirror.osdi
+osdi:
+	@command -v openvaf >/dev/null || { echo "make: openvaf is not on PATH; it compiles $(VERILOGA)" >&2; exit 1; }
+	@mkdir -p $(dir $(OSDI_OUT))
+	openvaf $(VERILOGA) -o $(OSDI_OUT)
+
+# Hold the model to the extracted netlist of each form, which signoff extracts from the drawn layout
+MODEL_FORMS := --form body_mirror_pmos - benches veriloga/body_mirror_pmos.model \
+  --form body_mirror_pmos_hv $(HV_SPEC) benches/hv veriloga/body_mirror_pmos_hv.model
+check-veriloga: $(PY) tools
+	signoff extract signoff/mirror.toml body_mirror_pmos
+	signoff extract signoff/mirror_hv.toml body_mirror_pmos_hv
+	$(PY) -m javelin_bias.checks.veriloga $(MODEL_FORMS) --jobs 2
+
+# Fit the model cards of both forms to their extracted netlists, outside CI
+fit-veriloga: $(PY) tools
+	signoff extract signoff/mirror.toml body_mirror_pmos
+	signoff extract signoff/mirror_hv.toml body_mirror_pmos_hv
+	$(PY) veriloga/fit.py --cell body_mirror_pmos --benches benches --out veriloga/body_mirror_pmos.model
+	$(PY) veriloga/fit.py --cell body_mirror_pmos_hv --spec $(HV_SPEC) --benches benches/hv \
+	  --out veriloga/body_mirror_pmos_hv.model
 
 # LEF abstracts of the drawn cells
 lef: $(PY)
