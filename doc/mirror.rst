@@ -225,6 +225,178 @@ To place the mirror in a schematic of your own, set the same library path and in
 
 ``make views`` writes the schematics under ``build/``, where signoff's rebuilt check holds the committed copies equal to them, and netlists every committed schematic with xschem in batch (``xschem -n -s -q -x`` with the kit's xschemrc) into ``build/xschem/``. A schematic that xschem netlists with an error stops the build. ``make check-xschem`` then matches each cell's netlist with its SPICE view in netgen, device for device with every size and with the ports in order (``javelin_bias/checks/xschem_netgen.tcl``), and runs each bench deck of both forms twice at tt, 27 C, 1.2 V, once as committed with the cell's SPICE view and once as xschem netlists its schematic. Every printed figure must agree within 0.01 %. CI runs the check after ``make views``. In the CI run of commit 73b555f all 21 cells matched, and the figures of all ten benches agreed to the six digits that the decks print (a largest difference of 0 %).
 
+Verilog-A model
+---------------
+
+``veriloga/body_mirror.va`` is a behavioural model of the mirror at its six pins, for a designer who places the mirror in a larger block and wants it to simulate in a fraction of the transistor level's time. ``make views`` compiles it with OpenVAF to ``build/osdi/body_mirror.osdi``, and a compile error stops the build with OpenVAF's message. Load it with ``pre_osdi`` in the control section (or ``osdi`` in ``.spiceinit``), include the model card of the form (``veriloga/body_mirror_pmos.model`` or ``veriloga/body_mirror_pmos_hv.model``) and place it as an N device, with IN and BODY tied at the level above as for the cell:
+
+.. code-block:: spice
+
+   .include veriloga/body_mirror_pmos.model
+   Nmirror vdd 0 iref in in out body_mirror_pmos_model
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - What the model does there
+   * - VDD, VSS
+     - VDD supplies the input, body and output currents and draws the bias current ibias
+   * - IREF
+     - held at viref above VSS; k times the current into it is the saturation current isat
+   * - IN
+     - carries the channel current of the input device; the voltage across it, VDD less IN, is a cubic in x = itot / isat, where itot is the input current drawn out of IN and BODY together
+   * - BODY
+     - carries the forward current of the input device's source-well junction, exp(lnisd) (exp(V / (nd Vt)) - 1) with V the voltage of VDD over BODY
+   * - OUT
+     - sources the channel current times the copy gain g0 + g1 / x + g2 / x^2 + g3 x, the compliance factor 1 + lam (V - 1 V) with V across M2, and the supply factor 1 + sv (VDD - 1.2 V)
+
+Each of these parameters has two partners, ``_t1`` and ``_t2``, and takes the value p + p_t1 dT + p_t2 dT^2 at dT above 27 C. The file states the unit and range of every parameter, and a value outside its range stops the simulation with ngspice's message that names it (``Parameter k is out of bounds!``). The cubic holds for x from 0.5 to 12 (xlow and xhigh), and beyond it the voltage goes on along its tangent, so the model is meant for inputs of 5 to 50 uA at the reference that the spec gives.
+
+``veriloga/fit.py`` fits one model card per form to the extracted netlist (``signoff extract``), from the dc, vout and supply testbenches at the specification's corners tt (1.2 V, 27 C), ss (0.9 V, 125 C) and ff (1.32 V, -40 C). At each corner it fits the compliance slope to the vout sweep, the supply slope to the supply sweep, the cubic to the input voltage of the dc sweep by least squares, the junction's ideality to the body current against that voltage and its saturation current to the body current at 50 uA at the model's own voltage there, and the copy gain to the dc sweep's ratio by least squares. The three values of each parameter then give its quadratic in temperature. ``make fit-veriloga`` writes both cards. The values at 27 C are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - body_mirror_pmos
+     - body_mirror_pmos_hv
+   * - k
+     - 26
+     - 36
+   * - viref
+     - 0.24877
+     - 0.23161
+   * - vin0
+     - -0.065541
+     - 0.043793
+   * - vin1
+     - 0.15802
+     - 0.063472
+   * - vin2
+     - -0.016399
+     - -0.0069522
+   * - vin3
+     - 0.00068356
+     - 0.00030061
+   * - lnisd
+     - -27.868
+     - -34.052
+   * - nd
+     - 1.8543
+     - 1.2168
+   * - g0
+     - 1.0475
+     - 1.021
+   * - g1
+     - -0.11372
+     - 0.0038345
+   * - g2
+     - 0.17291
+     - 0.023383
+   * - g3
+     - -0.0024636
+     - -0.00042415
+   * - lam
+     - 0.032506
+     - 0.023343
+   * - sv
+     - -0.0030366
+     - -0.00015638
+   * - ibias
+     - 8.572e-07
+     - 7.3221e-07
+
+The cards hold the temperature terms as well. Because the three corners differ in process as well as in temperature and supply, these terms carry the process of the corners, so the model follows tt at 27 C, ss at 125 C and ff at -40 C, and between them it interpolates. The sf and fs corners and the mismatch are not modelled.
+
+``make check-veriloga`` extracts both forms with ``signoff extract`` and runs the dc, vout and supply testbenches on the extracted netlist and on the model at tt, ss and ff, each at the corner's own supply and temperature. The model's runs use the same decks without the lines that read the cell's inner nets (the replica of MB7 and the guesses of VG, VX and VC). The check prints each row figure of both and their difference against tolerances written once in ``javelin_bias/checks/veriloga.py``: 10 mV for the input voltage, 0.5 % absolute for the ratio error, the compliance and the supply change, and 0.1 % of the input for the body current. CI runs it after ``make views``. In the run of ``make check-veriloga`` at commit ea9cabd every figure held:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Figure
+     - Tolerance
+     - lv transistor, model, difference
+     - hv transistor, model, difference
+   * - tt
+     - vin_max_mv
+     - 10 mV
+     - 554.8, 558.4, +3.53
+     - 282.1, 283.9, +1.81
+   * - tt
+     - ratio_error_pct
+     - 0.5 %
+     - 9.001, 8.988, -0.0138
+     - 3.798, 3.797, -0.00119
+   * - tt
+     - body_pct
+     - 0.1 %
+     - 0.1795, 0.1795, -2e-06
+     - 2.694e-05, 2.691e-05, -3.04e-08
+   * - tt
+     - droop_pct
+     - 0.5 %
+     - 1.01, 0.988, -0.0221
+     - 0.7191, 0.7069, -0.0122
+   * - tt
+     - change_pct
+     - 0.5 %
+     - 0.5697, 0.5667, -0.00294
+     - 0.4899, 0.49, +9e-05
+   * - ss
+     - vin_max_mv
+     - 10 mV
+     - 493.6, 498.4, +4.74
+     - 336.8, 338.8, +2.06
+   * - ss
+     - ratio_error_pct
+     - 0.5 %
+     - 38.35, 38.39, +0.0431
+     - 2.872, 2.871, -0.00096
+   * - ss
+     - body_pct
+     - 0.1 %
+     - 38.28, 38.28, -0.0008
+     - 0.4467, 0.4464, -0.000266
+   * - ss
+     - droop_pct
+     - 0.5 %
+     - 0.6942, 0.6633, -0.0309
+     - 0.4233, 0.416, -0.00731
+   * - ss
+     - change_pct
+     - 0.5 %
+     - 2.113, 2.105, -0.00752
+     - 0.4502, 0.4481, -0.00217
+   * - ff
+     - vin_max_mv
+     - 10 mV
+     - 501.5, 504.5, +2.93
+     - 236.5, 237.9, +1.37
+   * - ff
+     - ratio_error_pct
+     - 0.5 %
+     - 11.7, 11.68, -0.0168
+     - 4.523, 4.521, -0.00154
+   * - ff
+     - body_pct
+     - 0.1 %
+     - 3.681e-05, 3.676e-05, -5.36e-08
+     - 2.526e-06, 2.162e-09, -2.52e-06
+   * - ff
+     - droop_pct
+     - 0.5 %
+     - 1.423, 1.386, -0.0365
+     - 0.9162, 0.9031, -0.0132
+   * - ff
+     - change_pct
+     - 0.5 %
+     - 0.7426, 0.7388, -0.00375
+     - 0.572, 0.5707, -0.00132
+
+The input voltage is the model's least close figure, 1.4 to 4.7 mV high, because the cubic is a least-squares fit over the sweep and the sweep's highest point lies at its end. The same run timed the tt dc sweep 3.4 times as fast on the model as on the lv extracted netlist and 5.3 times on the hv one. Both runs take under a second, so most of either is ngspice's start and the kit's model load. ``tests/test_veriloga.py`` holds the judging at each tolerance from both sides, picks the worst figure in both orders, refuses a missing or garbled figure, model card or sweep output, compiles a copy of the model with an error through ``make osdi``, and runs the model with k = 0.5, outside its range, which ngspice refuses by name.
+
 Figures
 -------
 

@@ -20,6 +20,7 @@ Two commands cover the normal work. Both create the virtual environment in `.ven
 | ngspice | the testbenches, and their starting guesses, which `make views` reads from the schematics |
 | xschem and netgen | netlisting the schematics, and matching them with the SPICE views |
 | OpenROAD | the test that reads every cell LEF |
+| OpenVAF | compiling the Verilog-A model |
 | `signoff` | DRC, LVS, extraction and the specification over corners and mismatch |
 | the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | devices, models and rule decks |
 
@@ -44,6 +45,10 @@ Every cell of both mirror forms and every primitive has an xschem schematic and 
       xschem --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc cells/body_mirror_pmos.sch
 
 `make check-xschem` matches xschem's netlist of each cell with its SPICE view and reruns each bench from its schematic. doc/mirror.rst (Schematics in xschem) describes both and how you place a cell in a schematic of your own.
+
+## Verilog-A model
+
+`veriloga/body_mirror.va` models the mirror at its pins, with one fitted model card for each form (`veriloga/body_mirror_pmos.model`, `veriloga/body_mirror_pmos_hv.model`). `make views` compiles it with OpenVAF to `build/osdi/body_mirror.osdi`, and `make check-veriloga` holds it to the extracted netlist of each form at tt, ss and ff. doc/mirror.rst (Verilog-A model) describes its pins, parameters and fit.
 
 ## LEF abstracts
 
