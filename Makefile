@@ -17,7 +17,7 @@ DESCRIPTIONS := build/spec/cells.json build/spec/cells_hv.json build/spec/primit
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PDK := ihp-sg13g2
 
-.PHONY: all views netlists benches lef schematics xschem check-xschem osdi check-veriloga fit-veriloga gds test signoff study bound commit-views tools venv clean klayout-lvs check-rings check-centroids check-rules
+.PHONY: all views netlists benches lef schematics xschem check-xschem osdi check-veriloga fit-veriloga datasheet check-datasheet commit-datasheet gds test signoff study bound commit-views tools venv clean klayout-lvs check-rings check-centroids check-rules
 
 all: views signoff
 
@@ -88,6 +88,26 @@ fit-veriloga: $(PY) tools
 	$(PY) veriloga/fit.py --cell body_mirror_pmos --benches benches --out veriloga/body_mirror_pmos.model
 	$(PY) veriloga/fit.py --cell body_mirror_pmos_hv --spec $(HV_SPEC) --benches benches/hv \
 	  --out veriloga/body_mirror_pmos_hv.model
+
+# Datasheets of both forms from the sign-off runs that make signoff leaves, with their plots
+DATASHEETS := body_mirror_pmos body_mirror_pmos_hv
+datasheet: $(PY) tools
+	signoff extract signoff/mirror.toml body_mirror_pmos
+	signoff extract signoff/mirror_hv.toml body_mirror_pmos_hv
+	$(PY) -m javelin_bias.datasheet --config mirror --benches benches --commit $$(git rev-parse --short HEAD)
+	$(PY) -m javelin_bias.datasheet --config mirror_hv --spec $(HV_SPEC) --benches benches/hv \
+	  --commit $$(git rev-parse --short HEAD)
+
+# Hold the figures of each committed datasheet to those that make datasheet wrote
+check-datasheet: $(PY)
+	@status=0; for cell in $(DATASHEETS); do \
+	  $(PY) -m javelin_bias.datasheet --compare doc/datasheet_$$cell.rst build/datasheet/datasheet_$$cell.rst \
+	    || status=1; \
+	done; exit $$status
+
+# Copy the datasheets and plots that make datasheet wrote over the committed ones
+commit-datasheet:
+	cp build/datasheet/*.rst build/datasheet/*.png doc/
 
 # LEF abstracts of the drawn cells
 lef: $(PY)

@@ -3,6 +3,67 @@ CI time
 
 The budgets are wall time on a two-core machine, measured with ``bash .ci/run`` on a clean clone with an empty HOME under ``taskset -c 0,1`` (the architecture, Budgets). The three geometry checks (rings, centroids and the kit's KLayout LVS) share one budget.
 
+Runs of commits 73b555f and 9bf2758
+-----------------------------------
+
+Commit 73b555f adds the xschem schematics and their check (``make check-xschem``), and 9bf2758 adds the LEF abstracts, the ROM read path on the schematic and ``signoff run signoff/rom.toml``. Both runs took a clean clone, an empty HOME and ``taskset -c 0,1`` on 2026-12-27 and ended green, in 2642 s and 2511 s, with ``SIGNOFF OPEN`` for every configuration and the lock check passed. Other jobs of this session ran on cores 2 to 5 during both runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - 73b555f
+     - 9bf2758
+     - Budget
+     - Against it
+   * - set-up of the virtual environment
+     - 52 s
+     - 47 s
+     - 1 minute
+     - met
+   * - make views
+     - 21 s
+     - 20 s
+     - 1 minute
+     - met
+   * - the four geometry checks (rings, centroids, rules, KLayout LVS of 21 cells two at a time)
+     - 109 s
+     - 93 s
+     - 2 minutes
+     - met
+   * - check xschem (21 cells in netgen, 10 benches run twice)
+     - 3 s
+     - 3 s
+     - no line of its own
+     -
+   * - make test
+     - 162 s
+     - 136 s
+     - 4 minutes
+     - met
+   * - signoff mirror
+     - 910 s
+     - 895 s
+     - 17 minutes
+     - met
+   * - signoff mirror_hv
+     - 1386 s
+     - 1239 s
+     - 22 minutes
+     - missed by 66 s in the first run, met in the second
+   * - signoff rom (the schematic only, 27 code runs and 20 mismatch runs)
+     - not run
+     - 78 s
+     - 10 minutes
+     - met
+   * - CI as a whole
+     - 2642 s
+     - 2511 s
+     - 60 minutes
+     - met, at least 958 s to spare
+
+The ROM's sign-off runs on the schematic until its layout exists, so its 78 s hold no extraction, no wire parasitics and none of its 18 faulted runs.
+
 ROM read path
 -------------
 

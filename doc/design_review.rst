@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the mirror, its second form and the ROM read path was reviewed by reading it against the specification and by rerunning its probes. Each table below lists a failing case that the review found, how severe it is, what was done about it, and the test or run that covers it. A case whose fix or test is not built yet says so, and its part stays in ``signoff/pending``. Figures from signoff come from the runs of commit 4660767 named in :doc:`mirror`, unless a row names another run.
+The plan of the mirror, its second form and the ROM read path was reviewed by reading it against the specification and by rerunning its probes. Each table below lists a failing case that the review found, how severe it is, what was done about it, and the test or run that covers it. A case whose fix or test is not built yet says so, and its part stays in ``signoff/pending``. Figures from signoff come from the sign-off runs of commit 4660767 (``signoff run signoff/mirror.toml`` and ``signoff/mirror_hv.toml``), unless a row names another run.
 
 First review of the plan
 ------------------------

@@ -400,67 +400,22 @@ The input voltage is the model's least close figure, 1.4 to 4.7 mV high, because
 Figures
 -------
 
-The figures below come from the sign-off runs of commit 4660767, each pinned to two cores while other jobs ran (``taskset -c 4,5 signoff run signoff/mirror.toml`` in the working copy and ``taskset -c 6,7 signoff run signoff/mirror_hv.toml`` on a clean clone). The sign-offs in ``bash .ci/run`` of commits 701a777 and ae0c629 (:doc:`ci_time`) print the same worst figures. Every binding row is measured on the netlist that signoff extracts from the layout with wire resistance and capacitance (``parasitics = "rc"``), at the five corners (tt, ss, ff, sf, fs) and at every point of the row's grid, and the worst point is given with its relative margin, (limit - value) / limit.
+The worst figure of every row of the specification, the point at which it is taken and its margin are given in the datasheets of the two forms, :doc:`datasheet_body_mirror_pmos` and :doc:`datasheet_body_mirror_pmos_hv`, with the curves of the copy ratio, the input voltage, the output current and the mismatch. ``make datasheet`` writes them from the sign-off runs that ``make signoff`` leaves, and each names the commit of its run. Every binding row is measured on the netlist that signoff extracts from the layout with wire resistance and capacitance (``parasitics = "rc"``), at the five corners (tt, ss, ff, sf, fs) and at every point of the row's grid.
+
+Two figures that no row holds come from the sign-off runs of commit 4660767:
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
-     - Limit
+   * - Figure
      - body_mirror_pmos (sg13_lv_pmos)
      - body_mirror_pmos_hv (sg13_hv_pmos)
-   * - input_voltage
-     - 350 mV
-     - 573.3 mV at ss, 27 C, 0.9 V, margin -63.8 %, not met
-     - 336.8 mV at ss, 125 C, 0.9 V, margin 3.8 %, met
-   * - ratio_error
-     - 5 %
-     - 38.3 % at ss, 125 C, 0.9 V, margin -667 %, not met
-     - 4.52 % at ff, -40 C, 1.32 V, margin 9.5 %, met
-   * - body_current
-     - 1 %
-     - 38.3 % at ss, 125 C, 0.9 V, margin -3728 %, not met
-     - 0.471 % at sf, 125 C, 0.9 V, margin 52.9 %, met
-   * - compliance
-     - 2 %
-     - 1.42 % at ff, -40 C, 1.32 V, margin 28.9 %, met
-     - 0.916 % at ff, -40 C, 1.32 V, margin 54.2 %, met
-   * - supply
-     - 3 %
-     - 2.11 % at ss, 125 C, margin 29.6 %, met
-     - 0.572 % at ff, -40 C, margin 80.9 %, met
-   * - mismatch (sigma of 40 samples)
-     - 1.6666 %
-     - 0.380 % at ss, 125 C, 0.9 V, margin 77.2 %, met
-     - 0.477 % at ff, -40 C, 1.32 V, margin 71.4 %, met
-   * - copy_gain (project row, 15 uA, 27 C)
-     - 5 %
-     - 1.16 % at ff, 27 C, 1.32 V, margin 76.7 %, met
-     - 1.57 % at ff, 27 C, 1.32 V, margin 68.6 %, met
-   * - op_stepping (project row, each mismatch run)
-     - 0
-     - 0 of 1,800 runs, met
-     - 0 of 1,800 runs, met
-   * - saturation current (isat_ua, no limit)
-     - 5 uA nominal
+   * - saturation current (isat_ua of the dc testbench, 5 uA nominal)
      - 5.21 to 6.08 uA
      - 4.91 to 6.32 uA
-   * - devices, dummies included (no limit)
-     - 260 lv, 390 hv
+   * - devices, dummies included (at most 260 lv and 390 hv)
      - 231
      - 388
-   * - area (stretch)
-     - 2500 um2
-     - 18255 um2, not met
-     - 14305 um2, not met
-   * - bias_current (stretch)
-     - 2 uA
-     - 0.897 uA at ff, 125 C, 1.32 V, met
-     - 0.786 uA at ff, 125 C, 1.32 V, met
-   * - decade_range (stretch)
-     - 5 %
-     - 54.8 % at ss, not met
-     - 8.40 % at ss, not met
 
 The extracted netlist of body_mirror_pmos holds 1863 fF of wiring capacitance and 872 wire resistors, that of body_mirror_pmos_hv 1311 fF and 1389 resistors, about 4 resistors for each device against about 6 in the cells of the earlier folds.
 

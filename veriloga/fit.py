@@ -33,26 +33,14 @@ class FitError(Exception):
 
 
 def waves(path, count):
-    """Columns of a wrdata file: the sweep and count waves, each written beside its own copy of the sweep."""
-    if not os.path.exists(path):
-        raise FitError(f"{path} was not written")
-    rows = []
-    with open(path) as handle:
-        for line in handle:
-            fields = line.split()
-            if not fields:
-                continue
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                raise FitError(f"{path} holds a line that is not numbers: {line.strip()}")
-            if len(values) != 2 * count:
-                raise FitError(f"{path} holds {len(values)} columns, not {2 * count}")
-            rows.append(values)
-    if len(rows) < 4:
-        raise FitError(f"{path} holds {len(rows)} points")
-    table = numpy.array(rows)
-    return table[:, 0], [table[:, 2 * index + 1] for index in range(count)]
+    """The sweep and count waves of a wrdata file as arrays, of at least four points."""
+    try:
+        sweep, columns = veriloga.read_waves(path, count)
+    except veriloga.ModelError as error:
+        raise FitError(str(error))
+    if len(sweep) < 4:
+        raise FitError(f"{path} holds {len(sweep)} points")
+    return numpy.array(sweep), [numpy.array(column) for column in columns]
 
 
 def sweeps(cell, benches, netlist, corner, point, folder):

@@ -120,6 +120,28 @@ def with_waves(deck, bench, name):
     return deck[:end] + [f"wrdata {name} {WAVES[bench]}"] + deck[end:]
 
 
+def read_waves(path, count):
+    """The sweep and count waves of a wrdata file, which writes each wave beside its own copy of the sweep."""
+    if not os.path.exists(path):
+        raise ModelError(f"{path} was not written")
+    rows = []
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise ModelError(f"{path} holds a line that is not numbers: {line.strip()}")
+            if len(values) != 2 * count:
+                raise ModelError(f"{path} holds {len(values)} columns, not {2 * count}")
+            rows.append(values)
+    if not rows:
+        raise ModelError(f"{path} holds no point")
+    return [row[0] for row in rows], [[row[2 * index + 1] for row in rows] for index in range(count)]
+
+
 def run(deck, folder, what):
     """Output and wall time of one run in its own folder, with one ngspice thread."""
     os.makedirs(folder, exist_ok=True)

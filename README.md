@@ -11,6 +11,8 @@ Two commands cover the normal work. Both create the virtual environment in `.ven
 
 `make` runs `make views` (SPICE views, xschem schematics and symbols, testbenches and GDS under `build/`) and then `make signoff`, which signs off both forms of the mirror and the ROM read path (`make signoff CONFIGS=mirror` runs one). `make test` runs the suites in two pytest processes, one for each core of a two-core machine. The second holds the suites of the study, the resistor array and the ROM tiles, and its report is printed after the first one's.
 
+After `make signoff`, `make datasheet` writes the datasheet of each form, with its plots, under `build/datasheet/`, and `make commit-datasheet` copies them over the ones in `doc/`.
+
 ## Tools you need
 
 | Tool | Used for |
@@ -21,6 +23,7 @@ Two commands cover the normal work. Both create the virtual environment in `.ven
 | xschem and netgen | netlisting the schematics, and matching them with the SPICE views |
 | OpenROAD | the test that reads every cell LEF |
 | OpenVAF | compiling the Verilog-A model |
+| matplotlib (installed into `.venv`) | the plots of the datasheets |
 | `signoff` | DRC, LVS, extraction and the specification over corners and mismatch |
 | the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | devices, models and rule decks |
 
@@ -100,6 +103,7 @@ It runs outside CI. doc/out_of_reach.rst gives the table in short, its checks an
 | Document | Contents |
 |---|---|
 | doc/mirror.rst | the mirror, its sizing and the figures it meets |
+| doc/datasheet_body_mirror_pmos.rst, doc/datasheet_body_mirror_pmos_hv.rst | datasheets of the two forms, generated from a sign-off run (`make datasheet`) |
 | doc/rom.rst | the ROM read path, its read bench and its figures on the schematic |
 | doc/primitives.rst | the matched pair, the resistor array, the ROM bit tiles and the LEF abstracts |
 | doc/checks.rst | the ring, centroid and KLayout LVS checks of the drawn cells |
