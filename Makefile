@@ -13,7 +13,7 @@ STUDY ?= seed$(SEED)
 BOUNDS ?=
 BOUNDS_ARG := $(if $(BOUNDS),--bounds $(BOUNDS))
 
-DESCRIPTIONS := build/spec/cells.json build/spec/cells_hv.json build/spec/primitives.json
+DESCRIPTIONS := build/spec/cells.json build/spec/cells_hv.json build/spec/primitives.json build/spec/rom_parts.json
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PDK := ihp-sg13g2
 
@@ -44,6 +44,7 @@ netlists: $(PY)
 	$(PY) -m javelin_bias.netlist --spec $(HV_SPEC) --description build/spec/cells_hv.json
 	$(PY) -m javelin_bias.netlist --primitives --description build/spec/primitives.json
 	$(PY) -m javelin_bias.netlist --rom $(ROM_SPEC_ARG) --description build/spec/rom.json
+	$(PY) -m javelin_bias.netlist --rom --parts $(ROM_SPEC_ARG) --description build/spec/rom_parts.json
 
 # The starting guesses of the benches come from ngspice runs on the schematic
 benches: $(PY) tools
@@ -160,7 +161,8 @@ commit-views: netlists benches lef schematics
 # Two pytest processes share the cores. The second runs SECOND_TESTS, the suites of the study, whose
 # decks run two ngspice processes at a time, and of the drawn resistor and ROM cells. It writes its
 # report to build/test/second.out, which is printed when both have ended. The first runs the others.
-SECOND_TESTS := tests/test_study.py tests/test_study_benchmark.py tests/test_resistors.py tests/test_rom_bit.py
+SECOND_TESTS := tests/test_study.py tests/test_study_benchmark.py tests/test_resistors.py tests/test_rom_bit.py \
+  tests/test_rom_array.py
 test: $(PY)
 	@mkdir -p build/test
 	@$(PY) -m pytest -q -p no:cacheprovider --basetemp=build/test/second $(SECOND_TESTS) > build/test/second.out 2>&1 & \

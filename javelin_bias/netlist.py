@@ -180,10 +180,22 @@ def describe_rom(roms):
     return cells
 
 
-def rom_bits(rom):
+def rom_bits(rom, cell=None):
     """The ROM's code as a bit-tile spec, for the tile floorplan."""
-    return specs.BitSpec(cell=rom.cell, device=rom.tile_device, w_um=rom.tile_w_um, l_um=rom.tile_l_um,
+    return specs.BitSpec(cell=cell or rom.cell, device=rom.tile_device, w_um=rom.tile_w_um, l_um=rom.tile_l_um,
                          code=rom.code)
+
+
+def describe_rom_parts(roms):
+    """The bit array of each ROM code, alone and abutted with a copy that shares its word lines and VSS."""
+    cells = {}
+    for rom in roms:
+        name = f"{rom.cell}_array"
+        cells.update(describe_primitives([rom_bits(rom, name)]))
+        shared = ["VSS"] + cells[name]["ports"][cells[name]["ports"].index("VSS") + 1:]
+        cells[name + "_abut"] = abut(name, cells[name], shared)
+        cells[name + "_abut"]["pins"] = abut_pins(cells[name + "_abut"], cells)
+    return cells
 
 
 def rom_records(cell):
@@ -272,10 +284,12 @@ def resistor_records(cell, suffix="", rename=None, first_column=0):
             for column, unit in enumerate(cell["units"] + cell["dummies"])]
 
 
-def bit_records(cell):
+def bit_records(cell, suffix="", rename=None, first_column=0):
     """One nMOS per bit, source and body on VSS, placed by word line and bit line."""
-    return [mos_record(tile["name"], [tile["d"], tile["wl"], "VSS", "VSS"], cell["model"], cell["w"], cell["l"], 1,
-                       (tile["row"], tile["column"])) for tile in cell["tiles"]]
+    rename = rename or (lambda net: net + suffix)
+    return [mos_record(tile["name"] + suffix, [rename(tile["d"]), rename(tile["wl"]), rename("VSS"), rename("VSS")],
+                       cell["model"], cell["w"], cell["l"], 1, (tile["row"], first_column + tile["column"]))
+            for tile in cell["tiles"]]
 
 
 def base_records(cell, suffix="", rename=None, dummies=True, first_column=0):
@@ -285,7 +299,7 @@ def base_records(cell, suffix="", rename=None, dummies=True, first_column=0):
     if cell["kind"] == "resistors":
         return resistor_records(cell, suffix, rename, first_column)
     if cell["kind"] == "rom":
-        return bit_records(cell)
+        return bit_records(cell, suffix, rename, first_column)
     if cell["kind"] == "rom_path":
         return rom_records(cell)
     raise ValueError(f"no devices for a cell of kind '{cell['kind']}'")
@@ -396,6 +410,7 @@ def main(argv=None):
     parser.add_argument("--rom", action="store_true",
                         help="write the ROM read paths of the three signed-off codes, or with --spec those of a "
                              "file of [[rom]] tables, instead of a mirror")
+    parser.add_argument("--parts", action="store_true", help="with --rom, write the drawn parts of the read paths")
     parser.add_argument("--cells", default="build/cells", help="folder for the SPICE and CDL views")
     parser.add_argument("--description", default="build/spec/cells.json", help="description for the layout")
     args = parser.parse_args(argv)
@@ -405,6 +420,9 @@ def main(argv=None):
         if args.primitives:
             source = "primitives"
             cells = describe_primitives(specs.load_primitives(args.spec))
+        elif args.rom and args.parts:
+            source = "rom parts"
+            cells = describe_rom_parts(specs.load_rom(args.spec))
         elif args.rom:
             source = "rom"
             cells = describe_rom(specs.load_rom(args.spec))
@@ -417,7 +435,8 @@ def main(argv=None):
         return 2
 
     # Render everything before writing anything; a ROM description holds its mirror, whose views are the mirror's
-    written = {name: cell for name, cell in cells.items() if not args.rom or cell["kind"] == "rom_path"}
+    written = {name: cell for name, cell in cells.items()
+               if not args.rom or args.parts or cell["kind"] == "rom_path"}
     views = {name: spice_view(name, cell, cells) for name, cell in written.items()}
     cdl_views = {name: cdl_view(name, cell, cells) for name, cell in written.items()}
     description = json.dumps({"generator": GENERATOR, "spec": source, "cells": cells}, indent=1)

@@ -140,7 +140,8 @@ def test_openroad_reads_every_cell_lef(tmp_path):
     descriptions = {}
     for description in (netlist.describe(specs.load(None)),
                         netlist.describe(specs.load(os.path.join(ROOT, "specs", "body_mirror_pmos_hv.toml"))),
-                        netlist.describe_primitives(specs.load_primitives(None))):
+                        netlist.describe_primitives(specs.load_primitives(None)),
+                        netlist.describe_rom_parts(specs.ROM_CODES)):
         descriptions.update(description)
     assert cells == sorted(name + ".lef" for name in descriptions)
     script = [f"read_lef {TECH_LEF}"] + [f"read_lef {os.path.join(ROOT, 'lef', name)}" for name in cells]

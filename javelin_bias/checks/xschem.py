@@ -38,8 +38,14 @@ def log_errors(path):
 
 
 def subckt_ports(text, name, path):
-    """Ports of the subcircuit name in a netlist, in order."""
+    """Ports of the subcircuit name in a netlist, in order; xschem continues a long line on + lines."""
+    joined = []
     for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    for line in joined:
         fields = line.split()
         if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == name:
             return fields[2:]
