@@ -53,7 +53,7 @@ ROM bit tile
 
 A tile is 1.02 um wide and 1.65 um high. The word line runs across the tile in poly with a contact to a Metal1 line above it, so tiles placed side by side join their word lines. The bit line is a Metal2 line over the drain from the bottom to the top of the tile, so tiles placed one above the other join their bit lines. A Via1 ties the drain to the bit line when the bit is 1. When the bit is 0 there is no via and the drain is a net of its own. The source goes down to a Metal1 VSS rail over a ptap strip at the bottom of the tile, so every tile carries its own substrate tie and any array keeps each N+ area within the 20 um of LU.b. A Metal2 VSS line over the source joins the rails of the rows in an array.
 
-Arrays are built from one tile cell for each bit value, placed by instance. The first row of the code is the top word line and the first column the left bit line.
+Arrays are built from one tile cell for each bit value, placed by instance. The first row of the code is the top word line and the first column the left bit line. The 8x8 arrays of the ROM read path are drawn the same way (:doc:`rom`, Layout).
 
 Unit orders
 -----------

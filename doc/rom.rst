@@ -17,7 +17,7 @@ The three signed-off codes are cells of their own, which differ only in the drai
    * - rom8x8_ones
      - every bit is 1
 
-The path has no layout yet. Every row of the specification is held on the schematic in ``signoff run signoff/rom.toml``, and each binding row stays in ``signoff/pending`` until the layout exists.
+The path has no layout of its own yet, only its bit arrays (Layout, below). Every row of the specification is held on the schematic in ``signoff run signoff/rom.toml``, and each binding row stays in ``signoff/pending`` until the layout exists.
 
 Parts
 -----
@@ -45,6 +45,39 @@ Parts
      - DOUTk is high when bit line k lies below half supply
 
 The nMOS diode sets the voltage across M2 of the mirror, which must lie between 0.3 V and half supply, the range over which the mirror's rows hold. The read bench prints it as ``vm2_mv``, from the operating point with every word line low. The reference reaches each bit line through the pMOS diode, which carries the whole reference, rather than through eight copies of M2, so that the mirror's VG does not move when the eight bit lines switch at once.
+
+Layout
+------
+
+The layout is drawn part by part, so that the whole cells are assembled from parts that are clean on their own. The bit array of each code is drawn now. The sense column (the replica, the distribution and the eight inverters) and the whole cells with the mirror are not drawn yet, so the rows of the specification are held on the schematic.
+
+The array abuts 64 bit tiles, 8 rows of 8 at one pitch, row 0 at the top. A tile is 1.02 um wide and 1.65 um tall, and holds its nMOS, a ptap strip under a VSS rail on Metal1 at its bottom, its word line on GatPoly with a Metal1 strap above the device, its bit line on Metal2 over the drain and a VSS line on Metal2 over the source, joined to the rail by a Via1. A 1 drops a second Via1 from the drain pad to the bit line, and a 0 leaves the pad on its own, so the Via1 shapes are the only shapes in which the arrays of the three codes differ. The arrays are cells of their own (``rom8x8_checkerboard_array``, ``rom8x8_diagonal_array``, ``rom8x8_ones_array``), whose SPICE and CDL views come from the same tiles of the description as the arrays in the views of the code cells. Each is also signed off abutted with a copy of itself to its right (``_array_abut``), which shares its word lines and VSS, as a wider ROM would.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Area
+     - Via1 shapes
+   * - rom8x8_checkerboard_array
+     - 8.16 by 13.2 um
+     - 107.71 um2
+     - 96 (64 to VSS, 32 bit lines)
+   * - rom8x8_diagonal_array
+     - 8.16 by 13.2 um
+     - 107.71 um2
+     - 72 (64 to VSS, 8 bit lines)
+   * - rom8x8_ones_array
+     - 8.16 by 13.2 um
+     - 107.71 um2
+     - 128 (64 to VSS, 64 bit lines)
+   * - each array abutted with a copy
+     - 16.32 by 13.2 um
+     - 215.42 um2
+     -
+
+The areas are the figures that ``signoff run signoff/rom.toml`` at commit 370aff9 printed for the cells' bounding boxes. The same run passed signoff's DRC, LVS, extraction and LEF check on all six cells, and at that commit ``make check-rules``, ``make check-rings``, ``make klayout-lvs`` and ``make check-xschem`` passed on them. ``tests/test_rom_array.py`` draws the three arrays, finds that every layer but Via1 is the same in all three, and counts one Via1 to VSS for each tile and one to the bit line for each 1.
 
 Pins
 ----
