@@ -356,9 +356,10 @@ def render(config, spec, cell, rows, report, report_path, values, values_path, c
 
     # Plots
     lines += ["Curves", "------", "",
-              "The curves come from the dc and vout testbenches on the extracted netlist at tt, ss and ff, each at "
-              "its corner's supply and temperature, and the histogram from the mismatch samples of the mc "
-              "testbench at the worst point of the mismatch row, all from the same commit.", ""]
+              "The curves come from the dc and vout testbenches at tt, ss and ff, each at its corner's supply and "
+              "temperature, on the netlist that ``signoff extract`` took from the drawn layout when the datasheet "
+              "was written. The histogram holds the mismatch samples of the mc testbench in the sign-off run, at "
+              "the worst point of the mismatch row.", ""]
     for name in ("ratio", "input", "output", "mismatch"):
         lines += [f".. image:: {plots[name]}", f"   :alt: {name}", ""]
     return "\n".join(lines).rstrip("\n") + "\n"
