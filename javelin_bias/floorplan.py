@@ -1,6 +1,7 @@
 """Order of units in rows and folds"""
 
 import itertools
+import math
 
 from javelin_bias import ekv, kit
 from javelin_bias import spec as specs
@@ -318,3 +319,15 @@ def bit_tiles(spec):
             tiles.append({"name": name, "row": row, "column": column, "bit": int(bit),
                           "wl": word_lines[row], "bl": bit_lines[column], "d": drain})
     return tiles, word_lines, bit_lines
+
+
+# Widest finger of a bit-line source, drawn across its column of the array's pitch, in um
+SOURCE_FINGER_UM = 0.8
+
+
+def source_fingers(width):
+    """Fingers of a bit-line source of the given width, each at most SOURCE_FINGER_UM and on the 10 nm grid."""
+    fingers = max(1, math.ceil(width / SOURCE_FINGER_UM - 1e-9))
+    if not kit.on_grid(width / fingers, kit.FINGER_GRID_UM):
+        raise specs.SpecError("source_w_um", f"{width:g} um does not part into {fingers} fingers on the 10 nm grid")
+    return fingers

@@ -173,7 +173,8 @@ def describe_rom(roms):
             "tiles": tiles, "word_lines": word_lines, "bit_lines": bit_lines,
             "mirror": {"cell": rom.mirror.cell, "nets": ["VDD", "VSS", "IREF", "IN", "IN", "OUT"]},
             "diode": {"model": rom.tile_device, "w": rom.diode_w_um, "l": rom.diode_l_um},
-            "source": {"model": "sg13_lv_pmos", "w": rom.source_w_um, "l": rom.source_l_um},
+            "source": {"model": "sg13_lv_pmos", "w": rom.source_w_um, "l": rom.source_l_um,
+                       "ng": floorplan.source_fingers(rom.source_w_um)},
             "inverter": {"n": {"model": rom.tile_device, "w": rom.inverter_n_w_um, "l": rom.inverter_l_um},
                          "p": {"model": "sg13_lv_pmos", "w": rom.inverter_p_w_um, "l": rom.inverter_l_um}},
         }
@@ -186,9 +187,27 @@ def rom_bits(rom, cell=None):
                          code=rom.code)
 
 
+SENSE_CELL = "rom8x8_sense"
+
+
 def describe_rom_parts(roms):
-    """The bit array of each ROM code, alone and abutted with a copy that shares its word lines and VSS."""
+    """The bit array of each ROM code, alone and abutted with a copy that shares its word lines and VSS, and the
+    sense column that the codes share."""
     cells = {}
+    paths = describe_rom(roms)
+    sense = {key: paths[roms[0].cell][key] for key in ("tile", "diode", "source", "inverter", "bit_lines")}
+    for rom in roms[1:]:
+        if any(paths[rom.cell][key] != value for key, value in sense.items()):
+            raise specs.SpecError("cell", f"{rom.cell} sizes its sense column otherwise than {roms[0].cell}, and "
+                                          "the codes share one sense column")
+    ports = ["VDD", "VSS", "IN", "OUT"] + sense["bit_lines"] + [f"DOUT{index}" for index in
+                                                               range(len(sense["bit_lines"]))]
+    cells[SENSE_CELL] = dict(sense, kind="rom_sense", ports=ports)
+    pins = {"VDD": {"direction": "inout", "use": "power"}, "VSS": {"direction": "inout", "use": "ground"},
+            "IN": {"direction": "inout", "use": "signal"}, "OUT": {"direction": "inout", "use": "signal"}}
+    pins.update({line: {"direction": "inout", "use": "signal"} for line in sense["bit_lines"]})
+    pins.update({port: {"direction": "output", "use": "signal"} for port in ports if port.startswith("DOUT")})
+    cells[SENSE_CELL]["pins"] = {port: pins[port] for port in ports}
     for rom in roms:
         name = f"{rom.cell}_array"
         cells.update(describe_primitives([rom_bits(rom, name)]))
@@ -205,22 +224,31 @@ def rom_records(cell):
     rows = len(cell["word_lines"])
     records = [mos_record(record["name"], [record["d"], record["wl"], "VSS", "VSS"], tile["model"], tile["w"],
                           tile["l"], 1, (record["row"], record["column"])) for record in cell["tiles"]]
+    sense = sense_records(cell, rows)
+    mirror = {"name": "mirror", "nets": list(cell["mirror"]["nets"]), "model": cell["mirror"]["cell"],
+              "params": {}, "place": (rows, 2)}
+    return records + sense[:2] + [mirror] + sense[2:]
+
+
+def sense_records(cell, first_row=0):
+    """The half-cell replica, the distribution and the sense inverters of a read path."""
+    tile = cell["tile"]
+    rows = first_row
 
     # Two tiles in series with their gates on VDD draw half a cell's current out of the mirror's input
-    records += [mos_record("MR1", ["IN", "VDD", "RMID", "VSS"], tile["model"], tile["w"], tile["l"], 1, (rows, 0)),
-                mos_record("MR2", ["RMID", "VDD", "VSS", "VSS"], tile["model"], tile["w"], tile["l"], 1, (rows, 1))]
-    records.append({"name": "mirror", "nets": list(cell["mirror"]["nets"]), "model": cell["mirror"]["cell"],
-                    "params": {}, "place": (rows, 2)})
+    records = [mos_record("MR1", ["IN", "VDD", "RMID", "VSS"], tile["model"], tile["w"], tile["l"], 1, (rows, 0)),
+               mos_record("MR2", ["RMID", "VDD", "VSS", "VSS"], tile["model"], tile["w"], tile["l"], 1, (rows, 1))]
 
     # Distribution: the mirror's output into an nMOS diode, copied out of a pMOS diode into eight sources
     diode, source = cell["diode"], cell["source"]
     for column, (name, nets, size) in enumerate((("MD", ["OUT", "OUT", "VSS", "VSS"], diode),
                                                  ("MC", ["PBIAS", "OUT", "VSS", "VSS"], diode),
                                                  ("MP", ["PBIAS", "PBIAS", "VDD", "VDD"], source))):
-        records.append(mos_record(name, nets, size["model"], size["w"], size["l"], 1, (rows + 1, column)))
+        records.append(mos_record(name, nets, size["model"], size["w"], size["l"], size.get("ng", 1),
+                                  (rows + 1, column)))
     for column, line in enumerate(cell["bit_lines"]):
         records.append(mos_record(f"MS{column}", [line, "PBIAS", "VDD", "VDD"], source["model"], source["w"],
-                                  source["l"], 1, (rows + 2, column)))
+                                  source["l"], source.get("ng", 1), (rows + 2, column)))
 
     # Sense inverters, DOUT high for a bit line pulled below half supply
     n, p = cell["inverter"]["n"], cell["inverter"]["p"]
@@ -302,6 +330,8 @@ def base_records(cell, suffix="", rename=None, dummies=True, first_column=0):
         return bit_records(cell, suffix, rename, first_column)
     if cell["kind"] == "rom_path":
         return rom_records(cell)
+    if cell["kind"] == "rom_sense":
+        return sense_records(cell)
     raise ValueError(f"no devices for a cell of kind '{cell['kind']}'")
 
 

@@ -183,6 +183,8 @@ def row_names(cell, cells):
         return [row["name"] for row in base["rows"]]
     if base["kind"] == "rom":
         return [f"word line {row}" for row in range(base["rows"])]
+    if base["kind"] == "rom_sense":
+        return ["replica", "distribution", "bit-line sources", "inverter pMOS", "inverter nMOS"]
     return ["units and dummies"]
 
 

@@ -119,8 +119,9 @@ def test_view_holds_the_path_of_its_code():
     assert "Xmirror VDD VSS IREF IN IN OUT body_mirror_pmos" in body
     assert "XMD OUT OUT VSS VSS sg13_lv_nmos w=2u l=1u ng=1 m=1" in body
     assert "XMC PBIAS OUT VSS VSS sg13_lv_nmos w=2u l=1u ng=1 m=1" in body
-    assert "XMP PBIAS PBIAS VDD VDD sg13_lv_pmos w=4u l=1u ng=1 m=1" in body
-    assert sum(line.startswith("XMS") and " PBIAS VDD VDD sg13_lv_pmos w=4u l=1u " in line for line in body) == 8
+    assert "XMP PBIAS PBIAS VDD VDD sg13_lv_pmos w=4u l=1u ng=5 m=1" in body
+    assert sum(line.startswith("XMS") and " PBIAS VDD VDD sg13_lv_pmos w=4u l=1u ng=5 m=1" in line
+               for line in body) == 8
     assert "XMIP5 DOUT5 BL5 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1" in body
     assert "XMIN5 DOUT5 BL5 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1" in body
     assert not any(" m=" in line and "body_mirror_pmos" in line for line in body)
@@ -281,3 +282,29 @@ def test_word_line_that_never_rises_prints_no_access_time(tmp_path):
     assert "access_ns" not in found
     assert found["errors"] == 8
     assert "access not timed" in output
+
+
+def test_sources_part_into_fingers_of_the_column():
+    from javelin_bias import floorplan
+    assert floorplan.source_fingers(4.0) == 5
+    assert floorplan.source_fingers(0.8) == 1
+    assert floorplan.source_fingers(0.82) == 2
+    with pytest.raises(SpecError, match="source_w_um: 4.05 um does not part into 6 fingers on the 10 nm grid"):
+        floorplan.source_fingers(4.05)
+
+
+def test_codes_that_size_their_sense_column_otherwise_are_refused():
+    other = RomSpec.diagonal(inverter_p_w_um=1.5)
+    with pytest.raises(SpecError, match="cell: rom8x8_diagonal sizes its sense column otherwise"):
+        netlist.describe_rom_parts((RomSpec(), other))
+
+
+def test_sense_column_holds_the_path_outside_the_array_and_the_mirror():
+    parts = netlist.describe_rom_parts(specs.ROM_CODES)
+    paths = netlist.describe_rom(specs.ROM_CODES)
+    sense = netlist.records(parts[netlist.SENSE_CELL], parts)
+    path = [record for record in netlist.records(paths["rom8x8_ones"], paths)
+            if record["place"][0] >= 8 and record["name"] != "mirror"]
+    assert [(record["name"], record["nets"], record["params"]) for record in sense] == \
+        [(record["name"], record["nets"], record["params"]) for record in path]
+    assert parts[netlist.SENSE_CELL]["ports"][:4] == ["VDD", "VSS", "IN", "OUT"]

@@ -14,6 +14,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BUILD = os.path.join(ROOT, "javelin_bias", "layout", "build.py")
 KIT_KLAYOUT = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.tech", "klayout")
 ARRAYS = [f"{rom.cell}_array" for rom in specs.ROM_CODES]
+SENSE = netlist.SENSE_CELL
 VIA1 = (19, 0)
 
 
@@ -26,7 +27,7 @@ def drawn(tmp_path_factory):
     scratch = folder / "scratch"
     scratch.mkdir()
     command = ["klayout", "-zz", "-r", BUILD, "-rd", f"description={folder / 'rom_parts.json'}",
-               "-rd", f"out={folder / 'gds'}", "-rd", f"only={','.join(ARRAYS)}"]
+               "-rd", f"out={folder / 'gds'}", "-rd", f"only={','.join(ARRAYS + [SENSE])}"]
     print("running", " ".join(command))
     result = subprocess.run(command, env=dict(os.environ, KLAYOUT_PATH=KIT_KLAYOUT, TMPDIR=str(scratch)),
                             capture_output=True, text=True, timeout=300)
@@ -79,3 +80,43 @@ def test_views_of_the_array_are_those_of_the_code_cells_array():
         abut = parts[f"{rom.cell}_array_abut"]
         assert abut["shared"] == ["VSS"] + [f"WL{index}" for index in range(8)]
         assert len(netlist.records(abut, parts)) == 128
+
+
+def pin_boxes(path, pin_layer, text_layer):
+    """Pin boxes of the top cell by their label."""
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    texts = [shape.text for shape in top.shapes(layout.layer(*text_layer)).each()]
+    found = {}
+    for shape in top.shapes(layout.layer(*pin_layer)).each():
+        box = shape.bbox()
+        for text in texts:
+            if box.contains(text.trans.disp.to_p()):
+                found[text.string] = box
+    return found, layout, top
+
+
+def test_each_bit_line_meets_the_sense_column_on_a_straight_track(drawn):
+    folder, cells = drawn
+    array, _, _ = pin_boxes(folder / f"{ARRAYS[0]}.gds", (10, 2), (10, 25))
+    sense, layout, top = pin_boxes(folder / f"{SENSE}.gds", (10, 2), (10, 25))
+    metal2 = db.Region(top.begin_shapes_rec(layout.layer(10, 0))).merged()
+    boundary = top.bbox_per_layer(layout.layer(189, 4))
+    for column in range(8):
+        line = f"BL{column}"
+        print(f"{line}: array {array[line].left}..{array[line].right}, sense {sense[line].left}..{sense[line].right}")
+        assert (sense[line].left, sense[line].right) == (array[line].left, array[line].right)
+        assert sense[line].top == boundary.top
+
+        # The Metal2 that carries the line is one rectangle, straight down from the top edge
+        track = [polygon for polygon in metal2.each() if polygon.bbox().contains(sense[line].center())]
+        assert len(track) == 1 and track[0].is_box(), line
+        assert track[0].bbox().width() == sense[line].width()
+
+
+def test_sense_column_guards_its_nmos_in_one_ring(drawn):
+    folder, _ = drawn
+    with open(folder / f"{SENSE}.rings.json") as handle:
+        records = json.load(handle)["rings"]
+    assert [(record["cell"], record["tap"]) for record in records] == [(f"{SENSE}_nmos", "ptap")]

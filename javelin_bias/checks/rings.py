@@ -26,7 +26,7 @@ def expected_rings(name, cells):
     kind = cell["kind"]
     if kind == "block":
         return len(cell["rows"]) + 1
-    if kind in ("island", "resistors"):
+    if kind in ("island", "resistors", "rom_sense"):
         return 1
     if kind == "rom":
         return 0

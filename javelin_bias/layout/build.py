@@ -9,10 +9,10 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspa
 
 import klayout.db as db  # noqa: E402
 
-from javelin_bias.layout import draw, island, mirror, resistors, rom  # noqa: E402
+from javelin_bias.layout import draw, island, mirror, resistors, rom, sense  # noqa: E402
 
 # Drawers of the primitives that return their port shapes unlabelled
-DRAWERS = {"resistors": resistors.draw_resistors, "rom": rom.draw_rom}
+DRAWERS = {"resistors": resistors.draw_resistors, "rom": rom.draw_rom, "rom_sense": sense.draw_sense}
 
 
 def label_pins(drawer, top, drawn, ports, rename=str, dx=0):

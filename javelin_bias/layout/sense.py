@@ -1,0 +1,263 @@
+"""Sense column of the ROM read path"""
+
+import klayout.db as db
+
+from javelin_bias.layout import draw, rings, rom
+from javelin_bias.layout.draw import BuildError, nm, snap
+
+# Column of a bit-line source drawn across the tile pitch: finger width and its margin in the column
+FINGER_MARGIN = 110
+
+# Rows of the column, bottom to top, in nm
+RING_BOTTOM = 300
+CLEARANCE = 500
+ABOVE_PAD = 400
+WELL_GAP = 700
+MIP_ABOVE_WELL = 500
+MS_ABOVE_MIP = 250
+TAP_ABOVE_MS = 600
+TAP = 360
+WELL_OVER_TAP = 400
+TOP_MARGIN = 400
+LEFT_STRAP = (-600, -440)
+
+# Gate contacts: the contact's centre beyond the finger, its poly pad and its Metal1 pad to the bit line via
+CONTACT_BEYOND = 285
+POLY_PAD = 150
+METAL_PAD = 105
+VIA_PAD = (620, 910)
+GATE_PAD_LEFT = 430
+
+# A Metal2 line ends 50 nm past its end via (M2.c1)
+VIA_END = 145
+
+# Pin shapes at the top and bottom edges
+PIN_LENGTH = 600
+
+
+class SenseColumn:
+    """Heights and widths of the sense column, in the coordinates of its cell."""
+
+    def __init__(self, cell):
+        self.tile = rom.Tile({"pcell": "nmos", "w": cell["tile"]["w"], "l": cell["tile"]["l"],
+                              "model": cell["tile"]["model"]})
+        self.pitch = self.tile.size_x
+        self.columns = len(cell["bit_lines"])
+        source = cell["source"]
+        self.fingers = source["ng"]
+        self.finger = nm(source["w"]) // self.fingers
+        self.length = nm(source["l"])
+        if self.finger + 2 * FINGER_MARGIN > self.pitch:
+            raise BuildError(f"a source finger of {self.finger} nm does not fit the {self.pitch} nm column")
+        self.n_width = nm(cell["inverter"]["n"]["w"])
+        self.p_width = nm(cell["inverter"]["p"]["w"])
+        self.inverter_length = nm(cell["inverter"]["p"]["l"])
+        self.diode_width = nm(cell["diode"]["w"])
+        self.diode_length = nm(cell["diode"]["l"])
+
+        # Rows
+        self.ring_inner_bottom = RING_BOTTOM + rings.WIDTH
+        self.n_row = self.ring_inner_bottom + CLEARANCE
+        tallest = max(self.diode_width, self.n_width, nm(cell["tile"]["w"]))
+        self.ring_inner_top = self.n_row + tallest + CONTACT_BEYOND + METAL_PAD + ABOVE_PAD
+        self.well_bottom = self.ring_inner_top + rings.WIDTH + WELL_GAP
+        self.p_row = self.well_bottom + MIP_ABOVE_WELL
+        self.source_row = self.p_row + self.p_width + MS_ABOVE_MIP
+        self.source_pitch = self.length + 2 * 40 + 300
+        self.source_height = self.fingers * self.source_pitch + 300
+        self.tap = self.source_row + self.source_height + TAP_ABOVE_MS
+        self.well_top = self.tap + TAP + WELL_OVER_TAP
+        self.top = self.well_top + TOP_MARGIN
+
+        # The pMOS diode is a ninth column of the sources; the bias strap lies beyond it
+        self.diode_column = self.columns * self.pitch
+        self.strap = (self.diode_column + self.pitch + 400, self.diode_column + self.pitch + 560)
+        self.poly_end = self.strap[1] + 120
+
+        # The copy, the nMOS diode and the replica in the ring beside the inverters
+        self.copy_x = self.strap[1] + 300
+        self.diode_x = self.copy_x + 1680 + 1500
+        self.replica_x = self.diode_x + 1680 + 600
+        self.second_x = self.replica_x + 810 + 300
+
+    def bar(self, index):
+        """Bottom and top of the Metal1 bar of a source's diffusion index, 0 at the bottom."""
+        bottom = self.source_row + index * self.source_pitch
+        return bottom + 70, bottom + 230
+
+    def gate(self, index):
+        bottom = self.source_row + index * self.source_pitch + 340
+        return bottom, bottom + self.length
+
+
+def gate_contact(drawer, cell, x_gate, y_finger_edge, below, via_x=None):
+    """A contact on a vertical gate beyond its finger, its poly and Metal1 pads, and a Via1 at via_x."""
+    centre = y_finger_edge - CONTACT_BEYOND if below else y_finger_edge + CONTACT_BEYOND
+    drawer.box(cell, "GatPoly", x_gate - POLY_PAD, centre - POLY_PAD, x_gate + POLY_PAD, centre + POLY_PAD)
+    edge = y_finger_edge - 180 if below else y_finger_edge + 180
+    drawer.box(cell, "GatPoly", x_gate - 65, min(edge, centre), x_gate + 65, max(edge, centre))
+    drawer.contact(cell, x_gate, centre)
+    # Metal1 ends 50 nm past the contact (M1.c1) and the via (V1.c1)
+    right = via_x + (VIA_PAD[1] - 765) if via_x is not None else x_gate + 130
+    drawer.box(cell, "Metal1", x_gate - 130, centre - METAL_PAD, right, centre + METAL_PAD)
+    if via_x is not None:
+        drawer.via1(cell, via_x, centre)
+    return centre
+
+
+def draw_sense(drawer, name, cell):
+    """Draw the replica, the distribution and the sense inverters, each bit line on a straight Metal2 track."""
+    sense = SenseColumn(cell)
+    tile = sense.tile
+    top = drawer.cell(name)
+
+    # The nMOS and their ring in a cell of their own, so that the ring holds every gate of its cell
+    n_side = drawer.cell(name + "_nmos")
+    pins = []
+    bit_x = (tile.bit_line[0] + tile.bit_line[1]) // 2
+    out_x = (tile.vss_line[0] + tile.vss_line[1]) // 2
+
+    # Variants of the kit's PCells
+    nmos = cell["inverter"]["n"]["model"]
+    pmos = cell["inverter"]["p"]["model"]
+    source_cell = drawer.pcell("pmos", {"w": draw.um(sense.finger * sense.fingers), "l": draw.um(sense.length),
+                                        "ng": str(sense.fingers), "model": cell["source"]["model"]})
+    p_cell = drawer.pcell("pmos", {"w": draw.um(sense.p_width), "l": draw.um(sense.inverter_length), "ng": "1",
+                                   "model": pmos})
+    n_cell = drawer.pcell("nmos", {"w": draw.um(sense.n_width), "l": draw.um(sense.inverter_length), "ng": "1",
+                                   "model": nmos})
+    diode_cell = drawer.pcell("nmos", {"w": draw.um(sense.diode_width), "l": draw.um(sense.diode_length), "ng": "1",
+                                       "model": cell["diode"]["model"]})
+    tile_cell = drawer.pcell("nmos", {"w": draw.um(nm(cell["tile"]["w"])), "l": draw.um(nm(cell["tile"]["l"])),
+                                      "ng": "1", "model": cell["tile"]["model"]})
+    active = source_cell.bbox_per_layer(drawer.layer["Activ"])
+    if (active.width(), active.height()) != (sense.source_height, sense.finger):
+        raise BuildError(f"{name}: the source PCell draws Activ {active}, not {sense.source_height} by {sense.finger}")
+
+    # Sources and the pMOS diode, turned so that their fingers run across the columns
+    for column in range(sense.columns + 1):
+        x0 = column * sense.pitch
+        top.insert(db.CellInstArray(source_cell.cell_index(),
+                                    db.Trans(db.Trans.R90, x0 + FINGER_MARGIN + sense.finger, sense.source_row)))
+        for index in range(1, sense.fingers + 1, 2):
+            low, high = sense.bar(index)
+            middle = (low + high) // 2
+            if column < sense.columns:
+                drawer.box(top, "Metal1", x0 + VIA_PAD[0], middle - METAL_PAD, x0 + VIA_PAD[1], middle + METAL_PAD)
+                drawer.via1(top, x0 + bit_x, middle)
+            else:
+                drawer.box(top, "Metal1", x0 + FINGER_MARGIN, low, sense.strap[1], high)
+
+    # VDD bars across every source, and the strap that joins them at the left
+    right_edge = sense.diode_column + FINGER_MARGIN + sense.finger
+    for index in range(0, sense.fingers + 1, 2):
+        low, high = sense.bar(index)
+        drawer.box(top, "Metal1", LEFT_STRAP[0], low, right_edge, high)
+    drawer.box(top, "Metal1", LEFT_STRAP[0], sense.bar(0)[0], LEFT_STRAP[1], sense.tap + TAP)
+
+    # Bias strap: the gates carried past the diode to contacts, and the diode's drains
+    for index in range(sense.fingers):
+        low, high = sense.gate(index)
+        drawer.box(top, "GatPoly", right_edge, low, sense.poly_end, high)
+        middle = (low + high) // 2
+        drawer.contact(top, (sense.strap[0] + sense.strap[1]) // 2, middle)
+    drawer.box(top, "Metal1", sense.strap[0], sense.gate(0)[0], sense.strap[1], sense.bar(sense.fingers)[1])
+    drawer.name_net(top, "PBIAS", "Metal1", db.Box(sense.strap[0], sense.gate(0)[0], sense.strap[1],
+                                                   sense.gate(0)[1]))
+
+    # N-well tap and VDD rail along the top
+    drawer.box(top, "Activ", LEFT_STRAP[0], sense.tap, right_edge, sense.tap + TAP)
+    drawer.contacts_along(top, LEFT_STRAP[0] + 100, right_edge - 100, sense.tap + TAP // 2, rings.CONTACT_PITCH)
+    rail_right = sense.second_x + 810 + 300
+    drawer.box(top, "Metal1", LEFT_STRAP[0], sense.tap, rail_right, sense.tap + TAP)
+    pins.append(("VDD", "Metal1", db.Box(LEFT_STRAP[0], sense.tap, right_edge, sense.tap + TAP)))
+
+    # Inverters: the pMOS under the sources, the nMOS in the ring, DOUT on the left track
+    for column in range(sense.columns):
+        x0 = column * sense.pitch
+        left = x0 + tile.left
+        gate_x = left + 340 + sense.inverter_length // 2
+        drawer.place(top, p_cell, left, sense.p_row)
+        drawer.place(n_side, n_cell, left, sense.n_row)
+
+        # Sources to VDD and VSS
+        drawer.box(top, "Metal1", left + 580, sense.p_row + sense.p_width - 10, left + 740, sense.bar(0)[1])
+        drawer.box(n_side, "Metal1", left + 580, RING_BOTTOM, left + 740, sense.n_row + 10)
+
+        # Gates to the bit line
+        gate_contact(drawer, top, gate_x, sense.p_row, True, x0 + bit_x)
+        n_gate = gate_contact(drawer, n_side, gate_x, sense.n_row + sense.n_width, False, x0 + bit_x)
+
+        # Drains to DOUT
+        for side, row, width in ((top, sense.p_row, sense.p_width), (n_side, sense.n_row, sense.n_width)):
+            middle = row + width // 2
+            drawer.box(side, "Metal1", x0 + tile.vss_line[0], middle - 145, x0 + tile.vss_line[1], middle + 145)
+            drawer.via1(side, x0 + out_x, middle)
+        dout = f"DOUT{column}"
+        drawer.box(top, "Metal2", x0 + tile.vss_line[0], 0, x0 + tile.vss_line[1], sense.p_row + sense.p_width // 2
+                   + 145)
+        pins.append((dout, "Metal2", db.Box(x0 + tile.vss_line[0], 0, x0 + tile.vss_line[1], PIN_LENGTH)))
+
+        # Bit line from the top edge down to the nMOS gate
+        line = cell["bit_lines"][column]
+        drawer.box(top, "Metal2", x0 + tile.bit_line[0], n_gate - VIA_END, x0 + tile.bit_line[1], sense.top)
+        pins.append((line, "Metal2", db.Box(x0 + tile.bit_line[0], sense.top - PIN_LENGTH, x0 + tile.bit_line[1],
+                                            sense.top)))
+
+    # Copy and diode of the distribution, and the replica, in the ring beside the inverters
+    copy_x, diode_x = sense.copy_x, sense.diode_x
+    for x in (copy_x, diode_x):
+        drawer.place(n_side, diode_cell, x, sense.n_row)
+        drawer.box(n_side, "Metal1", x + 1450, RING_BOTTOM, x + 1610, sense.n_row + 10)
+    out = []
+    for x in (copy_x, diode_x):
+        gate_x = x + 340 + sense.diode_length // 2
+        out.append(gate_contact(drawer, n_side, gate_x, sense.n_row + sense.diode_width, False))
+    out_line = (out[0] - METAL_PAD, out[0] + METAL_PAD)
+    drawer.box(n_side, "Metal1", copy_x + 340 + sense.diode_length // 2 - 80, out_line[0],
+               diode_x + 340 + sense.diode_length // 2 + 80, out_line[1])
+    drawer.box(n_side, "Metal1", diode_x + 70, sense.n_row + sense.diode_width - 10, diode_x + 230, out_line[1])
+    pins.append(("OUT", "Metal1", db.Box(diode_x + 70, out_line[0], diode_x + 230, out_line[1])))
+
+    # Copy's drain up to the diode's drains on Metal2
+    bias_x = copy_x + 150
+    drawer.box(n_side, "Metal1", copy_x + 40, sense.n_row + sense.diode_width // 2 - 145, copy_x + 260,
+               sense.n_row + sense.diode_width // 2 + 145)
+    drawer.via1(n_side, bias_x, sense.n_row + sense.diode_width // 2)
+    bar = sense.bar(1)
+    drawer.via1(top, bias_x, (bar[0] + bar[1]) // 2)
+    drawer.box(top, "Metal1", sense.strap[0], bar[0] - 25, bias_x + 145, bar[1] + 25)
+    drawer.box(top, "Metal2", bias_x - 105, sense.n_row + sense.diode_width // 2 - VIA_END, bias_x + 105,
+               (bar[0] + bar[1]) // 2 + VIA_END)
+
+    # Replica: two tiles in series, their gates on VDD
+    tile_width = nm(cell["tile"]["w"])
+    replica_x, second_x = sense.replica_x, sense.second_x
+    for x in (replica_x, second_x):
+        drawer.place(n_side, tile_cell, x, sense.n_row)
+    gates = [gate_contact(drawer, n_side, x + 340 + nm(cell["tile"]["l"]) // 2, sense.n_row + tile_width, False)
+             for x in (replica_x, second_x)]
+    drawer.box(n_side, "Metal1", replica_x + 405 - 80, gates[0] - METAL_PAD, second_x + 405 + 80, gates[0] + METAL_PAD)
+    vdd_x = (replica_x + 810 + second_x) // 2
+    drawer.via1(n_side, vdd_x, gates[0])
+    drawer.box(top, "Metal2", vdd_x - 105, gates[0] - VIA_END, vdd_x + 105, sense.tap + TAP // 2 + VIA_END)
+    drawer.via1(top, vdd_x, sense.tap + TAP // 2)
+    middle = sense.n_row + tile_width // 2
+    drawer.box(n_side, "Metal1", replica_x + 580, middle - 100, second_x + 230, middle + 100)
+    drawer.name_net(top, "RMID", "Metal1", db.Box(replica_x + 810, middle - 100, second_x, middle + 100))
+    drawer.box(n_side, "Metal1", second_x + 580, RING_BOTTOM, second_x + 740, sense.n_row + 10)
+    drawer.box(n_side, "Metal1", replica_x + 40, sense.n_row, replica_x + 260, sense.n_row + tile_width)
+    pins.append(("IN", "Metal1", db.Box(replica_x + 40, sense.n_row, replica_x + 260, sense.n_row + tile_width)))
+
+    # Ring around every nMOS, and the n-well over every pMOS
+    inner = db.Box(-CLEARANCE + tile.left, sense.ring_inner_bottom, second_x + 810 + CLEARANCE, sense.ring_inner_top)
+    rings.draw_ring(drawer, n_side, inner, "ptap")
+    drawer.place(top, n_side, 0, 0)
+    pins.append(("VSS", "Metal1", db.Box(inner.left - rings.WIDTH, RING_BOTTOM, inner.right + rings.WIDTH,
+                                         RING_BOTTOM + rings.WIDTH)))
+    drawer.box(top, "NWell", LEFT_STRAP[0] - 400, sense.well_bottom, right_edge + 1200, sense.well_top)
+
+    # Boundary around all that is drawn
+    extent = drawer.bbox(top)
+    boundary = drawer.box(top, "prBoundary", snap(extent.left - 300), 0, snap(extent.right + 300), sense.top)
+    return draw.Drawn(top, boundary, pins)
