@@ -158,7 +158,7 @@ The third round reviewed the cost of a sign-off run, the models' stated ranges a
 Review of the ROM read path
 ---------------------------
 
-The fourth round reviewed the plan of the ROM read path against schematic-level probes of the whole path. Cases 20 and the layout half of case 19 belong to the ROM layout, which is not drawn yet, so their tests are not built and the binding ROM rows stay in ``signoff/pending``.
+The fourth round reviewed the plan of the ROM read path against schematic-level probes of the whole path. Case 20 and the layout half of case 19 belong to the whole ROM cells, which are not drawn yet, so their tests are not built and the binding ROM rows stay in ``signoff/pending``. The parts are drawn, and the sense column labels PBIAS and RMID.
 
 .. list-table::
    :header-rows: 1
@@ -173,7 +173,7 @@ The fourth round reviewed the plan of the ROM read path against schematic-level 
      - high
      - With eight 468 um copies of M2 sourcing the bit lines, the all-ones code reads its first cycle wrong at tt and ss, -40 and 27 C. The eight outputs leave their linear region at once, their channel charge pulls VG down, and the BODY loop needs 150 to 200 ns to recover.
      - One instance of body_mirror_pmos drives an nMOS diode, whose copy feeds a pMOS diode and eight small pMOS sources at L = 1 um, one per bit line (:doc:`rom`, Parts). The nMOS diode holds M2 between 0.3 V and half supply. The ROM's supply is 0.9 V only.
-     - The read bench of all three codes at all nine points, from the operating point with every word line low, in ``signoff run signoff/rom.toml`` on the schematic (:doc:`rom`, Figures on the schematic): no error in any code, margins of at least 361 mV, and vm2_mv of 338 to 377 mV.
+     - The read bench of all three codes at all nine points, from the operating point with every word line low, in ``signoff run signoff/rom.toml`` on the schematic (:doc:`rom`, Figures on the schematic): no error in any code, margins of at least 355 mV, and vm2_mv of 338 to 377 mV (the sign-off of commit f026414).
    * - 19
      - high
      - The eight-output path costs 19.9 s a run flattened, so its 65 transients would miss the ROM's 10 minutes before DRC, LVS and extraction.

@@ -17,7 +17,7 @@ The three signed-off codes are cells of their own, which differ only in the drai
    * - rom8x8_ones
      - every bit is 1
 
-The path has no layout of its own yet, only its bit arrays (Layout, below). Every row of the specification is held on the schematic in ``signoff run signoff/rom.toml``, and each binding row stays in ``signoff/pending`` until the layout exists.
+The path has no layout of its own yet, only its parts (Layout, below). Every row of the specification is held on the schematic in ``signoff run signoff/rom.toml``, and each binding row stays in ``signoff/pending`` until the layout exists.
 
 Parts
 -----
@@ -38,7 +38,7 @@ Parts
      - one instance of body_mirror_pmos (Xmirror), IN and BODY tied
      - copies the replica's current to its OUT
    * - distribution
-     - an nMOS diode on OUT (MD) and its copy (MC), 2 um by 1 um; a pMOS diode (MP) and eight pMOS sources (MS0 to MS7), 4 um by 1 um
+     - an nMOS diode on OUT (MD) and its copy (MC), 2 um by 1 um; a pMOS diode (MP) and eight pMOS sources (MS0 to MS7), 4 um by 1 um in five fingers of 0.8 um
      - sources one reference current into each bit line
    * - sense inverter
      - MIP0 to MIP7 (pMOS, 1 um by 0.13 um) and MIN0 to MIN7 (nMOS, 0.5 um by 0.13 um)
@@ -49,9 +49,11 @@ The nMOS diode sets the voltage across M2 of the mirror, which must lie between 
 Layout
 ------
 
-The layout is drawn part by part, so that the whole cells are assembled from parts that are clean on their own. The bit array of each code is drawn now. The sense column (the replica, the distribution and the eight inverters) and the whole cells with the mirror are not drawn yet, so the rows of the specification are held on the schematic.
+The layout is drawn part by part, so that the whole cells are assembled from parts that are clean on their own. The bit array of each code and the sense column are drawn now. The whole cells, which add the mirror and the wiring between the parts, are not drawn yet, so the rows of the specification are held on the schematic.
 
 The array abuts 64 bit tiles, 8 rows of 8 at one pitch, row 0 at the top. A tile is 1.02 um wide and 1.65 um tall, and holds its nMOS, a ptap strip under a VSS rail on Metal1 at its bottom, its word line on GatPoly with a Metal1 strap above the device, its bit line on Metal2 over the drain and a VSS line on Metal2 over the source, joined to the rail by a Via1. A 1 drops a second Via1 from the drain pad to the bit line, and a 0 leaves the pad on its own, so the Via1 shapes are the only shapes in which the arrays of the three codes differ. The arrays are cells of their own (``rom8x8_checkerboard_array``, ``rom8x8_diagonal_array``, ``rom8x8_ones_array``), whose SPICE and CDL views come from the same tiles of the description as the arrays in the views of the code cells. Each is also signed off abutted with a copy of itself to its right (``_array_abut``), which shares its word lines and VSS, as a wider ROM would.
+
+The sense column ``rom8x8_sense`` holds the half-cell replica, the distribution and the eight inverters, which the three codes share. Its left part is eight columns at the array's pitch, each under one bit line. From the top, a column holds its bit-line source, turned so that its five fingers run across the column, the inverter's pMOS under it, and the inverter's nMOS at the bottom. The bit line comes in on Metal2 at the top edge, on the x of the array's bit line, and runs straight down to the source's drains, the pMOS gate and the nMOS gate. DOUT leaves on the column's other Metal2 track (the x of the array's VSS lines) at the bottom edge. The gates of the sources are five poly lines across every column to the pMOS diode, a ninth column, and to the PBIAS strap beyond it. The n-well over every pMOS is on VDD and is tied by an ntap strip under the VDD rail along the top. Every nMOS (the inverters, the copy and the nMOS diode of the distribution and the two replica tiles) lies in one ptap ring, drawn in a cell of its own so that the ring check holds every gate of that cell inside it. IN (the replica's drain) and OUT (the nMOS diode's drain and gate) are ports on Metal1. PBIAS and RMID are labelled on Metal1 in the top cell, as every inner net that a bench may read must be.
 
 .. list-table::
    :header-rows: 1
@@ -76,8 +78,12 @@ The array abuts 64 bit tiles, 8 rows of 8 at one pitch, row 0 at the top. A tile
      - 16.32 by 13.2 um
      - 215.42 um2
      -
+   * - rom8x8_sense
+     - 19.98 by 15.72 um
+     - 314.09 um2
+     -
 
-The areas are the figures that ``signoff run signoff/rom.toml`` at commit 370aff9 printed for the cells' bounding boxes. The same run passed signoff's DRC, LVS, extraction and LEF check on all six cells, and at that commit ``make check-rules``, ``make check-rings``, ``make klayout-lvs`` and ``make check-xschem`` passed on them. ``tests/test_rom_array.py`` draws the three arrays, finds that every layer but Via1 is the same in all three, and counts one Via1 to VSS for each tile and one to the bit line for each 1.
+The areas are the figures that ``signoff run signoff/rom.toml`` at commit f026414 printed for the cells' bounding boxes. The same run passed signoff's DRC, LVS, extraction and LEF check on all seven cells, and at that commit ``make check-rules``, ``make check-rings``, ``make klayout-lvs`` and ``make check-xschem`` passed on them. ``tests/test_rom_array.py`` draws the three arrays and the sense column, finds that every layer but Via1 is the same in the three arrays, counts one Via1 to VSS for each tile and one to the bit line for each 1, holds each bit-line pin of the sense column to the x of the array's, at its top edge, on one straight Metal2 rectangle, and finds the one ptap ring around the nMOS.
 
 Pins
 ----
@@ -146,9 +152,7 @@ ngspice reads ``>`` and ``<`` in a command of the control section as a redirecti
 Figures on the schematic
 ------------------------
 
-The figures below come from ``signoff run signoff/rom.toml`` at commit 1f0ff61, at tt, ss and ff, each at -40, 27 and 125 C and 0.9 V, on the schematic (the SPICE views). Every code reads its 128 bits with no error at all nine points, and the checkerboard code reads with no error in each of the 20 mismatch samples at tt, 27 C.
-
-Each cell is given by the margin_mv and access_ns of its own bench, and vm2_mv is the same for the three codes, because the reference does not see the array at the operating point.
+The figures below come from ``signoff run signoff/rom.toml`` at commit f026414, at tt, ss and ff, each at -40, 27 and 125 C and 0.9 V, on the schematic (the SPICE views, in which the bit-line sources and the pMOS diode have the five fingers of their layout). Every code reads its 128 bits with no error at all nine points, and the checkerboard code reads with no error in each of the 20 mismatch samples at tt, 27 C. Each cell is given by the margin_mv and access_ns of its own bench, and vm2_mv is the same for the three codes, because the reference does not see the array at the operating point.
 
 .. list-table::
    :header-rows: 1
@@ -159,52 +163,52 @@ Each cell is given by the margin_mv and access_ns of its own bench, and vm2_mv i
      - all-ones margin, access
      - vm2_mv
    * - tt, -40 C
-     - 370.1 mV, 0.449 ns
-     - 369.7 mV, 0.402 ns
-     - 370.1 mV, 0.518 ns
+     - 367.9 mV, 0.442 ns
+     - 365.9 mV, 0.375 ns
+     - 367.6 mV, 0.519 ns
      - 362.4
    * - tt, 27 C
-     - 373.7 mV, 0.406 ns
-     - 371.4 mV, 0.354 ns
-     - 374.1 mV, 0.447 ns
+     - 369.2 mV, 0.395 ns
+     - 366.4 mV, 0.345 ns
+     - 370.0 mV, 0.448 ns
      - 344.7
    * - tt, 125 C
-     - 379.3 mV, 0.334 ns
-     - 380.7 mV, 0.317 ns
-     - 381.7 mV, 0.364 ns
+     - 376.4 mV, 0.327 ns
+     - 375.5 mV, 0.311 ns
+     - 378.9 mV, 0.357 ns
      - 362.6
    * - ss, -40 C
-     - 377.3 mV, 0.578 ns
-     - 378.8 mV, 0.476 ns
-     - 377.3 mV, 0.742 ns
+     - 376.0 mV, 0.530 ns
+     - 376.4 mV, 0.465 ns
+     - 375.9 mV, 0.732 ns
      - 349.0
    * - ss, 27 C
-     - 378.8 mV, 0.484 ns
-     - 379.2 mV, 0.458 ns
-     - 378.9 mV, 0.643 ns
+     - 376.2 mV, 0.476 ns
+     - 376.1 mV, 0.447 ns
+     - 376.1 mV, 0.635 ns
      - 337.9
    * - ss, 125 C
-     - 383.2 mV, 0.443 ns
-     - 383.5 mV, 0.414 ns
-     - 383.3 mV, 0.467 ns
+     - 381.0 mV, 0.434 ns
+     - 379.8 mV, 0.389 ns
+     - 380.8 mV, 0.463 ns
      - 347.8
    * - ff, -40 C
-     - 361.4 mV, 0.344 ns
-     - 361.7 mV, 0.323 ns
-     - 363.9 mV, 0.408 ns
+     - 357.6 mV, 0.341 ns
+     - 355.3 mV, 0.320 ns
+     - 359.6 mV, 0.413 ns
      - 370.8
    * - ff, 27 C
-     - 366.8 mV, 0.316 ns
-     - 366.8 mV, 0.303 ns
-     - 369.3 mV, 0.339 ns
+     - 361.6 mV, 0.315 ns
+     - 361.7 mV, 0.299 ns
+     - 364.0 mV, 0.342 ns
      - 349.9
    * - ff, 125 C
-     - 378.2 mV, 0.275 ns
-     - 379.2 mV, 0.263 ns
-     - 378.4 mV, 0.294 ns
+     - 375.1 mV, 0.269 ns
+     - 376.4 mV, 0.255 ns
+     - 374.7 mV, 0.292 ns
      - 376.9
 
-The least margin is 361.4 mV (checkerboard at ff, -40 C), well above the 100 mV of the margin rows, and M2 sees 337.9 to 376.9 mV, inside the 0.3 V to half supply (450 mV) over which the mirror's rows hold. The longest access time is 0.742 ns (all-ones at ss, -40 C), against the 20 ns of the stretch row access_time, which holds the checkerboard code only. These are schematic figures, with no wire resistance or capacitance, so they say nothing yet about the bit-line load of a drawn array.
+The least margin is 355.3 mV (diagonal at ff, -40 C), well above the 100 mV of the margin rows, and M2 sees 337.9 to 376.9 mV, inside the 0.3 V to half supply (450 mV) over which the mirror's rows hold. The longest access time is 0.732 ns (all-ones at ss, -40 C), against the 20 ns of the stretch row access_time, which holds the checkerboard code only. These are schematic figures, with no wire resistance or capacitance, so they say nothing yet about the bit-line load of a drawn array.
 
 Hand checks
 -----------
