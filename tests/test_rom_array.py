@@ -120,3 +120,19 @@ def test_sense_column_guards_its_nmos_in_one_ring(drawn):
     with open(folder / f"{SENSE}.rings.json") as handle:
         records = json.load(handle)["rings"]
     assert [(record["cell"], record["tap"]) for record in records] == [(f"{SENSE}_nmos", "ptap")]
+
+
+def test_sense_column_refuses_a_source_finger_wider_than_its_column(tmp_path, drawn):
+    _, cells = drawn
+    sense = dict(cells[SENSE], source=dict(cells[SENSE]["source"], ng=4))
+    (tmp_path / "parts.json").write_text(json.dumps({"cells": {SENSE: sense}}))
+    scratch = tmp_path / "scratch"
+    scratch.mkdir()
+    result = subprocess.run(["klayout", "-zz", "-r", BUILD, "-rd", f"description={tmp_path / 'parts.json'}",
+                             "-rd", f"out={tmp_path / 'gds'}"],
+                            env=dict(os.environ, KLAYOUT_PATH=KIT_KLAYOUT, TMPDIR=str(scratch)),
+                            capture_output=True, text=True, timeout=300)
+    print(result.stderr)
+    assert result.returncode == 1
+    assert f"{SENSE}: a source finger of 1000 nm does not fit the 1020 nm column" in result.stderr
+    assert not (tmp_path / "gds" / f"{SENSE}.gds").exists()

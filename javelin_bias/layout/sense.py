@@ -38,7 +38,7 @@ PIN_LENGTH = 600
 class SenseColumn:
     """Heights and widths of the sense column, in the coordinates of its cell."""
 
-    def __init__(self, cell):
+    def __init__(self, cell, name):
         self.tile = rom.Tile({"pcell": "nmos", "w": cell["tile"]["w"], "l": cell["tile"]["l"],
                               "model": cell["tile"]["model"]})
         self.pitch = self.tile.size_x
@@ -48,7 +48,7 @@ class SenseColumn:
         self.finger = nm(source["w"]) // self.fingers
         self.length = nm(source["l"])
         if self.finger + 2 * FINGER_MARGIN > self.pitch:
-            raise BuildError(f"a source finger of {self.finger} nm does not fit the {self.pitch} nm column")
+            raise BuildError(f"{name}: a source finger of {self.finger} nm does not fit the {self.pitch} nm column")
         self.n_width = nm(cell["inverter"]["n"]["w"])
         self.p_width = nm(cell["inverter"]["p"]["w"])
         self.inverter_length = nm(cell["inverter"]["p"]["l"])
@@ -107,7 +107,7 @@ def gate_contact(drawer, cell, x_gate, y_finger_edge, below, via_x=None):
 
 def draw_sense(drawer, name, cell):
     """Draw the replica, the distribution and the sense inverters, each bit line on a straight Metal2 track."""
-    sense = SenseColumn(cell)
+    sense = SenseColumn(cell, name)
     tile = sense.tile
     top = drawer.cell(name)
 
