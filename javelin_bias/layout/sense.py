@@ -26,9 +26,8 @@ CONTACT_BEYOND = 285
 POLY_PAD = 150
 METAL_PAD = 105
 VIA_PAD = (620, 910)
-GATE_PAD_LEFT = 430
 
-# A Metal2 line ends 50 nm past its end via (M2.c1)
+# Metal1 and Metal2 end 50 nm past an end via (V1.c1, M2.c1)
 VIA_END = 145
 
 # Pin shapes at the top and bottom edges
@@ -98,7 +97,7 @@ def gate_contact(drawer, cell, x_gate, y_finger_edge, below, via_x=None):
     drawer.box(cell, "GatPoly", x_gate - 65, min(edge, centre), x_gate + 65, max(edge, centre))
     drawer.contact(cell, x_gate, centre)
     # Metal1 ends 50 nm past the contact (M1.c1) and the via (V1.c1)
-    right = via_x + (VIA_PAD[1] - 765) if via_x is not None else x_gate + 130
+    right = via_x + VIA_END if via_x is not None else x_gate + 130
     drawer.box(cell, "Metal1", x_gate - 130, centre - METAL_PAD, right, centre + METAL_PAD)
     if via_x is not None:
         drawer.via1(cell, via_x, centre)
