@@ -3,6 +3,72 @@ CI time
 
 The budgets are wall time on a two-core machine, measured with ``bash .ci/run`` on a clean clone with an empty HOME under ``taskset -c 0,1`` (the architecture, Budgets). The three geometry checks (rings, centroids and the kit's KLayout LVS) share one budget.
 
+Runs of commits 671d9ff, 5b55a20 and 87cbd87
+--------------------------------------------
+
+Commit 671d9ff adds the Verilog-A model with its check (``make check-veriloga``) and the datasheets (``make datasheet check-datasheet``, after the sign-offs). Commit 5b55a20 adds the ROM's bit arrays to ``signoff/rom.toml`` and to the geometry checks, and 87cbd87 the sense column. Each run took a clean clone, an empty HOME and two cores of its own on 2026-12-27 (``taskset -c 0,1`` for 671d9ff, ``-c 2,3`` for 5b55a20 and ``-c 4,5`` for 87cbd87), and ended green with ``SIGNOFF OPEN`` for every configuration. The runs of 671d9ff and 5b55a20 overlapped each other for most of their length, and the run of 87cbd87 overlapped both at its start, so each shared the machine with another CI run and with work of this session on the other cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - 671d9ff
+     - 5b55a20
+     - 87cbd87
+     - Budget
+   * - set-up of the virtual environment
+     - 43 s
+     - 36 s
+     - 48 s
+     - 1 minute
+   * - make views
+     - 19 s
+     - 19 s
+     - 26 s
+     - 1 minute
+   * - the four geometry checks
+     - 85 s
+     - 111 s
+     - 116 s
+     - 2 minutes
+   * - check xschem and check veriloga
+     - 33 s
+     - 32 s
+     - 38 s
+     - no line of their own
+   * - make test
+     - 148 s
+     - 143 s
+     - 129 s
+     - 4 minutes
+   * - signoff mirror
+     - 875 s
+     - 971 s
+     - 974 s
+     - 17 minutes
+   * - signoff mirror_hv
+     - 1320 s
+     - 1276 s
+     - 1551 s
+     - 22 minutes
+   * - signoff rom
+     - 74 s (the schematic only)
+     - 102 s (and the arrays)
+     - 116 s (the arrays and the sense column)
+     - 10 minutes
+   * - datasheet
+     - 34 s
+     - 43 s
+     - 44 s
+     - no line of its own
+   * - CI as a whole
+     - 2631 s
+     - 2732 s
+     - 3042 s
+     - 60 minutes
+
+The hv sign-off took exactly its 22 minutes (1320 s) in the run of 671d9ff, which meets the line with nothing to spare, and 1551 s in the run of 87cbd87, 231 s over it, though the other two CI runs had ended before its sign-offs began. The lv sign-off held its 17 minutes in all three runs. CI as a whole held its hour in all three, with 558 s to spare in the run of 87cbd87, before the ROM's extraction and faulted runs, which its whole cells will bring.
+
 Runs of commits 73b555f and 9bf2758
 -----------------------------------
 
