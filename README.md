@@ -33,7 +33,7 @@ The Makefile sets `KLAYOUT_PATH` to the kit's KLayout folder for the layout step
 
 ## ROM read path
 
-The second block is an 8x8 via-programmed ROM read path whose half-cell reference comes from one instance of `body_mirror_pmos`. `make views` writes the SPICE and CDL views of its three signed-off codes (`rom8x8_checkerboard`, `rom8x8_diagonal`, `rom8x8_ones`) and a read bench for each in `benches/rom/`, and `signoff run signoff/rom.toml` holds them to the ROM's specification on the schematic, since the layout is not drawn yet. To program a code of your own:
+The second block is an 8x8 via-programmed ROM read path whose half-cell reference comes from one instance of `body_mirror_pmos`. `make views` writes the SPICE and CDL views of its three signed-off codes (`rom8x8_checkerboard`, `rom8x8_diagonal`, `rom8x8_ones`) and a read bench for each in `benches/rom/`, and `signoff run signoff/rom.toml` holds them to the ROM's specification on the schematic, since only their parts are drawn yet (the bit array of each code and the sense column, which `make views` draws and the sign-off checks). To program a code of your own:
 
     .venv/bin/python -m javelin_bias.spec --rom --dump > my_rom.toml   # edit a code or add a [[rom]] table
     make views ROM_SPEC=my_rom.toml
@@ -42,7 +42,7 @@ doc/rom.rst describes the path, its pins, the bench and its figures.
 
 ## Schematics
 
-Every cell of both mirror forms and every primitive has an xschem schematic and symbol in `cells/`, and every testbench of the mirror a schematic beside its deck in `benches/` and `benches/hv/`. The ROM cells and their read benches have none yet. Open them with the kit's xschemrc and the cell folder on xschem's library path:
+Every cell of both mirror forms and every primitive has an xschem schematic and symbol in `cells/`, and every testbench of the mirror a schematic beside its deck in `benches/` and `benches/hv/`. So do the ROM's bit arrays and sense column; the three ROM cells and their read benches have none yet. Open them with the kit's xschemrc and the cell folder on xschem's library path:
 
     XSCHEM_USER_LIBRARY_PATH=$PWD/cells PDK=ihp-sg13g2 \
       xschem --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc cells/body_mirror_pmos.sch
@@ -55,7 +55,7 @@ Every cell of both mirror forms and every primitive has an xschem schematic and 
 
 ## LEF abstracts
 
-Every drawn cell has a LEF abstract in `lef/`, written from its GDS by `make views`. The ROM cells are not drawn yet, so they have none. Read the kit's technology LEF (`$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef`) and then the cell's LEF into OpenROAD, and add the cell's GDS where the flow merges the layout. doc/primitives.rst (LEF abstracts) describes them.
+Every drawn cell has a LEF abstract in `lef/`, written from its GDS by `make views`. The three ROM cells are not drawn whole yet, so they have none, while their arrays and sense column have. Read the kit's technology LEF (`$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef`) and then the cell's LEF into OpenROAD, and add the cell's GDS where the flow merges the layout. doc/primitives.rst (LEF abstracts) describes them.
 
 ## Your own spec
 
