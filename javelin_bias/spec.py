@@ -302,6 +302,10 @@ class BitSpec(Fields):
                     raise SpecError("code", f"bit '{bit}' in row {index} is neither 0 nor 1")
 
 
+def checkerboard_bit(word, bit):
+    return (word + bit) % 2 == 0
+
+
 def rom_code(rule):
     """Eight words of eight bits, bit c of word k set where rule(k, c) holds."""
     return tuple("".join("1" if rule(word, bit) else "0" for bit in range(ROM_BITS)) for word in range(ROM_WORDS))
@@ -318,15 +322,16 @@ class RomSpec(Fields):
     Character c of word k is the bit that word line k reads on DOUTc. The
     read bench holds each word line high from word_rise_ns to word_fall_ns of
     its cycle and strobes DOUT at strobe_ns. The distribution's nMOS diode and
-    copy are diode_w_um by diode_l_um, its pMOS diode and the eight bit-line
-    sources source_w_um by source_l_um, each one finger.
+    copy are diode_w_um by diode_l_um, each one finger, and its pMOS diode and
+    the eight bit-line sources source_w_um by source_l_um, in as many fingers
+    as floorplan.source_fingers needs to fit the array's column.
     """
 
     TABLE = "rom"
 
     cell: str = "rom8x8_checkerboard"
     kit: str = facts.KIT
-    code: tuple = rom_code(lambda word, bit: (word + bit) % 2 == 0)
+    code: tuple = rom_code(checkerboard_bit)
     cycle_ns: float = 50.0
     word_rise_ns: float = 1.0
     word_fall_ns: float = 49.0
@@ -377,7 +382,7 @@ class RomSpec(Fields):
     @classmethod
     def checkerboard(cls, **fields):
         """Bit c of word k is set where k + c is even."""
-        return cls(cell="rom8x8_checkerboard", code=rom_code(lambda word, bit: (word + bit) % 2 == 0), **fields)
+        return cls(cell="rom8x8_checkerboard", code=rom_code(checkerboard_bit), **fields)
 
     @classmethod
     def diagonal(cls, **fields):
