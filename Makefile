@@ -13,7 +13,8 @@ STUDY ?= seed$(SEED)
 BOUNDS ?=
 BOUNDS_ARG := $(if $(BOUNDS),--bounds $(BOUNDS))
 
-DESCRIPTIONS := build/spec/cells.json build/spec/cells_hv.json build/spec/primitives.json build/spec/rom_parts.json
+DESCRIPTIONS := build/spec/cells.json build/spec/cells_hv.json build/spec/primitives.json build/spec/rom_parts.json \
+  build/spec/rom.json
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PDK := ihp-sg13g2
 
@@ -117,7 +118,7 @@ lef: $(PY)
 # xschem schematics and symbols of the cells, and schematics of the benches beside their decks
 schematics: netlists benches
 	$(PY) -m javelin_bias.schematic --descriptions $(DESCRIPTIONS) --cells build/cells \
-	  --benches build/benches build/benches/hv
+	  --benches build/benches build/benches/hv build/benches/rom
 
 # Netlist every committed schematic with xschem in batch, as a designer's xschem would. The cells are
 # netlisted as subcircuits; the benches find the cell symbols through XSCHEM_USER_LIBRARY_PATH.
@@ -126,14 +127,14 @@ schematics: netlists benches
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM := XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/cells xschem -n -s -q -x --rcfile $(XSCHEMRC)
 xschem: tools
-	@mkdir -p $(HOME)/.xschem build/xschem/benches/hv
+	@mkdir -p $(HOME)/.xschem build/xschem/benches/hv build/xschem/benches/rom
 	@for schematic in cells/*.sch; do \
 	  name=$$(basename $$schematic .sch); \
 	  $(XSCHEM) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem \
 	    -l build/xschem/$$name.log $$schematic || { echo "make: xschem failed on $$schematic" >&2; exit 1; }; \
 	  echo "netlisted $$schematic"; \
 	done
-	@for folder in benches benches/hv; do \
+	@for folder in benches benches/hv benches/rom; do \
 	  for schematic in $$folder/*.sch; do \
 	    name=$$(basename $$schematic .sch); \
 	    $(XSCHEM) --tcl 'set undo_type memory' -o build/xschem/$$folder -l build/xschem/$$folder/$$name.log \
@@ -156,13 +157,13 @@ commit-views: netlists benches lef schematics
 	cp build/benches/*.sp build/benches/*.sch benches/
 	mkdir -p benches/hv benches/rom
 	cp build/benches/hv/*.sp build/benches/hv/*.sch benches/hv/
-	cp build/benches/rom/*.sp benches/rom/
+	cp build/benches/rom/*.sp build/benches/rom/*.sch benches/rom/
 
 # Two pytest processes share the cores. The second runs SECOND_TESTS, the suites of the study, whose
 # decks run two ngspice processes at a time, and of the drawn resistor and ROM cells. It writes its
 # report to build/test/second.out, which is printed when both have ended. The first runs the others.
 SECOND_TESTS := tests/test_study.py tests/test_study_benchmark.py tests/test_resistors.py tests/test_rom_bit.py \
-  tests/test_rom_array.py
+  tests/test_rom_array.py tests/test_rom_path.py
 test: $(PY)
 	@mkdir -p build/test
 	@$(PY) -m pytest -q -p no:cacheprovider --basetemp=build/test/second $(SECOND_TESTS) > build/test/second.out 2>&1 & \

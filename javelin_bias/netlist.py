@@ -464,12 +464,17 @@ def main(argv=None):
         print(f"spec error: {error}", file=sys.stderr)
         return 2
 
-    # Render everything before writing anything; a ROM description holds its mirror, whose views are the mirror's
+    # Render everything before writing anything. A ROM read path holds its mirror, whose views and whose place
+    # among the described cells are the mirror's own: the description lists it under "subcells", which the
+    # layout draws only as an instance.
     written = {name: cell for name, cell in cells.items()
                if not args.rom or args.parts or cell["kind"] == "rom_path"}
     views = {name: spice_view(name, cell, cells) for name, cell in written.items()}
     cdl_views = {name: cdl_view(name, cell, cells) for name, cell in written.items()}
-    description = json.dumps({"generator": GENERATOR, "spec": source, "cells": cells}, indent=1)
+    contents = {"generator": GENERATOR, "spec": source, "cells": written}
+    if len(written) < len(cells):
+        contents["subcells"] = {name: cell for name, cell in cells.items() if name not in written}
+    description = json.dumps(contents, indent=1)
     files = {os.path.join(args.cells, name + ".spice"): text for name, text in views.items()}
     files.update({os.path.join(args.cells, name + ".cdl"): text for name, text in cdl_views.items()})
     files[args.description] = description + "\n"

@@ -4,6 +4,7 @@ import argparse
 import functools
 import glob
 import json
+import math
 import os
 import re
 import shutil
@@ -37,6 +38,13 @@ BODY_STUB = 100
 PORT_PITCH = 40
 SYMBOL_HALF_WIDTH = 100
 SYMBOL_PIN_PITCH = 20
+EDGE_STEPS = {"left": (-1, 0), "right": (1, 0), "top": (0, -1), "bottom": (0, 1)}
+
+# Sources and probes of a bench sit in slots of a grid at most GRID_WIDTH wide. xschem prints a value beside its
+# symbol at size 0.2, where a character of its vector font takes 6 units.
+SLOT_PITCH = 200
+GRID_WIDTH = 1200
+VALUE_CHARACTER = 6
 
 
 class SchematicError(Exception):
@@ -136,11 +144,15 @@ class Drawing:
         flip = 0 if step[0] < 0 else 1
         self.lines.append(instance(LABEL, end_x, end_y, [("name", f"l{self.labels}"), ("lab", net)], 0, flip))
 
-    def place(self, symbol, pins, x, y, pairs, nets, long_stub=False):
-        """A symbol at (x, y) with a label on every pin, nets in the symbol's pin order."""
+    def place(self, symbol, pins, x, y, pairs, nets, long_stub=False, steps=None):
+        """A symbol at (x, y) with a label on every pin, nets in the symbol's pin order.
+
+        The labels go outward from the symbol's centre unless steps gives the
+        direction of each pin.
+        """
         self.lines.append(instance(symbol, x, y, pairs))
-        for (pin_x, pin_y), net in zip(pins.values(), nets):
-            step = outward((pin_x, pin_y))
+        for index, ((pin_x, pin_y), net) in enumerate(zip(pins.values(), nets)):
+            step = steps[index] if steps else outward((pin_x, pin_y))
             # Take the body label past the size texts that the kit's MOS symbols print beside it
             length = BODY_STUB if long_stub and step == (1, 0) else STUB
             self.label(x + pin_x, y + pin_y, net, step, length)
@@ -183,13 +195,29 @@ def row_names(cell, cells):
         return [row["name"] for row in base["rows"]]
     if base["kind"] == "rom":
         return [f"word line {row}" for row in range(base["rows"])]
+    sense = ["distribution", "bit-line sources", "inverter pMOS", "inverter nMOS"]
     if base["kind"] == "rom_sense":
-        return ["replica", "distribution", "bit-line sources", "inverter pMOS", "inverter nMOS"]
+        return ["replica"] + sense
+    if base["kind"] == "rom_path":
+        return [f"word line {row}" for row in range(len(base["word_lines"]))] + ["replica and mirror"] + sense
     return ["units and dummies"]
+
+
+def subcircuit_symbol(record, cells, cell_name):
+    """Symbol, pins and attributes of an instance of a described cell, such as the mirror of a read path."""
+    model = record["model"]
+    ports = cells[model]["ports"]
+    if len(record["nets"]) != len(ports):
+        raise SchematicError(f"{cell_name}: X{record['name']} connects {len(record['nets'])} nets to {model}, "
+                             f"whose symbol has the {len(ports)} pins {' '.join(ports)}")
+    return model + ".sym", symbol_pins(cells[model]), [("name", "X" + record["name"])], record["nets"]
 
 
 def cell_schematic(name, cell, cells, symbols, source):
     """The schematic of one cell: its ports in a column at the left, its devices in the floorplan's rows."""
+    if cell["kind"] == "rom_path" and cell["mirror"]["cell"] not in cells:
+        raise SchematicError(f"{name}: its mirror {cell['mirror']['cell']} is not among the described cells, "
+                             f"where a read path's description holds it under \"subcells\"")
     drawing = Drawing()
     drawing.text(-400, -160, f"{name}", 0.6)
     for index, port in enumerate(cell["ports"]):
@@ -199,8 +227,16 @@ def cell_schematic(name, cell, cells, symbols, source):
     for index, words in enumerate(row_names(cell, cells)):
         drawing.text(-40, index * DEVICE_PITCH_Y - 90, words, 0.3)
     for record in netlist.records(cell, cells):
-        symbol, pins, pairs, nets = device_symbol(record, symbols, name)
         row, column = record["place"]
+        if record["model"] in cells:
+            symbol, pins, pairs, nets = subcircuit_symbol(record, cells, name)
+
+            # Shift a cell's symbol right by its pin stubs, which are wider than a device's
+            shift = max(-pin_x for pin_x, pin_y in pins.values())
+            drawing.place(symbol, pins, column * DEVICE_PITCH_X + shift, row * DEVICE_PITCH_Y, pairs, nets,
+                          steps=pin_steps(cells[record["model"]]))
+            continue
+        symbol, pins, pairs, nets = device_symbol(record, symbols, name)
         drawing.place(symbol, pins, column * DEVICE_PITCH_X, row * DEVICE_PITCH_Y, pairs, nets,
                       long_stub=record["model"] in kit.DEVICES)
     return drawing.render(name, source)
@@ -344,6 +380,16 @@ def xschem_library():
     return library
 
 
+def pin_steps(cell):
+    """Unit step away from a cell's symbol through each of its pins, in port order.
+
+    The end pins of a tall symbol's side edges lie farther from its centre
+    vertically than horizontally, so the step comes from the pin's edge and not
+    from its place.
+    """
+    return [EDGE_STEPS[side(cell["pins"][port])] for port in cell["ports"]]
+
+
 def symbol_pins(cell):
     """Pin places of a cell's symbol, as cell_symbol draws them, in port order."""
     pins = {}
@@ -360,14 +406,22 @@ def bench_schematic(name, text, cells, symbols, source):
     title, elements, code = split_deck(text, source)
     drawing = Drawing()
     drawing.text(-400, -400, title, 0.5)
+    placed = [bench_element(line_number, line, source, cells, symbols) for line_number, line in elements]
+
+    # Widen the slots to the longest value, so that no value runs over the next symbol
+    longest = max((len(value) for symbol, pins, pairs, nets in placed for key, value in pairs
+                   if key in ("value", "function")), default=0)
+    pitch = max(SLOT_PITCH, 100 * math.ceil((VALUE_CHARACTER * longest + 40) / 100))
+    columns = max(1, GRID_WIDTH // pitch)
+
     others = 0
-    for line_number, line in elements:
-        symbol, pins, pairs, nets = bench_element(line_number, line, source, cells, symbols)
-        if symbol.endswith(".sym") and symbol[:-4] in cells:
-            x, y = 0, 0
-        else:
-            x, y = -400 + (others % 6) * 200, 300 + (others // 6) * 200
-            others += 1
+    for symbol, pins, pairs, nets in placed:
+        cell = cells.get(symbol[:-4]) if symbol.endswith(".sym") else None
+        if cell is not None:
+            drawing.place(symbol, pins, 0, 0, pairs, nets, steps=pin_steps(cell))
+            continue
+        x, y = -400 + (others % columns) * pitch, 300 + (others // columns) * SLOT_PITCH
+        others += 1
         drawing.place(symbol, pins, x, y, pairs, nets, long_stub=symbol.startswith("sg13g2_pr/"))
     drawing.lines.append(instance(CODE, 800, -400, [("name", "bench"), ("only_toplevel", "false"),
                                                    ("value", "\n".join(code))]))
@@ -375,19 +429,54 @@ def bench_schematic(name, text, cells, symbols, source):
 
 
 # Entry point
+def read_description(path):
+    """Cells and subcells of one description; a garbled file raises SchematicError naming it."""
+    with open(path) as handle:
+        try:
+            description = json.load(handle)
+        except json.JSONDecodeError as error:
+            raise SchematicError(f"{path} is not a description: {error}") from None
+    if not isinstance(description, dict) or not isinstance(description.get("cells"), dict):
+        raise SchematicError(f"{path} holds no table of cells")
+    subcells = description.get("subcells", {})
+    if not isinstance(subcells, dict):
+        raise SchematicError(f"{path} holds subcells that are not a table of cells")
+    return description["cells"], subcells
+
+
+def described_cells(descriptions):
+    """Every described cell with the description it comes from, each subcell held to its own description.
+
+    A read path instantiates the mirror, whose schematic and symbol are drawn from
+    the description that lists it among its cells. A subcell that differs from
+    that one would be netlisted by xschem as the other, so it stops the writer.
+    """
+    cells, sources, subcells = {}, {}, []
+    for path in descriptions:
+        held, parts = read_description(path)
+        for name, cell in held.items():
+            if name in cells:
+                raise SchematicError(f"{name} is described in both {sources[name]} and {path}")
+            cells[name], sources[name] = cell, path
+        subcells += [(path, name, cell) for name, cell in parts.items()]
+    for path, name, cell in subcells:
+        if name not in cells:
+            raise SchematicError(f"{path} holds the subcell {name}, which no description given lists among its "
+                                 f"cells, so no schematic or symbol of it is written")
+        if cell != cells[name]:
+            raise SchematicError(f"{path} holds a subcell {name} that differs from the cell {name} of "
+                                 f"{sources[name]}, whose schematic xschem would netlist in its place")
+    return cells, sources
+
+
 def write_cells(descriptions, out, symbols):
     """Render every cell's schematic and symbol; nothing is written if one fails."""
+    cells, sources = described_cells(descriptions)
     texts = {}
-    cells_seen = {}
-    for path in descriptions:
-        with open(path) as handle:
-            description = json.load(handle)
-        cells = description["cells"]
-        for name, cell in cells.items():
-            texts[os.path.join(out, name + ".sch")] = cell_schematic(name, cell, cells, symbols, path)
-            texts[os.path.join(out, name + ".sym")] = cell_symbol(name, cell, path)
-        cells_seen.update(cells)
-    return texts, cells_seen
+    for name, cell in cells.items():
+        texts[os.path.join(out, name + ".sch")] = cell_schematic(name, cell, cells, symbols, sources[name])
+        texts[os.path.join(out, name + ".sym")] = cell_symbol(name, cell, sources[name])
+    return texts, cells
 
 
 def main(argv=None):

@@ -141,7 +141,7 @@ def test_openroad_reads_every_cell_lef(tmp_path):
     for description in (netlist.describe(specs.load(None)),
                         netlist.describe(specs.load(os.path.join(ROOT, "specs", "body_mirror_pmos_hv.toml"))),
                         netlist.describe_primitives(specs.load_primitives(None)),
-                        netlist.describe_rom_parts(specs.ROM_CODES)):
+                        netlist.describe_rom_parts(specs.ROM_CODES), netlist.describe_rom(specs.ROM_CODES)):
         descriptions.update(description)
     assert cells == sorted(name + ".lef" for name in descriptions)
     script = [f"read_lef {TECH_LEF}"] + [f"read_lef {os.path.join(ROOT, 'lef', name)}" for name in cells]
@@ -167,7 +167,7 @@ layout.read(gds)
 top = layout.top_cell()
 boundary = top.bbox_per_layer(layout.layer(189, 4))
 print("boundary", boundary.left, boundary.bottom, boundary.right, boundary.top)
-for pin, label in (((8, 2), (8, 25)), ((10, 2), (10, 25))):
+for pin, label in (((8, 2), (8, 25)), ((10, 2), (10, 25)), ((30, 2), (30, 25))):
     texts = [shape.text for shape in top.shapes(layout.layer(*label)).each()]
     for shape in top.shapes(layout.layer(*pin)).each():
         box = shape.bbox()
@@ -177,11 +177,12 @@ for pin, label in (((8, 2), (8, 25)), ((10, 2), (10, 25))):
 """
 
 
-@pytest.mark.parametrize("cell, port, metal", [("rom_bit_2x2", "BL0", "Metal2"), ("cc_mirror", "VG", "Metal1")])
+@pytest.mark.parametrize("cell, port, metal", [("rom_bit_2x2", "BL0", "Metal2"), ("cc_mirror", "VG", "Metal1"),
+                                              ("rom8x8_checkerboard", "IREF", "Metal3")])
 def test_hand_check_against_the_gds(tmp_path, cell, port, metal):
     """SIZE, ORIGIN and one pin rectangle of the committed LEF against a KLayout query of a fresh drawing."""
     views = tmp_path / "views"
-    arguments = ["--primitives"] if cell.startswith("rom") else []
+    arguments = ["--rom"] if cell.startswith("rom8x8") else ["--primitives"] if cell.startswith("rom") else []
     assert netlist.main(arguments + ["--cells", str(views / "cells"), "--description", str(views / "cells.json")]) == 0
     scratch = tmp_path / "scratch"
     scratch.mkdir()

@@ -24,6 +24,11 @@ def primitive_cells():
     return netlist.describe_primitives(specs.load_primitives(None))
 
 
+def rom_cells():
+    """The three read paths with the mirror that they instantiate."""
+    return netlist.describe_rom(specs.ROM_CODES)
+
+
 def write_cell(folder, name, cells):
     """Write a cell's SPICE view, schematic and symbol into folder, as make views does."""
     symbols = schematic.KitSymbols()
@@ -89,7 +94,7 @@ def test_primitive_pins():
 def test_symbol_pins_in_port_order():
     print("checking the pin order and directions of every symbol")
     directions = {"input": "in", "output": "out", "inout": "inout"}
-    for cells in (mirror_cells(), primitive_cells()):
+    for cells in (mirror_cells(), primitive_cells(), rom_cells()):
         for name, cell in cells.items():
             text = schematic.cell_symbol(name, cell, "test")
             assert list(schematic.symbol_pins(cell)) == cell["ports"], name
@@ -175,6 +180,73 @@ def test_main_writes_nothing_when_a_bench_fails(tmp_path):
                            "--benches", str(tmp_path / "empty")]) == 2
 
 
+def write_descriptions(folder):
+    """Write the mirror's and the read paths' descriptions as make netlists does; their paths."""
+    mirror, rom = folder / "cells.json", folder / "rom.json"
+    assert netlist.main(["--description", str(mirror), "--cells", str(folder / "views")]) == 0
+    assert netlist.main(["--rom", "--description", str(rom), "--cells", str(folder / "views")]) == 0
+    return mirror, rom
+
+
+def test_rom_path_draws_its_mirror_from_the_subcells(tmp_path):
+    print("writing the read paths' schematics from the mirror's and the ROM's descriptions")
+    mirror, rom = write_descriptions(tmp_path)
+    assert "body_mirror_pmos" in json.loads(rom.read_text())["subcells"]
+    out = tmp_path / "cells"
+    assert schematic.main(["--descriptions", str(mirror), str(rom), "--cells", str(out)]) == 0
+    for name in ("rom8x8_checkerboard", "rom8x8_diagonal", "rom8x8_ones"):
+        text = (out / f"{name}.sch").read_text()
+        assert text.count("C {body_mirror_pmos.sym}") == 1, name
+        assert "{name=Xmirror}" in text and "T {replica and mirror}" in text, name
+    assert f"from {mirror}; do not edit" in (out / "body_mirror_pmos.sch").read_text()
+
+    # Pin labels of the tall symbol leave from its edges
+    cells = rom_cells()
+    assert schematic.pin_steps(cells["rom8x8_ones"])[:4] == [(0, -1), (0, 1), (-1, 0), (-1, 0)]
+    assert schematic.pin_steps(cells["rom8x8_ones"])[-1] == (1, 0)
+
+
+def test_rom_path_without_its_mirror_names_both(tmp_path, capsys):
+    mirror, rom = write_descriptions(tmp_path)
+    out = tmp_path / "cells"
+    assert schematic.main(["--descriptions", str(rom), "--cells", str(out)]) == 2
+    assert "holds the subcell body_mirror_pmos, which no description given lists" in capsys.readouterr().err
+    assert not out.exists()
+
+    description = json.loads(rom.read_text())
+    description["subcells"]["body_mirror_pmos"]["rows"][0]["l"] *= 2
+    rom.write_text(json.dumps(description))
+    assert schematic.main(["--descriptions", str(mirror), str(rom), "--cells", str(out)]) == 2
+    assert "holds a subcell body_mirror_pmos that differs from the cell body_mirror_pmos of" \
+        in capsys.readouterr().err
+
+    del description["subcells"]
+    rom.write_text(json.dumps(description))
+    assert schematic.main(["--descriptions", str(rom), "--cells", str(out)]) == 2
+    assert "rom8x8_checkerboard: its mirror body_mirror_pmos is not among the described cells" \
+        in capsys.readouterr().err
+    assert schematic.main(["--descriptions", str(mirror), str(mirror), "--cells", str(out)]) == 2
+    assert "body_mirror_pmos is described in both" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_garbled_description_named(tmp_path, capsys):
+    garbled = tmp_path / "rom.json"
+    garbled.write_text('{"cells": {"rom8x8_ones": ')
+    assert schematic.main(["--descriptions", str(garbled), "--cells", str(tmp_path / "cells")]) == 2
+    assert f"{garbled} is not a description" in capsys.readouterr().err
+    garbled.write_text('{"subcells": {}}')
+    assert schematic.main(["--descriptions", str(garbled), "--cells", str(tmp_path / "cells")]) == 2
+    assert f"{garbled} holds no table of cells" in capsys.readouterr().err
+    assert not (tmp_path / "cells").exists()
+
+    assert xschem.main(["--descriptions", str(garbled), "--benches"]) == 1
+    assert f"description {garbled} holds no table of cells" in capsys.readouterr().out
+    garbled.write_text("{")
+    assert xschem.main(["--descriptions", str(garbled), "--benches"]) == 1
+    assert f"description {garbled} is not JSON" in capsys.readouterr().out
+
+
 # xschem's netlists
 def test_cell_netlist_matches_its_view(tmp_path):
     print("netlisting rom_bit_2x2 and resistor_array with xschem and matching them with netgen")
@@ -255,6 +327,76 @@ def test_match_fails_on_xschem_errors_and_missing_netlists(tmp_path):
         match(tmp_path, "rom_bit_2x2")
 
 
+def test_rom_path_netlist_matches_its_view(tmp_path):
+    print("netlisting rom8x8_checkerboard and its mirror with xschem and matching them with netgen")
+    cells = rom_cells()
+    for name in ("body_mirror_pmos", "rom8x8_checkerboard"):
+        write_cell(tmp_path, name, cells)
+    schematic_path = tmp_path / "rom8x8_checkerboard.sch"
+    assert netlist_schematic(tmp_path, schematic_path) == 0
+    drawn = (tmp_path / "xschem" / "rom8x8_checkerboard.spice").read_text()
+    assert "Xmirror VDD VSS IREF IN IN OUT body_mirror_pmos" in drawn
+    assert ".subckt body_mirror_pmos VDD VSS IREF IN BODY OUT" in drawn
+    assert match(tmp_path, "rom8x8_checkerboard") == []
+
+    print("changing a finger count inside the mirror")
+    mirror = tmp_path / "body_mirror_pmos.sch"
+    text = mirror.read_text()
+    assert "name=M1 l=5.4u w=468u ng=78" in text
+    mirror.write_text(text.replace("name=M1 l=5.4u w=468u ng=78", "name=M1 l=5.4u w=468u ng=77"))
+    assert netlist_schematic(tmp_path, schematic_path) == 0
+    problems = match(tmp_path, "rom8x8_checkerboard")
+    assert any(problem.startswith("property ng") for problem in problems), problems
+
+    # xschem exits 0 without the mirror's schematic and writes its subcircuit empty
+    print("netlisting without the mirror's schematic")
+    mirror.unlink()
+    assert netlist_schematic(tmp_path, schematic_path) == 0
+    problems = match(tmp_path, "rom8x8_checkerboard")
+    assert problems and "unable to open file" in problems[0] and "body_mirror_pmos.sch" in problems[0], problems
+    (tmp_path / "xschem" / "rom8x8_checkerboard.log").write_text("")
+    assert match(tmp_path, "rom8x8_checkerboard")[0] == \
+        "xschem wrote the subcircuit body_mirror_pmos with no element"
+
+
+def test_empty_subcircuits_found():
+    text = ("** sch_path: x.sch\n.subckt top A B\nXmirror A B\n+ mirror\n.ends\n* expanding symbol\n"
+            ".subckt mirror A B\n\n.ends\n.subckt other A\nXM1 A A A A sg13_lv_nmos\n.ends\n")
+    assert xschem.empty_subckts(text) == ["mirror"]
+    assert xschem.empty_subckts("") == []
+
+
+def test_rom_bench_matches_its_deck(tmp_path):
+    print("netlisting the read bench of rom8x8_ones with xschem and running it against its deck")
+    cells = rom_cells()
+    for name in ("body_mirror_pmos", "rom8x8_ones"):
+        write_cell(tmp_path, name, cells)
+    deck = os.path.join(ROOT, "benches", "rom", "read_ones.sp")
+    with open(deck) as handle:
+        text = schematic.bench_schematic("read_ones", handle.read(), cells, schematic.KitSymbols(), deck)
+    assert "N -120 -160 -140 -160 {lab=iref}" in text
+    (tmp_path / "read_ones.sch").write_text(text)
+    assert netlist_schematic(tmp_path, tmp_path / "read_ones.sch", subckt=False) == 0
+    drawn = tmp_path / "xschem" / "read_ones.spice"
+    assert ".nodeset v(xdut.xmirror.vg)=" in drawn.read_text()
+    committed, netlisted = xschem.bench_runs(deck, str(drawn), cells, str(tmp_path), str(tmp_path / "runs"))
+    problems, worst = xschem.compare(committed, netlisted)
+    print(f"{len(committed)} figures, largest difference {worst[1]:.2g} % ({worst[0]})")
+    assert problems == [] and committed["bits"] == 128 and committed["errors"] == 0
+
+
+def test_check_fails_on_a_missing_bench_netlist(tmp_path, capsys):
+    description = tmp_path / "rom.json"
+    description.write_text(json.dumps({"cells": {}}))
+    benches = tmp_path / "rom"
+    benches.mkdir()
+    shutil.copy(os.path.join(ROOT, "benches", "rom", "read_ones.sp"), benches)
+    status = xschem.main(["--descriptions", str(description), "--xschem", str(tmp_path / "xschem"),
+                          "--benches", str(benches)])
+    assert status == 1
+    assert "read_ones.log is missing" in capsys.readouterr().out
+
+
 def test_bench_code_block_survives_xschem(tmp_path):
     print("netlisting a bench schematic whose code block holds quotes, braces and $&")
     cells = mirror_cells()
@@ -329,7 +471,7 @@ def test_check_fails_on_a_missing_netlist(tmp_path, capsys):
 
 
 def test_committed_schematics_name_their_generator():
-    for folder in ("cells", "benches", os.path.join("benches", "hv")):
+    for folder in ("cells", "benches", os.path.join("benches", "hv"), os.path.join("benches", "rom")):
         names = sorted(name for name in os.listdir(os.path.join(ROOT, folder)) if name.endswith((".sch", ".sym")))
         assert names, folder
         for name in names:

@@ -8,7 +8,7 @@ import klayout.db as db
 from javelin_bias.layout import draw
 
 DESCRIPTIONS = ("build/spec/cells.json", "build/spec/cells_hv.json", "build/spec/primitives.json",
-                "build/spec/rom_parts.json")
+                "build/spec/rom_parts.json", "build/spec/rom.json")
 
 
 def layers(*names):

@@ -32,6 +32,11 @@ def expected_rings(name, cells):
         return 0
     if kind == "abut":
         return 2 * expected_rings(cell["of"], cells)
+    if kind == "rom_path":
+        mirror = cell.get("mirror", {}).get("cell")
+        if mirror not in cells:
+            raise RingError(f"{name}: the description holds no mirror cell {mirror}")
+        return 1 + 1 + expected_rings(mirror, cells)
     raise RingError(f"{name}: no ring count is known for a cell of kind '{kind}'")
 
 
@@ -164,8 +169,11 @@ def main(argv=None):
             cells = data.get("cells") if isinstance(data, dict) else None
             if not isinstance(cells, dict) or not cells:
                 raise RingError(f"description {description} lists no cells")
+            subcells = data.get("subcells", {})
+            if not isinstance(subcells, dict):
+                raise RingError(f"description {description} holds subcells that are not a table")
             for name in cells:
-                lines, failed = judge_cell(name, cells, args.gds)
+                lines, failed = judge_cell(name, {**subcells, **cells}, args.gds)
                 print("\n".join(lines))
                 judged += 1
                 failures += failed

@@ -20,6 +20,10 @@ TOLERANCE_PCT = 0.01
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*) = (\S+)\s*$")
 
+# xschem exits 0 when it cannot open the schematic of a subcircuit or find a symbol, and then writes the
+# subcircuit empty or leaves the instance out, so these lines of its log are faults too
+LOG_FAULT = re.compile(r"\berror\b|unable to open|not found", re.I)
+
 
 class XschemError(Exception):
     """A netlist, log or run that the check cannot read."""
@@ -32,24 +36,59 @@ def read(path, what):
         return handle.read()
 
 
+def read_cells(path):
+    """The cells of one description; a garbled description raises XschemError naming it."""
+    try:
+        description = json.loads(read(path, "description"))
+    except ValueError as error:
+        raise XschemError(f"description {path} is not JSON: {error}") from None
+    if not isinstance(description, dict) or not isinstance(description.get("cells"), dict):
+        raise XschemError(f"description {path} holds no table of cells")
+    return description["cells"]
+
+
 def log_errors(path):
-    """Lines of an xschem log that report an error; a missing log raises XschemError."""
-    return [line.strip() for line in read(path, "xschem log").splitlines() if re.search(r"\berror\b", line, re.I)]
+    """Lines of an xschem log that report a fault; a missing log raises XschemError."""
+    return [line.strip() for line in read(path, "xschem log").splitlines() if LOG_FAULT.search(line)]
 
 
-def subckt_ports(text, name, path):
-    """Ports of the subcircuit name in a netlist, in order; xschem continues a long line on + lines."""
+def joined_lines(text):
+    """Lines of a netlist, each + line joined to the line that it continues."""
     joined = []
     for line in text.splitlines():
         if line.startswith("+") and joined:
             joined[-1] += " " + line[1:]
         else:
             joined.append(line)
-    for line in joined:
+    return joined
+
+
+def subckt_ports(text, name, path):
+    """Ports of the subcircuit name in a netlist, in order; xschem continues a long line on + lines."""
+    for line in joined_lines(text):
         fields = line.split()
         if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == name:
             return fields[2:]
     raise XschemError(f"{path} holds no .subckt {name}")
+
+
+def empty_subckts(text):
+    """Subcircuits of a netlist that hold no element; netgen takes such a one for a black box and matches it."""
+    empty, name, elements = [], None, 0
+    for line in joined_lines(text):
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        word = fields[0].lower()
+        if word == ".subckt" and len(fields) >= 2:
+            name, elements = fields[1], 0
+        elif word == ".ends" and name is not None:
+            if elements == 0:
+                empty.append(name)
+            name = None
+        elif name is not None and not word.startswith("."):
+            elements += 1
+    return empty
 
 
 def netgen_match(name, first, second, folder):
@@ -89,9 +128,10 @@ def match_cell(name, view, drawn, log, folder):
     errors = log_errors(log)
     if errors:
         return [f"xschem reported: {line}" for line in errors]
+    drawn_text = read(drawn, "xschem netlist")
     ports = subckt_ports(read(view, "SPICE view"), name, view)
-    drawn_ports = subckt_ports(read(drawn, "xschem netlist"), name, drawn)
-    problems = []
+    drawn_ports = subckt_ports(drawn_text, name, drawn)
+    problems = [f"xschem wrote the subcircuit {subckt} with no element" for subckt in empty_subckts(drawn_text)]
     if ports != drawn_ports:
         problems.append(f"ports {' '.join(drawn_ports)} in place of {' '.join(ports)}")
     return problems + netgen_match(name, view, drawn, folder)
@@ -158,14 +198,18 @@ def point_header(cell, cells):
 
 
 def run_deck(lines, folder, what):
-    """Run a deck in its own folder with one ngspice thread; its output as text."""
+    """Run a deck in its own folder with one ngspice thread; its output as text.
+
+    The kit's .spiceinit finds the OSDI models through PDK, which the run sets
+    whatever kit the shell names.
+    """
     os.makedirs(folder, exist_ok=True)
     simulation.write_spiceinit(folder, error=lambda field, message: XschemError(f"{field}: {message}"))
     with open(os.path.join(folder, "deck.sp"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
     try:
         run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                             timeout=600)
+                             timeout=600, env=dict(os.environ, PDK=kit.KIT))
     except FileNotFoundError:
         raise XschemError("ngspice is not on PATH")
     except subprocess.TimeoutExpired:
@@ -195,7 +239,7 @@ def main(argv=None):
     parser.add_argument("--descriptions", nargs="+", required=True)
     parser.add_argument("--cells", default="cells", help="folder of the committed SPICE views")
     parser.add_argument("--xschem", default="build/xschem", help="folder of xschem's netlists")
-    parser.add_argument("--benches", nargs="*", default=["benches", "benches/hv"])
+    parser.add_argument("--benches", nargs="*", default=["benches", "benches/hv", "benches/rom"])
     parser.add_argument("--jobs", type=int, default=1)
     args = parser.parse_args(argv)
 
@@ -203,7 +247,7 @@ def main(argv=None):
     try:
         cells = {}
         for path in args.descriptions:
-            cells.update(json.loads(read(path, "description"))["cells"])
+            cells.update(read_cells(path))
         with tempfile.TemporaryDirectory() as scratch:
             for name in cells:
                 folder = os.path.join(scratch, name)

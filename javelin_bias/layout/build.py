@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspa
 
 import klayout.db as db  # noqa: E402
 
-from javelin_bias.layout import draw, island, mirror, resistors, rom, sense  # noqa: E402
+from javelin_bias.layout import draw, island, mirror, resistors, rom, rom_path, sense  # noqa: E402
 
 # Drawers of the primitives that return their port shapes unlabelled
 DRAWERS = {"resistors": resistors.draw_resistors, "rom": rom.draw_rom, "rom_sense": sense.draw_sense}
@@ -46,8 +46,11 @@ def build_cell(name, cells):
         top = mirror.draw_mirror(drawer, name, cell)
     elif kind == "island":
         top = island.island_cell(drawer, name, cell["rows"][0], cell["ports"])
-    elif kind in DRAWERS:
-        drawn = DRAWERS[kind](drawer, name, cell)
+    elif kind in DRAWERS or kind == "rom_path":
+        if kind == "rom_path":
+            drawn = rom_path.draw_rom_path(drawer, name, cell, cells)
+        else:
+            drawn = DRAWERS[kind](drawer, name, cell)
         label_pins(drawer, drawn.cell, drawn, cell["ports"])
         top = drawn.cell
     elif kind == "abut":
@@ -108,9 +111,10 @@ def write_whole(path, suffix, save):
 
 def main(description, out, only):
     with open(description) as handle:
-        cells = json.load(handle)["cells"]
-    names = only.split(",") if only else list(cells)
-    unknown = [name for name in names if name not in cells]
+        contents = json.load(handle)
+    names = only.split(",") if only else list(contents["cells"])
+    cells = {**contents.get("subcells", {}), **contents["cells"]}
+    unknown = [name for name in names if name not in contents["cells"]]
     if unknown:
         raise draw.BuildError(f"no cell named {', '.join(unknown)} in {description}")
 

@@ -1,0 +1,187 @@
+"""Whole ROM read path"""
+
+import klayout.db as db
+
+from javelin_bias.layout import draw, mirror, rings, rom, sense
+from javelin_bias.layout.draw import BuildError
+
+# Spaces between the parts and to the outer ring
+SENSE_TO_MIRROR = 1000
+RING_CLEARANCE = 500
+STRAP = 300
+STRAP_OVERLAP = 100
+
+# Via stacks and Metal3 routes: pads keep the Metal2 area rule, routes the endcap of Via2
+PAD = (300, 500)
+ROUTE = 300
+
+# Word line pads left of the array
+WORD_VIA_X = -500
+WORD_STUB_END = -645
+
+# Landings on the mirror's own Metal2 tracks, chosen so that the three routes do not cross. IN goes on to the
+# track of BODY, which the read path ties to IN.
+LANDINGS = {"IN": [(-2150, -7660), (-2150, -6460)], "OUT": [(-3400, -14470)], "VDD": [(-400, -15670)],
+            "IREF": [(-1700, -51350)]}
+
+# Feeds out of the sense column, in its own coordinates: IN on the replica's drain, OUT on the diode's gate
+# line, VDD on the rail
+FEEDS = {"IN": (15650, 1410), "OUT": (12000, 3445), "VDD": (11000, 14740)}
+
+# Mirror nets that the read bench sets, with their label points in the mirror cell
+MIRROR_NETS = ("VG", "VX", "VC")
+
+# Straps from the parts' rings to the outer ring, as x in the sense column and fractions of the mirror's sides
+SENSE_STRAPS = (2000, 9000, 17000)
+MIRROR_STEPS = 8
+PIN_LENGTH = 600
+
+
+def stack(drawer, cell, x, y, bottom="Metal1"):
+    """A Via2 up to Metal3, on a Metal2 track or on a Via1 and pad over Metal1."""
+    if bottom == "Metal1":
+        drawer.via1(cell, x, y)
+        drawer.box(cell, "Metal2", x - PAD[0] // 2, y - PAD[1] // 2, x + PAD[0] // 2, y + PAD[1] // 2)
+    half = draw.VIA1 // 2
+    drawer.box(cell, "Via2", draw.snap(x - half), draw.snap(y - half), draw.snap(x - half) + draw.VIA1,
+               draw.snap(y - half) + draw.VIA1)
+
+
+def route(drawer, cell, points):
+    """A Metal3 route through points, each segment horizontal or vertical."""
+    half = ROUTE // 2
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        if x1 != x2 and y1 != y2:
+            raise BuildError(f"{cell.name}: a Metal3 segment from ({x1}, {y1}) to ({x2}, {y2}) is not straight")
+        drawer.box(cell, "Metal3", min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+
+def mirror_labels(layout, cell, layer):
+    """Label points of the mirror cell by net."""
+    return {shape.text.string: shape.text.trans.disp for shape in cell.shapes(layer).each() if shape.is_text()}
+
+
+def draw_rom_path(drawer, name, cell, cells):
+    """Draw the array above the sense column, flipped so that its nMOS face the mirror's pins, beside the mirror."""
+    mirror_name = cell["mirror"]["cell"]
+    if mirror_name not in cells:
+        raise BuildError(f"{name}: the description holds no mirror cell {mirror_name}")
+    top = drawer.cell(name)
+    tile = cell["tile"]
+    columns = len(cell["bit_lines"])
+    rows = len(cell["word_lines"])
+    array_description = {"pcell": "nmos", "model": tile["model"], "w": tile["w"], "l": tile["l"],
+                         "rows": rows, "columns": columns, "tiles": cell["tiles"]}
+    array = rom.draw_rom(drawer, f"{name}_array", array_description)
+    column = sense.draw_sense(drawer, f"{name}_sense", cell)
+    block = mirror.draw_mirror(drawer, mirror_name, cells[mirror_name])
+    block_box = block.bbox_per_layer(drawer.layer["prBoundary"])
+    if column.boundary.bottom != 0 or array.boundary.left != 0 or array.boundary.bottom != 0:
+        raise BuildError(f"{name}: the array and the sense column must have their origin at their lower left")
+
+    # Place the mirror as drawn, the sense column turned upside down at its left, the array under the column
+    top.insert(db.CellInstArray(block.cell_index(), db.Trans(0, 0)))
+    sense_x = block_box.left - SENSE_TO_MIRROR - column.boundary.right
+    sense_y = block_box.top
+    sense_trans = db.Trans(db.Trans.M0, sense_x, sense_y)
+    top.insert(db.CellInstArray(column.cell.cell_index(), sense_trans))
+    array_top = sense_y - column.boundary.top
+    array_y = array_top - array.boundary.height()
+    top.insert(db.CellInstArray(array.cell.cell_index(), db.Trans(sense_x, array_y)))
+
+    def in_sense(x, y):
+        point = sense_trans * db.Point(x, y)
+        return point.x, point.y
+
+    # Outer ring around the three parts
+    parts = db.Box(sense_x + column.boundary.left, min(block_box.bottom, array_y), block_box.right, sense_y)
+    inner = parts.enlarged(RING_CLEARANCE, RING_CLEARANCE)
+    outer = rings.draw_ring(drawer, top, inner, "ptap")
+
+    # Tie the array's VSS rails to the ring, and bring each word line to a Metal2 pad
+    sense_geometry = sense.SenseColumn(cell, name)
+    bit = sense_geometry.tile
+    pins = []
+    for row in range(rows):
+        y0 = array_y + (rows - 1 - row) * bit.size_y
+        drawer.box(top, "Metal1", inner.left - STRAP_OVERLAP, y0 + bit.rail[0], sense_x + 10, y0 + bit.rail[1])
+        drawer.box(top, "Metal1", sense_x + WORD_STUB_END, y0 + bit.word[0], sense_x + 10, y0 + bit.word[1])
+        middle = (bit.word[0] + bit.word[1]) // 2 + y0
+        drawer.via1(top, sense_x + WORD_VIA_X, middle)
+        pad = drawer.box(top, "Metal2", sense_x + WORD_VIA_X - PAD[0] // 2, middle - PAD[1] // 2,
+                         sense_x + WORD_VIA_X + PAD[0] // 2, middle + PAD[1] // 2)
+        pins.append((cell["word_lines"][row], "Metal2", pad))
+
+    # Tie the sense column's ring and the mirror's ring to the outer ring
+    ring_top = in_sense(0, sense.RING_BOTTOM)[1]
+    for x in SENSE_STRAPS:
+        x = sense_x + x
+        drawer.box(top, "Metal1", x - STRAP // 2, ring_top - STRAP_OVERLAP, x + STRAP // 2, inner.top + STRAP_OVERLAP)
+    mirror_ring = block_box.enlarged(-rings.PSD_OVER, -rings.PSD_OVER)
+    for step in range(MIRROR_STEPS + 1):
+        x = draw.snap(mirror_ring.left + rings.WIDTH + step * (mirror_ring.width() - 2 * rings.WIDTH) / MIRROR_STEPS)
+        x = min(max(x, mirror_ring.left + STRAP // 2), mirror_ring.right - STRAP // 2)
+        drawer.box(top, "Metal1", x - STRAP // 2, mirror_ring.top - STRAP_OVERLAP, x + STRAP // 2,
+                   inner.top + STRAP_OVERLAP)
+        drawer.box(top, "Metal1", x - STRAP // 2, inner.bottom - STRAP_OVERLAP, x + STRAP // 2,
+                   mirror_ring.bottom + STRAP_OVERLAP)
+    for step in range(1, 4):
+        y = draw.snap(mirror_ring.bottom + step * mirror_ring.height() / 4)
+        drawer.box(top, "Metal1", mirror_ring.right - STRAP_OVERLAP, y - STRAP // 2, inner.right + STRAP_OVERLAP,
+                   y + STRAP // 2)
+
+    # Routes on Metal3 from the sense column to the mirror's tracks
+    feeds = {net: in_sense(*point) for net, point in FEEDS.items()}
+    for net, (x, y) in feeds.items():
+        stack(drawer, top, x, y)
+        landings = LANDINGS[net]
+        for land_x, land_y in landings:
+            stack(drawer, top, land_x, land_y, bottom="Metal2")
+        route(drawer, top, [(x, y), (x, landings[0][1])] + landings)
+
+        # Name the net on the route's first leg, which runs from the feed towards the landing
+        if net != "VDD":
+            end = y - PIN_LENGTH if landings[0][1] < y else y + PIN_LENGTH
+            drawer.name_net(top, net, "Metal3", db.Box(x - ROUTE // 2, y, x + ROUTE // 2, end))
+    vdd_x = feeds["VDD"][0]
+    vdd_y = LANDINGS["VDD"][0][1]
+    pins.append(("VDD", "Metal3", db.Box(vdd_x - ROUTE // 2, vdd_y - ROUTE // 2, vdd_x + PIN_LENGTH,
+                                         vdd_y + ROUTE // 2)))
+
+    # IREF from its track to a pad at the left of the cell
+    iref_x, iref_y = LANDINGS["IREF"][0]
+    stack(drawer, top, iref_x, iref_y, bottom="Metal2")
+    pad_x = sense_x + WORD_VIA_X
+    route(drawer, top, [(iref_x, iref_y), (pad_x, iref_y)])
+    pins.append(("IREF", "Metal3", db.Box(pad_x - ROUTE // 2, iref_y - ROUTE // 2, pad_x + PIN_LENGTH,
+                                          iref_y + ROUTE // 2)))
+
+    # Ports of the sense column and the ring
+    for index in range(columns):
+        x0 = index * bit.size_x
+        low = in_sense(x0 + bit.vss_line[0], PIN_LENGTH)
+        high = in_sense(x0 + bit.vss_line[1], 0)
+        pins.append((f"DOUT{index}", "Metal2", drawer.box(top, "Metal2", low[0], low[1], high[0], high[1])))
+    pins.append(("VSS", "Metal1", db.Box(outer.left, outer.bottom, outer.right, outer.bottom + rings.WIDTH)))
+
+    # Name the inner nets that the read bench reads or sets
+    for index, line in enumerate(cell["bit_lines"]):
+        x = sense_x + index * bit.size_x
+        box = drawer.box(top, "Metal2", x + bit.bit_line[0], array_top - PIN_LENGTH // 2, x + bit.bit_line[1],
+                         array_top + PIN_LENGTH // 2)
+        drawer.name_net(top, line, "Metal2", box)
+    strap = sense_geometry.strap
+    gate = sense_geometry.gate(0)
+    low, high = in_sense(strap[0], gate[0]), in_sense(strap[1], gate[1])
+    drawer.name_net(top, "PBIAS", "Metal1", drawer.box(top, "Metal1", low[0], low[1], high[0], high[1]))
+    labels = mirror_labels(drawer.layout, block, drawer.layer["Metal1.text"])
+    for net in MIRROR_NETS:
+        if net not in labels:
+            raise BuildError(f"{name}: the mirror cell names no net {net}")
+        point = labels[net]
+        wire = drawer.box(top, "Metal1", point.x - 150, point.y - 150, point.x + 150, point.y + 150)
+        drawer.name_net(top, f"xmirror_{net}", "Metal1", wire)
+
+    boundary = outer.enlarged(rings.PSD_OVER, rings.PSD_OVER)
+    drawer.box(top, "prBoundary", boundary.left, boundary.bottom, boundary.right, boundary.top)
+    return draw.Drawn(top, boundary, pins)

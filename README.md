@@ -42,7 +42,7 @@ doc/rom.rst describes the path, its pins, the bench and its figures.
 
 ## Schematics
 
-Every cell of both mirror forms and every primitive has an xschem schematic and symbol in `cells/`, and every testbench of the mirror a schematic beside its deck in `benches/` and `benches/hv/`. So do the ROM's bit arrays and sense column; the three ROM cells and their read benches have none yet. Open them with the kit's xschemrc and the cell folder on xschem's library path:
+Every cell has an xschem schematic and symbol in `cells/`, and every testbench a schematic beside its deck in `benches/`, `benches/hv/` and `benches/rom/`. The schematic of a ROM read path holds its mirror as one instance of `body_mirror_pmos.sym`, so xschem netlists the mirror's schematic with it. Open them with the kit's xschemrc and the cell folder on xschem's library path:
 
     XSCHEM_USER_LIBRARY_PATH=$PWD/cells PDK=ihp-sg13g2 \
       xschem --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc cells/body_mirror_pmos.sch
