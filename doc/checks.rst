@@ -25,7 +25,7 @@ signoff runs the kit's DRC deck, Magic and netgen LVS and the extraction on ever
 Ring closure
 ------------
 
-Every call of the ring generator records the ring's outer box, width, tap and the cell it is drawn in, and ``build.py`` writes the records of each cell to ``build/gds/NAME.rings.json``, once for every placement of that cell. The check compares the number of records with the number of rings that the description implies (one for each island, row and resistor array, one more around a block, twice that in an abutted cell, none in a bit tile), so a ring that the generator leaves out is reported as missing. For each ring it then requires the whole band between the outer and inner box to be covered by Activ, by Metal1, and by pSD (ptap) or NWell (ntap), every contact in the band to lie on both Activ and Metal1, at least one contact on each side, and all GatPoly of the ring's cell to lie inside the inner box. A covered band is a closed loop, so a gap of any width is found. The first uncovered place is printed as ``ring open`` with the cell and the ring.
+Every call of the ring generator records the ring's outer box, width, tap and the cell it is drawn in, and ``build.py`` writes the records of each cell to ``build/gds/NAME.rings.json``, once for every placement of that cell. The check compares the number of records with the number of rings that the description implies (one for each island, row and resistor array, one more around a block, twice that in an abutted cell, none in a bit tile, and in a ROM code cell the outer ring, the ring of the sense column and the rings of its mirror), so a ring that the generator leaves out is reported as missing. For each ring it then requires the whole band between the outer and inner box to be covered by Activ, by Metal1, and by pSD (ptap) or NWell (ntap), every contact in the band to lie on both Activ and Metal1, at least one contact on each side, and all GatPoly of the ring's cell to lie inside the inner box. A covered band is a closed loop, so a gap of any width is found. The first uncovered place is printed as ``ring open`` with the cell and the ring.
 
 The ``ring_gap`` fault in ``signoff/mirror.toml`` plants ``tests/faults/ring_gap.patch``, which cuts a 20 nm gap into the outer ptap ring of the block, rebuilds the GDS and runs ``make check-rings``. On the patched copy the check reports the gap in the outer ring of both forms of the block.
 
@@ -39,9 +39,9 @@ On the cells of this commit all 11 groups read 0.00 nm (run of ``make check-cent
 KLayout LVS
 -----------
 
-signoff's LVS reads the SPICE view. The kit's deck (``libs.tech/klayout/tech/lvs/run_lvs.py``) reads a CDL view instead, which the netlist writer produces beside it as ``cells/NAME.cdl``, with M elements for the MOS devices and R elements for the rppd units. The deck extracts tap devices only under text on its label layer 63/0, which the generators do not draw, so the CDL holds no tap elements. ``make klayout-lvs`` runs the deck in deep mode on every cell, each in its own folder under ``build/klayout_lvs/``, and reads the outcome from the summary of the run's log and the verdict line of the deck's log, because the deck exits 0 when the netlists do not match.
+signoff's LVS reads the SPICE view. The kit's deck (``libs.tech/klayout/tech/lvs/run_lvs.py``) reads a CDL view instead, which the netlist writer produces beside it as ``cells/NAME.cdl``, with M elements for the MOS devices and R elements for the rppd units. The deck extracts tap devices only under text on its label layer 63/0, which the generators do not draw, so the CDL holds no tap elements. ``make klayout-lvs`` runs the deck on every cell, each in its own folder under ``build/klayout_lvs/``, in deep mode unless the CDL places a subcircuit. A ROM code cell places the mirror and labels the mirror's VG, VX and VC in its top cell for the read bench, and a hierarchical compare takes those nets as pins of the mirror cell, which the mirror's subcircuit lacks, so such a cell is compared flat, and reads the outcome from the summary of the run's log and the verdict line of the deck's log, because the deck exits 0 when the netlists do not match.
 
-The deck removes devices whose terminals all lie on one net from the layout netlist only (``apply_rfmos_model_mapping`` in ``rule_decks/rfmos_model_mapping.lvs`` purges the layout side before the comparison), and whether a dummy is removed depends on the hierarchy that the deep mode builds. The shorted end dummies of the folded rows are therefore missing on the layout side and left over in the CDL. The 12 cells where this happens are listed in ``signoff/pending`` as ``javelin:klayout_lvs:CELL`` rows whose reason starts with ``tool:``. For a listed cell the check accepts the mismatch only when every unmatched device is a shorted device of the CDL and a second run, with the CDL's shorted devices of those models and nets left out, matches. Any other mismatch fails, and a listed cell that matches fails too, so its row must then be removed.
+The deck removes devices whose terminals all lie on one net from the layout netlist only (``apply_rfmos_model_mapping`` in ``rule_decks/rfmos_model_mapping.lvs`` purges the layout side before the comparison), and whether a dummy is removed depends on the hierarchy that the deep mode builds. The shorted end dummies of the folded rows are therefore missing on the layout side and left over in the CDL. The 12 cells where this happens, and the three ROM code cells that hold the mirror, are listed in ``signoff/pending`` as ``javelin:klayout_lvs:CELL`` rows whose reason starts with ``tool:``. For a listed cell the check accepts the mismatch only when every unmatched device is a shorted device of the CDL and a second run, with the CDL's shorted devices of those models and nets left out, matches. In a flat compare a net inside the placed subcircuit is named by the placement (IN for the mirror's BODY, ``mirror.VX`` for its VX), and the lines of the subcircuit are judged by those names. Any other mismatch fails, and a listed cell that matches fails too, so its row must then be removed.
 
 In the run of ``make klayout-lvs LVS_JOBS=2`` on the cells of this commit, 9 cells matched (the rings, the resistor arrays and the bit tiles) and the 12 listed cells matched once their shorted dummies were left out, in 62 s on two cores.
 

@@ -211,7 +211,7 @@ The mc testbench solves with KLU (``.option klu``), which reorders the matrix of
 Schematics in xschem
 --------------------
 
-Every cell of both forms, every primitive and every drawn part of the ROM has an xschem schematic and symbol beside its SPICE view (``cells/NAME.sch`` and ``cells/NAME.sym``), and every testbench of the mirror has a schematic beside its deck (``benches/NAME.sch`` and ``benches/hv/NAME.sch``). ``python -m javelin_bias.schematic`` writes them from the same cell descriptions as the SPICE views, and from the bench decks, with the kit's device symbols (``sg13g2_pr``) at the sizes of the SPICE view (w is the total width of all fingers, ng the finger count). A cell's schematic places its devices in the rows of the floorplan, dummies at the row ends, with a net label on every pin. Its symbol carries the ports in the order of the SPICE view, with the directions of the pins table: supplies on top, ground at the bottom, outputs on the right and the other pins on the left. A bench schematic places the cell's symbol, the sources and the probes, and holds the analysis and the measurements in one code block.
+Every cell of both forms, every primitive and every cell of the ROM has an xschem schematic and symbol beside its SPICE view (``cells/NAME.sch`` and ``cells/NAME.sym``), and every testbench has a schematic beside its deck (``benches/NAME.sch``, ``benches/hv/NAME.sch`` and ``benches/rom/NAME.sch``). The schematic of a ROM code cell holds the mirror as one instance of its symbol. ``python -m javelin_bias.schematic`` writes them from the same cell descriptions as the SPICE views, and from the bench decks, with the kit's device symbols (``sg13g2_pr``) at the sizes of the SPICE view (w is the total width of all fingers, ng the finger count). A cell's schematic places its devices in the rows of the floorplan, dummies at the row ends, with a net label on every pin. Its symbol carries the ports in the order of the SPICE view, with the directions of the pins table: supplies on top, ground at the bottom, outputs on the right and the other pins on the left. A bench schematic places the cell's symbol, the sources and the probes, and holds the analysis and the measurements in one code block.
 
 To open a cell or a bench, start xschem from the project's root with the kit's xschemrc and the cell folder on the library path, so that a bench finds the cell symbols:
 

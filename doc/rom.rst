@@ -17,7 +17,7 @@ The three signed-off codes are cells of their own, which differ only in the drai
    * - rom8x8_ones
      - every bit is 1
 
-The path has no layout of its own yet, only its parts (Layout, below). Every row of the specification is held on the schematic in ``signoff run signoff/rom.toml``, and each binding row stays in ``signoff/pending`` until the layout exists.
+Each code cell is laid out whole: its bit array, the sense column and one unchanged instance of the ``body_mirror_pmos`` layout, inside one ptap ring. ``signoff run signoff/rom.toml`` signs the three cells off on their extracted netlists (DRC, LVS, extraction with wire resistance and capacitance, LEF, every row of the specification at nine points and the 20-sample mismatch row), and plants the ROM's two faults.
 
 Parts
 -----
@@ -49,11 +49,34 @@ The nMOS diode sets the voltage across M2 of the mirror, which must lie between 
 Layout
 ------
 
-The layout is drawn part by part, so that the whole cells are assembled from parts that are clean on their own. The bit array of each code and the sense column are drawn now. The whole cells, which add the mirror and the wiring between the parts, are not drawn yet, so the rows of the specification are held on the schematic.
+A code cell is 348.38 um wide and 58.005 um tall (20,208 um2), and most of it is the mirror. The mirror cell lies at the right, placed as drawn for its own sign-off. The sense column lies at its left, 1 um from the mirror's boundary and turned upside down, so that its nMOS row (the replica and the nMOS diode) faces the top, where the mirror's IN, BODY, OUT and VDD wires end. The array hangs under the sense column, and each bit line runs on one straight Metal2 track from the array's bottom row through the sense column to its inverter. One ptap ring, 0.5 um outside the three parts, holds the whole cell. Metal1 straps tie it to the ring of the sense column, to the ring of the mirror (nine straps on the top and the bottom side, three on the right) and to the VSS rail of every row of tiles.
 
-The array abuts 64 bit tiles, 8 rows of 8 at one pitch, row 0 at the top. A tile is 1.02 um wide and 1.65 um tall, and holds its nMOS, a ptap strip under a VSS rail on Metal1 at its bottom, its word line on GatPoly with a Metal1 strap above the device, its bit line on Metal2 over the drain and a VSS line on Metal2 over the source, joined to the rail by a Via1. A 1 drops a second Via1 from the drain pad to the bit line, and a 0 leaves the pad on its own, so the Via1 shapes are the only shapes in which the arrays of the three codes differ. The arrays are cells of their own (``rom8x8_checkerboard_array``, ``rom8x8_diagonal_array``, ``rom8x8_ones_array``), whose SPICE and CDL views come from the same tiles of the description as the arrays in the views of the code cells. Each is also signed off abutted with a copy of itself to its right (``_array_abut``), which shares its word lines and VSS, as a wider ROM would.
+The parts are joined on Metal3, which no part uses. Each route leaves a part through a Via1 and Via2 stack and lands with a Via2 on one of the mirror's own Metal2 tracks:
 
-The sense column ``rom8x8_sense`` holds the half-cell replica, the distribution and the eight inverters, which the three codes share. Its left part is eight columns at the array's pitch, each under one bit line. From the top, a column holds its bit-line source, turned so that its five fingers run across the column, the inverter's pMOS under it, and the inverter's nMOS at the bottom. The bit line comes in on Metal2 at the top edge, on the x of the array's bit line, and runs straight down to the source's drains, the pMOS gate and the nMOS gate. DOUT leaves on the column's other Metal2 track (the x of the array's VSS lines) at the bottom edge. The gates of the sources are five poly lines across every column to the pMOS diode, a ninth column, and to the PBIAS strap beyond it. The n-well over every pMOS is on VDD and is tied by an ntap strip under the VDD rail along the top. Every nMOS (the inverters, the copy and the nMOS diode of the distribution and the two replica tiles) lies in one ptap ring, drawn in a cell of its own so that the ring check holds every gate of that cell inside it. IN (the replica's drain) and OUT (the nMOS diode's drain and gate) are ports on Metal1. PBIAS and RMID are labelled on Metal1 in the top cell, as every inner net that a bench may read must be.
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - From
+     - To
+   * - IN
+     - the drain of the replica tile MR1
+     - the mirror's IN track, and on to its BODY track, which the read path ties to IN
+   * - OUT
+     - the gate line of the nMOS diode MD and its copy MC
+     - the mirror's OUT track
+   * - VDD
+     - the VDD rail of the sense column
+     - the mirror's VDD track
+   * - IREF
+     - the mirror's IREF track
+     - the IREF pin at the left of the cell
+
+The three routes from the sense column run down at the column's x and then across to the mirror, and their landings are chosen so that none crosses another. The inner nets that the read bench reads or sets are labelled on metal in the top cell, because signoff names the nets of a faulted layout only by the labels of its top cell: BL0 to BL7 on Metal2 where the bit line enters the sense column, IN and OUT on their Metal3 routes, PBIAS on the bias strap, and the mirror's VG, VX and VC on its channel wires as ``xmirror_VG``, ``xmirror_VX`` and ``xmirror_VC``, the names that the bench's ``xdut.xmirror.vg`` takes in the flat extracted netlist.
+
+The parts are also drawn and signed off on their own. The array abuts 64 bit tiles, 8 rows of 8 at one pitch, row 0 at the top. A tile is 1.02 um wide and 1.65 um tall, and holds its nMOS, a ptap strip under a VSS rail on Metal1 at its bottom, its word line on GatPoly with a Metal1 strap above the device, its bit line on Metal2 over the drain and a VSS line on Metal2 over the source, joined to the rail by a Via1. A 1 drops a second Via1 from the drain pad to the bit line, and a 0 leaves the pad on its own, so the Via1 shapes are the only shapes in which the arrays of the three codes differ, and the same holds for the whole cells. The arrays are cells of their own (``rom8x8_checkerboard_array``, ``rom8x8_diagonal_array``, ``rom8x8_ones_array``), whose SPICE and CDL views come from the same tiles of the description as the arrays in the views of the code cells. Each is also signed off abutted with a copy of itself to its right (``_array_abut``), which shares its word lines and VSS, as a wider ROM would.
+
+The sense column ``rom8x8_sense`` holds the half-cell replica, the distribution and the eight inverters, which the three codes share. Its left part is eight columns at the array's pitch, each under one bit line. Away from the array, a column holds its bit-line source, turned so that its five fingers run across the column, the inverter's pMOS next to it, and the inverter's nMOS at the far end. The bit line comes in on Metal2 on the x of the array's bit line, and runs straight to the source's drains, the pMOS gate and the nMOS gate. DOUT leaves on the column's other Metal2 track (the x of the array's VSS lines) at the far edge. The gates of the sources are five poly lines across every column to the pMOS diode, a ninth column, and to the PBIAS strap beyond it. The n-well over every pMOS is on VDD and is tied by an ntap strip under the VDD rail. Every nMOS (the inverters, the copy and the nMOS diode of the distribution and the two replica tiles) lies in one ptap ring, drawn in a cell of its own so that the ring check holds every gate of that cell inside it.
 
 .. list-table::
    :header-rows: 1
@@ -61,19 +84,23 @@ The sense column ``rom8x8_sense`` holds the half-cell replica, the distribution 
    * - Cell
      - Size
      - Area
-     - Via1 shapes
-   * - rom8x8_checkerboard_array
-     - 8.16 by 13.2 um
-     - 107.71 um2
+     - Via1 shapes of the array
+   * - rom8x8_checkerboard
+     - 348.38 by 58.005 um
+     - 20,208 um2
      - 96 (64 to VSS, 32 bit lines)
-   * - rom8x8_diagonal_array
-     - 8.16 by 13.2 um
-     - 107.71 um2
+   * - rom8x8_diagonal
+     - 348.38 by 58.005 um
+     - 20,208 um2
      - 72 (64 to VSS, 8 bit lines)
-   * - rom8x8_ones_array
+   * - rom8x8_ones
+     - 348.38 by 58.005 um
+     - 20,208 um2
+     - 128 (64 to VSS, 64 bit lines)
+   * - each array alone
      - 8.16 by 13.2 um
      - 107.71 um2
-     - 128 (64 to VSS, 64 bit lines)
+     -
    * - each array abutted with a copy
      - 16.32 by 13.2 um
      - 215.42 um2
@@ -82,8 +109,12 @@ The sense column ``rom8x8_sense`` holds the half-cell replica, the distribution 
      - 19.98 by 15.72 um
      - 314.09 um2
      -
+   * - body_mirror_pmos, placed in each code cell
+     - 325.48 by 56.085 um
+     - 18,255 um2
+     -
 
-The areas are the figures that ``signoff run signoff/rom.toml`` at commit f026414 printed for the cells' bounding boxes. The same run passed signoff's DRC, LVS, extraction and LEF check on all seven cells, and at that commit ``make check-rules``, ``make check-rings``, ``make klayout-lvs`` and ``make check-xschem`` passed on them. ``tests/test_rom_array.py`` draws the three arrays and the sense column, finds that every layer but Via1 is the same in the three arrays, counts one Via1 to VSS for each tile and one to the bit line for each 1, holds each bit-line pin of the sense column to the x of the array's, at its top edge, on one straight Metal2 rectangle, and finds the one ptap ring around the nMOS.
+The areas are the bounding boxes that ``signoff run signoff/rom.toml`` printed in the CI run of commit 8d526e6 (the mirror's from its own LEF). That run passed signoff's DRC, LVS, extraction and LEF check on all ten cells of the configuration, and CI's ``make check-rings``, ``make check-rules`` and ``make check-xschem`` passed on them. The kit's KLayout LVS deck does not match the code cells, for the reason that it does not match the mirror alone (the mirror's shorted dummies, listed in ``signoff/pending``), and signoff's LVS matches them. ``tests/test_rom_path.py`` draws the three cells and the mirror, finds the mirror placed once, unturned and equal on every layer to the mirror drawn alone, finds that the three cells differ only in Via1, finds every port and every inner net above labelled on metal in the top cell, and stops the build with the mirror's name when the description lacks it. ``tests/test_rom_array.py`` holds the arrays and the sense column in the same way.
 
 Pins
 ----
@@ -93,24 +124,30 @@ Pins
 
    * - Pin
      - Direction
+     - Layer and place
      - Description
    * - VDD
      - supply
+     - Metal3, on the VDD route between the sense column and the mirror
      - 0.9 V
    * - VSS
      - ground
+     - Metal1, the bottom side of the outer ptap ring
      - substrate, tile sources and nMOS sources
    * - IREF
      - input
+     - Metal3 pad at the left, below the array
      - bias current of the reference mirror, Isat / k flowing into the pin (0.192 uA)
    * - WL0 to WL7
      - input
+     - Metal2 pads left of the array, one on each word line, WL0 at the top
      - word lines, one high at a time
    * - DOUT0 to DOUT7
      - output
+     - Metal2, at the top edge of the sense column, DOUT0 at the left
      - data out, high for a 1
 
-The SPICE view ``cells/rom8x8_CODE.spice`` holds the subcircuit of body_mirror_pmos before that of the read path, and the CDL view keeps the mirror as an X instance.
+The SPICE view ``cells/rom8x8_CODE.spice`` holds the subcircuit of body_mirror_pmos before that of the read path, and the CDL view keeps the mirror as an X instance. The xschem schematic ``cells/rom8x8_CODE.sch`` holds the mirror as one instance of ``body_mirror_pmos.sym``, and ``cells/rom8x8_CODE.sym`` is the symbol of the path. ``lef/rom8x8_CODE.lef`` is the LEF abstract (CLASS BLOCK, origin at the lower left of the ptap ring's implant), with every pin above and all other metal of Metal1 to Metal3 as obstruction.
 
 Your own code
 -------------
@@ -122,7 +159,9 @@ A ROM spec object (``RomSpec`` in ``javelin_bias/spec.py``) holds the cell name,
    .venv/bin/python -m javelin_bias.spec --rom --dump > my_rom.toml
    make views ROM_SPEC=my_rom.toml
 
-Each ``[[rom]]`` table needs every field and a complete ``[rom.mirror]`` table. A code that is not eight words of eight bits, a bit that is not 0 or 1, a tile size outside the range of the kit's model, a strobe less than 5 ns after the word line rises, a missing or unknown field and a file that is not TOML each stop the build with a message that names the field, before anything is written. ``make views`` writes the SPICE and CDL views of every cell of the file under ``build/cells`` and a read bench for each under ``build/benches/rom`` (``read_CODE.sp`` for a cell named ``rom8x8_CODE``).
+Each ``[[rom]]`` table needs every field and a complete ``[rom.mirror]`` table. A code that is not eight words of eight bits, a bit that is not 0 or 1, a tile size outside the range of the kit's model, a strobe less than 5 ns after the word line rises, a missing or unknown field and a file that is not TOML each stop the build with a message that names the field, before anything is written. ``make views`` writes, for every cell of the file, the SPICE and CDL views under ``build/cells``, the layout ``build/gds/CELL.gds``, the LEF abstract ``build/lef/CELL.lef``, the xschem schematic and symbol, and a read bench under ``build/benches/rom`` (``read_CODE.sp`` for a cell named ``rom8x8_CODE``). Only the Via1 shapes of the array follow the code, so a new code needs no other layout work. To sign it off, add a ``[[cell]]`` and a ``[[bench]]`` for it to a copy of ``signoff/rom.toml`` and run ``signoff run`` on the copy.
+
+To place a cell in a larger layout, read the kit's technology LEF and then ``lef/rom8x8_CODE.lef`` into your flow, and merge ``build/gds/rom8x8_CODE.gds`` where the flow writes its layout. The cell uses Metal1 to Metal3, so routes can pass over it on Metal4 and above. Reach WL0 to WL7 and IREF from the left, and DOUT0 to DOUT7 and VDD from above. The outer ring is the cell's VSS and its substrate tie, and an N+ area of your own within 20 um of the cell's edge may count on it (LU.b). The read bench drives the word lines from ideal sources with 0.5 ns edges and loads DOUT only with the extracted wiring, so add your drivers and loads to the bench before you rely on the access time.
 
 Read bench
 ----------

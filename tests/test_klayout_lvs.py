@@ -186,3 +186,54 @@ def test_two_summaries_fail(tmp_path):
     folder = run_folder(tmp_path)
     shutil.copy(os.path.join(folder, "lvs_run_case.log"), os.path.join(folder, "lvs_run_again.log"))
     assert klayout_lvs.judge(CELL, folder, 0)[0] == klayout_lvs.GARBLED_SUMMARY
+
+
+# Shorted dummies inside a placed subcircuit, as a flat compare names them
+PLACED = """* a path that places a block once
+.subckt block VDD A B
+Mone A A VDD VDD sg13_lv_pmos w=1u l=1u
+MDAL B B B B sg13_lv_pmos w=1u l=1u
+MDNL N N N N sg13_lv_pmos w=1u l=1u
+MDVL VDD VDD VDD VDD sg13_lv_pmos w=1u l=1u
+.ends
+.subckt path VDD IN
+Xblk VDD IN IN block
+MDTOP VDD VDD VDD VDD sg13_lv_nmos w=1u l=1u
+.ends
+"""
+
+
+def test_a_view_that_places_a_subcircuit_runs_flat(tmp_path):
+    for text, mode in ((PLACED, "flat"), (PLACED.replace("Xblk VDD IN IN block\n", ""), "deep")):
+        path = tmp_path / "view.cdl"
+        path.write_text(text)
+        print(f"{mode}: {klayout_lvs.run_mode(str(path))}")
+        assert klayout_lvs.run_mode(str(path)) == mode
+
+
+def test_dummies_of_a_placed_subcircuit_are_named_by_its_placement():
+    lines = PLACED.splitlines(keepends=True)
+
+    # A pin takes the placement's net, an inner net the placement's name before it
+    shorted = {("sg13_lv_pmos", "in"), ("sg13_lv_pmos", "blk.n")}
+    kept = "".join(klayout_lvs.without_shorted(lines, shorted, "path"))
+    print(kept)
+    assert "MDAL" not in kept and "MDNL" not in kept
+    assert "MDVL" in kept and "MDTOP" in kept and "Mone" in kept
+
+    # The subcircuit's own names, and another model, leave every line
+    for other in ({("sg13_lv_pmos", "b"), ("sg13_lv_pmos", "n")}, {("sg13_lv_nmos", "in")}):
+        assert klayout_lvs.without_shorted(lines, other, "path") == lines
+
+
+def test_dummies_of_a_subcircuit_placed_twice_stay():
+    lines = PLACED.replace("Xblk VDD IN IN block\n", "Xblk VDD IN IN block\nXtwo VDD IN IN block\n")
+    lines = lines.splitlines(keepends=True)
+    kept = klayout_lvs.without_shorted(lines, {("sg13_lv_pmos", "in"), ("sg13_lv_pmos", "blk.n")}, "path")
+    assert kept == lines
+
+
+def test_top_cell_dummies_are_named_by_their_own_net():
+    lines = PLACED.splitlines(keepends=True)
+    kept = "".join(klayout_lvs.without_shorted(lines, {("sg13_lv_nmos", "vdd")}, "path"))
+    assert "MDTOP" not in kept and "MDVL" in kept

@@ -218,29 +218,81 @@ def run_cell(cell, gds, cdl, out, pdk_root, listed=False):
         return Result(cell, MISSING_CDL, f"{cdl_path} is missing; run make views")
 
     run_dir = os.path.abspath(os.path.join(out, cell))
-    outcome, reason, shorted = run_deck(cell, gds_path, cdl_path, run_dir, pdk_root)
+    mode = run_mode(cdl_path)
+    outcome, reason, shorted = run_deck(cell, gds_path, cdl_path, run_dir, pdk_root, mode)
     only_dummies = False
     if listed and outcome == MISMATCH and shorted:
         stripped = os.path.join(out, cell + ".without_dummies.cdl")
-        with open(cdl_path) as source, open(stripped, "w") as target:
-            target.writelines(line for line in source if not is_shorted_line(line, shorted))
+        with open(cdl_path) as source:
+            lines = source.readlines()
+        with open(stripped, "w") as target:
+            target.writelines(without_shorted(lines, shorted, cell))
         again, again_reason, _ = run_deck(cell, gds_path, os.path.abspath(stripped),
-                                          os.path.join(run_dir, "without_dummies"), pdk_root)
+                                          os.path.join(run_dir, "without_dummies"), pdk_root, mode)
         only_dummies = again == MATCH
         reason += ("; it matches with the shorted devices left out of the CDL" if only_dummies
                    else f"; without the shorted devices of the CDL: {again}, {again_reason}")
     return Result(cell, outcome, reason, time.monotonic() - start, only_dummies)
 
 
-def is_shorted_line(line, shorted):
-    """True for an M element of a CDL whose four nets are one, of a model and net in shorted."""
+def run_mode(cdl_path):
+    """The deck's mode for a CDL view: flat where it instantiates a subcircuit, else deep.
+
+    A hierarchical compare takes an inner net of a placed block that the top cell
+    labels, as a ROM read path does for its bench, as a pin of the block, which the
+    block's subcircuit lacks. Flat mode compares the whole cell instead.
+    """
+    with open(cdl_path) as handle:
+        return "flat" if any(line[:1] in "xX" for line in handle) else "deep"
+
+
+def is_shorted_line(line, shorted, rename=None):
+    """True for an M element of a CDL whose four nets are one, of a model and net in shorted.
+
+    rename turns a net of a subcircuit into its name in a flat compare: a pin becomes the net of the
+    subcircuit's one placement, and an inner net takes the placement's name before it (mirror.VX for
+    VX of Xmirror).
+    """
     words = line.split()
     if len(words) < 6 or words[0][:1].upper() != "M" or len(set(words[1:5])) != 1:
         return False
-    return (words[5].lower(), words[1].lower()) in shorted
+    net = rename(words[1]) if rename else words[1]
+    return (words[5].lower(), net.lower()) in shorted
 
 
-def run_deck(cell, gds_path, cdl_path, run_dir, pdk_root):
+def without_shorted(lines, shorted, cell):
+    """The lines of a CDL without its shorted devices in shorted, each subcircuit judged by its placement in cell."""
+    pins, placements, inside = {}, {}, None
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = words[1]
+            pins[inside] = words[2:]
+        elif words and words[0].lower() == ".ends":
+            inside = None
+        elif words and words[0][:1] in "xX" and inside == cell:
+            placements.setdefault(words[-1], []).append((words[0][1:], words[1:-1]))
+    kept, inside = [], None
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = words[1]
+        once = placements.get(inside, [])
+        rename = None
+        if inside != cell and len(once) == 1:
+            name, nets = once[0]
+            outer = dict(zip(pins[inside], nets))
+
+            def rename(net, outer=outer, name=name):
+                return outer.get(net, f"{name}.{net}")
+        if not is_shorted_line(line, shorted, rename):
+            kept.append(line)
+        if words and words[0].lower() == ".ends":
+            inside = None
+    return kept
+
+
+def run_deck(cell, gds_path, cdl_path, run_dir, pdk_root, mode="deep"):
     """Outcome of one run of the deck in an emptied run folder."""
     shutil.rmtree(run_dir, ignore_errors=True)
     scratch = os.path.join(run_dir, "tmp")
@@ -249,7 +301,7 @@ def run_deck(cell, gds_path, cdl_path, run_dir, pdk_root):
     # The kit's PCell library writes modules under fixed names in TMPDIR, so parallel runs would collide there
     environment = dict(os.environ, PDK=KIT, TMPDIR=scratch, KLAYOUT_PATH=os.path.join(pdk_root, KIT_KLAYOUT))
     command = [sys.executable, os.path.join(pdk_root, RUN_LVS), f"--layout={gds_path}", f"--netlist={cdl_path}",
-               f"--run_dir={run_dir}", f"--topcell={cell}", "--run_mode=deep"]
+               f"--run_dir={run_dir}", f"--topcell={cell}", f"--run_mode={mode}"]
     try:
         with open(os.path.join(run_dir, "run_lvs.out"), "w") as output:
             status = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, env=environment).returncode

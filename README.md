@@ -33,7 +33,7 @@ The Makefile sets `KLAYOUT_PATH` to the kit's KLayout folder for the layout step
 
 ## ROM read path
 
-The second block is an 8x8 via-programmed ROM read path whose half-cell reference comes from one instance of `body_mirror_pmos`. `make views` writes the SPICE and CDL views of its three signed-off codes (`rom8x8_checkerboard`, `rom8x8_diagonal`, `rom8x8_ones`) and a read bench for each in `benches/rom/`, and `signoff run signoff/rom.toml` holds them to the ROM's specification on the schematic, since only their parts are drawn yet (the bit array of each code and the sense column, which `make views` draws and the sign-off checks). To program a code of your own:
+The second block is an 8x8 via-programmed ROM read path whose half-cell reference comes from one instance of `body_mirror_pmos`. `make views` writes the SPICE and CDL views, the layout, the LEF abstract and the xschem schematic of its three signed-off codes (`rom8x8_checkerboard`, `rom8x8_diagonal`, `rom8x8_ones`), each its bit array, sense column and the mirror laid out as one cell, and a read bench for each in `benches/rom/`. `signoff run signoff/rom.toml` holds them to the ROM's specification on their extracted netlists. To program a code of your own:
 
     .venv/bin/python -m javelin_bias.spec --rom --dump > my_rom.toml   # edit a code or add a [[rom]] table
     make views ROM_SPEC=my_rom.toml
@@ -55,7 +55,7 @@ Every cell has an xschem schematic and symbol in `cells/`, and every testbench a
 
 ## LEF abstracts
 
-Every drawn cell has a LEF abstract in `lef/`, written from its GDS by `make views`. The three ROM cells are not drawn whole yet, so they have none, while their arrays and sense column have. Read the kit's technology LEF (`$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef`) and then the cell's LEF into OpenROAD, and add the cell's GDS where the flow merges the layout. doc/primitives.rst (LEF abstracts) describes them.
+Every drawn cell has a LEF abstract in `lef/`, written from its GDS by `make views`, the three ROM cells among them. Read the kit's technology LEF (`$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef`) and then the cell's LEF into OpenROAD, and add the cell's GDS where the flow merges the layout. doc/primitives.rst (LEF abstracts) describes them.
 
 ## Your own spec
 
@@ -104,7 +104,7 @@ It runs outside CI. doc/out_of_reach.rst gives the table in short, its checks an
 |---|---|
 | doc/mirror.rst | the mirror, its sizing and the figures it meets |
 | doc/datasheet_body_mirror_pmos.rst, doc/datasheet_body_mirror_pmos_hv.rst | datasheets of the two forms, generated from a sign-off run (`make datasheet`) |
-| doc/rom.rst | the ROM read path, its read bench and its figures on the schematic |
+| doc/rom.rst | the ROM read path, its layout, its read bench and its figures after extraction |
 | doc/primitives.rst | the matched pair, the resistor array, the ROM bit tiles and the LEF abstracts |
 | doc/checks.rst | the ring, centroid and KLayout LVS checks of the drawn cells |
 | doc/ci_time.rst | wall time of each CI step |
