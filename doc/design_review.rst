@@ -173,17 +173,17 @@ The fourth round reviewed the plan of the ROM read path against schematic-level 
      - high
      - With eight 468 um copies of M2 sourcing the bit lines, the all-ones code reads its first cycle wrong at tt and ss, -40 and 27 C. The eight outputs leave their linear region at once, their channel charge pulls VG down, and the BODY loop needs 150 to 200 ns to recover.
      - One instance of body_mirror_pmos drives an nMOS diode, whose copy feeds a pMOS diode and eight small pMOS sources at L = 1 um, one per bit line (:doc:`rom`, Parts). The nMOS diode holds M2 between 0.3 V and half supply. The ROM's supply is 0.9 V only.
-     - The read bench of all three codes at all nine points, from the operating point with every word line low, in ``signoff run signoff/rom.toml`` on the schematic (:doc:`rom`, Figures on the schematic): no error in any code, margins of at least 355 mV, and vm2_mv of 338 to 377 mV (the sign-off of commit f026414).
+     - The read bench of all three codes at all nine points, from the operating point with every word line low, in ``signoff run signoff/rom.toml`` on the extracted layouts (:doc:`rom`, Figures after extraction): no error in any code, margins of at least 358.8 mV, and vm2_mv of 338.5 to 378.3 mV (the sign-off of commit 546a40a; on the schematic at commit f026414, at least 355 mV and 338 to 377 mV).
    * - 19
      - high
      - The eight-output path costs 19.9 s a run flattened, so its 65 transients would miss the ROM's 10 minutes before DRC, LVS and extraction.
      - The distribution of case 18 brings the path to 114 devices as signoff runs it (324 with every finger of the mirror a device of its own). The ROM's cost is timed on the schematic now and on the extracted path once it is drawn.
-     - ``tools/run_cost.py`` on the tt, 27 C run of read_checkerboard, as signoff runs it and flattened, and the timed ``bash .ci/run`` in :doc:`ci_time`. The timing on the extracted path is not done yet, because the layout is not drawn.
+     - ``tools/run_cost.py`` on the tt, 27 C run of read_checkerboard, on the schematic as signoff runs it and flattened, and on the extracted path (8.5 to 10.9 s a run, 360 devices and 3,110 wire resistors), and the timed ``bash .ci/run`` in :doc:`ci_time`. The ROM's sign-off took 351 s on two cores at commit 546a40a (:doc:`rom`, Cost).
    * - 20
      - high
      - Under a layout fault signoff names an unlabelled inner net by its place, so the bench's measures of the bit lines would find no vector, and neither via_missing nor replica_single could be caught.
-     - BL0 to BL7, IN, OUT and every inner net that the read bench reads or sets are to be labelled on metal in the top cell of each ROM layout.
-     - Not built yet: it comes with the layout and its faults, and ``rom:spec:checkerboard_errors`` and ``rom:spec:checkerboard_margin`` in ``signoff/pending`` name the faults that must fail them.
+     - BL0 to BL7, IN, OUT, PBIAS and the mirror's VG, VX and VC (as ``xmirror_VG``, ``xmirror_VX`` and ``xmirror_VC``) are labelled on metal in the top cell of each ROM layout (:doc:`rom`, Layout).
+     - ``signoff sim`` of the read bench on a patched copy for each fault, in which every bit-line measure ran, and the faults check of ``signoff/rom.toml`` (:doc:`rom`, Faults). ``tests/test_rom_path.py`` finds every one of those labels on metal in the top cell. via_missing is caught. replica_single runs but is not caught, because the present distribution reads correctly with its reference doubled, and stays in ``signoff/pending`` as a miss.
    * - 21
      - medium
      - access_ns timed from the word line of its own cycle is negative for a falling DOUT, which follows the previous word line falling, and a measure that finds no edge would void the run.

@@ -188,10 +188,71 @@ A DOUT change is a strobe that reads otherwise than the strobe before it (the fi
 
 ngspice reads ``>`` and ``<`` in a command of the control section as a redirection of its output, so the bench compares with ``gt``, ``lt``, ``eq`` and ``ne``. ``tests/test_rom.py::test_bench_compares_with_gt_and_lt`` holds every bench to that.
 
+Figures after extraction
+------------------------
+
+The figures below come from ``signoff run signoff/rom.toml`` at commit 546a40a, on the netlists that signoff extracted from the three layouts with wire resistance and capacitance, at tt, ss and ff, each at -40, 27 and 125 C and 0.9 V. Every code reads its 128 bits with no error at all nine points, and the checkerboard code reads with no error in each of the 20 mismatch samples at tt, 27 C (margin 344.2 to 373.5 mV, access 0.557 to 0.700 ns, vm2_mv 323.9 to 375.3 over the samples). Each cell is given by the margin_mv and access_ns of its own bench, and vm2_mv is the same for the three codes to 1 uV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - checkerboard margin, access
+     - diagonal margin, access
+     - all-ones margin, access
+     - vm2_mv
+   * - tt, -40 C
+     - 367.4 mV, 0.663 ns
+     - 366.7 mV, 0.538 ns
+     - 368.8 mV, 0.764 ns
+     - 363.0
+   * - tt, 27 C
+     - 369.6 mV, 0.564 ns
+     - 368.6 mV, 0.478 ns
+     - 370.3 mV, 0.668 ns
+     - 345.6
+   * - tt, 125 C
+     - 377.9 mV, 0.459 ns
+     - 377.9 mV, 0.439 ns
+     - 378.1 mV, 0.494 ns
+     - 363.7
+   * - ss, -40 C
+     - 376.3 mV, 0.843 ns
+     - 376.1 mV, 0.713 ns
+     - 376.6 mV, 1.175 ns
+     - 349.4
+   * - ss, 27 C
+     - 376.3 mV, 0.731 ns
+     - 375.7 mV, 0.674 ns
+     - 376.3 mV, 1.001 ns
+     - 338.5
+   * - ss, 125 C
+     - 380.4 mV, 0.650 ns
+     - 380.0 mV, 0.557 ns
+     - 380.9 mV, 0.701 ns
+     - 348.6
+   * - ff, -40 C
+     - 359.0 mV, 0.467 ns
+     - 358.8 mV, 0.440 ns
+     - 359.8 mV, 0.578 ns
+     - 371.6
+   * - ff, 27 C
+     - 363.5 mV, 0.439 ns
+     - 364.0 mV, 0.407 ns
+     - 363.6 mV, 0.465 ns
+     - 351.1
+   * - ff, 125 C
+     - 375.0 mV, 0.367 ns
+     - 375.1 mV, 0.340 ns
+     - 374.8 mV, 0.409 ns
+     - 378.3
+
+The least margin is 358.8 mV (diagonal at ff, -40 C), against the 100 mV of the margin rows, and M2 sees 338.5 to 378.3 mV, inside the 0.3 V to half supply over which the mirror's rows hold. The longest access time is 1.175 ns (all-ones at ss, -40 C), and 0.843 ns for the checkerboard code that the stretch row access_time holds (ss, -40 C), against its 20 ns. Against the schematic figures of commit f026414 (below), extraction moves the margins by -1.3 to +3.5 mV and makes every access slower, by 0.085 to 0.443 ns (Hand checks, below).
+
 Figures on the schematic
 ------------------------
 
-The figures below come from ``signoff run signoff/rom.toml`` at commit f026414, at tt, ss and ff, each at -40, 27 and 125 C and 0.9 V, on the schematic (the SPICE views, in which the bit-line sources and the pMOS diode have the five fingers of their layout). Every code reads its 128 bits with no error at all nine points, and the checkerboard code reads with no error in each of the 20 mismatch samples at tt, 27 C. Each cell is given by the margin_mv and access_ns of its own bench, and vm2_mv is the same for the three codes, because the reference does not see the array at the operating point.
+Before the cells were laid out whole, the same sign-off ran on the schematic. The figures below come from ``signoff run signoff/rom.toml`` at commit f026414, at tt, ss and ff, each at -40, 27 and 125 C and 0.9 V, on the schematic (the SPICE views, in which the bit-line sources and the pMOS diode have the five fingers of their layout). Every code reads its 128 bits with no error at all nine points, and the checkerboard code reads with no error in each of the 20 mismatch samples at tt, 27 C. Each cell is given by the margin_mv and access_ns of its own bench, and vm2_mv is the same for the three codes, because the reference does not see the array at the operating point.
 
 .. list-table::
    :header-rows: 1
@@ -247,14 +308,46 @@ The figures below come from ``signoff run signoff/rom.toml`` at commit f026414, 
      - 374.7 mV, 0.292 ns
      - 376.9
 
-The least margin is 355.3 mV (diagonal at ff, -40 C), well above the 100 mV of the margin rows, and M2 sees 337.9 to 376.9 mV, inside the 0.3 V to half supply (450 mV) over which the mirror's rows hold. The longest access time is 0.732 ns (all-ones at ss, -40 C), against the 20 ns of the stretch row access_time, which holds the checkerboard code only. These are schematic figures, with no wire resistance or capacitance, so they say nothing yet about the bit-line load of a drawn array.
+The least margin is 355.3 mV (diagonal at ff, -40 C), well above the 100 mV of the margin rows, and M2 sees 337.9 to 376.9 mV, inside the 0.3 V to half supply (450 mV) over which the mirror's rows hold. The longest access time is 0.732 ns (all-ones at ss, -40 C), against the 20 ns of the stretch row access_time, which holds the checkerboard code only. These are schematic figures, with no wire resistance or capacitance.
 
 Hand checks
 -----------
 
 ``tests/test_rom.py::test_diagonal_read_with_the_checkerboard_bench`` reads the diagonal cell with the checkerboard bench. Word k of the checkerboard has the four bits c with k + c even, and bit k is one of them, so 3 bits of each of the 8 words differ, 24 bits in all and 48 over the 16 cycles, and the bench prints 48 errors. ``test_margin_and_access_read_off_the_waveform`` writes the bit lines, the outputs and the word lines of a checkerboard run at tt, 27 C with ``wrdata``, reads them in Python by linear interpolation between the printed points, and finds the bench's margin_mv within 0.5 mV and its access_ns within 0.02 ns (at commit 1f0ff61 the bench printed 373.673 mV and 0.406106 ns, and the waveform gave 373.673 mV and 0.4061 ns). ``test_word_line_that_never_rises_prints_no_access_time`` holds WL0 low: the four 1 bits of word 0 read wrong in both of its cycles (8 errors), and no access_ns is printed.
 
+At ss, 125 C the checkerboard bench gives a margin of 380.35 mV and an access time of 0.6504 ns on the extracted netlist, and 380.99 mV and 0.4341 ns on the schematic (``signoff sim signoff/rom.toml read_checkerboard --corner ss --at temp=125 --samples 0``, with and without ``--schematic``, at commit 0cdc995, whose layout is that of 546a40a). Each deck was run again with ``wrdata`` of every word line, bit line and DOUT, and the waveforms give the bench's figures, both times from the same edge: DOUT6 rising in the first cycle, 0.4341 and 0.6504 ns after WL0 crosses half supply.
+
+The 0.216 ns between them is the wiring of the bit line. pex gives 1,972.9 fF of wiring for the whole cell (wiring_fF, most of it in the mirror), and 8.67 fF of it lies on BL6 (the capacitors of the extracted netlist that touch a piece of bl6). The selected cell discharges the bit line from 0.9 V to 0.235 V, where DOUT6 crosses half supply, with its own current less the reference. A dc sweep of one tile at ss, 125 C gives 41.7 to 54.8 uA over that swing (about 48 uA on average), and the reference is 13.95 uA (the current of the source MS6 at the strobe, through a 0 V source added to the schematic deck). The wiring then adds C dV / dI = 8.67 fF x 0.665 V / 34 uA = 0.170 ns, 79 % of the 0.216 ns that the runs show. The remaining 46 ps were not broken down.
+
+The least margin is a selected 1 in both runs, its bit line at 69.01 mV on the schematic and 69.65 mV on the extracted netlist. The 0.64 mV between them is what 46 ohms of wire in series with the cell give at the reference of 13.95 uA, and the bit line's level does not depend on its capacitance, so the margin moves by less than 1 mV.
+
+Faults
+------
+
+``signoff/rom.toml`` plants two faults, each a patch in ``tests/faults`` that a copy of the project applies before ``make gds DESCRIPTIONS=build/spec/rom.json`` redraws the three cells. Under a fault the layout no longer matches its schematic, and signoff simulates the extracted layout with the nets named by the labels of its top cell only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Planted as
+     - Must fail
+     - In the sign-off of commit 546a40a
+   * - via_missing
+     - the tile of row 3, column 1 of ``rom8x8_checkerboard`` drawn without its bit-line Via1
+     - checkerboard_errors
+     - caught: 2 errors (word 3 reads bit 1 as 0 in both of its cycles) and a margin of -448.4 to -447.0 mV at all nine points
+   * - replica_single
+     - the half-cell replica drawn as one tile from IN to VSS
+     - checkerboard_margin
+     - not caught: no error and a margin of 314.8 to 364.4 mV at all nine points
+
+Before the entries were added, ``signoff sim signoff/rom.toml read_checkerboard --corner tt --at temp=27 --samples 0`` ran on a patched copy of each, and every bit-line measure ran (errors 2 and margin -447.7 mV for via_missing). A first try had the labels of IN and OUT beside their routes instead of on them, and both runs were void with "no such vector xdut.out".
+
+replica_single is a miss, listed in ``signoff/pending``. The reference that reaches a bit line is about 0.29 of a cell current (13.95 uA against about 48 uA at ss, 125 C, Hand checks). The replica draws 24.6 uA there, 20.9 uA of it reaches the nMOS diode through the mirror, and each bit-line source carries 13.95 uA (currents through 0 V sources added to the schematic deck of that point). A replica of one tile about doubles the reference, to about 0.6 of a cell current, and a selected 1 cell still pulls its bit line down to 0.14 V or less, so the margin stays far above 100 mV. On the schematic, with MR2 left out and the source of MR1 on VSS, the read gives 341.2 mV at tt, 27 C (``signoff sim --schematic``). The plan expected a failing margin from a distribution of eight copies of M2, which the present distribution replaced. A schematic probe with bit-line sources 1.6 times as wide (6.4 um in eight fingers), which brings the reference near half a cell current, does catch the fault (64 errors and -108.6 mV at ss, -40 C), but lowers the least margin of the fault-free checkerboard from 357.6 mV to 272.6 mV on the schematic. A design that reads correctly with its reference doubled is the more robust one, so the sizes were kept, and the fault stays open.
+
 Cost
 ----
 
-One read run of the checkerboard bench at tt, 27 C costs 4.0 s on the schematic as signoff runs it (114 devices), and 10.3 to 11.5 s on a deck with every finger of the mirror written as a device of its own (324 devices), measured with ``tools/run_cost.py`` on one core (:doc:`ci_time`, ROM read path). The sign-off of the three codes on the schematic runs 27 code runs and 20 mismatch runs.
+One read run of the checkerboard bench on the extracted netlist (360 devices and 3,110 wire resistors) costs 8.5 to 10.9 s at tt, 27 C (three runs, 0.54 to 0.60 s of it expansion), measured with ``tools/run_cost.py build/signoff/rom --benches read_checkerboard --point tt_temp_27 --count 1`` on one core while a CI run used two others. The sign-off of commit 546a40a took 351 s on two cores, inside the ROM's 10 minutes. signoff gives each check its own time, and the checks overlap: 25 s of DRC, 20 s of LVS, 68 s of extraction, 245 s for the 47 runs of the rows and 105 s for the 18 runs of the faults. :doc:`ci_time` has the runs of CI.
+
