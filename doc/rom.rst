@@ -1,7 +1,7 @@
 ROM read path, 8x8
 ==================
 
-The ROM read path is an 8x8 array of ROM bit tiles, programmed by where each tile's drain lands, and read by a current-mode sense column whose reference comes from one instance of ``body_mirror_pmos``. Each bit line is compared with half a cell current: a selected 1 cell sinks about twice the reference and pulls its bit line low, while a 0 cell or an unselected column sinks only leakage, so the reference holds the bit line near VDD. An inverter on each bit line gives DOUT, high for a 1. The read is static. There is no precharge, clock or latch, and the testbench strobes DOUT.
+The ROM read path is an 8x8 array of ROM bit tiles, programmed by where each tile's drain lands, and read by a current-mode sense column whose reference comes from one instance of ``body_mirror_pmos``. Each bit line is compared with a reference current that a half-cell replica sets. After the mirror and the distribution the reference is about 0.3 of a cell current (13.95 uA against about 48 uA at ss, 125 C, Hand checks), so a selected 1 cell sinks about three times the reference and pulls its bit line low, while a 0 cell or an unselected column sinks only leakage, and the reference holds the bit line near VDD. An inverter on each bit line gives DOUT, high for a 1. The read is static. There is no precharge, clock or latch, and the testbench strobes DOUT.
 
 The three signed-off codes are cells of their own, which differ only in the drains of their tiles:
 
