@@ -10,6 +10,8 @@ import pytest
 from javelin_bias import netlist
 from javelin_bias import spec as specs
 from javelin_bias.checks import rings
+from javelin_bias.layout import rom_path
+from javelin_bias.layout.draw import BuildError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BUILD = os.path.join(ROOT, "javelin_bias", "layout", "build.py")
@@ -135,3 +137,50 @@ def test_ring_count_needs_the_mirror(drawn):
     counted = rings.expected_rings(CELLS[0], {**description["subcells"], **cells})
     print(f"{CELLS[0]}: {counted} rings expected")
     assert counted == 1 + 1 + len(description["subcells"][MIRROR]["rows"]) + 1
+
+
+class Layers:
+    """The layer table of a drawer, for a check that reads shapes only."""
+
+    def __init__(self, layout):
+        self.layout = layout
+        self.layer = {"Metal2": layout.layer(10, 0)}
+
+
+def tracks(shift=0, leave_out=None):
+    """A block with one Metal2 track for each landing, from its wire at the left to x = 0, and the wires' label
+    points; shift moves every track's left end."""
+    layout = db.Layout()
+    block = layout.create_cell("block")
+    labels = {}
+    for landings in rom_path.LANDINGS.values():
+        for net, x, y in landings:
+            if net == leave_out:
+                continue
+            labels[net] = db.Point(x - 300, y)
+            block.shapes(layout.layer(10, 0)).insert(db.Box(x - 450 + shift, y - 150, 0, y + 150))
+    return Layers(layout), block, labels
+
+
+def test_landings_on_their_own_tracks_pass():
+    drawer, block, labels = tracks()
+    rom_path.check_landings(drawer, "path", block, labels)
+
+
+def test_landing_off_its_track_names_the_net():
+    drawer, block, labels = tracks(shift=600)
+    with pytest.raises(BuildError, match="the landing of IN at .* is not on the mirror's Metal2 track of IN"):
+        rom_path.check_landings(drawer, "path", block, labels)
+
+
+def test_landing_on_another_nets_track_names_the_net():
+    drawer, block, labels = tracks()
+    labels["IN"] = db.Point(labels["IN"].x - 600, labels["IN"].y)
+    with pytest.raises(BuildError, match="track of IN"):
+        rom_path.check_landings(drawer, "path", block, labels)
+
+
+def test_mirror_without_a_landing_net_names_it():
+    drawer, block, labels = tracks(leave_out="BODY")
+    with pytest.raises(BuildError, match="names no net BODY"):
+        rom_path.check_landings(drawer, "path", block, labels)

@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from javelin_bias.layout import draw, mirror, rings, rom, sense
+from javelin_bias.layout import channel, draw, mirror, rings, rom, sense
 from javelin_bias.layout.draw import BuildError
 
 # Spaces between the parts and to the outer ring
@@ -19,14 +19,15 @@ ROUTE = 300
 WORD_VIA_X = -500
 WORD_STUB_END = -645
 
-# Landings on the mirror's own Metal2 tracks, chosen so that the three routes do not cross. IN goes on to the
-# track of BODY, which the read path ties to IN.
-LANDINGS = {"IN": [(-2150, -7660), (-2150, -6460)], "OUT": [(-3400, -14470)], "VDD": [(-400, -15670)],
-            "IREF": [(-1700, -51350)]}
+# Landings on the mirror's own Metal2 tracks, each with the mirror net whose track it must be, chosen so that
+# the three routes do not cross. IN goes on to the track of BODY, which the read path ties to IN.
+LANDINGS = {"IN": [("IN", -2150, -7660), ("BODY", -2150, -6460)], "OUT": [("OUT", -3400, -14470)],
+            "VDD": [("VDD", -400, -15670)], "IREF": [("IREF", -1700, -51350)]}
 
-# Feeds out of the sense column, in its own coordinates: IN on the replica's drain, OUT on the diode's gate
-# line, VDD on the rail
-FEEDS = {"IN": (15650, 1410), "OUT": (12000, 3445), "VDD": (11000, 14740)}
+# Feeds out of the sense column: OUT on the gate line of the nMOS diode and its copy, VDD on the rail to the
+# left of OUT, so that their routes do not cross
+OUT_ALONG_LINE = 1960
+VDD_LEFT_OF_OUT = 1000
 
 # Mirror nets that the read bench sets, with their label points in the mirror cell
 MIRROR_NETS = ("VG", "VX", "VC")
@@ -56,13 +57,36 @@ def route(drawer, cell, points):
         drawer.box(cell, "Metal3", min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
 
 
-def mirror_labels(layout, cell, layer):
+def mirror_labels(cell, layer):
     """Label points of the mirror cell by net."""
     return {shape.text.string: shape.text.trans.disp for shape in cell.shapes(layer).each() if shape.is_text()}
 
 
+def feeds(geometry, cell):
+    """Points where IN, OUT and VDD leave the sense column, in its own coordinates."""
+    tile_width = draw.nm(cell["tile"]["w"])
+    out_y = geometry.n_row + draw.nm(cell["diode"]["w"]) + sense.CONTACT_BEYOND
+    out_x = geometry.copy_x + OUT_ALONG_LINE
+    return {"IN": (geometry.replica_x + 150, geometry.n_row + tile_width // 2), "OUT": (out_x, out_y),
+            "VDD": (out_x - VDD_LEFT_OF_OUT, geometry.tap + sense.TAP // 2)}
+
+
+def check_landings(drawer, name, block, labels):
+    """Refuse a landing that is not on its own net's track, whose left end is that net's channel wire."""
+    tracks = db.Region(block.begin_shapes_rec(drawer.layer["Metal2"])).merged()
+    for net, landings in LANDINGS.items():
+        for track_net, x, y in landings:
+            if track_net not in labels:
+                raise BuildError(f"{name}: the mirror cell names no net {track_net}")
+            under = [polygon.bbox() for polygon in tracks.each() if polygon.inside(db.Point(x, y))]
+            wire = labels[track_net].x - channel.WIRE // 2
+            if len(under) != 1 or under[0].left != wire:
+                raise BuildError(f"{name}: the landing of {net} at ({x}, {y}) nm is not on the mirror's Metal2 "
+                                 f"track of {track_net}")
+
+
 def draw_rom_path(drawer, name, cell, cells):
-    """Draw the array above the sense column, flipped so that its nMOS face the mirror's pins, beside the mirror."""
+    """Draw the sense column upside down at the left of the mirror, the array under it, and join them on Metal3."""
     mirror_name = cell["mirror"]["cell"]
     if mirror_name not in cells:
         raise BuildError(f"{name}: the description holds no mirror cell {mirror_name}")
@@ -76,6 +100,8 @@ def draw_rom_path(drawer, name, cell, cells):
     column = sense.draw_sense(drawer, f"{name}_sense", cell)
     block = mirror.draw_mirror(drawer, mirror_name, cells[mirror_name])
     block_box = block.bbox_per_layer(drawer.layer["prBoundary"])
+    labels = mirror_labels(block, drawer.layer["Metal1.text"])
+    check_landings(drawer, name, block, labels)
     if column.boundary.bottom != 0 or array.boundary.left != 0 or array.boundary.bottom != 0:
         raise BuildError(f"{name}: the array and the sense column must have their origin at their lower left")
 
@@ -131,10 +157,10 @@ def draw_rom_path(drawer, name, cell, cells):
                    y + STRAP // 2)
 
     # Routes on Metal3 from the sense column to the mirror's tracks
-    feeds = {net: in_sense(*point) for net, point in FEEDS.items()}
-    for net, (x, y) in feeds.items():
+    starts = {net: in_sense(*point) for net, point in feeds(sense_geometry, cell).items()}
+    for net, (x, y) in starts.items():
         stack(drawer, top, x, y)
-        landings = LANDINGS[net]
+        landings = [(land_x, land_y) for _, land_x, land_y in LANDINGS[net]]
         for land_x, land_y in landings:
             stack(drawer, top, land_x, land_y, bottom="Metal2")
         route(drawer, top, [(x, y), (x, landings[0][1])] + landings)
@@ -143,13 +169,13 @@ def draw_rom_path(drawer, name, cell, cells):
         if net != "VDD":
             end = y - PIN_LENGTH if landings[0][1] < y else y + PIN_LENGTH
             drawer.name_net(top, net, "Metal3", db.Box(x - ROUTE // 2, y, x + ROUTE // 2, end))
-    vdd_x = feeds["VDD"][0]
-    vdd_y = LANDINGS["VDD"][0][1]
+    vdd_x = starts["VDD"][0]
+    vdd_y = LANDINGS["VDD"][0][2]
     pins.append(("VDD", "Metal3", db.Box(vdd_x - ROUTE // 2, vdd_y - ROUTE // 2, vdd_x + PIN_LENGTH,
                                          vdd_y + ROUTE // 2)))
 
     # IREF from its track to a pad at the left of the cell
-    iref_x, iref_y = LANDINGS["IREF"][0]
+    _, iref_x, iref_y = LANDINGS["IREF"][0]
     stack(drawer, top, iref_x, iref_y, bottom="Metal2")
     pad_x = sense_x + WORD_VIA_X
     route(drawer, top, [(iref_x, iref_y), (pad_x, iref_y)])
@@ -174,7 +200,6 @@ def draw_rom_path(drawer, name, cell, cells):
     gate = sense_geometry.gate(0)
     low, high = in_sense(strap[0], gate[0]), in_sense(strap[1], gate[1])
     drawer.name_net(top, "PBIAS", "Metal1", drawer.box(top, "Metal1", low[0], low[1], high[0], high[1]))
-    labels = mirror_labels(drawer.layout, block, drawer.layer["Metal1.text"])
     for net in MIRROR_NETS:
         if net not in labels:
             raise BuildError(f"{name}: the mirror cell names no net {net}")
