@@ -3,6 +3,81 @@ CI time
 
 The budgets are wall time on a two-core machine, measured with ``bash .ci/run`` on a clean clone with an empty HOME under ``taskset -c 0,1`` (the architecture, Budgets). The three geometry checks (rings, centroids and the kit's KLayout LVS) share one budget.
 
+Runs of commits 8d526e6 and ce6f63a
+-----------------------------------
+
+Commit 8d526e6 lays out the three ROM code cells whole and signs them off on their extracted netlists, with the faults via_missing and replica_single, and ce6f63a adds the flat KLayout LVS of a cell that places a subcircuit and the ROM's documents. Each run took a clean clone and an empty HOME on 2026-12-27, the first under ``taskset -c 0,1`` and the second under ``taskset -c 2,3``, and they overlapped for about 20 minutes, while work of this session ran on the other cores. The run of ce6f63a ended green, with ``SIGNOFF OPEN`` for every configuration and the lock check passed. The run of 8d526e6 failed in the KLayout LVS step, because its ROM cells were compared hierarchically (mended in ce6f63a), and every other step passed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - 8d526e6
+     - ce6f63a
+     - Budget
+   * - set-up of the virtual environment
+     - 23 s
+     - 23 s
+     - 1 minute
+   * - make views
+     - 26 s
+     - 20 s
+     - 1 minute
+   * - the four geometry checks (KLayout LVS of 31 cells two at a time)
+     - 101 s (the KLayout LVS failed)
+     - 95 s
+     - 2 minutes
+   * - check xschem and check veriloga
+     - 26 s
+     - 27 s
+     - no line of their own
+   * - make test
+     - 101 s
+     - 103 s
+     - 4 minutes
+   * - signoff mirror
+     - 612 s
+     - 624 s
+     - 17 minutes
+   * - signoff mirror_hv
+     - 839 s
+     - 802 s
+     - 22 minutes
+   * - signoff rom (DRC, LVS and extraction of ten cells, 47 runs of the rows, 18 faulted runs)
+     - 341 s
+     - 354 s
+     - 10 minutes
+   * - datasheet
+     - 23 s
+     - 25 s
+     - no line of its own
+   * - CI as a whole
+     - 2092 s
+     - 2073 s
+     - 60 minutes
+
+Every step met its line in both runs. The two mirror sign-offs ran 250 to 750 s faster than in the earlier runs below, on the same configurations and with the same counts of runs, and the cause of the spread between sessions is not known.
+
+``tools/run_cost.py build/signoff/rom --benches read_checkerboard --point tt_temp_27 --count 1`` reran the tt, 27 C run of the checkerboard bench on the extracted netlist, three times on core 6 while the CI run of 8d526e6 used cores 0 and 1. The run folder came from a sign-off run by hand at commit 0cdc995, whose layouts are those of 8d526e6.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Devices
+     - Wire resistors
+     - Wall time
+     - Expansion
+     - Analysis and iterations
+   * - the extracted read path
+     - 360
+     - 3,110
+     - 8.52 to 10.93 s (three runs)
+     - 0.54 to 0.60 s
+     - 6.95 to 9.35 s, 3425
+
+At about 10 s a run, the 65 transients of the ROM's sign-off need about 11 minutes of one core, 5.4 minutes on two, and the whole sign-off, with its DRC, LVS and extraction, took under 6 minutes on two cores in both CI runs.
+
 Runs of commits 671d9ff, 5b55a20 and 87cbd87
 --------------------------------------------
 

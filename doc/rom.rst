@@ -128,7 +128,7 @@ Pins
      - Description
    * - VDD
      - supply
-     - Metal3, on the VDD route between the sense column and the mirror
+     - Metal3, on the VDD route below the sense column and right of the array
      - 0.9 V
    * - VSS
      - ground
@@ -161,7 +161,7 @@ A ROM spec object (``RomSpec`` in ``javelin_bias/spec.py``) holds the cell name,
 
 Each ``[[rom]]`` table needs every field and a complete ``[rom.mirror]`` table. A code that is not eight words of eight bits, a bit that is not 0 or 1, a tile size outside the range of the kit's model, a strobe less than 5 ns after the word line rises, a missing or unknown field and a file that is not TOML each stop the build with a message that names the field, before anything is written. ``make views`` writes, for every cell of the file, the SPICE and CDL views under ``build/cells``, the layout ``build/gds/CELL.gds``, the LEF abstract ``build/lef/CELL.lef``, the xschem schematic and symbol, and a read bench under ``build/benches/rom`` (``read_CODE.sp`` for a cell named ``rom8x8_CODE``). Only the Via1 shapes of the array follow the code, so a new code needs no other layout work. To sign it off, add a ``[[cell]]`` and a ``[[bench]]`` for it to a copy of ``signoff/rom.toml`` and run ``signoff run`` on the copy.
 
-To place a cell in a larger layout, read the kit's technology LEF and then ``lef/rom8x8_CODE.lef`` into your flow, and merge ``build/gds/rom8x8_CODE.gds`` where the flow writes its layout. The cell uses Metal1 to Metal3, so routes can pass over it on Metal4 and above. Reach WL0 to WL7 and IREF from the left, and DOUT0 to DOUT7 and VDD from above. The outer ring is the cell's VSS and its substrate tie, and an N+ area of your own within 20 um of the cell's edge may count on it (LU.b). The read bench drives the word lines from ideal sources with 0.5 ns edges and loads DOUT only with the extracted wiring, so add your drivers and loads to the bench before you rely on the access time.
+To place a cell in a larger layout, read the kit's technology LEF and then ``lef/rom8x8_CODE.lef`` into your flow, and merge ``build/gds/rom8x8_CODE.gds`` where the flow writes its layout. The cell uses Metal1 to Metal3, so routes can pass over it on Metal4 and above. Reach WL0 to WL7 and IREF from the left, DOUT0 to DOUT7 from the top edge, and VDD from above on Metal4. The outer ring is the cell's VSS and its substrate tie, and an N+ area of your own within 20 um of the cell's edge may count on it (LU.b). The read bench drives the word lines from ideal sources with 0.5 ns edges and loads DOUT only with the extracted wiring, so add your drivers and loads to the bench before you rely on the access time.
 
 Read bench
 ----------

@@ -243,7 +243,7 @@ def run_mode(cdl_path):
     block's subcircuit lacks. Flat mode compares the whole cell instead.
     """
     with open(cdl_path) as handle:
-        return "flat" if any(line[:1] in "xX" for line in handle) else "deep"
+        return "flat" if any(line.startswith(("x", "X")) for line in handle) else "deep"
 
 
 def is_shorted_line(line, shorted, rename=None):
