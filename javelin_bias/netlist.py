@@ -409,6 +409,26 @@ def cdl_view(name, cell, cells):
     return "\n".join(cdl_element(line, subcircuits) if line.startswith("X") else line for line in lines) + "\n"
 
 
+def read_description(path, error=ValueError):
+    """Cells and subcells of a description that main wrote; a missing or garbled one raises error naming it."""
+    try:
+        with open(path) as handle:
+            contents = json.load(handle)
+    except FileNotFoundError:
+        raise error(f"description {path} is missing; run make views") from None
+    except ValueError as reason:
+        raise error(f"description {path} is not JSON ({reason})") from None
+    except OSError as reason:
+        raise error(f"description {path} cannot be read ({reason})") from None
+    cells = contents.get("cells") if isinstance(contents, dict) else None
+    if not isinstance(cells, dict):
+        raise error(f"description {path} holds no table of cells")
+    subcells = contents.get("subcells", {})
+    if not isinstance(subcells, dict):
+        raise error(f"description {path} holds subcells that are not a table of cells")
+    return cells, subcells
+
+
 def write_atomic(path, text):
     """Write a file whole or not at all."""
     folder = os.path.dirname(path) or "."

@@ -3,7 +3,6 @@
 import argparse
 import functools
 import glob
-import json
 import math
 import os
 import re
@@ -429,21 +428,6 @@ def bench_schematic(name, text, cells, symbols, source):
 
 
 # Entry point
-def read_description(path):
-    """Cells and subcells of one description; a garbled file raises SchematicError naming it."""
-    with open(path) as handle:
-        try:
-            description = json.load(handle)
-        except json.JSONDecodeError as error:
-            raise SchematicError(f"{path} is not a description: {error}") from None
-    if not isinstance(description, dict) or not isinstance(description.get("cells"), dict):
-        raise SchematicError(f"{path} holds no table of cells")
-    subcells = description.get("subcells", {})
-    if not isinstance(subcells, dict):
-        raise SchematicError(f"{path} holds subcells that are not a table of cells")
-    return description["cells"], subcells
-
-
 def described_cells(descriptions):
     """Every described cell with the description it comes from, each subcell held to its own description.
 
@@ -453,7 +437,7 @@ def described_cells(descriptions):
     """
     cells, sources, subcells = {}, {}, []
     for path in descriptions:
-        held, parts = read_description(path)
+        held, parts = netlist.read_description(path, SchematicError)
         for name, cell in held.items():
             if name in cells:
                 raise SchematicError(f"{name} is described in both {sources[name]} and {path}")

@@ -233,3 +233,26 @@ def test_spec_whose_generator_the_model_cannot_size_writes_nothing(tmp_path, cap
     assert benches.main(["--spec", path, "--out", str(out / "benches")]) == 2
     assert capsys.readouterr().err.startswith("spec error: n: no sink sizing")
     assert not out.exists()
+
+
+def test_description_read_back_with_its_subcells(tmp_path):
+    path = tmp_path / "rom.json"
+    assert netlist.main(["--rom", "--cells", str(tmp_path / "cells"), "--description", str(path)]) == 0
+    cells, subcells = netlist.read_description(str(path))
+    print("cells", sorted(cells), "subcells", sorted(subcells))
+    assert sorted(subcells) == ["body_mirror_pmos"] and all(cell["kind"] == "rom_path" for cell in cells.values())
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "is missing; run make views"),
+    ('{"cells": ', "is not JSON"),
+    ('{"subcells": {}}', "holds no table of cells"),
+    ('{"cells": []}', "holds no table of cells"),
+    ('{"cells": {"a": {}}, "subcells": []}', "holds subcells that are not a table of cells"),
+])
+def test_garbled_description_names_itself(tmp_path, text, message):
+    path = tmp_path / "cells.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(KeyError, match=f"description {path} {message}"):
+        netlist.read_description(str(path), KeyError)

@@ -234,7 +234,7 @@ def test_garbled_description_named(tmp_path, capsys):
     garbled = tmp_path / "rom.json"
     garbled.write_text('{"cells": {"rom8x8_ones": ')
     assert schematic.main(["--descriptions", str(garbled), "--cells", str(tmp_path / "cells")]) == 2
-    assert f"{garbled} is not a description" in capsys.readouterr().err
+    assert f"description {garbled} is not JSON" in capsys.readouterr().err
     garbled.write_text('{"subcells": {}}')
     assert schematic.main(["--descriptions", str(garbled), "--cells", str(tmp_path / "cells")]) == 2
     assert f"{garbled} holds no table of cells" in capsys.readouterr().err

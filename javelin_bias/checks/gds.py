@@ -1,10 +1,10 @@
 """GDS input of the checks"""
 
-import json
 import os
 
 import klayout.db as db
 
+from javelin_bias import netlist
 from javelin_bias.layout import draw
 
 DESCRIPTIONS = ("build/spec/cells.json", "build/spec/cells_hv.json", "build/spec/primitives.json",
@@ -50,14 +50,8 @@ def described_cells(paths, error):
     """Cell names of the descriptions, in their order."""
     names = []
     for path in paths:
-        try:
-            with open(path) as handle:
-                cells = json.load(handle)["cells"]
-        except FileNotFoundError:
-            raise error(f"description {path} is missing; run make views") from None
-        except (OSError, ValueError, KeyError, TypeError) as reason:
-            raise error(f"description {path} cannot be read ({reason})") from None
-        if not isinstance(cells, dict) or not cells:
+        cells, _ = netlist.read_description(path, error)
+        if not cells:
             raise error(f"description {path} names no cell")
         for name in cells:
             if name in names:

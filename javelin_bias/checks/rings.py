@@ -7,6 +7,7 @@ import sys
 
 import klayout.db as db
 
+from javelin_bias import netlist
 from javelin_bias.checks import gds
 from javelin_bias.layout import draw
 
@@ -165,13 +166,9 @@ def main(argv=None):
     judged = failures = 0
     try:
         for description in args.descriptions:
-            data = read_json(description, "description")
-            cells = data.get("cells") if isinstance(data, dict) else None
-            if not isinstance(cells, dict) or not cells:
+            cells, subcells = netlist.read_description(description, RingError)
+            if not cells:
                 raise RingError(f"description {description} lists no cells")
-            subcells = data.get("subcells", {})
-            if not isinstance(subcells, dict):
-                raise RingError(f"description {description} holds subcells that are not a table")
             for name in cells:
                 lines, failed = judge_cell(name, {**subcells, **cells}, args.gds)
                 print("\n".join(lines))

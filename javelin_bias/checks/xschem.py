@@ -2,7 +2,6 @@
 
 import argparse
 import concurrent.futures
-import json
 import os
 import re
 import shutil
@@ -34,17 +33,6 @@ def read(path, what):
         raise XschemError(f"{what} {path} is missing")
     with open(path) as handle:
         return handle.read()
-
-
-def read_cells(path):
-    """The cells of one description; a garbled description raises XschemError naming it."""
-    try:
-        description = json.loads(read(path, "description"))
-    except ValueError as error:
-        raise XschemError(f"description {path} is not JSON: {error}") from None
-    if not isinstance(description, dict) or not isinstance(description.get("cells"), dict):
-        raise XschemError(f"description {path} holds no table of cells")
-    return description["cells"]
 
 
 def log_errors(path):
@@ -247,7 +235,7 @@ def main(argv=None):
     try:
         cells = {}
         for path in args.descriptions:
-            cells.update(read_cells(path))
+            cells.update(netlist.read_description(path, XschemError)[0])
         with tempfile.TemporaryDirectory() as scratch:
             for name in cells:
                 folder = os.path.join(scratch, name)

@@ -9,6 +9,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspa
 
 import klayout.db as db  # noqa: E402
 
+from javelin_bias import netlist  # noqa: E402
 from javelin_bias.layout import draw, island, mirror, resistors, rom, rom_path, sense  # noqa: E402
 
 # Drawers of the primitives that return their port shapes unlabelled
@@ -47,10 +48,9 @@ def build_cell(name, cells):
     elif kind == "island":
         top = island.island_cell(drawer, name, cell["rows"][0], cell["ports"])
     elif kind in DRAWERS or kind == "rom_path":
-        if kind == "rom_path":
-            drawn = rom_path.draw_rom_path(drawer, name, cell, cells)
-        else:
-            drawn = DRAWERS[kind](drawer, name, cell)
+        # A read path draws the mirror that its description names among the cells
+        drawn = (rom_path.draw_rom_path(drawer, name, cell, cells) if kind == "rom_path"
+                 else DRAWERS[kind](drawer, name, cell))
         label_pins(drawer, drawn.cell, drawn, cell["ports"])
         top = drawn.cell
     elif kind == "abut":
@@ -110,11 +110,10 @@ def write_whole(path, suffix, save):
 
 
 def main(description, out, only):
-    with open(description) as handle:
-        contents = json.load(handle)
-    names = only.split(",") if only else list(contents["cells"])
-    cells = {**contents.get("subcells", {}), **contents["cells"]}
-    unknown = [name for name in names if name not in contents["cells"]]
+    described, subcells = netlist.read_description(description, draw.BuildError)
+    names = only.split(",") if only else list(described)
+    cells = {**subcells, **described}
+    unknown = [name for name in names if name not in described]
     if unknown:
         raise draw.BuildError(f"no cell named {', '.join(unknown)} in {description}")
 

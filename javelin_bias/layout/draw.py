@@ -117,8 +117,12 @@ class Drawer:
         return self.box(cell, "Cont", left, bottom, left + CONT, bottom + CONT)
 
     def via1(self, cell, x, y):
+        self.via(cell, "Via1", x, y)
+
+    def via(self, cell, layer, x, y):
+        """One via centred on x, y, Via1 or Via2, which have one size."""
         half = VIA1 // 2
-        self.box(cell, "Via1", snap(x - half), snap(y - half), snap(x - half) + VIA1, snap(y - half) + VIA1)
+        self.box(cell, layer, snap(x - half), snap(y - half), snap(x - half) + VIA1, snap(y - half) + VIA1)
 
     def contacts_along(self, cell, x1, x2, y, pitch=None):
         """A row of contacts centred on y between x1 and x2."""

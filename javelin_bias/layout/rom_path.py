@@ -43,9 +43,7 @@ def stack(drawer, cell, x, y, bottom="Metal1"):
     if bottom == "Metal1":
         drawer.via1(cell, x, y)
         drawer.box(cell, "Metal2", x - PAD[0] // 2, y - PAD[1] // 2, x + PAD[0] // 2, y + PAD[1] // 2)
-    half = draw.VIA1 // 2
-    drawer.box(cell, "Via2", draw.snap(x - half), draw.snap(y - half), draw.snap(x - half) + draw.VIA1,
-               draw.snap(y - half) + draw.VIA1)
+    drawer.via(cell, "Via2", x, y)
 
 
 def route(drawer, cell, points):
