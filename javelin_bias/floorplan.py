@@ -331,3 +331,15 @@ def source_fingers(width):
     if not kit.on_grid(width / fingers, kit.FINGER_GRID_UM):
         raise specs.SpecError("source_w_um", f"{width:g} um does not part into {fingers} fingers on the 10 nm grid")
     return fingers
+
+
+# Widest finger of an nMOS in the row of the sense column's ring, the height of that row, in um
+RING_FINGER_UM = 2.0
+
+
+def ring_fingers(width, field):
+    """Fingers of an nMOS in the sense column's ring row, each at most RING_FINGER_UM and on the 10 nm grid."""
+    fingers = max(1, math.ceil(width / RING_FINGER_UM - 1e-9))
+    if not kit.on_grid(width / fingers, kit.FINGER_GRID_UM):
+        raise specs.SpecError(field, f"{width:g} um does not part into {fingers} fingers on the 10 nm grid")
+    return fingers

@@ -172,7 +172,10 @@ def describe_rom(roms):
             "tile": {"model": rom.tile_device, "w": rom.tile_w_um, "l": rom.tile_l_um},
             "tiles": tiles, "word_lines": word_lines, "bit_lines": bit_lines,
             "mirror": {"cell": rom.mirror.cell, "nets": ["VDD", "VSS", "IREF", "IN", "IN", "OUT"]},
-            "diode": {"model": rom.tile_device, "w": rom.diode_w_um, "l": rom.diode_l_um},
+            "diode": {"model": rom.tile_device, "w": rom.diode_w_um, "l": rom.diode_l_um,
+                      "ng": floorplan.ring_fingers(rom.diode_w_um, "diode_w_um")},
+            "cascode": {"model": rom.tile_device, "w": rom.cascode_w_um, "l": rom.cascode_l_um,
+                        "ng": floorplan.ring_fingers(rom.cascode_w_um, "cascode_w_um")},
             "source": {"model": "sg13_lv_pmos", "w": rom.source_w_um, "l": rom.source_l_um,
                        "ng": floorplan.source_fingers(rom.source_w_um)},
             "inverter": {"n": {"model": rom.tile_device, "w": rom.inverter_n_w_um, "l": rom.inverter_l_um},
@@ -195,7 +198,8 @@ def describe_rom_parts(roms):
     sense column that the codes share."""
     cells = {}
     paths = describe_rom(roms)
-    sense = {key: paths[roms[0].cell][key] for key in ("tile", "diode", "source", "inverter", "bit_lines")}
+    sense = {key: paths[roms[0].cell][key] for key in ("tile", "diode", "cascode", "source", "inverter",
+                                                       "bit_lines")}
     for rom in roms[1:]:
         if any(paths[rom.cell][key] != value for key, value in sense.items()):
             raise specs.SpecError("cell", f"{rom.cell} sizes its sense column otherwise than {roms[0].cell}, and "
@@ -239,11 +243,15 @@ def sense_records(cell, first_row=0):
     records = [mos_record("MR1", ["IN", "VDD", "RMID", "VSS"], tile["model"], tile["w"], tile["l"], 1, (rows, 0)),
                mos_record("MR2", ["RMID", "VDD", "VSS", "VSS"], tile["model"], tile["w"], tile["l"], 1, (rows, 1))]
 
-    # Distribution: the mirror's output into an nMOS diode, copied out of a pMOS diode into eight sources
-    diode, source = cell["diode"], cell["source"]
-    for column, (name, nets, size) in enumerate((("MD", ["OUT", "OUT", "VSS", "VSS"], diode),
+    # Distribution: the mirror's output into the nMOS diode MD, copied by MC out of MP, whose gate PBIAS the eight
+    # sources share. The cascode MDC holds MD's drain at PBIAS, the drain of MC, so that MC copies MD exactly; the
+    # nMOS diode MCB in MC's branch sets the cascode's gate.
+    diode, cascode, source = cell["diode"], cell["cascode"], cell["source"]
+    for column, (name, nets, size) in enumerate((("MD", ["DMID", "OUT", "VSS", "VSS"], diode),
+                                                 ("MDC", ["OUT", "CBIAS", "DMID", "VSS"], cascode),
                                                  ("MC", ["PBIAS", "OUT", "VSS", "VSS"], diode),
-                                                 ("MP", ["PBIAS", "PBIAS", "VDD", "VDD"], source))):
+                                                 ("MCB", ["CBIAS", "CBIAS", "PBIAS", "VSS"], cascode),
+                                                 ("MP", ["CBIAS", "PBIAS", "VDD", "VDD"], source))):
         records.append(mos_record(name, nets, size["model"], size["w"], size["l"], size.get("ng", 1),
                                   (rows + 1, column)))
     for column, line in enumerate(cell["bit_lines"]):

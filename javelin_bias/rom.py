@@ -33,9 +33,10 @@ class BenchError(specs.FieldError):
 
 
 def guessed_nodes(cell):
-    """Nets of a read path that the starting guess sets: the mirror's nodes, its input and output, the pMOS
-    diode and every bit line."""
-    return (["xdut.xmirror.vg", "xdut.xmirror.vx", "xdut.xmirror.vc", "xdut.in", "xdut.out", "xdut.pbias"]
+    """Nets of a read path that the starting guess sets: the mirror's nodes, its input and output, the
+    distribution's bias nodes and every bit line."""
+    return (["xdut.xmirror.vg", "xdut.xmirror.vx", "xdut.xmirror.vc", "xdut.in", "xdut.out", "xdut.pbias",
+             "xdut.cbias", "xdut.dmid"]
             + [f"xdut.{line.lower()}" for line in cell["bit_lines"]])
 
 

@@ -322,9 +322,12 @@ class RomSpec(Fields):
     Character c of word k is the bit that word line k reads on DOUTc. The
     read bench holds each word line high from word_rise_ns to word_fall_ns of
     its cycle and strobes DOUT at strobe_ns. The distribution's nMOS diode and
-    copy are diode_w_um by diode_l_um, each one finger, and its pMOS diode and
-    the eight bit-line sources source_w_um by source_l_um, in as many fingers
-    as floorplan.source_fingers needs to fit the array's column.
+    copy are diode_w_um by diode_l_um, and the cascode on the diode and the
+    nMOS diode that biases it cascode_w_um by cascode_l_um, each in as many
+    fingers as floorplan.ring_fingers needs to fit the row of the sense
+    column's ring. The pMOS that the copy draws from and the eight bit-line
+    sources are source_w_um by source_l_um, in as many fingers as
+    floorplan.source_fingers needs to fit the array's column.
     """
 
     TABLE = "rom"
@@ -340,8 +343,10 @@ class RomSpec(Fields):
     tile_device: str = "sg13_lv_nmos"
     tile_w_um: float = 0.5
     tile_l_um: float = 0.13
-    diode_w_um: float = 2.0
-    diode_l_um: float = 1.0
+    diode_w_um: float = 4.0
+    diode_l_um: float = 1.25
+    cascode_w_um: float = 4.0
+    cascode_l_um: float = 1.0
     source_w_um: float = 4.0
     source_l_um: float = 1.0
     inverter_n_w_um: float = 0.5
@@ -373,6 +378,7 @@ class RomSpec(Fields):
         check_device("tile_device", self.tile_device, ("nmos",), ("sg13_lv_nmos",))
         for width, length, device in (("tile_w_um", "tile_l_um", self.tile_device),
                                       ("diode_w_um", "diode_l_um", "sg13_lv_nmos"),
+                                      ("cascode_w_um", "cascode_l_um", "sg13_lv_nmos"),
                                       ("source_w_um", "source_l_um", "sg13_lv_pmos"),
                                       ("inverter_n_w_um", "inverter_l_um", "sg13_lv_nmos"),
                                       ("inverter_p_w_um", "inverter_l_um", "sg13_lv_pmos")):

@@ -117,9 +117,11 @@ def test_view_holds_the_path_of_its_code():
     assert "XMR1 IN VDD RMID VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1" in body
     assert "XMR2 RMID VDD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1" in body
     assert "Xmirror VDD VSS IREF IN IN OUT body_mirror_pmos" in body
-    assert "XMD OUT OUT VSS VSS sg13_lv_nmos w=2u l=1u ng=1 m=1" in body
-    assert "XMC PBIAS OUT VSS VSS sg13_lv_nmos w=2u l=1u ng=1 m=1" in body
-    assert "XMP PBIAS PBIAS VDD VDD sg13_lv_pmos w=4u l=1u ng=5 m=1" in body
+    assert "XMD DMID OUT VSS VSS sg13_lv_nmos w=4u l=1.25u ng=2 m=1" in body
+    assert "XMDC OUT CBIAS DMID VSS sg13_lv_nmos w=4u l=1u ng=2 m=1" in body
+    assert "XMC PBIAS OUT VSS VSS sg13_lv_nmos w=4u l=1.25u ng=2 m=1" in body
+    assert "XMCB CBIAS CBIAS PBIAS VSS sg13_lv_nmos w=4u l=1u ng=2 m=1" in body
+    assert "XMP CBIAS PBIAS VDD VDD sg13_lv_pmos w=4u l=1u ng=5 m=1" in body
     assert sum(line.startswith("XMS") and " PBIAS VDD VDD sg13_lv_pmos w=4u l=1u ng=5 m=1" in line
                for line in body) == 8
     assert "XMIP5 DOUT5 BL5 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1" in body
@@ -291,6 +293,25 @@ def test_sources_part_into_fingers_of_the_column():
     assert floorplan.source_fingers(0.82) == 2
     with pytest.raises(SpecError, match="source_w_um: 4.05 um does not part into 6 fingers on the 10 nm grid"):
         floorplan.source_fingers(4.05)
+
+
+def test_ring_row_devices_part_into_fingers_of_the_row():
+    from javelin_bias import floorplan
+    assert floorplan.ring_fingers(4.0, "diode_w_um") == 2
+    assert floorplan.ring_fingers(2.0, "cascode_w_um") == 1
+    assert floorplan.ring_fingers(2.02, "cascode_w_um") == 2
+    with pytest.raises(SpecError, match="cascode_w_um: 4.01 um does not part into 3 fingers on the 10 nm grid"):
+        floorplan.ring_fingers(4.01, "cascode_w_um")
+    with pytest.raises(SpecError, match="diode_w_um: 4.01 um does not part into 3 fingers"):
+        netlist.describe_rom((RomSpec(diode_w_um=4.01),))
+
+
+def test_cascode_size_within_the_model_range():
+    RomSpec(cascode_w_um=10.0, cascode_l_um=10.0)
+    with pytest.raises(SpecError, match="cascode_l_um: length 0.12 um lies outside"):
+        RomSpec(cascode_l_um=0.12)
+    with pytest.raises(SpecError, match="cascode_w_um: finger width 10.01 um lies outside"):
+        RomSpec(cascode_w_um=10.01)
 
 
 def test_codes_that_size_their_sense_column_otherwise_are_refused():

@@ -26,7 +26,6 @@ LANDINGS = {"IN": [("IN", -2150, -7660), ("BODY", -2150, -6460)], "OUT": [("OUT"
 
 # Feeds out of the sense column: OUT on the gate line of the nMOS diode and its copy, VDD on the rail to the
 # left of OUT, so that their routes do not cross
-OUT_ALONG_LINE = 1960
 VDD_LEFT_OF_OUT = 1000
 
 # Mirror nets that the read bench sets, with their label points in the mirror cell
@@ -63,8 +62,7 @@ def mirror_labels(cell, layer):
 def feeds(geometry, cell):
     """Points where IN, OUT and VDD leave the sense column, in its own coordinates."""
     tile_width = draw.nm(cell["tile"]["w"])
-    out_y = geometry.n_row + draw.nm(cell["diode"]["w"]) + sense.CONTACT_BEYOND
-    out_x = geometry.copy_x + OUT_ALONG_LINE
+    out_x, out_y = geometry.out_feed
     return {"IN": (geometry.replica_x + 150, geometry.n_row + tile_width // 2), "OUT": (out_x, out_y),
             "VDD": (out_x - VDD_LEFT_OF_OUT, geometry.tap + sense.TAP // 2)}
 
@@ -198,6 +196,13 @@ def draw_rom_path(drawer, name, cell, cells):
     gate = sense_geometry.gate(0)
     low, high = in_sense(strap[0], gate[0]), in_sense(strap[1], gate[1])
     drawer.name_net(top, "PBIAS", "Metal1", drawer.box(top, "Metal1", low[0], low[1], high[0], high[1]))
+    strap = sense_geometry.drain_strap
+    bar = sense_geometry.bar(1)
+    low, high = in_sense(strap[0], bar[0]), in_sense(strap[1], bar[1])
+    drawer.name_net(top, "CBIAS", "Metal1", drawer.box(top, "Metal1", low[0], low[1], high[0], high[1]))
+    x, y = sense_geometry.diode_x + sense_geometry.diode.columns[1], sense_geometry.join_low
+    low, high = in_sense(x - sense.JOIN, y - sense.JOIN), in_sense(x + sense.JOIN, y + sense.JOIN)
+    drawer.name_net(top, "DMID", "Metal2", drawer.box(top, "Metal2", low[0], low[1], high[0], high[1]))
     for net in MIRROR_NETS:
         if net not in labels:
             raise BuildError(f"{name}: the mirror cell names no net {net}")

@@ -33,6 +33,35 @@ VIA_END = 145
 # Pin shapes at the top and bottom edges
 PIN_LENGTH = 600
 
+# The kit's nMOS PCell: diffusion of an end source or drain, and of one between two fingers, across the gates
+END_DIFFUSION = 340
+INNER_DIFFUSION = 380
+CONTACT_COLUMN = 150
+
+# Distribution in the ring: space between its devices, the Via1 pads on a contact column and the joins on Metal2
+DEVICE_GAP = 600
+COLUMN_PAD = (110, 145)
+JOIN = 105
+
+# Straps of MP's drains and of the bias, beyond the sources
+DRAIN_STRAP_SPACE = 180
+STRAP_WIDTH = 160
+BIAS_STRAP_SPACE = 260
+
+
+class Fingers:
+    """Places of an nMOS of the kit's PCell in fingers: its extent, gate centres and contact columns, in nm from
+    its left edge."""
+
+    def __init__(self, device):
+        self.count = device["ng"]
+        self.length = nm(device["l"])
+        self.height = nm(device["w"]) // self.count
+        step = self.length + INNER_DIFFUSION
+        self.extent = 2 * END_DIFFUSION + self.count * self.length + (self.count - 1) * INNER_DIFFUSION
+        self.gates = [END_DIFFUSION + self.length // 2 + index * step for index in range(self.count)]
+        self.columns = [CONTACT_COLUMN + index * step for index in range(self.count + 1)]
+
 
 class SenseColumn:
     """Heights and widths of the sense column, in the coordinates of its cell."""
@@ -51,14 +80,23 @@ class SenseColumn:
         self.n_width = nm(cell["inverter"]["n"]["w"])
         self.p_width = nm(cell["inverter"]["p"]["w"])
         self.inverter_length = nm(cell["inverter"]["p"]["l"])
-        self.diode_width = nm(cell["diode"]["w"])
-        self.diode_length = nm(cell["diode"]["l"])
+        self.diode = Fingers(cell["diode"])
+        self.cascode = Fingers(cell["cascode"])
 
         # Rows
         self.ring_inner_bottom = RING_BOTTOM + rings.WIDTH
         self.n_row = self.ring_inner_bottom + CLEARANCE
-        tallest = max(self.diode_width, self.n_width, nm(cell["tile"]["w"]))
+        tallest = max(self.diode.height, self.cascode.height, self.n_width, nm(cell["tile"]["w"]))
+        self.gate_row = self.n_row + tallest + CONTACT_BEYOND
         self.ring_inner_top = self.n_row + tallest + CONTACT_BEYOND + METAL_PAD + ABOVE_PAD
+
+        # Joins on Metal2 across the distribution's fingers: DMID low, the others high
+        shortest = min(self.diode.height, self.cascode.height)
+        self.join_low = self.n_row + shortest // 4
+        self.join_high = self.n_row + 3 * shortest // 4
+        if self.join_high - self.join_low < 2 * COLUMN_PAD[1] + 2 * JOIN:
+            raise BuildError(f"{name}: fingers of {shortest} nm leave no room for two joins on Metal2")
+
         self.well_bottom = self.ring_inner_top + rings.WIDTH + WELL_GAP
         self.p_row = self.well_bottom + MIP_ABOVE_WELL
         self.source_row = self.p_row + self.p_width + MS_ABOVE_MIP
@@ -68,16 +106,24 @@ class SenseColumn:
         self.well_top = self.tap + TAP + WELL_OVER_TAP
         self.top = self.well_top + TOP_MARGIN
 
-        # The pMOS diode is a ninth column of the sources; the bias strap lies beyond it
+        # MP is a ninth column of the sources; the strap of its drains and the bias strap lie beyond it
         self.diode_column = self.columns * self.pitch
-        self.strap = (self.diode_column + self.pitch + 400, self.diode_column + self.pitch + 560)
+        self.right_edge = self.diode_column + FINGER_MARGIN + self.finger
+        self.drain_strap = (self.right_edge + DRAIN_STRAP_SPACE, self.right_edge + DRAIN_STRAP_SPACE + STRAP_WIDTH)
+        self.strap = (self.drain_strap[1] + BIAS_STRAP_SPACE, self.drain_strap[1] + BIAS_STRAP_SPACE + STRAP_WIDTH)
         self.poly_end = self.strap[1] + 120
 
-        # The copy, the nMOS diode and the replica in the ring beside the inverters
+        # The copy, the nMOS diode, its cascode, the cascode's bias diode and the replica in the ring
         self.copy_x = self.strap[1] + 300
-        self.diode_x = self.copy_x + 1680 + 1500
-        self.replica_x = self.diode_x + 1680 + 600
+        self.diode_x = self.copy_x + self.diode.extent + DEVICE_GAP
+        self.cascode_x = self.diode_x + self.diode.extent + DEVICE_GAP
+        self.bias_x = self.cascode_x + self.cascode.extent + DEVICE_GAP
+        self.replica_x = self.bias_x + self.cascode.extent + 600
         self.second_x = self.replica_x + 810 + 300
+
+        # OUT leaves on the gate line above the nMOS diode, CBIAS rises between the cascode and its bias diode
+        self.out_feed = (self.diode_x + self.diode.columns[1], self.gate_row)
+        self.bias_riser = self.bias_x - DEVICE_GAP // 2
 
     def bar(self, index):
         """Bottom and top of the Metal1 bar of a source's diffusion index, 0 at the bottom."""
@@ -89,9 +135,11 @@ class SenseColumn:
         return bottom, bottom + self.length
 
 
-def gate_contact(drawer, cell, x_gate, y_finger_edge, below, via_x=None):
-    """A contact on a vertical gate beyond its finger, its poly and Metal1 pads, and a Via1 at via_x."""
-    centre = y_finger_edge - CONTACT_BEYOND if below else y_finger_edge + CONTACT_BEYOND
+def gate_contact(drawer, cell, x_gate, y_finger_edge, below, via_x=None, centre=None):
+    """A contact on a vertical gate beyond its finger, its poly and Metal1 pads, and a Via1 at via_x; centre
+    places the contact farther out than CONTACT_BEYOND."""
+    if centre is None:
+        centre = y_finger_edge - CONTACT_BEYOND if below else y_finger_edge + CONTACT_BEYOND
     drawer.box(cell, "GatPoly", x_gate - POLY_PAD, centre - POLY_PAD, x_gate + POLY_PAD, centre + POLY_PAD)
     edge = y_finger_edge - 180 if below else y_finger_edge + 180
     drawer.box(cell, "GatPoly", x_gate - 65, min(edge, centre), x_gate + 65, max(edge, centre))
@@ -125,15 +173,23 @@ def draw_sense(drawer, name, cell):
                                    "model": pmos})
     n_cell = drawer.pcell("nmos", {"w": draw.um(sense.n_width), "l": draw.um(sense.inverter_length), "ng": "1",
                                    "model": nmos})
-    diode_cell = drawer.pcell("nmos", {"w": draw.um(sense.diode_width), "l": draw.um(sense.diode_length), "ng": "1",
-                                       "model": cell["diode"]["model"]})
+    distribution = {}
+    for key in ("diode", "cascode"):
+        device = cell[key]
+        distribution[key] = drawer.pcell("nmos", {"w": draw.um(nm(device["w"])), "l": draw.um(nm(device["l"])),
+                                                  "ng": str(device["ng"]), "model": device["model"]})
+        fingers = getattr(sense, key)
+        active = distribution[key].bbox_per_layer(drawer.layer["Activ"])
+        if (active.width(), active.height()) != (fingers.extent, fingers.height):
+            raise BuildError(f"{name}: the {key} PCell draws Activ {active}, not {fingers.extent} by "
+                             f"{fingers.height}")
     tile_cell = drawer.pcell("nmos", {"w": draw.um(nm(cell["tile"]["w"])), "l": draw.um(nm(cell["tile"]["l"])),
                                       "ng": "1", "model": cell["tile"]["model"]})
     active = source_cell.bbox_per_layer(drawer.layer["Activ"])
     if (active.width(), active.height()) != (sense.source_height, sense.finger):
         raise BuildError(f"{name}: the source PCell draws Activ {active}, not {sense.source_height} by {sense.finger}")
 
-    # Sources and the pMOS diode, turned so that their fingers run across the columns
+    # Sources and MP, turned so that their fingers run across the columns
     for column in range(sense.columns + 1):
         x0 = column * sense.pitch
         top.insert(db.CellInstArray(source_cell.cell_index(),
@@ -145,16 +201,20 @@ def draw_sense(drawer, name, cell):
                 drawer.box(top, "Metal1", x0 + VIA_PAD[0], middle - METAL_PAD, x0 + VIA_PAD[1], middle + METAL_PAD)
                 drawer.via1(top, x0 + bit_x, middle)
             else:
-                drawer.box(top, "Metal1", x0 + FINGER_MARGIN, low, sense.strap[1], high)
+                drawer.box(top, "Metal1", x0 + FINGER_MARGIN, low, sense.drain_strap[1], high)
 
     # VDD bars across every source, and the strap that joins them at the left
-    right_edge = sense.diode_column + FINGER_MARGIN + sense.finger
+    right_edge = sense.right_edge
     for index in range(0, sense.fingers + 1, 2):
         low, high = sense.bar(index)
         drawer.box(top, "Metal1", LEFT_STRAP[0], low, right_edge, high)
     drawer.box(top, "Metal1", LEFT_STRAP[0], sense.bar(0)[0], LEFT_STRAP[1], sense.tap + TAP)
 
-    # Bias strap: the gates carried past the diode to contacts, and the diode's drains
+    # Strap of MP's drains (CBIAS), and the bias strap with the gates carried past both to contacts
+    last_drain = sense.fingers if sense.fingers % 2 else sense.fingers - 1
+    first, last = sense.bar(1), sense.bar(last_drain)
+    drawer.box(top, "Metal1", sense.drain_strap[0], first[0], sense.drain_strap[1], last[1])
+    drawer.name_net(top, "CBIAS", "Metal1", db.Box(sense.drain_strap[0], first[0], sense.drain_strap[1], first[1]))
     for index in range(sense.fingers):
         low, high = sense.gate(index)
         drawer.box(top, "GatPoly", right_edge, low, sense.poly_end, high)
@@ -203,31 +263,84 @@ def draw_sense(drawer, name, cell):
         pins.append((line, "Metal2", db.Box(x0 + tile.bit_line[0], sense.top - PIN_LENGTH, x0 + tile.bit_line[1],
                                             sense.top)))
 
-    # Copy and diode of the distribution, and the replica, in the ring beside the inverters
-    copy_x, diode_x = sense.copy_x, sense.diode_x
-    for x in (copy_x, diode_x):
-        drawer.place(n_side, diode_cell, x, sense.n_row)
-        drawer.box(n_side, "Metal1", x + 1450, RING_BOTTOM, x + 1610, sense.n_row + 10)
-    out = []
-    for x in (copy_x, diode_x):
-        gate_x = x + 340 + sense.diode_length // 2
-        out.append(gate_contact(drawer, n_side, gate_x, sense.n_row + sense.diode_width, False))
-    out_line = (out[0] - METAL_PAD, out[0] + METAL_PAD)
-    drawer.box(n_side, "Metal1", copy_x + 340 + sense.diode_length // 2 - 80, out_line[0],
-               diode_x + 340 + sense.diode_length // 2 + 80, out_line[1])
-    drawer.box(n_side, "Metal1", diode_x + 70, sense.n_row + sense.diode_width - 10, diode_x + 230, out_line[1])
-    pins.append(("OUT", "Metal1", db.Box(diode_x + 70, out_line[0], diode_x + 230, out_line[1])))
+    # Distribution in the ring: the copy MC, the nMOS diode MD, its cascode MDC and the cascode's bias diode MCB
+    places = {"MC": (sense.copy_x, "diode"), "MD": (sense.diode_x, "diode"), "MDC": (sense.cascode_x, "cascode"),
+              "MCB": (sense.bias_x, "cascode")}
+    for device, (x, key) in places.items():
+        drawer.place(n_side, distribution[key], x, sense.n_row)
 
-    # Copy's drain up to the diode's drains on Metal2
-    bias_x = copy_x + 150
-    drawer.box(n_side, "Metal1", copy_x + 40, sense.n_row + sense.diode_width // 2 - 145, copy_x + 260,
-               sense.n_row + sense.diode_width // 2 + 145)
-    drawer.via1(n_side, bias_x, sense.n_row + sense.diode_width // 2)
+    def columns(device, odd):
+        x, key = places[device]
+        return [x + column for index, column in enumerate(getattr(sense, key).columns) if index % 2 == odd]
+
+    def gate_xs(device):
+        x, key = places[device]
+        return [x + gate for gate in getattr(sense, key).gates]
+
+    def top_of(device):
+        return sense.n_row + getattr(sense, places[device][1]).height
+
+    def pad(x, y):
+        drawer.box(n_side, "Metal1", x - COLUMN_PAD[0], y - COLUMN_PAD[1], x + COLUMN_PAD[0], y + COLUMN_PAD[1])
+        drawer.via1(n_side, x, y)
+
+    def join(xs, y):
+        for x in xs:
+            pad(x, y)
+        return drawer.box(n_side, "Metal2", min(xs) - VIA_END, y - JOIN, max(xs) + VIA_END, y + JOIN)
+
+    def rise(x, y1, y2):
+        drawer.box(top, "Metal2", x - JOIN, y1 - VIA_END, x + JOIN, y2 + VIA_END)
+
+    # Sources of MC and MD to the ring below
+    for device in ("MC", "MD"):
+        for x in columns(device, 0):
+            drawer.box(n_side, "Metal1", x - 80, RING_BOTTOM, x + 80, sense.n_row + 10)
+
+    # Gate contacts on one row: OUT on the gates of MC and MD, CBIAS on those of MDC and MCB
+    out_gates = gate_xs("MC") + gate_xs("MD")
+    bias_gates = gate_xs("MDC") + gate_xs("MCB")
+    for device in places:
+        for x in gate_xs(device):
+            gate_contact(drawer, n_side, x, top_of(device), False, centre=sense.gate_row)
+    line = (sense.gate_row - METAL_PAD, sense.gate_row + METAL_PAD)
+
+    # OUT: the gate line reaches the first drain column of MDC, whose drains join on Metal2
+    out_drains = columns("MDC", 0)
+    drawer.box(n_side, "Metal1", out_gates[0] - 130, line[0], out_drains[0] + 80, line[1])
+    drawer.box(n_side, "Metal1", out_drains[0] - 80, top_of("MDC") - 10, out_drains[0] + 80, line[1])
+    join(out_drains, sense.join_high)
+    pins.append(("OUT", "Metal1", db.Box(out_gates[-1] - 130, line[0], out_gates[-1] + 130, line[1])))
+
+    # DMID: the drains of MD and the sources of MDC
+    dmid = join(columns("MD", 1) + columns("MDC", 1), sense.join_low)
+    drawer.name_net(top, "DMID", "Metal2", dmid)
+
+    # CBIAS: the gate line of MDC and MCB, the drains of MCB, and a riser to the strap of MP's drains
+    drawer.box(n_side, "Metal1", bias_gates[0] - 130, line[0], bias_gates[-1] + 130, line[1])
+    for x in columns("MCB", 1):
+        drawer.box(n_side, "Metal1", x - 80, top_of("MCB") - 10, x + 80, line[1])
+    pad(sense.bias_riser, sense.gate_row)
     bar = sense.bar(1)
-    drawer.via1(top, bias_x, (bar[0] + bar[1]) // 2)
-    drawer.box(top, "Metal1", sense.strap[0], bar[0] - 25, bias_x + 145, bar[1] + 25)
-    drawer.box(top, "Metal2", bias_x - 105, sense.n_row + sense.diode_width // 2 - VIA_END, bias_x + 105,
-               (bar[0] + bar[1]) // 2 + VIA_END)
+    bar_middle = (bar[0] + bar[1]) // 2
+    rise(sense.bias_riser, sense.gate_row, bar_middle)
+    strap_x = (sense.drain_strap[0] + sense.drain_strap[1]) // 2
+    drawer.box(top, "Metal1", strap_x - COLUMN_PAD[0], bar_middle - COLUMN_PAD[1], strap_x + COLUMN_PAD[0],
+               bar_middle + COLUMN_PAD[1])
+    drawer.via1(top, strap_x, bar_middle)
+    drawer.box(top, "Metal2", strap_x - VIA_END, bar_middle - JOIN, sense.bias_riser + VIA_END, bar_middle + JOIN)
+
+    # PBIAS: the drains of MC and the sources of MCB rise to a Metal1 line from the bias strap
+    gate = sense.gate(0)
+    bias_line = (gate[0] + gate[1]) // 2
+    risers = [columns("MC", 1)[0], columns("MCB", 0)[0]]
+    join(columns("MC", 1), sense.join_high)
+    join(columns("MCB", 0), sense.join_high)
+    drawer.box(top, "Metal1", sense.strap[0], bias_line - COLUMN_PAD[1], risers[-1] + COLUMN_PAD[0],
+               bias_line + COLUMN_PAD[1])
+    for x in risers:
+        rise(x, sense.join_high, bias_line)
+        drawer.via1(top, x, bias_line)
 
     # Replica: two tiles in series, their gates on VDD
     tile_width = nm(cell["tile"]["w"])
