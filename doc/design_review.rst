@@ -158,7 +158,7 @@ The third round reviewed the cost of a sign-off run, the models' stated ranges a
 Review of the ROM read path
 ---------------------------
 
-The fourth round reviewed the plan of the ROM read path against schematic-level probes of the whole path. Case 20 and the layout half of case 19 belong to the whole ROM cells, which are not drawn yet, so their tests are not built and the binding ROM rows stay in ``signoff/pending``. The parts are drawn, and the sense column labels PBIAS and RMID.
+The fourth round reviewed the plan of the ROM read path against schematic-level probes of the whole path, and the fifth its half-cell reference. The whole ROM cells are drawn and signed off (:doc:`rom`).
 
 .. list-table::
    :header-rows: 1
@@ -172,8 +172,8 @@ The fourth round reviewed the plan of the ROM read path against schematic-level 
    * - 18
      - high
      - With eight 468 um copies of M2 sourcing the bit lines, the all-ones code reads its first cycle wrong at tt and ss, -40 and 27 C. The eight outputs leave their linear region at once, their channel charge pulls VG down, and the BODY loop needs 150 to 200 ns to recover.
-     - One instance of body_mirror_pmos drives an nMOS diode, whose copy feeds a pMOS diode and eight small pMOS sources at L = 1 um, one per bit line (:doc:`rom`, Parts). The nMOS diode holds M2 between 0.3 V and half supply. The ROM's supply is 0.9 V only.
-     - The read bench of all three codes at all nine points, from the operating point with every word line low, in ``signoff run signoff/rom.toml`` on the extracted layouts (:doc:`rom`, Figures after extraction): no error in any code, margins of at least 358.8 mV, and vm2_mv of 338.5 to 378.3 mV (the sign-off of commit 546a40a; on the schematic at commit f026414, at least 355 mV and 338 to 377 mV).
+     - One instance of body_mirror_pmos drives an nMOS diode, whose copy feeds a pMOS and eight small pMOS sources at L = 1 um, one per bit line (:doc:`rom`, Parts). The nMOS diode holds M2 between 0.3 V and half supply. The ROM's supply is 0.9 V only.
+     - The read bench of all three codes at all nine points, from the operating point with every word line low, in ``signoff run signoff/rom.toml`` on the extracted layouts (:doc:`rom`, Figures after extraction): no error in any code, margins of at least 320.3 mV, and vm2_mv of 345.9 to 413.4 mV (the sign-off of commit f1ed30d).
    * - 19
      - high
      - The eight-output path costs 19.9 s a run flattened, so its 65 transients would miss the ROM's 10 minutes before DRC, LVS and extraction.
@@ -183,9 +183,14 @@ The fourth round reviewed the plan of the ROM read path against schematic-level 
      - high
      - Under a layout fault signoff names an unlabelled inner net by its place, so the bench's measures of the bit lines would find no vector, and neither via_missing nor replica_single could be caught.
      - BL0 to BL7, IN, OUT, PBIAS and the mirror's VG, VX and VC (as ``xmirror_VG``, ``xmirror_VX`` and ``xmirror_VC``) are labelled on metal in the top cell of each ROM layout (:doc:`rom`, Layout).
-     - ``signoff sim`` of the read bench on a patched copy for each fault, in which every bit-line measure ran, and the faults check of ``signoff/rom.toml`` (:doc:`rom`, Faults). ``tests/test_rom_path.py`` finds every one of those labels on metal in the top cell. via_missing is caught. replica_single runs but is not caught, because the present distribution reads correctly with its reference doubled, and stays in ``signoff/pending`` as a miss.
+     - ``signoff sim`` of the read bench on a patched copy for each fault, in which every bit-line measure ran, and the faults check of ``signoff/rom.toml`` (:doc:`rom`, Faults). ``tests/test_rom_path.py`` finds every one of those labels on metal in the top cell. Both faults are caught, replica_single by the reference bench's row ref_ratio_high.
    * - 21
      - medium
      - access_ns timed from the word line of its own cycle is negative for a falling DOUT, which follows the previous word line falling, and a measure that finds no edge would void the run.
      - A rising DOUT is timed from its own word line rising and a falling DOUT from the previous word line falling, each searched between the previous strobe and its own. A measure that finds no edge makes the bench print no access_ns.
      - access_ns of ``signoff run signoff/rom.toml`` at all nine points (the stretch row access_time). ``tests/test_rom.py::test_margin_and_access_read_off_the_waveform`` reads it off the waveform at tt, 27 C, and ``test_word_line_that_never_rises_prints_no_access_time`` shows that a missing edge prints no figure.
+   * - 22
+     - high
+     - MC's drain sat at PBIAS, far below MD's, so bit lines got 0.31 to 0.44 of a cell's current.
+     - A cascode holds MD's drain at PBIAS (:doc:`rom`, Parts).
+     - The ref rows, 0.417 to 0.571 at commit f1ed30d.

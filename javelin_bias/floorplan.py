@@ -325,21 +325,23 @@ def bit_tiles(spec):
 SOURCE_FINGER_UM = 0.8
 
 
-def source_fingers(width):
-    """Fingers of a bit-line source of the given width, each at most SOURCE_FINGER_UM and on the 10 nm grid."""
-    fingers = max(1, math.ceil(width / SOURCE_FINGER_UM - 1e-9))
-    if not kit.on_grid(width / fingers, kit.FINGER_GRID_UM):
-        raise specs.SpecError("source_w_um", f"{width:g} um does not part into {fingers} fingers on the 10 nm grid")
-    return fingers
-
-
 # Widest finger of an nMOS in the row of the sense column's ring, the height of that row, in um
 RING_FINGER_UM = 2.0
 
 
-def ring_fingers(width, field):
-    """Fingers of an nMOS in the sense column's ring row, each at most RING_FINGER_UM and on the 10 nm grid."""
-    fingers = max(1, math.ceil(width / RING_FINGER_UM - 1e-9))
+def part_fingers(width, widest, field):
+    """The fewest fingers of at most widest um that a device of the given width parts into on the 10 nm grid."""
+    fingers = max(1, math.ceil(width / widest - 1e-9))
     if not kit.on_grid(width / fingers, kit.FINGER_GRID_UM):
         raise specs.SpecError(field, f"{width:g} um does not part into {fingers} fingers on the 10 nm grid")
     return fingers
+
+
+def source_fingers(width):
+    """Fingers of a bit-line source, each across its column of the array."""
+    return part_fingers(width, SOURCE_FINGER_UM, "source_w_um")
+
+
+def ring_fingers(width, field):
+    """Fingers of an nMOS of the distribution, each within the height of the sense column's ring row."""
+    return part_fingers(width, RING_FINGER_UM, field)

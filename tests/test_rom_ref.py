@@ -115,6 +115,21 @@ def test_bit_line_without_reference_or_tiles_prints_no_ratio(tmp_path, drop, mis
     assert notes == [f"no ratio: {missing} bit lines have no reference or no tile current"]
 
 
+@pytest.mark.parametrize("reference_ua, printed", [(0.0009, False), (0.0011, True)])
+def test_reference_just_under_and_over_the_floor(tmp_path, reference_ua, printed):
+    references = [reference_ua] + [5.0] * (COLUMNS - 1)
+    result = simulate(tmp_path / "run", toy_deck(tmp_path, references, even(10.0)),
+                      f"the ref bench on the toy, a reference of {reference_ua * 1000:g} nA on BL0")
+    assert result.returncode == 0, result.stderr[-2000:]
+    found = figures(result.stdout)
+    print({name: found.get(name) for name in NAMES})
+    assert ("ratio_min" in found) is printed
+    if printed:
+        assert found["ratio_min"] == pytest.approx(reference_ua / 10.0, rel=1e-4)
+    else:
+        assert "no ratio: 1 bit lines have no reference or no tile current" in result.stdout
+
+
 def test_deck_that_cannot_run_prints_no_ratio(tmp_path):
     deck = toy_deck(tmp_path, [5.0] * COLUMNS, even(10.0), include=False)
     result = simulate(tmp_path / "run", deck, "the ref bench without its cell")

@@ -33,12 +33,12 @@ The Makefile sets `KLAYOUT_PATH` to the kit's KLayout folder for the layout step
 
 ## ROM read path
 
-The second block is an 8x8 via-programmed ROM read path whose half-cell reference comes from one instance of `body_mirror_pmos`. `make views` writes the SPICE and CDL views, the layout, the LEF abstract and the xschem schematic of its three signed-off codes (`rom8x8_checkerboard`, `rom8x8_diagonal`, `rom8x8_ones`), each its bit array, sense column and the mirror laid out as one cell, and a read bench for each in `benches/rom/`. `signoff run signoff/rom.toml` holds them to the ROM's specification on their extracted netlists. To program a code of your own:
+The second block is an 8x8 via-programmed ROM read path whose half-cell reference comes from one instance of `body_mirror_pmos`. `make views` writes the SPICE and CDL views, the layout, the LEF abstract and the xschem schematic of its three signed-off codes (`rom8x8_checkerboard`, `rom8x8_diagonal`, `rom8x8_ones`), each its bit array, sense column and the mirror laid out as one cell, a read bench for each and a reference bench (`ref.sp`) in `benches/rom/`. `signoff run signoff/rom.toml` holds them to the ROM's specification on their extracted netlists. With the bit line at half supply, each bit line compares its cell with a reference of 0.42 to 0.55 of a cell's current over tt, ss and ff at -40, 27 and 125 C (the reference bench on the extracted `rom8x8_ones` in the sign-off of commit f1ed30d). To program a code of your own:
 
     .venv/bin/python -m javelin_bias.spec --rom --dump > my_rom.toml   # edit a code or add a [[rom]] table
     make views ROM_SPEC=my_rom.toml
 
-doc/rom.rst describes the path, its pins, the bench and its figures.
+doc/rom.rst describes the path, its pins, the benches and their figures.
 
 ## Schematics
 
