@@ -100,7 +100,7 @@ def test_codes_differ_only_in_their_via1(drawn):
 
 def test_inner_nets_are_labelled_on_metal_in_the_top_cell(drawn):
     folder, description = drawn
-    wanted = [f"BL{index}" for index in range(8)] + ["IN", "OUT", "PBIAS", "xmirror_VG", "xmirror_VX", "xmirror_VC"]
+    wanted = [f"BL{index}" for index in range(8)] + ["IN", "OUT", "PBIAS", "CBIAS", "DMID", "xmirror_VG", "xmirror_VX", "xmirror_VC"]
     for name in CELLS:
         layout, top = read(folder / "gds" / f"{name}.gds")
         placed = {}

@@ -192,17 +192,9 @@ def draw_rom_path(drawer, name, cell, cells):
         box = drawer.box(top, "Metal2", x + bit.bit_line[0], array_top - PIN_LENGTH // 2, x + bit.bit_line[1],
                          array_top + PIN_LENGTH // 2)
         drawer.name_net(top, line, "Metal2", box)
-    strap = sense_geometry.strap
-    gate = sense_geometry.gate(0)
-    low, high = in_sense(strap[0], gate[0]), in_sense(strap[1], gate[1])
-    drawer.name_net(top, "PBIAS", "Metal1", drawer.box(top, "Metal1", low[0], low[1], high[0], high[1]))
-    strap = sense_geometry.drain_strap
-    bar = sense_geometry.bar(1)
-    low, high = in_sense(strap[0], bar[0]), in_sense(strap[1], bar[1])
-    drawer.name_net(top, "CBIAS", "Metal1", drawer.box(top, "Metal1", low[0], low[1], high[0], high[1]))
-    x, y = sense_geometry.diode_x + sense_geometry.diode.columns[1], sense_geometry.join_low
-    low, high = in_sense(x - sense.JOIN, y - sense.JOIN), in_sense(x + sense.JOIN, y + sense.JOIN)
-    drawer.name_net(top, "DMID", "Metal2", drawer.box(top, "Metal2", low[0], low[1], high[0], high[1]))
+    for net, (layer, box) in sense_geometry.labels().items():
+        low, high = in_sense(box.left, box.bottom), in_sense(box.right, box.top)
+        drawer.name_net(top, net, layer, drawer.box(top, layer, low[0], low[1], high[0], high[1]))
     for net in MIRROR_NETS:
         if net not in labels:
             raise BuildError(f"{name}: the mirror cell names no net {net}")

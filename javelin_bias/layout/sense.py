@@ -125,6 +125,14 @@ class SenseColumn:
         self.out_feed = (self.diode_x + self.diode.columns[1], self.gate_row)
         self.bias_riser = self.bias_x - DEVICE_GAP // 2
 
+    def labels(self):
+        """Inner nets that the benches read or set, each with its metal and a box on that metal."""
+        gate, bar = self.gate(0), self.bar(1)
+        x, y = self.diode_x + self.diode.columns[1], self.join_low
+        return {"PBIAS": ("Metal1", db.Box(self.strap[0], gate[0], self.strap[1], gate[1])),
+                "CBIAS": ("Metal1", db.Box(self.drain_strap[0], bar[0], self.drain_strap[1], bar[1])),
+                "DMID": ("Metal2", db.Box(x - JOIN, y - JOIN, x + JOIN, y + JOIN))}
+
     def bar(self, index):
         """Bottom and top of the Metal1 bar of a source's diffusion index, 0 at the bottom."""
         bottom = self.source_row + index * self.source_pitch
@@ -214,15 +222,12 @@ def draw_sense(drawer, name, cell):
     last_drain = sense.fingers if sense.fingers % 2 else sense.fingers - 1
     first, last = sense.bar(1), sense.bar(last_drain)
     drawer.box(top, "Metal1", sense.drain_strap[0], first[0], sense.drain_strap[1], last[1])
-    drawer.name_net(top, "CBIAS", "Metal1", db.Box(sense.drain_strap[0], first[0], sense.drain_strap[1], first[1]))
     for index in range(sense.fingers):
         low, high = sense.gate(index)
         drawer.box(top, "GatPoly", right_edge, low, sense.poly_end, high)
         middle = (low + high) // 2
         drawer.contact(top, (sense.strap[0] + sense.strap[1]) // 2, middle)
     drawer.box(top, "Metal1", sense.strap[0], sense.gate(0)[0], sense.strap[1], sense.bar(sense.fingers)[1])
-    drawer.name_net(top, "PBIAS", "Metal1", db.Box(sense.strap[0], sense.gate(0)[0], sense.strap[1],
-                                                   sense.gate(0)[1]))
 
     # N-well tap and VDD rail along the top
     drawer.box(top, "Activ", LEFT_STRAP[0], sense.tap, right_edge, sense.tap + TAP)
@@ -280,13 +285,13 @@ def draw_sense(drawer, name, cell):
     def top_of(device):
         return sense.n_row + getattr(sense, places[device][1]).height
 
-    def pad(x, y):
-        drawer.box(n_side, "Metal1", x - COLUMN_PAD[0], y - COLUMN_PAD[1], x + COLUMN_PAD[0], y + COLUMN_PAD[1])
-        drawer.via1(n_side, x, y)
+    def pad(cell, x, y):
+        drawer.box(cell, "Metal1", x - COLUMN_PAD[0], y - COLUMN_PAD[1], x + COLUMN_PAD[0], y + COLUMN_PAD[1])
+        drawer.via1(cell, x, y)
 
     def join(xs, y):
         for x in xs:
-            pad(x, y)
+            pad(n_side, x, y)
         return drawer.box(n_side, "Metal2", min(xs) - VIA_END, y - JOIN, max(xs) + VIA_END, y + JOIN)
 
     def rise(x, y1, y2):
@@ -313,21 +318,18 @@ def draw_sense(drawer, name, cell):
     pins.append(("OUT", "Metal1", db.Box(out_gates[-1] - 130, line[0], out_gates[-1] + 130, line[1])))
 
     # DMID: the drains of MD and the sources of MDC
-    dmid = join(columns("MD", 1) + columns("MDC", 1), sense.join_low)
-    drawer.name_net(top, "DMID", "Metal2", dmid)
+    join(columns("MD", 1) + columns("MDC", 1), sense.join_low)
 
     # CBIAS: the gate line of MDC and MCB, the drains of MCB, and a riser to the strap of MP's drains
     drawer.box(n_side, "Metal1", bias_gates[0] - 130, line[0], bias_gates[-1] + 130, line[1])
     for x in columns("MCB", 1):
         drawer.box(n_side, "Metal1", x - 80, top_of("MCB") - 10, x + 80, line[1])
-    pad(sense.bias_riser, sense.gate_row)
+    pad(n_side, sense.bias_riser, sense.gate_row)
     bar = sense.bar(1)
     bar_middle = (bar[0] + bar[1]) // 2
     rise(sense.bias_riser, sense.gate_row, bar_middle)
     strap_x = (sense.drain_strap[0] + sense.drain_strap[1]) // 2
-    drawer.box(top, "Metal1", strap_x - COLUMN_PAD[0], bar_middle - COLUMN_PAD[1], strap_x + COLUMN_PAD[0],
-               bar_middle + COLUMN_PAD[1])
-    drawer.via1(top, strap_x, bar_middle)
+    pad(top, strap_x, bar_middle)
     drawer.box(top, "Metal2", strap_x - VIA_END, bar_middle - JOIN, sense.bias_riser + VIA_END, bar_middle + JOIN)
 
     # PBIAS: the drains of MC and the sources of MCB rise to a Metal1 line from the bias strap
@@ -360,6 +362,10 @@ def draw_sense(drawer, name, cell):
     drawer.box(n_side, "Metal1", second_x + 580, RING_BOTTOM, second_x + 740, sense.n_row + 10)
     drawer.box(n_side, "Metal1", replica_x + 40, sense.n_row, replica_x + 260, sense.n_row + tile_width)
     pins.append(("IN", "Metal1", db.Box(replica_x + 40, sense.n_row, replica_x + 260, sense.n_row + tile_width)))
+
+    # Name the inner nets that the benches read or set
+    for net, (layer, box) in sense.labels().items():
+        drawer.name_net(top, net, layer, box)
 
     # Ring around every nMOS, and the n-well over every pMOS
     inner = db.Box(-CLEARANCE + tile.left, sense.ring_inner_bottom, second_x + 810 + CLEARANCE, sense.ring_inner_top)
